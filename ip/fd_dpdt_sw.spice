@@ -1,0 +1,55 @@
+* fd_dpdt_sw: series-shunt DPDT switch cell (drawn leaf), crossing or passing two lanes.
+*   x = 0: a0-b0 and a1-b1 (straight); x = 1: a0-b1 and a1-b0 (crossed).
+*   la selects the active lane at the a side, lb at the b side (x = la ^ lb from the logic);
+*   the shunts ground the idle ports: a(1-la) and b(1-lb).
+* Each active node sees one on series device, one off series device to a grounded idle port
+* and one off shunt, in every state, so the cell's S-parameters do not depend on the state.
+* Devices as in fd_spdt_sw (sg13_lv, 0.13 um, floated bodies, gate drives through rppd);
+* series devices single, every path crosses one series device here.
+.subckt fd_dpdt_sw a0 a1 b0 b1 x la lb vdd vss
+* local inverters, each minimal (drives two inverter gates)
+XMXN xb x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMXP xb x vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMAN lab la vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMAP lab la vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMBN lbb lb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMBP lbb lb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* gate drives (g = NOT in)
+XB0 x   g0 vdd vss fd_gate_bias            ; straight a0-b0 on when x = 0
+XB1 x   g1 vdd vss fd_gate_bias            ; straight a1-b1 on when x = 0
+XB2 xb  g2 vdd vss fd_gate_bias            ; crossed a0-b1 on when x = 1
+XB3 xb  g3 vdd vss fd_gate_bias            ; crossed a1-b0 on when x = 1
+XB4 lab g4 vdd vss fd_gate_bias            ; shunt a0 on when la = 1
+XB5 la  g5 vdd vss fd_gate_bias            ; shunt a1 on when la = 0
+XB6 lbb g6 vdd vss fd_gate_bias            ; shunt b0 on when lb = 1
+XB7 lb  g7 vdd vss fd_gate_bias            ; shunt b1 on when lb = 0
+* series devices, 120 um as in the SPDT (48 fingers x 2.5 um)
+XM0 a0 g0 b0 bb0 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u
+XM1 a1 g1 b1 bb1 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u
+XM2 a0 g2 b1 bb2 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u
+XM3 a1 g3 b0 bb3 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u
+* shunt devices, 40 um as in the SPDT (16 fingers x 2.5 um)
+XM4 a0 g4 vss bb4 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
+XM5 a1 g5 vss bb5 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
+XM6 b0 g6 vss bb6 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
+XM7 b1 g7 vss bb7 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
+* floated bodies, as in fd_spdt_sw
+XI0 bb0 vdd vss isolbox l=7u w=33u
+XI1 bb1 vdd vss isolbox l=7u w=33u
+XI2 bb2 vdd vss isolbox l=7u w=33u
+XI3 bb3 vdd vss isolbox l=7u w=33u
+XI4 bb4 vdd vss isolbox l=7u w=14u
+XI5 bb5 vdd vss isolbox l=7u w=14u
+XI6 bb6 vdd vss isolbox l=7u w=14u
+XI7 bb7 vdd vss isolbox l=7u w=14u
+XR0 bb0 vss vss rppd w=0.5u l=19u b=0       ; 10 kohm body ties
+XR1 bb1 vss vss rppd w=0.5u l=19u b=0
+XR2 bb2 vss vss rppd w=0.5u l=19u b=0
+XR3 bb3 vss vss rppd w=0.5u l=19u b=0
+XR4 bb4 vss vss rppd w=0.5u l=19u b=0
+XR5 bb5 vss vss rppd w=0.5u l=19u b=0
+XR6 bb6 vss vss rppd w=0.5u l=19u b=0
+XR7 bb7 vss vss rppd w=0.5u l=19u b=0
+* the isolbox diode model also has a false operating point with the body near -8 V in breakdown
+.nodeset v(bb0)=0 v(bb1)=0 v(bb2)=0 v(bb3)=0 v(bb4)=0 v(bb5)=0 v(bb6)=0 v(bb7)=0
+.ends fd_dpdt_sw

@@ -1,0 +1,40 @@
+* fd_spdt_sw: series-shunt SPDT switch cell (drawn leaf).
+*   sel = 1: c joined to t1, t0 grounded by its shunt; sel = 0: c to t0, t1 grounded.
+* Every RF NMOS is sg13_lv at the minimum 0.13 um length (highest Vt in this kit, which sets
+* compression: an off device with floated gate and body conducts at a peak swing of 2 Vt),
+* with its body floated in an isolbox (p-well in deep n-well, deep n-well to vdd) and tied to
+* vss through a 10 kohm rppd, and its gate driven through fd_gate_bias (design review DR2).
+* Series devices are single (a path crosses exactly six); no device is stacked here.
+* RF nodes sit at 0 V DC: the shunts and the rppd at c give every lane a DC path to vss.
+* Sizes (first cut, typical): series 120 um: Ron ~5.8 ohm at tt, ~9.5 ohm at ss_hot, since a
+* series R alone between 50 ohm planes reflects R/(100+R); shunt 40 um: ~18 ohm on an idle
+* port, ~26 fF off at an active one. Fingers 2.5 um; junction areas from the kit's geometry
+* (z1 = 0.34 um end, z2 = 0.38 um shared diffusion).
+.subckt fd_spdt_sw c t0 t1 sel vdd vss
+* local inverter: selb = NOT sel, so each gate bias (itself inverting) gets the right sense
+XMIN selb sel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimal: drives four 0.3/0.6 um inverter gates
+XMIP selb sel vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
+* gate drives (g = NOT in)
+XB0 sel  g0 vdd vss fd_gate_bias           ; series c-t0 on when sel = 0
+XB1 selb g1 vdd vss fd_gate_bias           ; series c-t1 on when sel = 1
+XB2 selb g2 vdd vss fd_gate_bias           ; shunt t0 on when sel = 1
+XB3 sel  g3 vdd vss fd_gate_bias           ; shunt t1 on when sel = 0
+* series devices: 48 fingers x 2.5 um
+XM0 c g0 t0 b0 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u ; Ron*W ~700 ohm.um at tt
+XM1 c g1 t1 b1 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u ; same as XM0: both throws alike
+* shunt devices: 16 fingers x 2.5 um
+XM2 t0 g2 vss b2 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; grounds the idle throw
+XM3 t1 g3 vss b3 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; same as XM2
+* floated bodies: isolbox sized around each device (about 0.6 um a finger plus 2 um margins)
+XI0 b0 vdd vss isolbox l=7u w=33u
+XI1 b1 vdd vss isolbox l=7u w=33u
+XI2 b2 vdd vss isolbox l=7u w=14u
+XI3 b3 vdd vss isolbox l=7u w=14u
+XR0 b0 vss vss rppd w=0.5u l=19u b=0        ; 10 kohm: body floats above ~1 GHz, settles in ~1 ns
+XR1 b1 vss vss rppd w=0.5u l=19u b=0
+XR2 b2 vss vss rppd w=0.5u l=19u b=0
+XR3 b3 vss vss rppd w=0.5u l=19u b=0
+XRC c vss vss rppd w=0.5u l=38u b=0         ; 20 kohm DC return of the active path (0.01 dB at 50 ohm)
+* the isolbox diode model also has a false operating point with the body near -8 V in breakdown
+.nodeset v(b0)=0 v(b1)=0 v(b2)=0 v(b3)=0
+.ends fd_spdt_sw

@@ -1,0 +1,254 @@
+"""Tests of rf/ttd.py and of the sparams post script on ideal lines.
+
+The specification's four cases each have their own test (ideal 25 ps line, sign flip on
+swapping the states, worst state in either order, truncated file); then zero residual and
+zero amplitude error on ideal sets, the worst code and frequency of each figure, and the
+post and state-table scripts run as subprocesses. Touchstone files are written with
+scikit-rf at ngspice's precision (7 significant digits) and read back through the module.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+from scipy.special import erf
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rf import ttd  # noqa: E402
+
+F = ttd.GRID_HZ
+TOL_PS = 1e-3            # 7-digit files: group delay good to about 1e-4 ps
+
+
+# ---------------------------------------------------------------- helpers
+
+def line(delay_ps: float, loss_db: float = 0.0, s11=0.0, s22=0.0, extra_phase=0.0) -> skrf.Network:
+    """A matched line of delay_ps on the bench's sweep; loss_db, s11, s22, extra_phase may be arrays over F."""
+    s21 = 10 ** (-np.asarray(loss_db) / 20) * np.exp(-1j * (2 * np.pi * F * delay_ps * 1e-12 + extra_phase))
+    s = np.zeros((F.size, 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = s21
+    s[:, 0, 0] = s11
+    s[:, 1, 1] = s22
+    return skrf.Network(frequency=skrf.Frequency.from_f(F, unit="hz"), s=s, z0=50)
+
+
+def write(net: skrf.Network, folder: Path, name: str) -> Path:
+    """Write net as folder/name.s2p, `# Hz S RI R 50`, 7 significant digits as ngspice does."""
+    net.write_touchstone(filename=name, dir=str(folder), form="ri", skrf_comment=False,
+                         format_spec_A="{:.6e}", format_spec_B="{:.6e}", format_spec_freq="{:.6e}")
+    return folder / f"{name}.s2p"
+
+
+def write_run(folder: Path, delays_ps, **kw) -> dict[int, Path]:
+    """code00.s2p .. code31.s2p in folder, code k a line of delays_ps[k]."""
+    return {k: write(line(d, **kw), folder, f"code{k:02d}") for k, d in enumerate(delays_ps)}
+
+
+def ideal_delays(offset_code=None, offset_ps=0.0):
+    d = [k * ttd.LSB_PS for k in range(ttd.N_CODES)]
+    if offset_code is not None:
+        d[offset_code] += offset_ps
+    return d
+
+
+def delay_bump(f0_hz: float, height_ps: float, width_hz: float = 0.5e9):
+    """Extra phase whose group delay is height_ps * exp(-((f - f0) / width)^2)."""
+    return 2 * np.pi * height_ps * 1e-12 * width_hz * math.sqrt(math.pi) / 2 * erf((F - f0_hz) / width_hz)
+
+
+def gaussian(f0_hz: float, height: float, width_hz: float = 0.5e9):
+    return height * np.exp(-(((F - f0_hz) / width_hz) ** 2))
+
+
+# ---------------------------------------------------------------- the specification's four cases
+
+def test_ideal_25ps_line_returns_25ps(tmp_path):
+    net = ttd.read_touchstone(write(line(25.0), tmp_path, "line25"))
+    assert ttd.group_delay_at(net.f, net.s[:, 1, 0], 10e9) * 1e12 == pytest.approx(25.0, abs=TOL_PS)
+    f, tau = ttd.band_group_delay(net.f, net.s[:, 1, 0])
+    assert f.size == 131 and f[0] == pytest.approx(5e9) and f[-1] == pytest.approx(18e9)
+    assert np.allclose(tau * 1e12, 25.0, atol=TOL_PS)
+    thru = ttd.read_touchstone(write(line(0.0), tmp_path, "thru"))
+    assert ttd.relative_delay_ps(thru, net) == pytest.approx(25.0, abs=TOL_PS)
+
+
+def test_swapping_reference_and_delayed_flips_sign(tmp_path):
+    ref = ttd.read_touchstone(write(line(10.0), tmp_path, "ref"))
+    delayed = ttd.read_touchstone(write(line(35.0), tmp_path, "delayed"))
+    forward = ttd.relative_delay_ps(ref, delayed)
+    backward = ttd.relative_delay_ps(delayed, ref)
+    assert forward == pytest.approx(25.0, abs=TOL_PS)
+    assert backward == pytest.approx(-25.0, abs=TOL_PS)
+    assert forward == -backward
+
+
+@pytest.mark.parametrize("offset_ps", [+2.0, -2.0], ids=["longer", "shorter"])
+@pytest.mark.parametrize("off_code", [13, 31])
+def test_worst_state_found_in_either_order(tmp_path, off_code, offset_ps):
+    """One state 2 ps off the ideal: the residual names it, whatever the order of the states."""
+    files = write_run(tmp_path, ideal_delays(off_code, offset_ps))
+    order = list(files)
+    shuffled = list(np.random.default_rng(1).permutation(order))
+    results = []
+    for codes in (order, order[::-1], shuffled):
+        states = ttd.load_states({k: files[k] for k in codes})
+        assert list(states) == codes                     # given in that order, labels kept
+        results.append(ttd.delay_residual(states))
+    k = np.arange(ttd.N_CODES)                           # closed form of the fit through code 0
+    r = -offset_ps * off_code * k / np.sum(k ** 2)
+    r[off_code] += offset_ps
+    for w in results:
+        assert w.code == off_code
+        assert w.value == pytest.approx(math.sqrt(np.mean(r ** 2)), abs=TOL_PS)
+    assert results[0].value == results[1].value == results[2].value
+
+
+def test_truncated_touchstone_fails(tmp_path):
+    good = write(line(25.0), tmp_path, "good")
+    rows = good.read_text().splitlines(keepends=True)
+    mid_row = tmp_path / "mid_row.s2p"                   # cut inside a data row
+    mid_row.write_text("".join(rows[:120]) + rows[120][:40] + "\n")
+    at_row = tmp_path / "at_row.s2p"                     # cut between rows: scikit-rf alone accepts it
+    at_row.write_text("".join(rows[:120]))
+    assert skrf.Network(str(at_row)).f.size < ttd.N_POINTS
+    with pytest.raises(ttd.TouchstoneError, match=r"mid_row\.s2p.*columns"):
+        ttd.read_touchstone(mid_row)
+    with pytest.raises(ttd.TouchstoneError, match=r"at_row\.s2p.*frequency points"):
+        ttd.read_touchstone(at_row)
+
+
+# ---------------------------------------------------------------- ideal sets
+
+def test_residual_zero_for_ideal_lines(tmp_path):
+    write_run(tmp_path, ideal_delays())
+    states = ttd.load_run(tmp_path)
+    assert ttd.delay_residual(states).value == pytest.approx(0.0, abs=TOL_PS)
+    assert ttd.relative_delay_ps(states[0], states[31]) == pytest.approx(96.875, abs=TOL_PS)
+
+
+def test_amplitude_error_zero_for_equal_loss(tmp_path):
+    loss = 6.0 + 4.0 * (F - F[0]) / (F[-1] - F[0])       # 6-10 dB, the same in every state
+    write_run(tmp_path, ideal_delays(), loss_db=loss)
+    states = ttd.load_run(tmp_path)
+    assert ttd.amplitude_error(states).value == pytest.approx(0.0, abs=1e-4)
+    il = ttd.insertion_loss(states)
+    assert il.value == pytest.approx(10.0, abs=1e-4)      # at the last point, 18.05 GHz
+    assert il.freq_hz == pytest.approx(F[-1])
+
+
+# ---------------------------------------------------------------- where each figure is worst
+
+def test_residual_worst_frequency_and_code():
+    states = {k: line(k * ttd.LSB_PS) for k in range(ttd.N_CODES)}
+    states[7] = line(7 * ttd.LSB_PS, extra_phase=delay_bump(12.3e9, 1.5))
+    w = ttd.delay_residual(states)
+    assert (w.code, w.freq_hz) == (7, pytest.approx(12.3e9))   # a midpoint
+
+
+def test_loss_match_and_amplitude_worst_state():
+    states = {k: line(k * ttd.LSB_PS, loss_db=3.0) for k in range(ttd.N_CODES)}
+    states[5] = line(5 * ttd.LSB_PS, loss_db=3.0 + gaussian(8.45e9, 2.0))
+    states[9] = line(9 * ttd.LSB_PS, loss_db=3.0, s11=gaussian(14.05e9, 0.3))
+    states[22] = line(22 * ttd.LSB_PS, loss_db=3.0, s22=gaussian(6.55e9, 0.2))
+    il = ttd.insertion_loss(states)
+    assert (il.code, il.freq_hz, il.value) == (5, pytest.approx(8.45e9), pytest.approx(5.0))
+    s11 = ttd.port_match(states, 1)
+    assert (s11.code, s11.freq_hz, s11.value) == (9, pytest.approx(14.05e9), pytest.approx(20 * math.log10(0.3)))
+    s22 = ttd.port_match(states, 2)
+    assert (s22.code, s22.freq_hz, s22.value) == (22, pytest.approx(6.55e9), pytest.approx(20 * math.log10(0.2)))
+    amp = ttd.amplitude_error(states)
+    assert (amp.code, amp.freq_hz) == (5, pytest.approx(8.45e9))
+    dev = np.full(ttd.N_CODES, -2.0 / ttd.N_CODES)       # 2 dB extra in one state about the mean
+    dev[5] += 2.0
+    assert amp.value == pytest.approx(math.sqrt(np.mean(dev ** 2)))
+
+
+def test_group_delay_agrees_with_scikit_rf():
+    # On a grid of half the step, scikit-rf's np.gradient takes the same +-50 MHz central
+    # difference at every other point, which are the module's midpoints.
+    f50 = ttd.F_START_HZ + ttd.F_STEP_HZ / 2 * np.arange(2 * ttd.N_POINTS - 1)
+    s21 = np.exp(-1j * (2 * np.pi * f50 * 40e-12 + 2 * np.pi * 3e-12 * 2e9 * math.sqrt(math.pi) / 2
+                        * erf((f50 - 11e9) / 2e9)))
+    s = np.zeros((f50.size, 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = s21
+    fine = skrf.Network(frequency=skrf.Frequency.from_f(f50, unit="hz"), s=s, z0=50)
+    f, tau = ttd.group_delay(f50[::2], s21[::2])
+    reference = np.real(fine.s21.group_delay[1::2, 0, 0])
+    assert np.allclose(f, f50[1::2]) and np.allclose(tau, reference, rtol=0, atol=1e-16)
+
+
+def test_wrong_sweep_and_missing_file_fail(tmp_path):
+    short = skrf.Network(frequency=skrf.Frequency.from_f(F + 10e6, unit="hz"), s=line(5.0).s, z0=50)
+    with pytest.raises(ttd.TouchstoneError, match=r"shifted\.s2p.*point 1"):
+        ttd.read_touchstone(write(short, tmp_path, "shifted"))
+    write_run(tmp_path, ideal_delays())
+    (tmp_path / "code17.s2p").unlink()
+    with pytest.raises(ttd.TouchstoneError, match=r"code17\.s2p"):
+        ttd.load_run(tmp_path)
+
+
+# ---------------------------------------------------------------- the bench scripts
+
+def run_script(args, **env):
+    return subprocess.run([sys.executable, *args], cwd=ROOT, capture_output=True, text=True,
+                          env={**os.environ, **env})
+
+
+def figures(stdout: str) -> dict[str, float]:
+    return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", stdout, re.M)}
+
+
+def test_post_script_on_ideal_lines(tmp_path):
+    write_run(tmp_path, ideal_delays())
+    run = run_script(["benches/sparams_post.py"], SIGNOFF_DIR=str(tmp_path))
+    assert run.returncode == 0, run.stderr
+    fig = figures(run.stdout)
+    assert fig["rel_delay_ps"] == pytest.approx(96.875, abs=0.01)
+    assert fig["gd_residual_ps"] == pytest.approx(0.0, abs=0.01)
+    assert fig["il_max_db"] == pytest.approx(0.0, abs=0.001)
+    assert fig["amp_rms_db"] == pytest.approx(0.0, abs=0.001)
+    for name in ("gd_residual", "il_max", "s11_max", "s22_max", "amp_rms"):
+        assert 0 <= fig[f"{name}_worst_code"] <= 31
+        assert 4.95 <= fig[f"{name}_worst_ghz"] <= 18.05    # magnitudes: the sweep covers the band
+    assert 5.0 <= fig["gd_residual_worst_ghz"] <= 18.0          # group delay: band midpoints
+
+
+def test_post_script_fails_on_missing_file(tmp_path):
+    write_run(tmp_path, ideal_delays())
+    (tmp_path / "code31.s2p").unlink()
+    run = run_script(["benches/sparams_post.py"], SIGNOFF_DIR=str(tmp_path))
+    assert run.returncode != 0
+    assert "code31.s2p" in run.stderr
+    assert "rel_delay_ps" not in run.stdout
+
+
+def test_post_script_fails_without_run_folder():
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_DIR"}
+    run = subprocess.run([sys.executable, "benches/sparams_post.py"], cwd=ROOT, capture_output=True,
+                         text=True, env=env)
+    assert run.returncode != 0 and "SIGNOFF_DIR" in run.stderr
+
+
+def test_state_table_writes_table_and_plot(tmp_path):
+    run_dir, out_dir = tmp_path / "run", tmp_path / "out"
+    run_dir.mkdir()
+    write_run(run_dir, ideal_delays(), loss_db=1.0)
+    run = run_script(["benches/state_table.py", str(run_dir), str(out_dir), "tt"])
+    assert run.returncode == 0, run.stderr
+    text = (out_dir / "state_table.md").read_text()
+    assert text.startswith("Made by benches/state_table.py")
+    rows = [r for r in text.splitlines() if re.match(r"\| \d+ \|", r)]
+    assert len(rows) == ttd.N_CODES
+    last = [c.strip() for c in rows[-1].strip("|").split("|")]
+    assert last[0] == "31" and float(last[2]) == pytest.approx(96.875, abs=0.01)
+    assert float(last[4]) == pytest.approx(0.0, abs=0.01) and float(last[6]) == pytest.approx(-1.0, abs=0.01)
+    png = (out_dir / "group_delay.png").read_bytes()
+    assert png.startswith(b"\x89PNG") and b"benches/state_table.py" in png
