@@ -3,9 +3,9 @@
 * one off shunt) into a 50 ohm low-pass section, so the block is matched alone.
 * Needs fd_coil (fd_coil.spice); the cell fd_dpdt_sw comes from the sign-off netlist.
 .subckt fd_dpdt a0 a1 b0 b1 x la lb vdd vss
-XLA0 a0 a0i fd_coil l=150p
-XLA1 a1 a1i fd_coil l=150p
-XLB0 b0 b0i fd_coil l=150p
-XLB1 b1 b1i fd_coil l=150p
+XLA0 a0 a0i fd_coil l=280p                  ; ~88 fF a node (two 120 um series devices, one 40 um
+XLA1 a1 a1i fd_coil l=280p                  ; shunt, floated): 280 pH gave the flattest match over
+XLB0 b0 b0i fd_coil l=280p                  ; 5-18 GHz (-22.5 dB tt, -20.0 dB ss_hot, where Ron sets
+XLB1 b1 b1i fd_coil l=280p                  ; the floor R/(100+R)); 150-400 pH swept
 XSW a0i a1i b0i b1i x la lb vdd vss fd_dpdt_sw
 .ends fd_dpdt

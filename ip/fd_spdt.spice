@@ -4,7 +4,7 @@
 * matched two-port between 50 ohm planes on its active path (composition rule).
 * Needs fd_coil (fd_coil.spice); the cell fd_spdt_sw comes from the sign-off netlist.
 .subckt fd_spdt c t0 t1 sel vdd vss
-XLC c  ci  fd_coil l=150p                   ; common port: ~75 fF at node c (two 120 um devices, floated)
+XLC c  ci  fd_coil l=150p                   ; common port: ~56 fF a node (cell alone), 120-210 pH swept
 XL0 t0 t0i fd_coil l=150p                   ; throw ports: same, so the block is symmetric
 XL1 t1 t1i fd_coil l=150p
 XSW ci t0i t1i sel vdd vss fd_spdt_sw

@@ -1,0 +1,130 @@
+FaithfulDelay switch blocks in the time domain: compression, gate time constant, idle current
+* Printed:
+*   spdt_p1db_dbm, dpdt_p1db_dbm  input 1 dB compression at 10 GHz of each block alone, from a
+*     50 ohm source into a 65 ohm load (1.3:1 VSWR, the budget's condition); SPDT c to t1,
+*     DPDT a0 to b0. Method as in compression.sp: staircase of available powers, 4 ns a level,
+*     fundamental by DFT over the last 1 ns (10 cycles) of each level.
+*   gate_tau_ns  time from the control's mid-swing to 63% of the gate swing of a series device
+*     (driver into its rppd gate resistor and the device's gate), rising edge (DR2, switching)
+*   spdt_idd_na, dpdt_idd_na  idle supply current of one cell (drivers and local inverters),
+*     worst of two states that flip every inverter, mean over the last 10 ns
+.include ../ip/fd_coil.spice
+.include ../ip/fd_spdt.spice
+.include ../ip/fd_dpdt.spice
+.param fd_fq=10e9                              ; the tone: coil loss as at 10 GHz (DR7)
+.param ftone=10e9 tstep=4n
+.param p0=-10 p1=4 p2=6 p3=8 p4=9 p5=10 p6=11 p7=12 p8=13 p9=14 p10=15 p11=16 p12=17 p13=18
+.func vemf(p) {sqrt(400*pwr(10, p/10 - 3))}
+.option method=gear reltol=1e-4
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+* compression: one source drives both blocks through their own 50 ohm
+Venv env 0 pwl(0 {vemf(p0)}
++ {1*tstep} {vemf(p0)} {1*tstep+1p} {vemf(p1)}   {2*tstep} {vemf(p1)} {2*tstep+1p} {vemf(p2)}
++ {3*tstep} {vemf(p2)} {3*tstep+1p} {vemf(p3)}   {4*tstep} {vemf(p3)} {4*tstep+1p} {vemf(p4)}
++ {5*tstep} {vemf(p4)} {5*tstep+1p} {vemf(p5)}   {6*tstep} {vemf(p5)} {6*tstep+1p} {vemf(p6)}
++ {7*tstep} {vemf(p6)} {7*tstep+1p} {vemf(p7)}   {8*tstep} {vemf(p7)} {8*tstep+1p} {vemf(p8)}
++ {9*tstep} {vemf(p8)} {9*tstep+1p} {vemf(p9)}   {10*tstep} {vemf(p9)} {10*tstep+1p} {vemf(p10)}
++ {11*tstep} {vemf(p10)} {11*tstep+1p} {vemf(p11)} {12*tstep} {vemf(p11)} {12*tstep+1p} {vemf(p12)}
++ {13*tstep} {vemf(p12)} {13*tstep+1p} {vemf(p13)})
+Bsrc src 0 v = v(env)*sin(2*pi*ftone*time)
+Rsa src sa 50
+XS sa s0 s1 hi vdd vss fd_spdt
+Rs0 s0 0 50
+Rs1 s1 0 65
+Rda src da 50
+XD da d1 d0 dx lo lo lo vdd vss fd_dpdt
+Rd1 d1 0 50
+Rdx dx 0 50
+Rd0 d0 0 65
+* gate time constant: an SPDT cell whose sel rises at 2 ns (100 ps edge)
+Vstep gsel 0 pwl(0 0 2n 0 2.1n {vdd})
+XG g0 gt0 gt1 gsel vdd vss fd_spdt_sw
+Rg0 g0 0 50
+Rg1 gt0 0 50
+Rg2 gt1 0 50
+* idle current: cells on their own supplies, in two states each
+Vds0 vs0 0 {vdd}
+Vds1 vs1 0 {vdd}
+Vdd0 vd0 0 {vdd}
+Vdd1 vd1 0 {vdd}
+XI0 i0c i0a i0b lo vs0 vss fd_spdt_sw
+XI1 i1c i1a i1b hi vs1 vss fd_spdt_sw
+XJ0 j0a j0b j0c j0d lo lo lo vd0 vss fd_dpdt_sw
+XJ1 j1a j1b j1c j1d hi hi hi vd1 vss fd_dpdt_sw
+
+.control
+save v(s1) v(d0) v(env) xg.g1 gsel hi i(vds0) i(vds1) i(vdd0) i(vdd1)
+tran 1p 56n 0 2p
+* gate time constant, rising gate of the series device c-t1; the larger of two numbers is
+* written (a + b + |a - b|)/2 below, as ngspice's let has no max of two scalars
+let th1 = 0.5*v(hi)[0]
+let th2 = 0.632*v(hi)[0]
+meas tran t_sel when v(gsel)=$&th1 rise=1
+meas tran t_g when v(xg.g1)=$&th2 rise=1
+let gate_tau_ns = (t_g - t_sel)*1e9
+* idle currents, mean over 46-56 ns
+meas tran is0 avg i(vds0) from=46n to=56n
+meas tran is1 avg i(vds1) from=46n to=56n
+meas tran id0 avg i(vdd0) from=46n to=56n
+meas tran id1 avg i(vdd1) from=46n to=56n
+let spdt_idd_na = 1e9*(abs(is0) + abs(is1) + abs(abs(is0) - abs(is1)))/2
+let dpdt_idd_na = 1e9*(abs(id0) + abs(id1) + abs(abs(id0) - abs(id1)))/2
+echo "gate_tau_ns = $&gate_tau_ns"
+echo "spdt_idd_na = $&spdt_idd_na"
+echo "dpdt_idd_na = $&dpdt_idd_na"
+* compression (linearize makes a new plot: the figures above are printed first)
+linearize v(s1) v(d0) v(env)
+let n = 14
+let pin = vector(14)
+let gs = vector(14)
+let gd = vector(14)
+let k = 0
+while k < n
+  let i2 = floor((k + 1)*4n/1p) - 1
+  let i1 = i2 - 999
+  let tt = time[i1,i2]
+  let va = v(s1)[i1,i2]
+  let vb = v(d0)[i1,i2]
+  let ra = 2*mean(va*cos(2*pi*1e10*tt))
+  let ia = 2*mean(va*sin(2*pi*1e10*tt))
+  let rb = 2*mean(vb*cos(2*pi*1e10*tt))
+  let ib = 2*mean(vb*sin(2*pi*1e10*tt))
+  let ve = v(env)[i2]
+  let pav = ve^2/(8*50)
+  let pin[k] = 10*log10(pav/1m)
+  let gs[k] = 10*log10((ra^2 + ia^2)/(2*65)/pav)
+  let gd[k] = 10*log10((rb^2 + ib^2)/(2*65)/pav)
+  let k = k + 1
+end
+let spdt_p1db_dbm = pin[n-1]
+let dpdt_p1db_dbm = pin[n-1]
+let ds = 0
+let dd = 0
+let k = 1
+while k < n
+  if ds eq 0
+    if gs[k] lt gs[0] - 1
+      let spdt_p1db_dbm = pin[k-1] + (gs[0] - 1 - gs[k-1])/(gs[k] - gs[k-1])*(pin[k] - pin[k-1])
+      let ds = 1
+    end
+  end
+  if dd eq 0
+    if gd[k] lt gd[0] - 1
+      let dpdt_p1db_dbm = pin[k-1] + (gd[0] - 1 - gd[k-1])/(gd[k] - gd[k-1])*(pin[k] - pin[k-1])
+      let dd = 1
+    end
+  end
+  let k = k + 1
+end
+if ds eq 0
+  echo "spdt: gain never fell 1 dB up to the last level; spdt_p1db_dbm is a lower bound"
+end
+if dd eq 0
+  echo "dpdt: gain never fell 1 dB up to the last level; dpdt_p1db_dbm is a lower bound"
+end
+echo "spdt_p1db_dbm = $&spdt_p1db_dbm"
+echo "dpdt_p1db_dbm = $&dpdt_p1db_dbm"
+.endc

@@ -1,0 +1,92 @@
+#!/usr/bin/env bash
+# Supply bench (command): idle supply current of FaithfulDelay at the corner, in uA.
+#   idd_ua = the RF core's idle VDD current from a transient (transistors: the gate drivers,
+#            local inverters and isolbox junctions of all six switch cells; worst of four codes
+#            that set every control both ways) + fd_ctrl's standard-cell leakage from Yosys and
+#            OpenSTA at the typical Liberty (25 C, 1.2 V) divided by the corner's vdd.
+# The specification states this row at the typical corner only. Runs in $SIGNOFF_DIR; the
+# deck includes $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above.
+set -euo pipefail
+root=$(pwd)
+dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+python3 "$root/benches/cell_source.py" "$SIGNOFF_NETLIST" fd_spdt_sw fd_dpdt_sw
+
+cat >"$dir/supply.sp" <<EOD
+FaithfulDelay idle supply current of the RF core
+.include $SIGNOFF_NETLIST
+.include $SIGNOFF_HEADER
+.include $root/ip/fd_coil.spice
+.include $root/ip/fd_clc.spice
+.include $root/ip/fd_lines.spice
+.include $root/ip/fd_spdt.spice
+.include $root/ip/fd_dpdt.spice
+.include $root/ip/fd_core.spice
+.param fd_fq=0
+.option method=gear
+.subckt core_at vcc vss code=0
+* one core with its nine controls set as the holding register sets them for the code
+.param d0={floor(code/1)-2*floor(code/2)}  d1={floor(code/2)-2*floor(code/4)}
+.param d2={floor(code/4)-2*floor(code/8)}  d3={floor(code/8)-2*floor(code/16)}
+.param d4={floor(code/16)-2*floor(code/32)}
+VL0 l0 0 {vdd*d0}
+VL1 l1 0 {vdd*d1}
+VL2 l2 0 {vdd*d2}
+VL3 l3 0 {vdd*d3}
+VL4 l4 0 {vdd*d4}
+VX0 x0 0 {vdd*(d0+d1-2*d0*d1)}
+VX1 x1 0 {vdd*(d1+d2-2*d1*d2)}
+VX2 x2 0 {vdd*(d2+d3-2*d2*d3)}
+VX3 x3 0 {vdd*(d3+d4-2*d3*d4)}
+X1 rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vcc vss fd_core
+Ra rfa 0 50
+Rb rfb 0 50
+.ends core_at
+Vss vss 0 0
+V0 v0 0 {vdd}
+V31 v31 0 {vdd}
+V21 v21 0 {vdd}
+V10 v10 0 {vdd}
+XC0 v0 vss core_at code=0
+XC31 v31 vss core_at code=31
+XC21 v21 vss core_at code=21
+XC10 v10 vss core_at code=10
+.control
+tran 100p 200n
+meas tran i0 avg i(v0) from=150n to=200n
+meas tran i31 avg i(v31) from=150n to=200n
+meas tran i21 avg i(v21) from=150n to=200n
+meas tran i10 avg i(v10) from=150n to=200n
+
+let a0 = -1e9*i0
+let a31 = -1e9*i31
+let a21 = -1e9*i21
+let a10 = -1e9*i10
+let m = (a0 + a31 + abs(a0 - a31))/2
+let m = (m + a21 + abs(m - a21))/2
+let m = (m + a10 + abs(m - a10))/2
+echo "core_idd_na = \$&m"
+echo "core_idd_codes_na: code 0 \$&a0, code 31 \$&a31, code 21 \$&a21, code 10 \$&a10"
+.endc
+.end
+EOD
+ngspice -b "$dir/supply.sp" >"$dir/supply.log" 2>&1 || { tail -20 "$dir/supply.log" >&2; echo "supply.sh: ngspice failed" >&2; exit 1; }
+if grep -qiE '^(error|.*fatal)|timestep too small|failed' "$dir/supply.log"; then
+  grep -iE '^(error|.*fatal)|timestep too small|failed' "$dir/supply.log" | head -5 >&2
+  echo "supply.sh: ngspice reported an error" >&2; exit 1
+fi
+core=$(sed -n 's/^core_idd_na = \([-0-9.eE+]*\)$/\1/p' "$dir/supply.log")
+[ -n "$core" ] || { echo "supply.sh: no core current in supply.log" >&2; exit 1; }
+grep '^core_idd_codes_na' "$dir/supply.log"
+
+leak=$(bash "$root/benches/leakage.sh" "$dir/leakage" | tee "$dir/leakage.out")
+cat "$dir/leakage.out"
+nw=$(sed -n 's/^logic_leakage_nw = \([-0-9.eE+]*\)$/\1/p' "$dir/leakage.out")
+[ -n "$nw" ] || { echo "supply.sh: no leakage figure from leakage.sh" >&2; exit 1; }
+python3 - "$core" "$nw" "${SIGNOFF_VDD:?}" <<'EOP'
+import sys
+core_na, leak_nw, vdd = map(float, sys.argv[1:])
+logic_na = leak_nw / vdd
+print(f"core_idd_na = {core_na:.3f}")
+print(f"logic_leakage_na = {logic_na:.3f}")
+print(f"idd_ua = {(core_na + logic_na) / 1e3:.5f}")
+EOP

@@ -1,0 +1,243 @@
+FaithfulDelay switching time: latch strobe to S21 phase at 5 GHz within 3 degrees of final
+* fd_ctrl runs in d_cosim (Icarus, "ivlng"): PWL SCLK, SDI, LE and RST_N pass adc_bridges into it,
+* and its L[4:0], X[3:0] drive fd_core through dac_bridges at 0 and vdd. SCLK is 50 MHz, the
+* datasheet's maximum. Eleven frames are loaded, one every 140 ns; the ten listed code changes
+* (design review DR1) are measured, and one set-up load reaches the start code 15:
+*   0->21, 21->0          every crossing toggles (X 0000 <-> 1111)
+*   0->1, 1->0            one crossing, one lane (X0)
+*   0->31, 31->10, 10->31, 31->0   lanes swap, crossings stay (0<->31), every crossing toggles (10<->31)
+*   0->15 (set-up), 15->16, 16->15 lanes swap, crossings stay (X3 only, in both codes)
+* A 5 GHz tone from a 50 ohm source drives RFA; RFB is loaded by 50 ohm. To keep the run short
+* the tone is gated: it ramps on 5 ns before each LE (0.5 ns ramp, so it is steady for 4.5 ns,
+* over 20 periods, before LE) and off 19.5 ns after it; while a frame only shifts there is no
+* tone and the time step grows to tmax.
+* S21 phase: a sliding one-period DFT (200 samples, 200 ps, on a 1 ps grid) of v(rfb) against
+* the same DFT of the source's EMF, taken from 3 ns before LE to 19 ns after it; each value
+* belongs to the end of its window (the phase is known only once the period is in, so a
+* settle time read this way is at most one period late). Final phase: the mean over
+* LE + 15 ns ... LE + 19 ns (of the unit phasors, so that it cannot wrap). Settle time: from
+* LE's rising edge at the pin (vdd/2) to the last sample more than 3 degrees from final.
+* Prints settle_A_B_ns for each listed change, step_A_B_deg (final minus the phase before LE),
+* the set-up load under setup_ names, and settle_ns = the worst of the ten. A change still off
+* by more than 3 degrees after LE + 15 ns is printed with a note (its figure is then only a
+* lower bound, already above the 10 ns limit).
+* The deck compiles the RTL into its run folder itself (d_cosim loads fd_ctrl.vvp at the first
+* analysis, not when the netlist is read; if the build fails, ngspice stops at `source`).
+.include ../ip/fd_coil.spice
+.include ../ip/fd_clc.spice
+.include ../ip/fd_lines.spice
+.include ../ip/fd_spdt.spice
+.include ../ip/fd_dpdt.spice
+.include ../ip/fd_core.spice
+
+.param fd_fq=5e9                               ; the tone: coils keep their 5 GHz loss (DR7)
+.param ftone=5e9 vemf=0.2                      ; 0.2 V EMF: -10 dBm available, small signal
+.option method=gear reltol=1e-4
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vdd vss fd_core
+
+* tone: gated sine, 50 ohm source and load
+Venv env 0 pwl(0 0 115n 0 115.5n 1 139.5n 1 140n 0) td=20n r=0
+Bsrc src 0 v = {vemf}*v(env)*sin(2*pi*{ftone}*time)
+Rsrc src rfa 50
+Rload rfb 0 50
+
+* Logic stimulus, 50 ps edges. RST_N falls at 2 ns and rises at 10 ns (it must fall after
+* time 0: a level held low from the start gives d_cosim no edge, and the registers stay X).
+* Frame k starts at 20 + 140k ns: SDI holds bit b (MSB first) over [20b, 20b + 20] ns of the
+* frame, SCLK rises 5 ns into each bit and falls 10 ns later; LE rises at 120 ns, 25 ns after
+* the last SCLK edge, and falls at 130 ns; the next SCLK rise comes 25 ns after LE.
+* LE k is at 140 + 140k ns. (The LE pin's node is le_pin: `le` alone is an operator in
+* ngspice's expressions.)
+Vrst rst_n 0 pwl(0 {vdd} 1.975n {vdd} 2.025n 0 9.975n 0 10.025n {vdd})
+Vsclk sclk 0 pwl(0 0
++  4.975n 0  5.025n {vdd} 14.975n {vdd} 15.025n 0
++ 24.975n 0 25.025n {vdd} 34.975n {vdd} 35.025n 0
++ 44.975n 0 45.025n {vdd} 54.975n {vdd} 55.025n 0
++ 64.975n 0 65.025n {vdd} 74.975n {vdd} 75.025n 0
++ 84.975n 0 85.025n {vdd} 94.975n {vdd} 95.025n 0 140n 0) td=20n r=0
+Vle le_pin 0 pwl(0 0 119.975n 0 120.025n {vdd} 129.975n {vdd} 130.025n 0 140n 0) td=20n r=0
+Vsdi sdi 0 pwl(0 0
+* load 0: code 21 (10101)
++ 19.975n 0 20.025n {vdd}  39.975n {vdd} 40.025n 0  59.975n 0 60.025n {vdd}
++ 79.975n {vdd} 80.025n 0  99.975n 0 100.025n {vdd}  119.975n {vdd} 120.025n 0
+* load 1: code 0 (00000)
+* load 2: code 1 (00001)
++ 379.975n 0 380.025n {vdd}  399.975n {vdd} 400.025n 0
+* load 3: code 0 (00000)
+* load 4: code 31 (11111)
++ 579.975n 0 580.025n {vdd}  679.975n {vdd} 680.025n 0
+* load 5: code 10 (01010)
++ 739.975n 0 740.025n {vdd}  759.975n {vdd} 760.025n 0
++ 779.975n 0 780.025n {vdd}  799.975n {vdd} 800.025n 0
+* load 6: code 31 (11111)
++ 859.975n 0 860.025n {vdd}  959.975n {vdd} 960.025n 0
+* load 7: code 0 (00000)
+* load 8: code 15 (01111), set-up
++ 1159.975n 0 1160.025n {vdd}  1239.975n {vdd} 1240.025n 0
+* load 9: code 16 (10000)
++ 1279.975n 0 1280.025n {vdd}  1299.975n {vdd} 1300.025n 0
+* load 10: code 15 (01111)
++ 1439.975n 0 1440.025n {vdd}  1519.975n {vdd} 1520.025n 0)
+
+* Analog to digital at mid-supply, 50 ps bridge delays (XSPICE default 1 ns).
+ain [sclk sdi le_pin rst_n] [d_sclk d_sdi d_le d_rst_n] fd_in
+.model fd_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
+* The logic: inputs, then outputs, vectors MSB first (benches/dcosim/build.sh).
+afd [d_sclk d_sdi d_le d_rst_n]
++   [d_sdo d_l4 d_l3 d_l2 d_l1 d_l0 d_x3 d_x2 d_x1 d_x0] fd_ctrl_cosim
+.model fd_ctrl_cosim d_cosim simulation="ivlng" sim_args=["fd_ctrl.vvp"]
+* Digital to analog at 0 V and vdd, 50 ps edges (XSPICE default 1 ns).
+aout [d_sdo d_l4 d_l3 d_l2 d_l1 d_l0 d_x3 d_x2 d_x1 d_x0]
++    [sdo l4 l3 l2 l1 l0 x3 x2 x1 x0] fd_out
+.model fd_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
+
+.control
+* Compile fd_ctrl into this run folder; fd_ctrl.ok exists only if the build wrote a
+* non-empty fd_ctrl.vvp, and `source` of a missing file stops ngspice with an error.
+shell rm -f fd_ctrl.vvp fd_ctrl.ok
+shell iverilog -g2012 -Wall -o fd_ctrl.vvp $ROOT/rtl/fd_ctrl.sv
+shell test ! -s fd_ctrl.vvp || touch fd_ctrl.ok
+source fd_ctrl.ok
+echo "fd_ctrl compiled into the run folder"
+
+save v(rfb) v(src) v(le_pin) v(vdd) v(l4) v(l3) v(l2) v(l1) v(l0) v(x3) v(x2) v(x1) v(x0)
+tran 1p 1560n 0 1n
+
+* The logic first: 2 ns after each LE, L and X must hold the code just loaded (L = D,
+* X_i = D_i ^ D_(i+1)); a wrong load stops the run. L and X are flat there, so the first
+* time point after that instant serves.
+compose seq values 21 0 1 0 31 10 31 0 15 16 15
+let vh = 0.5*v(vdd)[0]
+let jt = vector(length(time))
+let k = 0
+while k < length(seq)
+  let c = seq[k]
+  let tq = 140n + k*140n + 2n
+  let iq = vecmin(jt + 1e12*(time lt tq))
+  let lgot = 16*(v(l4)[iq] gt vh) + 8*(v(l3)[iq] gt vh) + 4*(v(l2)[iq] gt vh) + 2*(v(l1)[iq] gt vh) + (v(l0)[iq] gt vh)
+  let xgot = 8*(v(x3)[iq] gt vh) + 4*(v(x2)[iq] gt vh) + 2*(v(x1)[iq] gt vh) + (v(x0)[iq] gt vh)
+  let d0 = floor(c/1) - 2*floor(c/2)
+  let d1 = floor(c/2) - 2*floor(c/4)
+  let d2 = floor(c/4) - 2*floor(c/8)
+  let d3 = floor(c/8) - 2*floor(c/16)
+  let d4 = floor(c/16) - 2*floor(c/32)
+  let xwant = (d0+d1-2*d0*d1) + 2*(d1+d2-2*d1*d2) + 4*(d2+d3-2*d2*d3) + 8*(d3+d4-2*d3*d4)
+  echo "load $&k: code $&c, read back L $&lgot X $&xgot, expected X $&xwant"
+  if lgot ne c
+    echo "switching: load $&k did not set L to code $&c"
+    quit 1
+  end
+  if xgot ne xwant
+    echo "switching: load $&k did not set X to $&xwant"
+    quit 1
+  end
+  let k = k + 1
+end
+
+* The RF: everything on a 1 ps grid (the tran step above), in a new plot, so the sequence
+* is named again here.
+linearize v(rfb) v(src) v(le_pin) v(vdd)
+compose seq values 21 0 1 0 31 10 31 0 15 16 15
+compose setup values 0 0 0 0 0 0 0 0 1 0 0
+let nload = length(seq)
+let vh = 0.5*v(vdd)[0]
+let dt = 1p
+let n = 200
+let w = 2*pi*5e9
+let worst = 0
+let ngood = 0
+let a = 0
+let k = 0
+while k < nload
+  let b = seq[k]
+  * LE's rising edge at the pin: the first grid point above vdd/2 near its nominal time
+  let i0 = floor((140n + k*140n)/dt + 0.5)
+  let s1 = i0 - 1000
+  let s2 = i0 + 1000
+  let seg = v(le_pin)[s1,s2]
+  let jj = vector(length(seg))
+  let first = vecmin(jj + 1e9*(seg lt vh))
+  let ile = s1 + first
+  let tle = time[ile]
+  * samples from n before LE - 3 ns (the first DFT window ends there) up to LE + 19 ns
+  let ia = ile - 3000
+  let ib = ile + 19000
+  let a0 = ia - n
+  let tt = time[a0,ib]
+  let vo = v(rfb)[a0,ib]
+  let vs = v(src)[a0,ib]
+  let ii = vector(length(tt))
+  let sn = sin(w*tt)
+  let cs = cos(w*tt)
+  * running sums; a window's sum is the difference of two of them, n samples apart
+  let ros = avg(vo*sn)*(ii + 1)
+  let roc = avg(vo*cs)*(ii + 1)
+  let rss = avg(vs*sn)*(ii + 1)
+  let rsc = avg(vs*cs)*(ii + 1)
+  let m2 = length(tt) - 1
+  let m1 = m2 - n
+  * A sin(wt + p) gives sum(v sin) ~ A cos(p), sum(v cos) ~ A sin(p):
+  * the phasor is sum(v sin) + j sum(v cos)
+  let zo = (ros[n,m2] - ros[0,m1]) + j(roc[n,m2] - roc[0,m1])
+  let zs = (rss[n,m2] - rss[0,m1]) + j(rsc[n,m2] - rsc[0,m1])
+  let zr = zo/zs
+  let tz = tt[n,m2]
+  * zr index of LE (3 ns after the first window's end), of the end of the phase before LE,
+  * and of the final span
+  let kle = ile - ia
+  let kp = kle - 100
+  let kf1 = kle + 15000
+  let kf2 = length(zr) - 1
+  let zrf = zr[kf1,kf2]
+  let zf = mean(zrf/mag(zrf))
+  let zrp = zr[0,kp]
+  let zp = mean(zrp/mag(zrp))
+  let dphase = 180/pi*ph(zf/zp)
+  let zra = zr[kle,kf2]
+  let dev = 180/pi*ph(zra/zf)
+  let off = abs(dev) gt 3
+  let jd = vector(length(dev))
+  let last = vecmax(off*(jd + 1))
+  let klast = kle + last - 1
+  if last gt 0
+    let settle = tz[klast] - tle
+  else
+    let settle = 0
+  end
+  let sns = settle/1n
+  if sns ge 0
+    let ngood = ngood + 1
+  end
+  let sa = a
+  let sb = b
+  if setup[k] gt 0
+    echo "set-up load $&sa to $&sb (reaches the start code of the next change; not in settle_ns)"
+    echo "setup_settle_{$&sa}_{$&sb}_ns = $&sns"
+  else
+    echo "change $&sa to $&sb"
+    echo "settle_{$&sa}_{$&sb}_ns = $&sns"
+    echo "step_{$&sa}_{$&sb}_deg = $&dphase"
+    if settle gt worst
+      let worst = settle
+    end
+  end
+  if last gt kf1 - kle
+    echo "note: change $&sa to $&sb is still more than 3 degrees off after LE + 15 ns; its settle time is a lower bound"
+  end
+  * drop this change's vectors, so that a failed line in the next one cannot reuse them
+  unlet seg jj first ile tle ia ib a0 tt vo vs ii sn cs ros roc rss rsc zo zs zr tz
+  unlet kle kp kf1 kf2 zrf zf zrp zp dphase zra dev off jd last klast settle sns
+  let a = b
+  let k = k + 1
+end
+if ngood ne nload
+  echo "switching: only $&ngood of $&nload changes gave a settle time"
+  quit 1
+end
+let settle_ns = worst/1n
+echo "settle_ns = $&settle_ns"
+.endc
+.end
