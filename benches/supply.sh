@@ -23,21 +23,10 @@ FaithfulDelay idle supply current of the RF core
 .include $root/ip/fd_core.spice
 .param fd_fq=0
 .option method=gear
+.include $root/benches/fd_core_at.spice
 .subckt core_at vcc vss code=0
-* one core with its nine controls set as the holding register sets them for the code
-.param d0={floor(code/1)-2*floor(code/2)}  d1={floor(code/2)-2*floor(code/4)}
-.param d2={floor(code/4)-2*floor(code/8)}  d3={floor(code/8)-2*floor(code/16)}
-.param d4={floor(code/16)-2*floor(code/32)}
-VL0 l0 0 {vdd*d0}
-VL1 l1 0 {vdd*d1}
-VL2 l2 0 {vdd*d2}
-VL3 l3 0 {vdd*d3}
-VL4 l4 0 {vdd*d4}
-VX0 x0 0 {vdd*(d0+d1-2*d0*d1)}
-VX1 x1 0 {vdd*(d1+d2-2*d1*d2)}
-VX2 x2 0 {vdd*(d2+d3-2*d2*d3)}
-VX3 x3 0 {vdd*(d3+d4-2*d3*d4)}
-X1 rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vcc vss fd_core
+* one core in a fixed state, both ports to 50 ohm
+X1 rfa rfb vcc vss fd_core_at code={code}
 Ra rfa 0 50
 Rb rfb 0 50
 .ends core_at

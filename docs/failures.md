@@ -1,0 +1,56 @@
+# Design failures
+
+Each entry: what failed, its cause, its fix, and the run that showed it. Runs are
+`signoff sim signoff/faithfuldelay.toml BENCH --corner C --samples 0` unless said otherwise.
+
+## 1. isolbox bodies settled at -7.9 V (false operating point)
+- **Seen:** the first SPDT cell lost 2.5 dB at 100 MHz; the operating point put each floated
+  body at -7.9 V with a diode of the kit's isolbox model in breakdown (hand run of the cell).
+- **Cause:** Newton from zero finds a false solution of the isolbox diode model (p-well to deep
+  n-well edge diode with breakdown at 9.7 V) when the body is tied to vss through 10 kohm.
+- **Fix:** a `.nodeset` of every body at 0 V inside each switch cell. The true solution (body at
+  +70 nV) then comes at once. An extracted netlist will need the same nodeset (layout step).
+
+## 2. The S-parameter bench took 69 s a code
+- **Seen:** `sparams` with 263 points spent 69 s a code (37 minutes a corner), with gmin
+  stepping at every frequency.
+- **Cause:** the coil's loss follows `hertz`, so ngspice re-solves the operating point at every
+  .ac/.sp frequency (CKTvarHertz), and each of those failed plain Newton (finding 1) before
+  gmin stepping. KLU was faster but gave S-parameters 0.5 off the sparse solver's: not used.
+- **Fix:** `.option noopiter gminsteps=0 srcsteps=1` (one source step, same S-parameters to
+  1e-7), and 132 points 100 MHz apart, group delay at the midpoints by +-50 MHz central
+  difference (the architecture's definition kept). 4 min 48 s a corner at tt.
+
+## 3. The first DPDT block was matched to -14 dB only
+- **Seen:** `blocks` at tt: dpdt_rl_db = -14.1 with 150 pH coils; `sparams` at tt gave
+  gd_residual_ps = 2.76 (limit 1.5) at 18 GHz, code 12, and S11 -12.4 dB.
+- **Cause:** a DPDT node carries two 120 um series devices and a shunt, about 88 fF, where the
+  SPDT's carries 56 fF; the SPDT's coil value was copied.
+- **Fix:** DPDT coils swept 150-400 pH at tt, ss_hot and ff_hot; 280 pH is flattest
+  (-22.5 dB tt, -20.0 dB ss_hot). Then `sparams` at tt: residual 0.52 ps, S11 -14.9 dB.
+  Port capacitors (20-50 fF) with 300-420 pH gained under 1 dB: not used.
+
+## 4. A series on-resistance sets a floor on each block's return loss
+- **Seen:** no coil value brings a block under -21 dB at ss_hot.
+- **Cause:** a series R alone between 50 ohm planes reflects R/(100 + R): 9.5 ohm (120 um at
+  ss_hot) gives -21.2 dB, so the -22 dB block budget cannot be met at ss_hot with 120 um; wider
+  devices add node capacitance (budget 75 fF, already 88 fF in the DPDT).
+- **Fix:** none yet; the block return-loss and node-capacitance rows stay open in
+  `signoff/pending` with their figures. The chain's S11/S22 rows (-10 dB) are met at every
+  corner run so far.
+
+## 5. Gate time constant over budget
+- **Seen:** `blocks_tran` at tt: gate_tau_ns = 1.63 with a 6.8 kohm gate resistor, 1.31 ns with
+  4 kohm (budget 1.2 ns at res wcs).
+- **Cause:** the 120 um series device's gate is about 300 fF in inversion, not the 105 fF first
+  estimated from the off-state capacitance.
+- **Fix (partial):** 4 kohm; a lower value costs compression (SPDT 11.9 to 11.4 dBm, DPDT 10.8
+  to 10.1 dBm at tt when going from 6.8 to 4 kohm). The row stays open; the switching bench,
+  not the gate time constant, decides the specification's row.
+
+## 6. Operating point after .ac kept the last frequency
+- **Seen:** `coil` at tt: coil_r_op_mohm = 1768 (expected 1) for an .op after an .ac.
+- **Cause:** ngspice keeps `hertz` at the last .ac frequency for a later .op in the same run
+  unless the circuit is reset.
+- **Fix:** `reset` before the .op in the coil bench; every deck that runs .ac/.sp and then
+  another analysis resets first (sparams resets for every code).
