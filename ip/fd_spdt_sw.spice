@@ -6,9 +6,9 @@
 * vss through a 10 kohm rppd, and its gate driven through fd_gate_bias (design review DR2).
 * Series devices are single (a path crosses exactly six); no device is stacked here.
 * RF nodes sit at 0 V DC: the shunts and the rppd at c give every lane a DC path to vss.
-* Sizes (first cut, typical): series 120 um: Ron ~5.8 ohm at tt, ~9.5 ohm at ss_hot, since a
-* series R alone between 50 ohm planes reflects R/(100+R); shunt 40 um: ~18 ohm on an idle
-* port, ~26 fF off at an active one. Fingers 2.5 um; junction areas from the kit's geometry
+* Sizes (first cut, typical): series 120 um: Ron 5.5 ohm at tt, 8.2 ohm at ss_hot (bench vt),
+* since a series R alone between 50 ohm planes reflects R/(100+R) (-22.4 dB at 8.2 ohm); shunt
+* 40 um: 16 ohm on an idle port (bench vt), its off capacitance loads the active one. Fingers 2.5 um; junction areas from the kit's geometry
 * (z1 = 0.34 um end, z2 = 0.38 um shared diffusion).
 .subckt fd_spdt_sw c t0 t1 sel vdd vss
 * local inverter: selb = NOT sel, so each gate bias (itself inverting) gets the right sense
@@ -20,7 +20,7 @@ XB1 selb g1 vdd vss fd_gate_bias           ; series c-t1 on when sel = 1
 XB2 selb g2 vdd vss fd_gate_bias           ; shunt t0 on when sel = 1
 XB3 sel  g3 vdd vss fd_gate_bias           ; shunt t1 on when sel = 0
 * series devices: 48 fingers x 2.5 um
-XM0 c g0 t0 b0 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u ; Ron*W ~700 ohm.um at tt
+XM0 c g0 t0 b0 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u ; Ron*W ~655 ohm.um at tt (bench vt)
 XM1 c g1 t1 b1 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u ; same as XM0: both throws alike
 * shunt devices: 16 fingers x 2.5 um
 XM2 t0 g2 vss b2 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; grounds the idle throw

@@ -88,18 +88,18 @@ the `signoff run signoff/faithfuldelay.toml` of 2026-12-22 that the results tabl
 
 - **Switch devices.** Every RF NMOS is sg13_lv at L = 0.13 um, its body floated in an
   isolbox and tied to vss through 10 kohm rppd, its gate fed through a 4 kohm rppd from a
-  CMOS inverter (fd_gate_bias). Series devices are 120 um (48 fingers of 2.5 um): Ron about
-  5.8 ohm at tt and 9.5 ohm at ss_hot (read from single-device operating points, not a
-  bench row). Shunts are 40 um: an idle port sees about 18 ohm to
-  ground, an active port about 26 fF. No series device is stacked; a path crosses six.
+  CMOS inverter (fd_gate_bias). Series devices are 120 um (48 fingers of 2.5 um): Ron 5.46 ohm
+  at tt and 8.23 ohm at ss_hot (`signoff sim signoff/faithfuldelay.toml vt --corner C`,
+  series_ron_ohm). Shunts are 40 um: an idle port sees 16.4 ohm to ground at tt (same run,
+  shunt_ron_ohm). No series device is stacked; a path crosses six.
 - **Vt at ff_hot (DR2).** Constant-current Vt (100 nA x W/L at Vds = 50 mV) of the switch
   NMOS: 0.309 V at ff_hot (full run, bench `vt`). An off device with floated gate and body
   conducts once the peak swing passes about 2 Vt, which is why compression is worst at
   ff_hot: the chain's input P1dB is +6.67 dBm there (full run, limit +5 dBm).
 - **Matching.** The SPDT ends carry 150 pH coils, the DPDT ends 280 pH (swept 150-400 pH at
   tt, ss_hot and ff_hot; docs/failures.md 3). A series Ron alone between 50 ohm planes
-  reflects R/(100 + R), so a block's return loss has a floor near -21 dB at ss_hot; the
-  -22 dB block budget is not met there (docs/failures.md 4), while the chain's S11 and S22
+  reflects R/(100 + R): -22.4 dB for 8.23 ohm at ss_hot, which leaves 0.4 dB of the -22 dB
+  block budget for the node capacitance; the budget is not met there (docs/failures.md 4), while the chain's S11 and S22
   meet the -10 dB limit at every corner.
 - **Delay unit.** One CLC pi unit is 156.25 pH between two 31 fF cap_cmim (4.51 um square);
   3.139 ps at tt (full run). Sections hold 1, 2, 4, 8 and 16 units in series, with
@@ -112,8 +112,8 @@ the `signoff run signoff/faithfuldelay.toml` of 2026-12-22 that the results tabl
   (docs/failures.md 1).
 - **Phase and group delay.** The whole-circuit transient and .ac agree on the phase-delay
   change within 0.044 ps at tt (full run; 0.049 ps at the worst corner, ss_hot). Phase delay at 5 GHz and group
-  delay at 10 GHz differ (code 31: 97.34 ps phase-delay change at 5 GHz, 97.38 ps group delay at
-  10 GHz), so the two are never compared with each other.
+  delay at 10 GHz differ (full run, tt, code 31: 97.34 ps phase-delay change at 5 GHz in .ac, 97.38 ps
+  group delay at 10 GHz), so the two are never compared with each other.
 - **Switching.** Strobe to within 3 degrees of final phase at 5 GHz: 3.005 ns at tt,
   worst over the five code changes of DR1 (full run, bench `switching`). The gate time
   constant is over its 1.2 ns budget (1.31 ns at tt, 1.70 ns at ss_hot); the specification's

@@ -30,11 +30,14 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   (-22.5 dB tt, -20.0 dB ss_hot). Then `sparams` at tt: residual 0.52 ps, S11 -14.9 dB.
   Port capacitors (20-50 fF) with 300-420 pH gained under 1 dB: not used.
 
-## 4. A series on-resistance sets a floor on each block's return loss
-- **Seen:** no coil value brings a block under -21 dB at ss_hot.
-- **Cause:** a series R alone between 50 ohm planes reflects R/(100 + R): 9.5 ohm (120 um at
-  ss_hot) gives -21.2 dB, so the -22 dB block budget cannot be met at ss_hot with 120 um; wider
-  devices add node capacitance (budget 75 fF, already 88 fF in the DPDT).
+## 4. Series on-resistance and node capacitance exceed the block return-loss budget
+- **Seen:** no coil value brings a block under -21 dB at ss_hot (the sweep of entry 3); full run
+  of 2026-12-22: SPDT -21.06 dB, DPDT -20.04 dB at ss_hot (budget -22 dB).
+- **Cause:** a series R alone between 50 ohm planes reflects R/(100 + R). The 120 um series
+  device measures 8.2 ohm at ss_hot (`signoff sim ... vt --corner ss_hot`: series_ron_ohm =
+  8.228), which alone gives -22.4 dB: 0.4 dB inside the budget, so the node capacitance that
+  the coils do not fully absorb (59 fF SPDT, 93 fF DPDT at ss_hot, same full run) takes the
+  block past it. Wider devices lower Ron but add node capacitance (budget 75 fF).
 - **Fix:** none yet; the block return-loss and node-capacitance rows stay open in
   `signoff/pending` with their figures. The chain's S11/S22 rows (-10 dB) are met at every
   corner run so far.
@@ -54,3 +57,28 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   unless the circuit is reset.
 - **Fix:** `reset` before the .op in the coil bench; every deck that runs .ac/.sp and then
   another analysis resets first (sparams resets for every code).
+
+## 7. CI stopped with an error on the coil and Vt rows
+- **Seen:** the project's CI of the previous submission: "the deck of bench coil never uses
+  {vdd}, which this row or its corners set", for the five coil rows and switch_vt; with the
+  whole-circuit bench missing, the run ended SIGNOFF FAIL.
+- **Cause:** the corners set vdd, and the coil bench (an ideal coil between sources) has no
+  supply; the Vt bench then had none either.
+- **Fix:** each coil row's reason says that no supply enters its bench; the Vt bench now also
+  prints the switch devices' on-resistance with the gate at {vdd}. The wholechip bench was
+  added.
+
+## 8. The wholechip script wrote a stray file named 0
+- **Seen:** a file `0` holding "-0.0000" in the project's root after a wholechip run.
+- **Cause:** in `awk '... printf "%.4f\n", g > w ? g : w'` the `>` inside printf's argument
+  list is awk's output redirection, so the largest gap went to a file, not to the output.
+- **Fix:** the expression in parentheses; `signoff sim ... wholechip --corner tt` then printed
+  phase_delay_error_ps = 0.0442.
+
+## 9. CI over the 45-minute target
+- **Seen:** `.ci/run` on a clean clone of 2026-12-22: 46 min 55 s (360 core-minutes on 8
+  cores); the full run while other jobs ran: 50 minutes.
+- **Cause:** the wholechip transient (561 ns with a 5 GHz tone through every transistor) takes
+  about 17 minutes a corner, beside 30 mismatch samples of the 32-code S-parameter bench.
+- **Fix:** none yet (listed first so that it starts first); open as `ci_time` in
+  signoff/pending.
