@@ -1,23 +1,32 @@
 # FaithfulDelay: the main job and the tests.
 #   make sim    S-parameter bench at typical: 32 Touchstone files, figures, state table and
 #               group-delay plot (docs/sim/state_table.md, docs/sim/group_delay.png)
-#   make test   extraction tests (pytest), then the sign-off run of every bench and corner
+#   make test   extraction tests (pytest), the drawn switch cells, then the sign-off run of
+#               every bench and corner
+#   make layout the switch cells' GDS (layout/switch_cells.py, with the kit's PCells from
+#               KLAYOUT_PATH, by default the kit's) and their klayout-pex netlists
+#               (layout/extract.sh: build/extracted/CELL.pex.spice)
 #   make logic  the control logic's bench alone
 SIGNOFF ?= signoff
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 CONFIG  := signoff/faithfuldelay.toml
 SIMDIR  := build/sim
 
-.PHONY: sim test pytest signoff logic clean
+.PHONY: sim test pytest layout signoff logic clean
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0 --out $(SIMDIR)
 	$(PYTHON) benches/state_table.py $(SIMDIR)/spec/sparams/tt docs/sim tt
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	KLAYOUT_PATH=$${KLAYOUT_PATH:-$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout} $(PYTHON_EXE) layout/switch_cells.py
+	bash layout/extract.sh fd_spdt_sw fd_dpdt_sw
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

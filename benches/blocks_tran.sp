@@ -11,7 +11,6 @@ FaithfulDelay switch blocks in the time domain: compression, gate time constant,
 .include ../ip/fd_coil.spice
 .include ../ip/fd_spdt.spice
 .include ../ip/fd_dpdt.spice
-.param fd_fq=10e9                              ; the tone: coil loss as at 10 GHz (DR7)
 .param ftone=10e9 tstep=4n
 .param p0=-10 p1=4 p2=6 p3=8 p4=9 p5=10 p6=11 p7=12 p8=13 p9=14 p10=15 p11=16 p12=17 p13=18
 .func vemf(p) {sqrt(400*pwr(10, p/10 - 3))}

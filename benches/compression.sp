@@ -5,15 +5,15 @@ FaithfulDelay input 1 dB compression at 10 GHz, code 15
 * fundamental over the available input power; p1db_in_dbm is the available input power where
 * the gain is 1 dB below its value at the lowest level (linear interpolation between levels).
 * Code 15 (01111): L0..L3 = 1, L4 = 0, X3 = 1; every off device at the lane ports sees the
-* full swing. Coils keep their 10 GHz loss in the transient through fd_fq (DR7).
+* full swing. The coils (fixed elements, DR7) have their 10 GHz loss in the transient too.
 .include ../ip/fd_coil.spice
 .include ../ip/fd_clc.spice
 .include ../ip/fd_lines.spice
 .include ../ip/fd_spdt.spice
 .include ../ip/fd_dpdt.spice
+.include ../ip/fd_wire.spice
 .include ../ip/fd_core.spice
 
-.param fd_fq=10e9                              ; the tone: coil loss as at 10 GHz
 .param ftone=10e9 tstep=4n
 * source EMF amplitudes in volts for available powers -10, 0, 2, 4, 5 ... 14 dBm:
 * Pav = Vemf^2/(8*50), Vemf = sqrt(400*10^(P/10 - 3))

@@ -12,8 +12,6 @@ FaithfulDelay idle lanes: the path through an idle delay lane (design review DR5
 .include ../ip/fd_lines.spice
 .include ../ip/fd_spdt.spice
 .include ../ip/fd_dpdt.spice
-.param fd_fq=0
-.option noopiter gminsteps=0 srcsteps=1
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vlo lo 0 0

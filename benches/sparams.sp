@@ -5,18 +5,21 @@ FaithfulDelay S-parameters in all 32 codes, 4.95-18.05 GHz
 * rel_delay_ps, gd_residual_ps, il_max_db, s11_max_db, s22_max_db, amp_rms_db and where each
 * is worst. The logic is not simulated here: the nine controls are set from the code as the
 * holding register sets them (L = D, X_i = D_i ^ D_(i+1)).
+* Before each code's .sp, an .op writes the lowest and highest voltage over the 40 switch
+* bodies (mV) to bodies_codeNN.txt; the post script prints body_min_mv, body_max_mv and
+* body_dev_mv, the larger magnitude over all codes (R3-3: the isolbox diodes' false solution
+* puts bodies near -7.9 V, which no other figure of this bench would show clearly).
 .include ../ip/fd_coil.spice
 .include ../ip/fd_clc.spice
 .include ../ip/fd_lines.spice
 .include ../ip/fd_spdt.spice
 .include ../ip/fd_dpdt.spice
+.include ../ip/fd_wire.spice
 .include ../ip/fd_core.spice
 
-.param fd_fq=0                                 ; coils: Q = 10 at the analysis frequency (DR7)
-* The coils' loss follows hertz, so ngspice re-solves the operating point at every frequency.
-* Plain Newton from zero fails on the isolbox diodes' model; one source step without gmin
-* stepping converges and gives the same S-parameters to 1e-7 (checked against the default).
-.option noopiter gminsteps=0 srcsteps=1
+* The coils are fixed elements (ip/fd_coil.spice, DR7), so ngspice solves the operating point
+* once a code, not at each frequency, by its default path: Newton from the cells' body
+* .nodeset, gmin stepping if that fails. No convergence option is set (docs/failures.md 11).
 .param code=0
 .param d0={floor(code/1)-2*floor(code/2)}  d1={floor(code/2)-2*floor(code/4)}
 .param d2={floor(code/4)-2*floor(code/8)}  d3={floor(code/8)-2*floor(code/16)}
@@ -42,13 +45,22 @@ let k = 0
 while k < 32
   alterparam code = $&k
   reset
-  sp lin 132 4.95e9 18.05e9 0
-  let Rbase = 50
   if k < 10
     set name = code0$&k
   else
     set name = code$&k
   end
+  op
+  let bmin = 1e3*v(xdut.xsin.xsw.b0)
+  let bmax = bmin
+  foreach node xdut.xsin.xsw.b0 xdut.xsin.xsw.b1 xdut.xsin.xsw.b2 xdut.xsin.xsw.b3 xdut.xsout.xsw.b0 xdut.xsout.xsw.b1 xdut.xsout.xsw.b2 xdut.xsout.xsw.b3 xdut.xp0.xsw.bb0 xdut.xp0.xsw.bb1 xdut.xp0.xsw.bb2 xdut.xp0.xsw.bb3 xdut.xp0.xsw.bb4 xdut.xp0.xsw.bb5 xdut.xp0.xsw.bb6 xdut.xp0.xsw.bb7 xdut.xp1.xsw.bb0 xdut.xp1.xsw.bb1 xdut.xp1.xsw.bb2 xdut.xp1.xsw.bb3 xdut.xp1.xsw.bb4 xdut.xp1.xsw.bb5 xdut.xp1.xsw.bb6 xdut.xp1.xsw.bb7 xdut.xp2.xsw.bb0 xdut.xp2.xsw.bb1 xdut.xp2.xsw.bb2 xdut.xp2.xsw.bb3 xdut.xp2.xsw.bb4 xdut.xp2.xsw.bb5 xdut.xp2.xsw.bb6 xdut.xp2.xsw.bb7 xdut.xp3.xsw.bb0 xdut.xp3.xsw.bb1 xdut.xp3.xsw.bb2 xdut.xp3.xsw.bb3 xdut.xp3.xsw.bb4 xdut.xp3.xsw.bb5 xdut.xp3.xsw.bb6 xdut.xp3.xsw.bb7
+    let vb = 1e3*v($node)
+    let bmin = (bmin + vb - abs(bmin - vb))/2
+    let bmax = (bmax + vb + abs(bmax - vb))/2
+  end
+  wrdata bodies_{$name}.txt bmin bmax
+  sp lin 132 4.95e9 18.05e9 0
+  let Rbase = 50
   wrs2p {$name}.s2p
   let k = k + 1
 end

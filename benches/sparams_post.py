@@ -40,6 +40,28 @@ def figures(states) -> list[tuple[str, str]]:
     return out
 
 
+def bodies(run_dir: str) -> list[tuple[str, str]]:
+    """Body-voltage figures (R3-3) from the deck's bodies_codeNN.txt files: ngspice wrdata
+    lines 'index bmin index bmax' in mV, one file per code. Raises ValueError when a code's
+    file is missing or unreadable."""
+    lo = hi = None
+    worst_code, worst = 0, -1.0
+    for code in range(ttd.N_CODES):
+        path = Path(run_dir) / f"bodies_code{code:02d}.txt"
+        if not path.is_file():
+            raise ValueError(f"{path.name} is missing: the body voltages of code {code} were not written")
+        cols = path.read_text().split()
+        if len(cols) != 4:
+            raise ValueError(f"{path.name}: expected 4 columns, read {len(cols)}")
+        bmin, bmax = float(cols[1]), float(cols[3])
+        lo = bmin if lo is None else min(lo, bmin)
+        hi = bmax if hi is None else max(hi, bmax)
+        if max(abs(bmin), abs(bmax)) > worst:
+            worst, worst_code = max(abs(bmin), abs(bmax)), code
+    return [("body_min_mv", f"{lo:.6g}"), ("body_max_mv", f"{hi:.6g}"),
+            ("body_dev_mv", f"{worst:.6g}"), ("body_dev_worst_code", str(worst_code))]
+
+
 def main() -> int:
     run_dir = os.environ.get("SIGNOFF_DIR")
     if not run_dir:
@@ -47,7 +69,7 @@ def main() -> int:
         return 1
     try:
         states = ttd.load_run(run_dir)
-        lines = figures(states)
+        lines = figures(states) + bodies(run_dir)
     except ValueError as exc:                       # TouchstoneError is a ValueError
         print(f"sparams_post.py: {exc}", file=sys.stderr)
         return 1

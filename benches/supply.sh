@@ -20,8 +20,8 @@ FaithfulDelay idle supply current of the RF core
 .include $root/ip/fd_lines.spice
 .include $root/ip/fd_spdt.spice
 .include $root/ip/fd_dpdt.spice
+.include $root/ip/fd_wire.spice
 .include $root/ip/fd_core.spice
-.param fd_fq=0
 .option method=gear
 .include $root/benches/fd_core_at.spice
 .subckt core_at vcc vss code=0

@@ -28,9 +28,9 @@ FaithfulDelay switching time: latch strobe to S21 phase at 5 GHz within 3 degree
 .include ../ip/fd_lines.spice
 .include ../ip/fd_spdt.spice
 .include ../ip/fd_dpdt.spice
+.include ../ip/fd_wire.spice
 .include ../ip/fd_core.spice
 
-.param fd_fq=5e9                               ; the tone: coils keep their 5 GHz loss (DR7)
 .param ftone=5e9 vemf=0.2                      ; 0.2 V EMF: -10 dBm available, small signal
 .option method=gear reltol=1e-4
 

@@ -4,9 +4,9 @@
 # 16, 31 against code 0) is compared with the same change from .ac at 5 GHz.
 #   (a) wholechip_tran.sp: SCLK 50 MHz, LE after each frame; the tone runs from time 0 to the
 #       end. Each code's phase is taken by a DFT over 100 whole cycles (20 ns, 1 ps grid) of
-#       v(rfb) from LE + 25 ns, against the same DFT of the source's EMF. Coils keep their
-#       5 GHz loss (fd_fq = 5e9, DR7).
-#   (b) wholechip_ac.sp: .ac at 5 GHz (fd_fq = 0) of four cores, the controls as sources set
+#       v(rfb) from LE + 25 ns, against the same DFT of the source's EMF. The coils are the
+#       same fixed elements as in (b), so they have their 5 GHz loss here too (DR7).
+#   (b) wholechip_ac.sp: .ac at 5 GHz of four cores, the controls as sources set
 #       as the holding register sets them; phase of V(rfb)/V(source EMF).
 # Phase delay is -phase/omega. A gap is the change from (a) minus the change from (b), from
 # the phase difference wrapped to +-180 degrees (so no branch choice enters it); the changes
@@ -40,6 +40,7 @@ includes=".include $net
 .include $root/ip/fd_lines.spice
 .include $root/ip/fd_spdt.spice
 .include $root/ip/fd_dpdt.spice
+.include $root/ip/fd_wire.spice
 .include $root/ip/fd_core.spice"
 
 # (a) Frame k (codes 0, 1, 16, 31) starts at 5 + 130k ns: SDI holds bit b (MSB first) over
@@ -50,7 +51,6 @@ includes=".include $net
 cat >"$dir/wholechip_tran.sp" <<EOD
 FaithfulDelay whole circuit: fd_ctrl in d_cosim loads 0, 1, 16, 31 while a 5 GHz tone passes
 $includes
-.param fd_fq=5e9
 .option method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
@@ -163,9 +163,6 @@ EOD
 cat >"$dir/wholechip_ac.sp" <<EOD
 FaithfulDelay whole circuit: .ac at 5 GHz in codes 0, 1, 16, 31
 $includes
-.param fd_fq=0
-* as in benches/sparams.sp: one source step without gmin stepping reaches the operating point
-.option noopiter gminsteps=0 srcsteps=1
 .include $root/benches/fd_core_at.spice
 .subckt core_50 src rfb vdd vss code=0
 * one core in a fixed state (benches/fd_core_at.spice) between its own 50 ohm source and load

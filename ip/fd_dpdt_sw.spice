@@ -34,14 +34,14 @@ XM5 a1 g5 vss bb5 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd
 XM6 b0 g6 vss bb6 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
 XM7 b1 g7 vss bb7 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
 * floated bodies, as in fd_spdt_sw
-XI0 bb0 vdd vss isolbox l=7u w=33u
-XI1 bb1 vdd vss isolbox l=7u w=33u
-XI2 bb2 vdd vss isolbox l=7u w=33u
-XI3 bb3 vdd vss isolbox l=7u w=33u
-XI4 bb4 vdd vss isolbox l=7u w=14u
-XI5 bb5 vdd vss isolbox l=7u w=14u
-XI6 bb6 vdd vss isolbox l=7u w=14u
-XI7 bb7 vdd vss isolbox l=7u w=14u
+XI0 bb0 nw0 vss isolbox l=7u w=33u
+XI1 bb1 nw1 vss isolbox l=7u w=33u
+XI2 bb2 nw2 vss isolbox l=7u w=33u
+XI3 bb3 nw3 vss isolbox l=7u w=33u
+XI4 bb4 nw4 vss isolbox l=7u w=14u
+XI5 bb5 nw5 vss isolbox l=7u w=14u
+XI6 bb6 nw6 vss isolbox l=7u w=14u
+XI7 bb7 nw7 vss isolbox l=7u w=14u
 XR0 bb0 vss vss rppd w=0.5u l=19u b=0       ; 10 kohm body ties
 XR1 bb1 vss vss rppd w=0.5u l=19u b=0
 XR2 bb2 vss vss rppd w=0.5u l=19u b=0
@@ -50,6 +50,12 @@ XR4 bb4 vss vss rppd w=0.5u l=19u b=0
 XR5 bb5 vss vss rppd w=0.5u l=19u b=0
 XR6 bb6 vss vss rppd w=0.5u l=19u b=0
 XR7 bb7 vss vss rppd w=0.5u l=19u b=0
-* the isolbox diode model also has a false operating point with the body near -8 V in breakdown
-.nodeset v(bb0)=0 v(bb1)=0 v(bb2)=0 v(bb3)=0 v(bb4)=0 v(bb5)=0 v(bb6)=0 v(bb7)=0
+XRN0 nw0 vdd vss rhigh w=0.5u l=18u b=0       ; 59 kohm: the deep n-well floats at RF, so the p-well junction
+XRN1 nw1 vdd vss rhigh w=0.5u l=18u b=0       ; (about 175 fF for 33 x 7 um) is in series with the deep n-well's
+XRN2 nw2 vdd vss rhigh w=0.5u l=18u b=0       ; junction to the substrate and the body follows the swing (R3-1)
+XRN3 nw3 vdd vss rhigh w=0.5u l=18u b=0
+XRN4 nw4 vdd vss rhigh w=0.5u l=18u b=0
+XRN5 nw5 vdd vss rhigh w=0.5u l=18u b=0
+XRN6 nw6 vdd vss rhigh w=0.5u l=18u b=0
+XRN7 nw7 vdd vss rhigh w=0.5u l=18u b=0
 .ends fd_dpdt_sw

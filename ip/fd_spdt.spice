@@ -4,8 +4,9 @@
 * matched two-port between 50 ohm planes on its active path (composition rule).
 * Needs fd_coil (fd_coil.spice); the cell fd_spdt_sw comes from the sign-off netlist.
 .subckt fd_spdt c t0 t1 sel vdd vss
-XLC c  ci  fd_coil l=150p                   ; common port: ~56 fF a node (cell alone), 120-210 pH swept
-XL0 t0 t0i fd_coil l=150p                   ; throw ports: same, so the block is symmetric
-XL1 t1 t1i fd_coil l=150p
+XLC c  ci  fd_coil l=105p                   ; common port: ~42 fF a node with the deep n-well floated (R3-1);
+*                                           95-135 pH swept: 105 pH flattest, -22.1 dB at ss_hot (docs/failures.md 10)
+XL0 t0 t0i fd_coil l=105p                   ; throw ports: same, so the block is symmetric
+XL1 t1 t1i fd_coil l=105p
 XSW ci t0i t1i sel vdd vss fd_spdt_sw
 .ends fd_spdt

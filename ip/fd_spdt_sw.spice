@@ -2,7 +2,7 @@
 *   sel = 1: c joined to t1, t0 grounded by its shunt; sel = 0: c to t0, t1 grounded.
 * Every RF NMOS is sg13_lv at the minimum 0.13 um length (highest Vt in this kit, which sets
 * compression: an off device with floated gate and body conducts at a peak swing of 2 Vt),
-* with its body floated in an isolbox (p-well in deep n-well, deep n-well to vdd) and tied to
+* with its body floated in an isolbox (p-well in deep n-well, deep n-well to vdd through 59 kohm) and tied to
 * vss through a 10 kohm rppd, and its gate driven through fd_gate_bias (design review DR2).
 * Series devices are single (a path crosses exactly six); no device is stacked here.
 * RF nodes sit at 0 V DC: the shunts and the rppd at c give every lane a DC path to vss.
@@ -12,7 +12,7 @@
 * (z1 = 0.34 um end, z2 = 0.38 um shared diffusion).
 .subckt fd_spdt_sw c t0 t1 sel vdd vss
 * local inverter: selb = NOT sel, so each gate bias (itself inverting) gets the right sense
-XMIN selb sel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimal: drives four 0.3/0.6 um inverter gates
+XMIN selb sel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimal: drives four 1/2 um driver gates (about 16 fF)
 XMIP selb sel vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
 * gate drives (g = NOT in)
 XB0 sel  g0 vdd vss fd_gate_bias           ; series c-t0 on when sel = 0
@@ -26,15 +26,17 @@ XM1 c g1 t1 b1 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u p
 XM2 t0 g2 vss b2 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; grounds the idle throw
 XM3 t1 g3 vss b3 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; same as XM2
 * floated bodies: isolbox sized around each device (about 0.6 um a finger plus 2 um margins)
-XI0 b0 vdd vss isolbox l=7u w=33u
-XI1 b1 vdd vss isolbox l=7u w=33u
-XI2 b2 vdd vss isolbox l=7u w=14u
-XI3 b3 vdd vss isolbox l=7u w=14u
-XR0 b0 vss vss rppd w=0.5u l=19u b=0        ; 10 kohm: body floats above ~1 GHz, settles in ~1 ns
+XI0 b0 nw0 vss isolbox l=7u w=33u
+XI1 b1 nw1 vss isolbox l=7u w=33u
+XI2 b2 nw2 vss isolbox l=7u w=14u
+XI3 b3 nw3 vss isolbox l=7u w=14u
+XR0 b0 vss vss rppd w=0.5u l=19u b=0        ; 10 kohm: the body floats at RF (its few hundred fF are ~100 ohm at 10 GHz) and sits at 0 V DC
 XR1 b1 vss vss rppd w=0.5u l=19u b=0
 XR2 b2 vss vss rppd w=0.5u l=19u b=0
 XR3 b3 vss vss rppd w=0.5u l=19u b=0
 XRC c vss vss rppd w=0.5u l=38u b=0         ; 20 kohm DC return of the active path (0.01 dB at 50 ohm)
-* the isolbox diode model also has a false operating point with the body near -8 V in breakdown
-.nodeset v(b0)=0 v(b1)=0 v(b2)=0 v(b3)=0
+XRN0 nw0 vdd vss rhigh w=0.5u l=18u b=0       ; 59 kohm: the deep n-well floats at RF, so the p-well junction
+XRN1 nw1 vdd vss rhigh w=0.5u l=18u b=0       ; (about 175 fF for 33 x 7 um) is in series with the deep n-well's
+XRN2 nw2 vdd vss rhigh w=0.5u l=18u b=0       ; junction to the substrate and the body follows the swing (R3-1)
+XRN3 nw3 vdd vss rhigh w=0.5u l=18u b=0
 .ends fd_spdt_sw

@@ -1,0 +1,214 @@
+#!/usr/bin/env bash
+# layout/extract.sh CELL...: extract each drawn switch cell with klayout-pex (the 2.5D engine,
+# devices and wiring capacitance, no wire resistance) and write build/extracted/CELL.pex.spice,
+# a plain ngspice subcircuit with the schematic's name and port order: the cell's `extracted`
+# key for signoff, which cannot extract the isolbox with Magic.
+#
+#   in:  build/gds/CELL.gds (layout/switch_cells.py), ip/CELL.spice + ip/fd_gate_bias.spice
+#   out: build/extracted/CELL.pex.spice (generated: do not edit), build/kpex/CELL/ (kpex's run)
+#
+# kpex needs Python 3.12 or later; it is installed from layout/requirements-kpex.txt into
+# build/venv-kpex on the first run only. One thread a run (kpex --threads 1).
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+VENV=build/venv-kpex
+REQS=layout/requirements-kpex.txt
+GDS_DIR=${GDS_DIR:-build/gds}   # where the drawn cells are
+IP_DIR=${IP_DIR:-ip}            # where their schematics are
+
+if [ $# -eq 0 ]; then
+    echo "usage: bash layout/extract.sh CELL..." >&2
+    exit 2
+fi
+
+if ! "$VENV/bin/kpex" --version >/dev/null 2>&1; then
+    python=""
+    for candidate in /usr/bin/python3 /root/.pyenv/versions/3.12.1/bin/python python3.13 python3.12 python3; do
+        if command -v "$candidate" >/dev/null 2>&1 &&
+           "$candidate" -c 'import sys; sys.exit(sys.version_info < (3, 12))' 2>/dev/null; then
+            python=$(command -v "$candidate")
+            break
+        fi
+    done
+    if [ -z "$python" ]; then
+        echo "extract.sh: klayout-pex needs Python 3.12 or later, and none was found" >&2
+        exit 1
+    fi
+    echo "extract.sh: installing klayout-pex into $VENV with $python"
+    rm -rf "$VENV"
+    "$python" -m venv "$VENV"
+    "$VENV/bin/pip" install --quiet -r "$REQS"
+fi
+
+mkdir -p build/extracted build/kpex
+
+for cell in "$@"; do
+    gds=$GDS_DIR/$cell.gds
+    if [ ! -f "$gds" ]; then
+        echo "extract.sh: $gds not found (make layout draws it)" >&2
+        exit 1
+    fi
+    # kpex's LVS reads one schematic file: the cell and the gate drive it instantiates.
+    schematic=build/kpex/$cell.schematic.spice
+    cat "$IP_DIR/$cell.spice" "$IP_DIR/fd_gate_bias.spice" > "$schematic"
+    out=build/kpex/$cell
+    rm -rf "$out"
+    start=$(date +%s)
+    if ! "$VENV/bin/kpex" extract --pdk ihp_sg13g2 --2.5D --gds "$gds" --cell "$cell" \
+            --schematic "$schematic" --out-dir "$out" --threads 1 > "$out.log" 2>&1; then
+        echo "extract.sh: kpex failed on $cell; see $out.log" >&2
+        tail -n 20 "$out.log" >&2
+        exit 1
+    fi
+    seconds=$(( $(date +%s) - start ))
+    netlist=$(ls "$out"/*__"$cell"/"$cell"_k25d_pex_netlist.spice 2>/dev/null | head -n 1 || true)
+    if [ -z "$netlist" ]; then
+        echo "extract.sh: kpex wrote no netlist for $cell; see $out.log" >&2
+        exit 1
+    fi
+    # kpex's own LVS (its copy of the kit's deck) reads no devices from this schematic and sees the
+    # ptap1 ties as devices, so it does not match; kpex extracts from the layout's connectivity
+    # all the same. signoff's pex check compares the
+    # netlist written below with the schematic.
+    if grep -q "Netlists don't match" "$out"/*__"$cell"/*_lvs.log 2>/dev/null; then
+        lvs="kpex's own LVS: no match (expected; signoff's pex check compares with the schematic)"
+    else
+        lvs="kpex's LVS: match"
+    fi
+    "$VENV/bin/python" - "$netlist" "$IP_DIR/$cell.spice" "$cell" "build/extracted/$cell.pex.spice" "$gds" <<'EOF'
+"""kpex's netlist as the cell's extracted subcircuit.
+
+The kit's ptap1 and ntap1 are well and substrate ties: their two nets become one, as in the
+schematic (and as signoff's compare reads them). The substrate (sub!, VSUBS) is vss, the net of
+the cell's substrate taps. Nets and devices are renamed without '$', which ngspice reads as a
+comment; capacitors between the same two nets are summed. A net held by capacitors alone (an
+unconnected piece of metal) gets 1 Tohm to vss, so that ngspice has a DC path.
+"""
+import re
+import sys
+from collections import defaultdict
+from importlib.metadata import version
+
+source, schematic, cell, target, gds = sys.argv[1:]
+SUBSTRATE = ("sub!", "vsubs")
+TIES = ("ptap1", "ntap1")
+
+
+def cards(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_line(lines, name):
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return words[2:]
+    sys.exit(f"extract.sh: no .subckt {name} in {source if lines is extracted else schematic}")
+
+
+extracted = cards(open(source).read())
+ports = subckt_line(cards(open(schematic).read()), cell)
+found = subckt_line(extracted, cell)
+if "vss" not in [port.lower() for port in ports]:
+    sys.exit(f"extract.sh: {cell} has no port vss for the substrate")
+
+parent = {}
+
+
+def find(net):
+    while net in parent:
+        net = parent[net]
+    return net
+
+
+def rank(net):
+    """Which name a joined net keeps: a schematic port, then a label, then kpex's own."""
+    plain = net.lower()
+    return (plain not in [port.lower() for port in ports], plain.startswith("$") or plain.startswith("\\$"), plain)
+
+
+def join(a, b):
+    a, b = find(a), find(b)
+    if a != b:
+        keep, drop = sorted((a, b), key=rank)
+        parent[drop] = keep
+
+
+devices, capacitors = [], []
+for line in extracted:
+    words = line.split()
+    head = words[0]
+    if head.startswith("."):
+        continue
+    if head[0] in "Cc":
+        farads = words[3].lower()
+        scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}.get(farads[-1], 1)
+        capacitors.append((words[1], words[2], float(farads.rstrip("fapn")) * scale))
+    elif head[0] in "Xx":
+        params = [word for word in words[1:] if "=" in word]
+        nodes_model = [word for word in words[1:] if "=" not in word]
+        *nodes, model = nodes_model
+        if model.lower() in TIES:
+            join(*nodes[:2])
+        else:
+            devices.append((head, nodes, model, params))
+    else:
+        sys.exit(f"extract.sh: cannot read '{line[:80]}' in {source}")
+
+vss = next(port for port in ports if port.lower() == "vss")
+for net in found + [n for _, nodes, _, _ in devices for n in nodes] + [n for a, b, _ in capacitors for n in (a, b)]:
+    if net.lower() in SUBSTRATE:
+        join(net, vss)
+
+renamed = {}
+
+
+def name(net):
+    net = find(net)
+    for port in ports:
+        if port.lower() == net.lower():
+            return port
+    if net not in renamed:
+        renamed[net] = re.sub(r"[^\w!\[\]]", "_", net.replace("\\", "").replace("$", "n_"))
+    return renamed[net]
+
+
+missing = [port for port in ports if port.lower() not in {name(net).lower() for net in found}]
+if missing:
+    sys.exit(f"extract.sh: the layout of {cell} has no label for the port(s) {' '.join(missing)}")
+
+letters = {"sg13": "M", "rppd": "R", "rhigh": "R", "rsil": "R", "isolbox": "I"}
+lines = []
+for n, (head, nodes, model, params) in enumerate(devices, 1):
+    letter = next((value for key, value in letters.items() if model.lower().startswith(key)), "D")
+    lines.append(" ".join([f"X{letter}{n}", *map(name, nodes), model, *params]))
+
+summed = defaultdict(float)
+for a, b, farads in capacitors:
+    a, b = sorted((name(a), name(b)))
+    if a != b and farads > 0:
+        summed[a, b] += farads
+lines += [f"C{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(summed.items()), 1)]
+
+held = {name(net) for _, nodes, _, _ in devices for net in nodes} | set(ports)
+loose = sorted({net for pair in summed for net in pair} - held)
+lines += [f"Rfloat{n} {net} {vss} 1e12" for n, net in enumerate(loose, 1)]
+
+total = sum(summed.values())
+head = [f"* {cell}: extracted from {gds} by klayout-pex {version('klayout-pex')} (2.5D engine: devices and",
+        f"* wiring capacitance, no wire resistance), {len(devices)} devices, {len(summed)} capacitors, {total * 1e15:.1f} fF.",
+        "* Generated by layout/extract.sh from kpex's netlist: do not edit. Well and substrate ties (ptap1,",
+        "* ntap1) are joined as wires, the substrate is vss; floating metal has 1 Tohm to vss.",
+        f".subckt {cell} {' '.join(ports)}"]
+open(target, "w").write("\n".join(head + lines + [f".ends {cell}", ""]))
+print(f"{cell}: {len(devices)} devices, {len(summed)} capacitors, {total * 1e15:.1f} fF of wiring, {len(loose)} floating nets -> {target}")
+EOF
+    echo "$cell: kpex took ${seconds} s; $lvs"
+done

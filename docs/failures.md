@@ -82,3 +82,30 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   about 17 minutes a corner, beside 30 mismatch samples of the 32-code S-parameter bench.
 - **Fix:** none yet (listed first so that it starts first); open as `ci_time` in
   signoff/pending.
+
+## 10. No RL ladder held the coil's Q and inductance within 1%
+- **Seen:** the fixed-element coil model (DR7), L0 + Rdc + three parallel R-L sections fitted to
+  Q = 10 and Im Z/w = l over 4.9-18.1 GHz, reached 2.57% on both at best
+  (`python3 benches/coil_fit.py`, "best without C"); the requirement is 1%.
+- **Cause:** in an RL one-port, Im Z/w falls with frequency wherever Re Z rises: each
+  section's inductance drops out as its loss comes in. A loss that grows as w over a 3.7:1
+  band at Q = 10 costs more than 2% of L.
+- **Fix:** C1 = 43.7 fF across the 156.25 pH coil (resonance 61 GHz, as a coil's own winding
+  capacitance): 0.90% on both. d(Im Z)/dw, which sets group delay, is not held (-2.7% to +11%,
+  same script): at tt the CLC unit's delay went from 3.139 to 3.104 ps (`signoff sim
+  signoff/faithfuldelay.toml blocks --corner tt --samples 0`, each model) and the relative
+  delay from 97.38 to 96.30 ps (`... sparams --corner tt --samples 0`).
+
+## 11. The blocks operating point failed with one source step
+- **Seen:** `blocks` at tt on the work tree of 2026-12-22, with the switch cells under edit:
+  "source stepping failed", then "Transient op failed, timestep too small", and no figure;
+  the same with the former coil model.
+- **Cause:** `.option noopiter gminsteps=0 srcsteps=1` skips plain Newton and leaves a single
+  source step as the only way to the operating point. It was set because the coils re-solved
+  the operating point at each frequency (entry 2), which the fixed-element coil no longer does.
+- **Fix:** the option is gone from sparams, blocks, idle_lane and wholechip's .ac deck, and
+  ngspice takes its default path. With the committed cells plain Newton converges at once
+  (the bodies' .nodeset, entry 1), the figures are those with the option to the last printed
+  digit (blocks, idle_lane, codes 0 and 31 of sparams, wholechip's .ac phases, at tt), and
+  `sparams` takes 13 to 15 s a corner at tt in place of 4 min 48 s. With the cells under
+  edit, gmin stepping converges in each code (sparams: 69 s at tt).
