@@ -4,18 +4,20 @@
 #   make test   extraction tests (pytest), the drawn switch cells, then the sign-off run of
 #               every bench and corner
 #   make layout the switch cells' GDS (layout/switch_cells.py, with the kit's PCells from
-#               KLAYOUT_PATH, by default the kit's) and their klayout-pex netlists
-#               (layout/extract.sh: build/extracted/CELL.pex.spice)
+#               KLAYOUT_PATH, by default the kit's), their klayout-pex netlists
+#               (layout/extract.sh: build/extracted/CELL.pex.spice) and their LVS against the
+#               schematics with the kit's deck (layout/lvs.sh)
 #   make logic  the control logic's bench alone
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CONFIG  := signoff/faithfuldelay.toml
+CELLS   := signoff/fd_spdt_sw.toml signoff/fd_dpdt_sw.toml
 SIMDIR  := build/sim
 
 .PHONY: sim test pytest layout signoff logic clean
 
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0 --out $(SIMDIR)
 	$(PYTHON) benches/state_table.py $(SIMDIR)/spec/sparams/tt docs/sim tt
 
@@ -27,9 +29,11 @@ pytest:
 layout:
 	KLAYOUT_PATH=$${KLAYOUT_PATH:-$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout} $(PYTHON_EXE) layout/switch_cells.py
 	bash layout/extract.sh fd_spdt_sw fd_dpdt_sw
+	bash layout/lvs.sh fd_spdt_sw fd_dpdt_sw
 
+# Every configuration runs, and the target fails if any of them does.
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for c in $(CELLS) $(CONFIG); do $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 logic:
 	bash benches/logic.sh

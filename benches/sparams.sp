@@ -18,8 +18,8 @@ FaithfulDelay S-parameters in all 32 codes, 4.95-18.05 GHz
 .include ../ip/fd_core.spice
 
 * The coils are fixed elements (ip/fd_coil.spice, DR7), so ngspice solves the operating point
-* once a code, not at each frequency, by its default path: Newton from the cells' body
-* .nodeset, gmin stepping if that fails. No convergence option is set (docs/failures.md 11).
+* once a code, not at each frequency, by its default path: Newton, gmin stepping if that
+* fails. No convergence option and no .nodeset is set (docs/failures.md 11 and 12).
 .param code=0
 .param d0={floor(code/1)-2*floor(code/2)}  d1={floor(code/2)-2*floor(code/4)}
 .param d2={floor(code/4)-2*floor(code/8)}  d3={floor(code/8)-2*floor(code/16)}

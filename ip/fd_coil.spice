@@ -12,9 +12,9 @@
 * it back up at the top of the band. q other than 10 scales the three sections by 10/q and
 * keeps L0 + the sections' inductance; not fitted (Q and L within 2.4% at q = 8 and 12).
 * Not fitted either: d(Im Z)/dw, which sets a delay line's group delay, is -2.7% to +11% off l
-* (8 and 18.1 GHz): the CLC unit's group delay at 10 GHz is 3.104 ps, against 3.139 ps with
+* (8 and 18.1 GHz): the CLC unit's group delay at 10 GHz was 3.104 ps, against 3.139 ps with
 * the former R = rdc + 2 pi hertz l/q (`signoff sim signoff/faithfuldelay.toml blocks --corner
-* tt`, each model).
+* tt`, each model); fd_clc is lengthened 1.1% for it (DR6).
 * Values in comments are for the 156.25 pH unit coil.
 .subckt fd_coil p n l=156.25p q=10
 L0 p m1 {l*(1 - 10/q*0.1346)}     ; 135.2 pH; the sections and C1 make up l in the band

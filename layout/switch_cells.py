@@ -7,8 +7,8 @@
 # The schematics are ip/fd_spdt_sw.spice and ip/fd_dpdt_sw.spice (with ip/fd_gate_bias.spice).
 #
 # Each RF NMOS sits in a row: its isolbox (33 x 7 um series, 14 x 7 um shunt) with the fingers
-# horizontal, source strips up and drain strips down on Metal1-Metal3 into bus bands of
-# Metal3-TopMetal1 between the rows; gate, body and deep n-well leave the box on the right on
+# horizontal, sources up and drains down (Metal1 over the diffusion, Metal2 beyond) into bands of
+# Metal5-TopMetal1 between the rows; gate, body and deep n-well leave the box on the right on
 # Metal2 into the row's bias: gate rppd (7.5 um), body rppd (19 um), rhigh (18 um) and the
 # 1/2 um gate-drive inverter. vss and vdd run as vertical Metal3 rails, control inputs as
 # vertical Metal3 lines; the Metal4 layer carries the lines that cross other devices.
@@ -87,8 +87,15 @@ class Cell:
     def vline(self, lay, x, y1, y2, t, w=0.3):
         self.box(lay, x - w / 2, min(y1, y2), x + w / 2, max(y1, y2), t)
 
-    def bus(self, x1, x2, y1, y2, t, top='tm1'):
-        """RF bus band: Metal3, Metal4, Metal5 and TopMetal1 tied by via arrays."""
+    def bus(self, x1, x2, y1, y2, t, top='tm1', rf=False):
+        """Bus band: Metal3, Metal4, Metal5 and TopMetal1 tied by via arrays; a band over the
+        strips' ends (rf=True) is Metal5 and TopMetal1 alone, Metal5 7.5 um over the substrate
+        where Metal3 is 3.9 um, and the strips reach it through via stacks (band_stack)."""
+        if rf:
+            self.box('m5', x1, y1, x2, y2, t)
+            self.box('tm1', x1, y1, x2, y2, t)
+            self.vias('tv1', x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42, t, 0.42, 0.54)
+            return
         for m in ('m3', 'm4', 'm5'):
             self.box(m, x1, y1, x2, y2, t)
         self.vias('v3', x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, t, 0.19, 0.32)   # V3.b1: 0.29 in arrays
@@ -133,22 +140,40 @@ class Cell:
         xr = lbox - 2 * RING + 0.54
         self.via1(xr, YN, t)
         self.hline('m2', xr - 0.15, exit_x, YN, t)
-        # source/drain strips: Metal1-Metal3 (0.26 um) over the diffusion, Metal3 (0.30 um, the
-        # 0.21 um minimum space at the 0.51 um pitch) on into the bands, 2 to 3 um long; a
-        # 48-finger device shares the 20 mA rms of a +10 dBm signal over 24 or 25 strips,
-        # about 0.8 mA rms each (16-finger shunts: 8 or 9 strips, 2.4 mA rms when on)
+        # source/drain strips: over the diffusion only the PCell's own 0.16 um Metal1 columns,
+        # so that a source and a drain strip face each other on one layer (a first cut with
+        # Metal1-Metal3 over the diffusion put 34 fF between the two sides of a 120 um device,
+        # docs/failures.md 13). Sources (even columns) leave upwards: Metal1 on to a pad above
+        # the diffusion, Metal2 over the ring into the upper band; drains (odd) drop to Metal2
+        # at the diffusion's lower end and run down over the gate bar into the lower band.
+        # Two vias at each step; a 48-finger device shares the 20 mA rms of a +10 dBm signal
+        # over 24 or 25 strips, about 0.8 mA rms each (16-finger shunts: 2.4 mA rms when on).
         for k in range(ng + 1):
             cx = XD + 0.15 + k * PITCH
-            self.box('m1', cx - 0.13, AY0, cx + 0.13, AY1, t)
-            self.box('m2', cx - 0.13, AY0, cx + 0.13, AY1, t)
-            for j in range(5):
-                y = AY0 + 0.25 + j * 0.45
-                self.box('v1', cx - 0.095, y - 0.095, cx + 0.095, y + 0.095, t)
-                self.box('v2', cx - 0.095, y - 0.095, cx + 0.095, y + 0.095, t)
             if k % 2 == 0:
-                self.box('m3', cx - 0.15, AY0, cx + 0.15, UP[0] + 0.8, t)
+                self.box('m1', cx - 0.08, AY1 - 0.1, cx + 0.08, 3.95, t)
+                self.box('m1', cx - 0.13, 3.95, cx + 0.13, 4.66, t)
+                for y in (4.1, 4.51):
+                    self.via1(cx, y, t)
+                self.box('m2', cx - 0.13, 3.95, cx + 0.13, UP[0] + 2.65, t)
+                self.band_stack(cx, UP[0], 1, t)
             else:
-                self.box('m3', cx - 0.15, DN[1] - 0.8, cx + 0.15, AY1, t)
+                self.box('m1', cx - 0.13, AY0, cx + 0.13, AY0 + 0.86, t)
+                for y in (AY0 + 0.2, AY0 + 0.61):
+                    self.via1(cx, y, t)
+                self.box('m2', cx - 0.13, DN[1] - 2.65, cx + 0.13, AY0 + 0.86, t)
+                self.band_stack(cx, DN[1], -1, t)
+
+    def band_stack(self, cx, y0, sense, t):
+        """Via stack from a Metal2 strip up to its Metal5 band (3 um, from y0 in the sense +1
+        up, -1 down): Metal3 and Metal4 strips, four vias a level at 0.42 um."""
+        y = lambda d: y0 + sense * d
+        lo, hi = sorted((y(0.45), y(2.55)))
+        for m in ('m3', 'm4'):
+            self.box(m, cx - 0.13, lo, cx + 0.13, hi, t)
+        for d in (0.6, 1.02, 1.98, 2.4):
+            for v in ('v2', 'v3', 'v4'):
+                self.box(v, cx - 0.095, y(d) - 0.095, cx + 0.095, y(d) + 0.095, t)
 
     # ---------------------------------------------------------------- gate drive and ties
     def res(self, model, length, x, y, t):
@@ -236,16 +261,17 @@ def spdt(ly):
     t0 = pya.DCplxTrans()
     for n in ('t0', 'c', 't1'):
         y1, y2 = bands[n]
-        c.bus(xl, ser - RING, y1, y2, t0)          # 3 um wide bands: 20 mA rms is well under their limit
+        c.bus(xl, ser - RING, y1, y2, t0, rf=True)  # 3 um of Metal5-TopMetal1: 20 mA rms is well under its limit
         c.label('tm1', n, xl + 0.8, (y1 + y2) / 2)
     for n in ('vssA', 'vssD'):                     # shunt sources: band on to the vss rail
         y1, y2 = bands[n]
-        c.bus(xl, shu, y1, y2, t0)
-        c.bus(shu, xvss + 0.5, y1, y2, t0, top='m5')
+        c.bus(xl, shu, y1, y2, t0, rf=True)        # over the strips' stacks: Metal5-TopMetal1 alone
+        c.bus(shu, xvss + 0.5, y1, y2, t0, top='m5')   # joined on Metal5
     # 20 kohm DC return of c, under the c band
     yc = (bands['c'][0] + bands['c'][1]) / 2
-    cl, cr = c.res('rppd', 38, -3.6, yc, t0)
-    c.stack(cl, yc, t0, 3)
+    cl, cr = c.res('rppd', 38, -3.3, yc, t0)
+    c.stack(cl, yc, t0, 4)
+    c.box('v4', cl - 0.095, yc - 0.095, cl + 0.095, yc + 0.095, t0)
     c.via1(cr, yc, t0)
     c.hline('m2', cr - 0.15, xvss + 0.3, yc, t0)
     c.via2(xvss, yc, t0)
@@ -346,18 +372,18 @@ def dpdt(ly):
             c.bias(rt, xr2, xb['vss'], xb['vdd'], xb[inp], xib)
         for n, y in (('g', YG), ('bb', YB), ('nw', YN)):
             c.label('m2', '%s%d' % (n, i), lb - RING + 0.4, y, t)
-    # RF bands: 3 um of Metal3-TopMetal1 (20 mA rms is far under their limit)
+    # RF bands: 3 um of Metal5-TopMetal1 (20 mA rms is far under their limit)
     yb = lambda y0, up: (y0 + UP[0], y0 + UP[1]) if up else (y0 + DN[0], y0 + DN[1])
     a1x, a2x = -RING, mir(-RING)                   # a0, a1 and vss bands, symmetric
     for n, (y1, y2) in (('a0', yb(30, False)), ('a1', yb(0, True))):
-        c.bus(a1x, a2x, y1, y2, t0)
+        c.bus(a1x, a2x, y1, y2, t0, rf=True)
         c.label('tm1', n, xm, (y1 + y2) / 2)
-    for y1, y2 in (yb(40, True), yb(20, False)):   # vss bands, on to rail A below TopMetal1
-        c.bus(a1x, a2x, y1, y2, t0)
-        c.bus(a2x, xa['vss'] + 0.5, y1, y2, t0, top='m5')
+    for y1, y2 in (yb(40, True), yb(20, False)):   # vss bands, Metal5-TopMetal1 over the stacks,
+        c.bus(a1x, a2x, y1, y2, t0, rf=True)       # then Metal3-Metal5 on to rail A, under the
+        c.bus(a2x, xa['vss'] + 0.5, y1, y2, t0, top='m5')   # b1 strap, joined on Metal5
     for y1, y2 in (yb(40, False), yb(0, False)):   # b0 | b1 bands
-        c.bus(ls[0], bend, y1, y2, t0)
-        c.bus(mir(bend), rs[1], y1, y2, t0)
+        c.bus(ls[0], bend, y1, y2, t0, rf=True)
+        c.bus(mir(bend), rs[1], y1, y2, t0, rf=True)
     ylo, yhi = yb(0, False)[0], yb(40, True)[1]
     c.box('tm1', ls[0], ylo, ls[1], yb(40, False)[1], t0)
     c.box('tm1', rs[0], ylo, rs[1], yb(40, False)[1], t0)

@@ -3,8 +3,8 @@
 The sparams bench writes one two-port Touchstone file per delay code (code00.s2p ..
 code31.s2p, ngspice `wrs2p`: `# Hz S RI R 50`) on a linear sweep of 132 points, 100 MHz
 apart, from 4.95 to 18.05 GHz, so that group delay can be taken by central difference over
-+-50 MHz at every midpoint from 5.0 to 18.0 GHz (each .sp point re-solves the operating point,
-because the coils' loss follows `hertz`, so the sweep is kept to what the figures need). scikit-rf reads the files; each file is also checked here
++-50 MHz at every midpoint from 5.0 to 18.0 GHz (the sweep is kept to what the figures need).
+scikit-rf reads the files; each file is also checked here
 row by row, because scikit-rf alone accepts a file cut short at a row boundary.
 
 Definitions (the specification's rows, with the architecture's precision):
