@@ -206,8 +206,16 @@ def figures(stdout: str) -> dict[str, float]:
     return {m[1]: float(m[2]) for m in re.finditer(r"^(\w+) = (\S+)$", stdout, re.M)}
 
 
+def write_bodies(folder, low_mv=0.0, high_mv=0.0, code_high=None):
+    """The deck's bodies_codeNN.txt files (ngspice wrdata: index, lowest, index, highest in mV)."""
+    for code in range(32):
+        high = high_mv if code_high in (None, code) else 0.0
+        (folder / f"bodies_code{code:02d}.txt").write_text(f" 1.0 {low_mv:.6e} 1.0 {high:.6e}\n")
+
+
 def test_post_script_on_ideal_lines(tmp_path):
     write_run(tmp_path, ideal_delays())
+    write_bodies(tmp_path)
     run = run_script(["benches/sparams_post.py"], SIGNOFF_DIR=str(tmp_path))
     assert run.returncode == 0, run.stderr
     fig = figures(run.stdout)
@@ -227,6 +235,25 @@ def test_post_script_fails_on_missing_file(tmp_path):
     run = run_script(["benches/sparams_post.py"], SIGNOFF_DIR=str(tmp_path))
     assert run.returncode != 0
     assert "code31.s2p" in run.stderr
+    assert "rel_delay_ps" not in run.stdout
+
+
+def test_post_script_body_voltages(tmp_path):
+    """R3-3: the largest |body voltage| over the codes, and the code where it is."""
+    write_run(tmp_path, ideal_delays())
+    write_bodies(tmp_path, low_mv=-0.001, high_mv=-7900.0, code_high=21)
+    fig = figures(run_script(["benches/sparams_post.py"], SIGNOFF_DIR=str(tmp_path)).stdout)
+    assert fig["body_dev_mv"] == pytest.approx(7900.0)
+    assert fig["body_dev_worst_code"] == 21
+    assert fig["body_min_mv"] == pytest.approx(-0.001)
+
+
+def test_post_script_fails_on_missing_body_file(tmp_path):
+    write_run(tmp_path, ideal_delays())
+    write_bodies(tmp_path)
+    (tmp_path / "bodies_code07.txt").unlink()
+    run = run_script(["benches/sparams_post.py"], SIGNOFF_DIR=str(tmp_path))
+    assert run.returncode != 0 and "bodies_code07.txt" in run.stderr
     assert "rel_delay_ps" not in run.stdout
 
 
