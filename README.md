@@ -18,42 +18,59 @@ SCLK SDI LE RST_N ─┤fd_ctrl: 5-bit shift register, 9-bit holding register on
 
 ## Results
 
-Every figure is **schematic** (transistors and kit devices, ideal coils; no layout is drawn
-yet, so nothing is extracted) and comes from the run `signoff run signoff/faithfuldelay.toml`
-of 2026-12-22 on this project's commit of that date (five corners, 30 mismatch samples),
-copied from its `spec/values.csv`. The specification asks the S-parameter rows on the
-extracted netlist: they are open until the layout exists (see `signoff/pending`).
+Every figure names its run. **Extracted** (the signed-off view): both switch cells drawn
+(`layout/switch_cells.py`) and extracted with klayout-pex (devices and wiring capacitance;
+`layout/extract.sh`), placed back between the lumped coils and lines; from the full run
+`make test` of 2026-12-23 on this project's commit of that date (`signoff run` of the three
+configurations, five corners, 30 mismatch samples), copied from
+`build/signoff/faithfuldelay/spec/values.csv`. **Schematic**: the same circuit with the
+schematic cells and the coils tuned for them (105 pH SPDT, 190 pH DPDT, 156.25 pH unit),
+`signoff sim signoff/faithfuldelay.toml sparams --corner C --schematic` of 2026-12-22, the
+S-parameter rows only. The coils are now tuned for the drawn cells (150 and 340 pH); the
+schematic cells with those coils are not the design's view (they miss S11 by 0.06 dB at
+ss_cold, the same command of 2026-12-23).
 
-| row | limit | tt | worst corner | marked |
-|---|---|---|---|---|
-| relative group delay at 10 GHz, code 31 against code 0 | >= 90 ps | 97.38 ps | 92.46 ps (ff_cold) | schematic |
-| group-delay residual, RMS over 32 states, worst frequency | <= 1.5 ps | 0.518 ps | 1.06 ps (ss_hot) | schematic |
-| insertion loss, any state, 5-18 GHz | <= 18 dB | 11.01 dB | 12.62 dB (ss_hot) | schematic |
-| S11, any state, 5-18 GHz | <= -10 dB | -14.9 dB | -12.7 dB (ss_hot) | schematic |
-| S22, any state, 5-18 GHz | <= -10 dB | -15.39 dB | -13.93 dB (ss_hot) | schematic |
-| input P1dB at 10 GHz, code 15 | >= +5 dBm | 9.85 dBm | 6.67 dBm (ff_hot) | schematic |
-| latch strobe to S21 phase within 3 degrees at 5 GHz | <= 10 ns | 3.005 ns | 3.76 ns (ss_cold) | schematic |
-| supply current (tt, 27 C only) | <= 1 uA | 0.063 uA | (tt only) | schematic |
-| whole-circuit tone: phase-delay change against .ac | <= 1 ps | 0.0442 ps | 0.0486 ps (ss_hot) | schematic |
-| RMS amplitude error (stretch) | <= 2 dB | 1.46 dB | 1.54 dB (ss_hot) | schematic |
-| model against transistors, group delay at 10 GHz | <= 0.5 ps | not built (model, third step) | | pending |
+| row | limit | schematic tt | schematic worst | extracted tt | extracted worst | marked |
+|---|---|---|---|---|---|---|
+| relative group delay at 10 GHz, code 31 against code 0 | >= 90 ps | 96.57 ps | 91.70 ps (ff_cold) | 98.11 ps | 92.89 ps (ff_cold) | extracted |
+| group-delay residual, RMS over 32 states, worst frequency | <= 1.5 ps | 0.455 ps | 1.117 ps (ss_hot) | 0.721 ps | 1.126 ps (ff_hot) | extracted |
+| insertion loss, any state, 5-18 GHz | <= 18 dB | 10.69 dB | 12.35 dB (ss_hot) | 13.81 dB | 15.60 dB (ss_hot) | extracted |
+| S11, any state, 5-18 GHz | <= -10 dB | -16.03 dB | -13.48 dB (ss_hot) | -16.09 dB | -13.62 dB (ss_hot) | extracted |
+| S22, any state, 5-18 GHz | <= -10 dB | -16.04 dB | -13.50 dB (ss_hot) | -17.86 dB | -15.49 dB (ff_hot) | extracted |
+| input P1dB at 10 GHz, code 15 (specified on the schematic) | >= +5 dBm | | | 10.44 dBm | 6.92 dBm (ff_hot) | extracted |
+| latch strobe to S21 phase within 3 degrees at 5 GHz | <= 10 ns | | | 2.634 ns | 3.042 ns (ss_cold) | extracted |
+| supply current (tt, 27 C only) | <= 1 uA | | | 0.0653 uA | (tt only) | extracted |
+| whole-circuit tone: phase-delay change against .ac | <= 1 ps | | | 0.0572 ps | 0.0672 ps (ss_hot) | extracted |
+| RMS amplitude error (stretch) | <= 2 dB | 1.452 dB | 1.521 dB (ss_hot, ss_cold) | 1.551 dB | 1.640 dB (ss_hot) | extracted |
+| model against transistors, group delay at 10 GHz | <= 0.5 ps | | | not built (model, third step) | | pending |
 
-Mismatch, 30 seeded samples at tt (same run): relative delay 97.35-97.43 ps, residual at most
-0.529 ps, loss at most 11.03 dB, S11 at most -14.87 dB, S22 at most -15.35 dB: all within the
-limits. The state table and group-delay plot of the main job are in `docs/sim/`
-(made by `make sim`).
-
+Mismatch, 30 seeded samples at tt, extracted (full run): relative delay 98.09-98.14 ps, residual at
+most 0.730 ps, loss at most 13.83 dB, S11 at most -16.04 dB, S22 at most -17.79 dB: all within
+the limits. Every row of the specification but the model's is met extracted at every corner.
+The bodies sit at +69 to +117 nV at every operating point of every corner (rows
+`chain_body_voltage`, `spdt_body_voltage`, `dpdt_body_voltage`, limit 50 mV; full run).
+Budget rows of the blocks that the drawn DPDT misses (return loss, loss at 18 GHz, node
+capacitance, P1dB at ff_hot), the gate time constant at ss_hot and the idle 8-unit lane are
+open in `signoff/pending` with their figures. The state table and group-delay plot of the main
+job are in `docs/sim/` (made by `make sim`, extracted cells, tt).
 
 ## Set-up and use
 
-The machine needs ngspice 45, Icarus Verilog, Yosys, OpenSTA, the IHP SG13G2 kit under
-`$PDK_ROOT`, and **`signoff`**, the project's sign-off command, which this project needs and
-does not contain. Python packages: `python3 -m pip install -r requirements.txt`.
+The machine needs ngspice 45, Icarus Verilog, Yosys, OpenSTA, KLayout (with its Python module at
+`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.13 with venv (`/usr/bin/python3`,
+for klayout-pex, which `layout/extract.sh` installs into `build/venv-kpex` from
+`layout/requirements-kpex.txt`), and **`signoff`**, the project's sign-off command, which this
+project needs and does not contain. Python packages: `python3 -m pip install -r requirements.txt`.
 
-- `make sim` — the main job: the S-parameter bench at typical (32 codes, 4.95-18.05 GHz),
-  its figures, the state table `docs/sim/state_table.md` and the plot `docs/sim/group_delay.png`.
-- `make test` — the tests: pytest on the extraction module, then `signoff run
-  signoff/faithfuldelay.toml` (every bench at the five corners and 30 mismatch samples).
+- `make sim` — the main job: draws and extracts the switch cells (`make layout`), then the
+  S-parameter bench at typical (32 codes, 4.95-18.05 GHz) on them, its figures, the state table
+  `docs/sim/state_table.md` and the plot `docs/sim/group_delay.png`. The 32 Touchstone files
+  land in `build/sim/spec/sparams/tt/`.
+- `make test` — the tests: pytest on the extraction module, `make layout` (GDS, klayout-pex
+  netlists, LVS of both cells on the kit's deck), then `signoff run` of
+  `signoff/fd_spdt_sw.toml`, `signoff/fd_dpdt_sw.toml` (each drawn cell alone: DRC, LVS,
+  extraction, its block's return loss at five corners) and `signoff/faithfuldelay.toml`
+  (every bench at the five corners and 30 mismatch samples, on the extracted cells).
 
 `signoff run` ends with one verdict line. **Only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN`
 means every failure is on the list of open items, `signoff/pending`, which CI prints.
@@ -62,12 +79,61 @@ means every failure is on the list of open items, `signoff/pending`, which CI pr
 
 | where | what |
 |---|---|
-| `ip/` | one block a file: fd_coil (lumped coil, Q = 10), fd_clc (CLC unit), fd_lines, fd_gate_bias, the drawn leaves fd_spdt_sw and fd_dpdt_sw, the blocks fd_spdt and fd_dpdt (cells with their matching coils), fd_core (the chain) |
+| `ip/` | one block a file: fd_coil (lumped coil, Q = 10), fd_clc (CLC unit), fd_lines, fd_wire (a lane wire of the floorplan), fd_gate_bias, the drawn leaves fd_spdt_sw and fd_dpdt_sw, the blocks fd_spdt and fd_dpdt (cells with their matching coils), fd_core (the chain) |
+| `layout/` | switch_cells.py (KLayout script: the two drawn cells from the kit's PCells, and their PNGs), extract.sh (klayout-pex extraction), lvs.sh with kit_lvs_isolbox_tie.patch (LVS on the kit's deck) |
 | `rtl/fd_ctrl.sv`, `tb/` | the control logic and its self-checking bench |
 | `benches/` | ngspice decks and command benches, one a figure group; `dcosim/` builds fd_ctrl for d_cosim |
 | `rf/ttd.py`, `tests/` | group delay, residual, loss, match and amplitude from Touchstone files (scikit-rf), and its tests |
-| `signoff/` | the locked limits (copied unchanged), the configuration, the open items |
-| `docs/` | review table, design failures, the main job's state table and plot |
+| `signoff/` | the locked limits (copied unchanged), the three configurations, the open items |
+| `docs/` | review table, design failures, the main job's state table and plot, layout pictures |
+
+## Floorplan
+
+The six switch cells sit on one spine in signal order (SPDT in, DPDT0 to DPDT3, SPDT out), each
+with its lumped matching coils at its ports. Lane 0 (the reference lane) runs along the spine
+from one cell's lane-0 port to the next; lane 1 of each section leaves the spine on one side:
+
+```
+          ┌u┐      ┌u u┐        ┌uu uu┐        ┌4u 4u┐         ┌8u  8u┐      u: one CLC unit (158 pH coil,
+          │ │      │   │        │     │        │     │         │      │      two 31.6 fF cap_cmim)
+RFA ─[SPDT]─80─[DPDT0]─120─[DPDT1]─120─[DPDT2]─120─[DPDT3]─120─[SPDT]─ RFB  lane 0 along the spine (um)
+```
+
+- Section 0: its one unit sits beside the spine between SPDT in and DPDT0, fed by 40 um of wire
+  at each end; the reference lane is 80 um.
+- Sections 1 to 4 fold in a U over the two switch ports: 20 um from the first cell's lane-1 port
+  to a column of half the units, an 80 um turn, the other half coming back, and 20 um to the next
+  cell's lane-1 port (120 um of wire); the reference lane is 120 um (80 um along the spine and a
+  40 um jog).
+- So both lanes of every section carry the same length of wire and each step stays its 2^i
+  units (R3-4). Every lane wire is TopMetal2, 26 um wide over a Metal1 ground plane (49.5 ohm,
+  5.9 fs/um), modelled in `ip/fd_wire.spice` as a lumped pi of its length and placed in
+  `ip/fd_core.spice`.
+- Coils (31 unit coils, 22 matching coils) are lumped models with a Q of 10, outside the drawn
+  core, as the specification has them.
+
+## Layout
+
+`layout/switch_cells.py` draws the two leaves from the kit's PCells (nmos, pmos, rppd, rhigh,
+isolbox) and writes `build/gds/CELL.gds` and the pictures below (generated by that script:
+`make layout`). Each RF NMOS sits in its own row, fingers of 2.5 um across the row, in its
+isolbox; sources rise and drains drop (Metal1 over the diffusion only, Metal2 beyond) into
+3 um Metal5-TopMetal1 bands between the rows; gate, body and deep-n-well ties and the gate
+drive sit at the row's right end. The SPDT's two throws are mirror images about the common
+band; the DPDT's straight and crossed paths are mirror images, and their group delays at
+10 GHz agree within 0.092 ps extracted (row `dpdt_path_asymmetry`, limit 0.2 ps, full run).
+
+| cell | size | area | DRC (kit deck) | LVS | extracted |
+|---|---|---|---|---|---|
+| fd_spdt_sw | 67.31 x 43.00 um | 2,894 um2 | clean | matches (layout/lvs.sh); signoff's LVS cannot read the isolbox (pending, `tool:`) | 31 devices, 144.6 fF of wiring |
+| fd_dpdt_sw | 141.64 x 53.00 um | 7,507 um2 | clean | matches (layout/lvs.sh); as the SPDT | 62 devices, 393.4 fF of wiring |
+
+The six switch cells of the core (two SPDT, four DPDT) take 35,817 um2 (full run: signoff's
+`area_um2` of each cell); the coils and lines are lumped models outside the drawn core.
+
+![fd_spdt_sw](docs/layout/fd_spdt_sw.png)
+
+![fd_dpdt_sw](docs/layout/fd_dpdt_sw.png)
 
 ## Port notes
 
@@ -83,39 +149,45 @@ means every failure is on the list of open items, `signoff/pending`, which CI pr
 
 ## Design notes
 
-Figures here are schematic (no layout is drawn yet) and name their run: "full run" is
-the `signoff run signoff/faithfuldelay.toml` of 2026-12-22 that the results table names.
+Figures are extracted unless they say schematic, and name their run: "full run" is the
+`make test` of 2026-12-23 that the results table names.
 
-- **Switch devices.** Every RF NMOS is sg13_lv at L = 0.13 um, its body floated in an
-  isolbox and tied to vss through 10 kohm rppd, its gate fed through a 4 kohm rppd from a
-  CMOS inverter (fd_gate_bias). Series devices are 120 um (48 fingers of 2.5 um): Ron 5.46 ohm
-  at tt and 8.23 ohm at ss_hot (`signoff sim signoff/faithfuldelay.toml vt --corner C`,
-  series_ron_ohm). Shunts are 40 um: an idle port sees 16.4 ohm to ground at tt (same run,
+- **Switch devices.** Every RF NMOS is sg13_lv at L = 0.13 um (the kit's plain NMOS, rfmode 0:
+  docs/failures.md 18), its body floated in an isolbox and tied to vss through 10 kohm rppd, the
+  isolbox's deep n-well tied to vdd through 59 kohm rhigh (so the body floats at RF too, R3-1),
+  its gate fed through a 4 kohm rppd from a 1/2 um CMOS inverter (fd_gate_bias). Series devices
+  are 120 um (48 fingers of 2.5 um): Ron 5.46 ohm at tt and 8.23 ohm at ss_hot (full run, bench
+  `vt`, series_ron_ohm). Shunts are 40 um: an idle port sees 16.4 ohm to ground at tt (same,
   shunt_ron_ohm). No series device is stacked; a path crosses six.
 - **Vt at ff_hot (DR2).** Constant-current Vt (100 nA x W/L at Vds = 50 mV) of the switch
   NMOS: 0.309 V at ff_hot (full run, bench `vt`). An off device with floated gate and body
   conducts once the peak swing passes about 2 Vt, which is why compression is worst at
-  ff_hot: the chain's input P1dB is +6.67 dBm there (full run, limit +5 dBm).
-- **Matching.** The SPDT ends carry 150 pH coils, the DPDT ends 280 pH (swept 150-400 pH at
-  tt, ss_hot and ff_hot; docs/failures.md 3). A series Ron alone between 50 ohm planes
-  reflects R/(100 + R): -22.4 dB for 8.23 ohm at ss_hot, which leaves 0.4 dB of the -22 dB
-  block budget for the node capacitance; the budget is not met there (docs/failures.md 4), while the chain's S11 and S22
-  meet the -10 dB limit at every corner.
-- **Delay unit.** One CLC pi unit is 156.25 pH between two 31 fF cap_cmim (4.51 um square);
-  3.139 ps at tt (full run). Sections hold 1, 2, 4, 8 and 16 units in series, with
-  no shaping against dispersion.
-- **Coil model (DR7).** R = Rdc + 2 pi (hertz + fd_fq) L / Q with Rdc = 1 mOhm and Q = 10;
-  every .ac/.sp deck sets fd_fq = 0 and every transient the tone's frequency, so the coil has
-  its loss at the tone in a transient and at each frequency in .ac.
-- **Operating point.** The kit's isolbox diode gives Newton a false operating point with the
-  bodies at -7.9 V; each switch cell sets its bodies with a `.nodeset` at 0 V
-  (docs/failures.md 1).
+  ff_hot: the chain's input P1dB is +6.92 dBm there (full run, limit +5 dBm).
+- **Matching.** Coils tuned on the extracted cells (docs/failures.md 14): 150 pH at the SPDT
+  ends (57 fF a node; block return loss -25.5 dB tt, -22.4 dB ss_hot), 340 pH at the DPDT ends
+  (107 fF a node; -15.9 dB tt, -15.5 dB ss_hot, against a -22 dB budget). On the schematic the
+  nodes are 41.8 and 70.7 fF and 105/190 pH coils meet the budget (docs/failures.md 12). The
+  chain's S11 and S22 meet -10 dB at every corner extracted (worst -13.62 dB, full run).
+- **Delay unit.** One CLC pi unit is 158 pH between two 31.6 fF cap_cmim (4.54 um square), 1.1%
+  longer than 3.125 ps by design (DR6, docs/failures.md 17): 3.143 ps at tt (full run, bench
+  `clc_unit`). Sections hold 1, 2, 4, 8 and 16 units, with no shaping against dispersion.
+- **Coil model (DR7).** A fixed network (ip/fd_coil.spice, fitted by benches/coil_fit.py):
+  Q = 10 and L within 1% of its value from 4.9 to 18.1 GHz, the same model in .op, .ac, .sp
+  and .tran. The S-parameter bench took 69 s at tt on the schematic cells (`signoff sim
+  signoff/faithfuldelay.toml sparams --corner tt`, 2026-12-22), against 4 min 48 s with the
+  former `hertz`-following resistor.
+- **Operating point (R3-3).** With the deep n-wells floated the operating point is right at
+  every corner without any .nodeset (docs/failures.md 12); the body-voltage rows print every
+  body's operating point in the S-parameter and block benches, on the extracted cells.
 - **Phase and group delay.** The whole-circuit transient and .ac agree on the phase-delay
-  change within 0.044 ps at tt (full run; 0.049 ps at the worst corner, ss_hot). Phase delay at 5 GHz and group
-  delay at 10 GHz differ (full run, tt, code 31: 97.34 ps phase-delay change at 5 GHz in .ac, 97.38 ps
-  group delay at 10 GHz), so the two are never compared with each other.
-- **Switching.** Strobe to within 3 degrees of final phase at 5 GHz: 3.005 ns at tt,
-  worst over the five code changes of DR1 (full run, bench `switching`). The gate time
-  constant is over its 1.2 ns budget (1.31 ns at tt, 1.70 ns at ss_hot); the specification's
-  switching row is met with wide margin.
-
+  change within 0.057 ps at tt (full run; 0.067 ps at the worst corner, ss_hot). Phase delay at
+  5 GHz and group delay at 10 GHz differ, so the two are never compared with each other.
+- **Switching.** Strobe to within 3 degrees of final phase at 5 GHz: 2.634 ns at tt, worst
+  3.042 ns at ss_cold over the five code changes of DR1 (full run, bench `switching`). The gate
+  time constant is 1.01 ns at tt and 1.24 ns at ss_hot (budget 1.2 ns; 1.02 ns on the
+  schematic), so its row is open; the specification's switching row is met with wide margin.
+- **Extraction.** kpex writes each finger as a device; `layout/extract.sh` joins them into one
+  device with ng fingers, as the kit's model and LVS deck mean a multi-finger device
+  (docs/failures.md 15). Its 2.5D engine gives each DPDT port 11 fF to the substrate, which the
+  netlist ties to vss; where that lies over an isolated p-well, whose body floats, the figure
+  is pessimistic (not checked).
