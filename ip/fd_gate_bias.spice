@@ -3,8 +3,9 @@
 * The resistor lets the gate follow the RF swing (the off device's gate rides at half the
 * drain-source swing, which sets compression at 2 Vt peak) and isolates the driver at RF:
 * 4 kohm against the ~130 ohm of the 120 um device's gate (~240 fF) at 5 GHz.
-* Gate time constant (blocks_tran, control mid-swing to 63% of the gate swing): 0.87 ns at tt,
-* 1.02 ns at ss_hot, 0.82 ns at ff_hot with this 1.0/2.0 um driver; the first 0.3/0.6 um driver
+* Gate time constant (blocks_tran, control mid-swing to 63% of the gate swing), this 1.0/2.0 um
+* driver: 0.87 ns at tt, 1.02 ns at ss_hot, 0.82 ns at ff_hot on the schematic; 1.01 ns at tt and
+* 1.24 ns at ss_hot on the extracted cells (full run of 2026-12-23). The first 0.3/0.6 um driver
 * (about 2.2 kohm pull-down at tt, a third of the gate path) gave 1.31 ns at tt and 1.70 ns at
 * ss_hot. The wider driver also raised the blocks' P1dB (docs/failures.md 5).
 .subckt fd_gate_bias in g vdd vss

@@ -25,7 +25,7 @@ XM1 c g1 t1 b1 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u p
 * shunt devices: 16 fingers x 2.5 um
 XM2 t0 g2 vss b2 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; grounds the idle throw
 XM3 t1 g3 vss b3 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; same as XM2
-* floated bodies: isolbox sized around each device (about 0.6 um a finger plus 2 um margins)
+* floated bodies: isolbox sized around each device (0.51 um a finger as drawn, body taps and margins)
 XI0 b0 nw0 vss isolbox l=7u w=33u
 XI1 b1 nw1 vss isolbox l=7u w=33u
 XI2 b2 nw2 vss isolbox l=7u w=14u

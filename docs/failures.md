@@ -93,6 +93,10 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   about 17 minutes a corner, beside 30 mismatch samples of the 32-code S-parameter bench.
 - **Fix:** none yet (listed first so that it starts first); open as `ci_time` in
   signoff/pending.
+- **Later:** the coil without `hertz` took the S-parameter bench from 4 min 48 s to about a
+  minute a corner, but the wholechip transient on the extracted cells is about 25 minutes a
+  corner (full run of 2026-12-23); the clean-clone `.ci/run` of 2026-12-23 took 45 min 25 s,
+  still open.
 
 ## 10. No RL ladder held the coil's Q and inductance within 1%
 - **Seen:** the fixed-element coil model (DR7), L0 + Rdc + three parallel R-L sections fitted to
