@@ -7,9 +7,12 @@ FaithfulDelay idle lanes: the path through an idle delay lane (design review DR5
 * 5-18 GHz, for section 4 (16 units, DPDT3 to SPDT out) and section 3 (8 units, DPDT2 to
 * DPDT3), both in the state of code 0 (signal on the reference lanes, the delay lanes idle):
 *   idle16_db, idle16_worst_ghz, idle8_db, idle8_worst_ghz
+* Each section carries its floorplan wires as fd_core does (R3-4): the reference lane is a
+* 120 um fd_wire, the idle lane 20 um, half the units, an 80 um turn, the other half, 20 um.
 .include ../ip/fd_coil.spice
 .include ../ip/fd_clc.spice
 .include ../ip/fd_lines.spice
+.include ../ip/fd_wire.spice
 .include ../ip/fd_spdt.spice
 .include ../ip/fd_dpdt.spice
 Vdd vdd 0 {vdd}
@@ -17,17 +20,29 @@ Vss vss 0 0
 Vlo lo 0 0
 * section 4 with its idle 16-unit lane: DPDT3 (la = L3 = 0, lb = L4 = 0, x = 0), SPDT out (sel = 0)
 XPA a0 a1 ar ad lo lo lo vdd vss fd_dpdt
-XLA ad ae fd_line16
-XOA oa ar ae lo vdd vss fd_spdt
+XWAR ar arb fd_wire len=120
+XWAA ad ada fd_wire len=20
+XLAa ada adt fd_line8
+XWAT adt adu fd_wire len=80
+XLAb adu adb fd_line8
+XWAB adb ae fd_wire len=20
+XOA oa arb ae lo vdd vss fd_spdt
 * the same without the lane
 XPB b0 b1 br bd lo lo lo vdd vss fd_dpdt
-XOB ob br be lo vdd vss fd_spdt
+XWBR br brb fd_wire len=120
+XOB ob brb be lo vdd vss fd_spdt
 * section 3 with its idle 8-unit lane: DPDT2 (0, 0, 0) to DPDT3 (0, 0, 0)
 XQA c0 c1 cr cd lo lo lo vdd vss fd_dpdt
-XMA cd ce fd_line8
-XRA cr ce oc oc1 lo lo lo vdd vss fd_dpdt
+XWCR cr crb fd_wire len=120
+XWCA cd cda fd_wire len=20
+XMAa cda cdt fd_line4
+XWCT cdt cdu fd_wire len=80
+XMAb cdu cdb fd_line4
+XWCB cdb ce fd_wire len=20
+XRA crb ce oc oc1 lo lo lo vdd vss fd_dpdt
 XQB d0 d1 dr dd lo lo lo vdd vss fd_dpdt
-XRB dr de od od1 lo lo lo vdd vss fd_dpdt
+XWDR dr drb fd_wire len=120
+XRB drb de od od1 lo lo lo vdd vss fd_dpdt
 * 50 ohm source (1 V EMF) and loads; idle input and output ports loaded by 50 ohm
 Va sa 0 dc 0 ac 1
 Vb sb 0 dc 0 ac 1

@@ -220,7 +220,10 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
 ## 19. The idle 8-unit lane leaks above -40 dB on the extracted cells
 - **Seen:** `idle_lane` on the extracted cells (full run of 2026-12-23): idle8_db = -38.7 dB
   at tt, -34.4 dB at ss_hot; met only at ff_cold (-40.7 dB); limit -40 dB (DR5). -41.9 dB
-  worst on the schematic (full run of 2026-12-22).
+  worst on the schematic (full run of 2026-12-22). With the floorplan's wires added to the
+  bench's sections, as fd_core has them (review of this change): -39.2 dB tt, -34.9 dB ss_hot,
+  -37.7 dB ss_cold, -37.5 dB ff_hot, -41.2 dB ff_cold; the 16-unit lane -40.2 dB at ss_hot, met
+  (`signoff sim signoff/faithfuldelay.toml idle_lane --corner C`, 2026-12-23).
 - **Cause:** the extracted off series devices carry 8 to 9 fF more from port to port (entry 14),
   so more of the signal leaks into the grounded idle lane and back.
 - **Fix:** none yet (one measurement, no attempt): open in signoff/pending. The delay rows that
