@@ -95,8 +95,9 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   signoff/pending.
 - **Later:** the coil without `hertz` took the S-parameter bench from 4 min 48 s to about a
   minute a corner, but the wholechip transient on the extracted cells is about 25 minutes a
-  corner (full run of 2026-12-23); the clean-clone `.ci/run` of 2026-12-23 took 45 min 25 s,
-  still open.
+  corner (full run of 2026-12-23); the clean-clone `.ci/run` of 2026-12-23 on commit e3d6e44
+  took 45 min 25 s, and on commit 8a4d351 41 min 48 s (green, 8 cores), inside the target: the
+  row is closed.
 
 ## 10. No RL ladder held the coil's Q and inductance within 1%
 - **Seen:** the fixed-element coil model (DR7), L0 + Rdc + three parallel R-L sections fitted to
