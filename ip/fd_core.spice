@@ -10,46 +10,69 @@
 *     in a U over the two switch ports: 20 um feed, half the units, an 80 um turn, the other
 *     half, 20 um feed (120 um in all)
 * So both lanes of a section carry the same wire: each step stays its 2^i units.
+* Each section's two lanes are a subcircuit of their own (fd_section0 ... fd_section4, pins
+* ra da rb db: reference and delay lane at the a end, then at the b end), so the model bench
+* runs the very lanes that the core holds.
 * Needs fd_coil, fd_clc, fd_lines, fd_wire, fd_spdt, fd_dpdt; the two switch cells come from
 * the sign-off netlist (never included here, so an extracted cell cannot lose to a schematic copy).
+* section 0: 1 unit
+.subckt fd_section0 ra da rb db
+XWR  ra rb fd_wire len=80                  ; reference lane
+XWA  da dm fd_wire len=40                  ; delay lane: 40 um feed, the unit, 40 um feed
+XD1  dm dn fd_line1
+XWB  dn db fd_wire len=40
+.ends fd_section0
+
+* section 1: 2 units, folded in a U
+.subckt fd_section1 ra da rb db
+XWR  ra rb fd_wire len=120                 ; reference lane: 80 um spine and a 40 um jog
+XWA  da dm fd_wire len=20                  ; delay lane: 20 um feed, 1 unit, 80 um turn, 1 unit, 20 um feed
+XDa  dm dt fd_line1
+XWT  dt du fd_wire len=80
+XDb  du dn fd_line1
+XWB  dn db fd_wire len=20
+.ends fd_section1
+
+* section 2: 4 units, folded in a U
+.subckt fd_section2 ra da rb db
+XWR  ra rb fd_wire len=120                 ; reference lane: 80 um spine and a 40 um jog
+XWA  da dm fd_wire len=20                  ; delay lane: 20 um feed, 2 units, 80 um turn, 2 units, 20 um feed
+XDa  dm dt fd_line2
+XWT  dt du fd_wire len=80
+XDb  du dn fd_line2
+XWB  dn db fd_wire len=20
+.ends fd_section2
+
+* section 3: 8 units, folded in a U
+.subckt fd_section3 ra da rb db
+XWR  ra rb fd_wire len=120                 ; reference lane: 80 um spine and a 40 um jog
+XWA  da dm fd_wire len=20                  ; delay lane: 20 um feed, 4 units, 80 um turn, 4 units, 20 um feed
+XDa  dm dt fd_line4
+XWT  dt du fd_wire len=80
+XDb  du dn fd_line4
+XWB  dn db fd_wire len=20
+.ends fd_section3
+
+* section 4: 16 units, folded in a U
+.subckt fd_section4 ra da rb db
+XWR  ra rb fd_wire len=120                 ; reference lane: 80 um spine and a 40 um jog
+XWA  da dm fd_wire len=20                  ; delay lane: 20 um feed, 8 units, 80 um turn, 8 units, 20 um feed
+XDa  dm dt fd_line8
+XWT  dt du fd_wire len=80
+XDb  du dn fd_line8
+XWB  dn db fd_wire len=20
+.ends fd_section4
+
 .subckt fd_core rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vdd vss
 XSIN  rfa s0r s0d l0 vdd vss fd_spdt                  ; t0 = reference lane, t1 = delay lane
-* section 0: 1 unit
-XW0R  s0r s0rb fd_wire len=80
-XW0A  s0d s0da fd_wire len=40
-XD1   s0da s0db fd_line1
-XW0B  s0db s0e fd_wire len=40
-XP0   s0rb s0e s1r s1d x0 l0 l1 vdd vss fd_dpdt       ; a0 = lane 0, a1 = lane 1 of section 0
-* section 1: 2 units
-XW1R  s1r s1rb fd_wire len=120
-XW1A  s1d s1da fd_wire len=20
-XD2a  s1da s1dt fd_line1
-XW1T  s1dt s1du fd_wire len=80
-XD2b  s1du s1db fd_line1
-XW1B  s1db s1e fd_wire len=20
-XP1   s1rb s1e s2r s2d x1 l1 l2 vdd vss fd_dpdt
-* section 2: 4 units
-XW2R  s2r s2rb fd_wire len=120
-XW2A  s2d s2da fd_wire len=20
-XD4a  s2da s2dt fd_line2
-XW2T  s2dt s2du fd_wire len=80
-XD4b  s2du s2db fd_line2
-XW2B  s2db s2e fd_wire len=20
-XP2   s2rb s2e s3r s3d x2 l2 l3 vdd vss fd_dpdt
-* section 3: 8 units
-XW3R  s3r s3rb fd_wire len=120
-XW3A  s3d s3da fd_wire len=20
-XD8a  s3da s3dt fd_line4
-XW3T  s3dt s3du fd_wire len=80
-XD8b  s3du s3db fd_line4
-XW3B  s3db s3e fd_wire len=20
-XP3   s3rb s3e s4r s4d x3 l3 l4 vdd vss fd_dpdt
-* section 4: 16 units
-XW4R  s4r s4rb fd_wire len=120
-XW4A  s4d s4da fd_wire len=20
-XD16a s4da s4dt fd_line8
-XW4T  s4dt s4du fd_wire len=80
-XD16b s4du s4db fd_line8
-XW4B  s4db s4e fd_wire len=20
-XSOUT rfb s4rb s4e l4 vdd vss fd_spdt                 ; output SPDT: lane 1 is the delayed one
+XS0   s0r s0d s1r0 s1d0 fd_section0
+XP0   s1r0 s1d0 s1r s1d x0 l0 l1 vdd vss fd_dpdt      ; a0 = lane 0, a1 = lane 1 of section 0
+XS1   s1r s1d s2r0 s2d0 fd_section1
+XP1   s2r0 s2d0 s2r s2d x1 l1 l2 vdd vss fd_dpdt
+XS2   s2r s2d s3r0 s3d0 fd_section2
+XP2   s3r0 s3d0 s3r s3d x2 l2 l3 vdd vss fd_dpdt
+XS3   s3r s3d s4r0 s4d0 fd_section3
+XP3   s4r0 s4d0 s4r s4d x3 l3 l4 vdd vss fd_dpdt
+XS4   s4r s4d s5r s5d fd_section4
+XSOUT rfb s5r s5d l4 vdd vss fd_spdt                  ; output SPDT: lane 1 is the delayed one
 .ends fd_core
