@@ -8,6 +8,11 @@
 #               (layout/extract.sh: build/extracted/CELL.pex.spice) and their LVS against the
 #               schematics with the kit's deck (layout/lvs.sh)
 #   make logic  the control logic's bench alone
+#   make flow   fd_ctrl through the OpenROAD flow and its checks (benches/flow.sh, build/flow);
+#               make gate_level: fd_ctrl's bench on the flow's synthesised netlist
+#   make model  the real-number model's bench at typical (benches/model.sh through signoff):
+#               the block tables in build/model/spec/model/tt/blocks, the model's 32 states in
+#               build/model/spec/model/tt/model_states.txt
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
@@ -15,7 +20,7 @@ CONFIG  := signoff/faithfuldelay.toml
 CELLS   := signoff/fd_spdt_sw.toml signoff/fd_dpdt_sw.toml
 SIMDIR  := build/sim
 
-.PHONY: sim test pytest layout signoff logic clean
+.PHONY: sim test pytest layout signoff logic flow gate_level model clean
 
 sim: layout
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0 --out $(SIMDIR)
@@ -37,6 +42,15 @@ signoff:
 
 logic:
 	bash benches/logic.sh
+
+flow:
+	bash benches/flow.sh
+
+gate_level:
+	bash benches/gate_level.sh
+
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
 
 clean:
 	rm -rf build

@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # Leakage of fd_ctrl on the IHP SG13G2 standard cells at the typical Liberty
-# (1.20 V, 25 C): Yosys maps the RTL (synth, dfflibmap, abc), OpenSTA reads
-# the Liberty and the netlist and reports power; the leakage column of its
-# Total line is the figure. Usage: benches/leakage.sh WORKDIR
+# (1.20 V, 25 C): the OpenROAD flow's synthesis step maps the RTL (flow/synth.sh,
+# the same netlist as the gate-level bench), OpenSTA reads the Liberty and the
+# netlist and reports power; the leakage column of its Total line is the figure.
+# Usage: benches/leakage.sh WORKDIR
 # Prints "logic_leakage_nw = <number>" and "logic_cells = <count>"; exits
 # non-zero on any failure or report it cannot parse.
 set -euo pipefail
@@ -19,24 +20,10 @@ if [ ! -r "$lib" ]; then
     echo "leakage.sh: Liberty not found: $lib" >&2
     exit 1
 fi
-net=$work/fd_ctrl_typ.v
-
-# Synthesis; abc writes its scratch files under TMPDIR.
-TMPDIR=/tmp yosys -q -l "$work/yosys.log" -p "
-read_liberty -lib $lib
-read_slang $root/rtl/fd_ctrl.sv
-synth -top fd_ctrl -flatten
-dfflibmap -liberty $lib
-abc -liberty $lib
-hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-opt_clean -purge
-check -assert
-write_verilog -noattr -noexpr $net
-" || { echo "leakage.sh: yosys failed, see $work/yosys.log" >&2; exit 1; }
-
-# Every instance must be a Liberty cell, none a Yosys internal one.
-if grep -qE '^\s*\\?\$' "$net"; then
-    echo "leakage.sh: unmapped cells in $net" >&2
+# Synthesis by the flow (afresh from the RTL), into WORKDIR/synth.
+net=$(bash "$root/flow/synth.sh" "$work/synth" | tail -1)
+if [ ! -s "$net" ]; then
+    echo "leakage.sh: synthesis left no netlist" >&2
     exit 1
 fi
 

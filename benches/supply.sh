@@ -2,8 +2,10 @@
 # Supply bench (command): idle supply current of FaithfulDelay at the corner, in uA.
 #   idd_ua = the RF core's idle VDD current from a transient (transistors: the gate drivers,
 #            local inverters and isolbox junctions of all six switch cells; worst of four codes
-#            that set every control both ways) + fd_ctrl's standard-cell leakage from Yosys and
-#            OpenSTA at the typical Liberty (25 C, 1.2 V) divided by the corner's vdd.
+#            that set every control both ways) + the standard-cell leakage of fd_ctrl's netlist
+#            from the OpenROAD flow's synthesis step (benches/leakage.sh through flow/synth.sh,
+#            the gate-level bench's netlist), by OpenSTA at the typical Liberty (25 C, 1.2 V),
+#            divided by the corner's vdd.
 # The specification states this row at the typical corner only. Runs in $SIGNOFF_DIR; the
 # deck includes $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above.
 set -euo pipefail

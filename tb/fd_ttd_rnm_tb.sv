@@ -1,0 +1,97 @@
+// fd_ttd_rnm_tb: drives the real-number model through its serial interface, as an array's
+// controller drives the macro, and writes what the model gives.
+//
+// 1. Each code 0..31 is loaded (five bits MSB first on rising SCLK at 50 MHz, LE one period
+//    after the last edge, no SCLK edge within 10 ns after LE). For each the model's held code
+//    is checked, and a line per table frequency f = 5.0 ... 18.0 GHz (every 100 MHz) goes to
+//    the file given by +out=FILE (default model_states.txt):
+//      code f_ghz gd_ps s21_db s21_deg s11_db s22_db
+//    Group delay is the model's, from f - 50 MHz and f + 50 MHz (DR8).
+// 2. All 992 code changes: the start code is loaded, then the end code, and the model's
+//    settling time after that LE is read; the worst change is printed with its phase step.
+// Prints "model_gd_ps C = G" for each code at 10 GHz, the changes of the switching bench
+// (0-21, 21-0, 10-31, 31-10, 0-1, 1-0, 0-31, 31-0, 15-16, 16-15), then the worst change,
+// and "model_done" last. A held code that differs from the loaded one stops the run.
+
+`timescale 1ns/1ps
+
+module fd_ttd_rnm_tb;
+
+  logic sclk = 1'b0, sdi = 1'b0, le = 1'b0, rst_n = 1'b1;
+  logic sdo, ready;
+  logic [4:0] code;
+  real gd_ps, s21_db, s21_deg, settle_ns;
+
+  fd_ttd_rnm dut (.sclk(sclk), .sdi(sdi), .le(le), .rst_n(rst_n), .sdo(sdo), .code(code),
+                  .ready(ready), .gd_ps(gd_ps), .s21_db(s21_db), .s21_deg(s21_deg),
+                  .settle_ns(settle_ns));
+
+  // one frame: bit b of the code on SDI over [20b, 20b + 20] ns, SCLK rising 5 ns into it;
+  // LE rises 25 ns after the last rising edge and falls 10 ns later; the next frame starts
+  // 15 ns after that (so no SCLK rise within 10 ns after LE rises)
+  task automatic load(input logic [4:0] c);
+    for (int b = 4; b >= 0; b--) begin
+      sdi = c[b];
+      #5  sclk = 1'b1;
+      #10 sclk = 1'b0;
+      #5;
+    end
+    #20 le = 1'b1;
+    #10 le = 1'b0;
+    #15;
+    if (code !== c) $fatal(1, "fd_ttd_rnm_tb: loaded %0d, the model holds %0d", c, code);
+  endtask
+
+  string out;
+  int fd;
+  real worst_t = -1.0;
+  int worst_from = -1, worst_to = -1, changes = 0;
+
+  initial begin
+    if (!$value$plusargs("out=%s", out)) out = "model_states.txt";
+    #1 rst_n = 1'b0;
+    #2 rst_n = 1'b1;
+    wait (ready);
+    #10;
+
+    // 1. the 32 states
+    fd = $fopen(out, "w");
+    if (fd == 0) $fatal(1, "fd_ttd_rnm_tb: cannot write %s", out);
+    $fdisplay(fd, "# code f_ghz gd_ps s21_db s21_deg s11_db s22_db (fd_ttd_rnm, tables of this run)");
+    for (int c = 0; c < 32; c++) begin
+      load(c);
+      $display("model_gd_ps %0d = %.4f", c, gd_ps);
+      for (int k = 1; k < dut.nf - 1; k += 2)
+        $fdisplay(fd, "%0d %.3f %.5f %.5f %.4f %.5f %.5f", c, dut.freq[k] / 1e9, dut.gd_at(c, k),
+                  dut.db(dut.s21r[c][k], dut.s21i[c][k]), dut.deg(dut.s21r[c][k], dut.s21i[c][k]),
+                  dut.db(dut.s11r[c][k], dut.s11i[c][k]), dut.db(dut.s22r[c][k], dut.s22i[c][k]));
+    end
+    $fclose(fd);
+    $display("model_tau_g_ns = %.4f", dut.tau_g_ns);
+
+    // 2. all 992 changes, each through the serial interface
+    for (int a = 0; a < 32; a++)
+      for (int b = 0; b < 32; b++)
+        if (a != b) begin
+          load(a);
+          load(b);
+          changes++;
+          if (settle_ns > worst_t) begin
+            worst_t = settle_ns; worst_from = a; worst_to = b;
+          end
+          if ((a == 0 && b == 21) || (a == 21 && b == 0) || (a == 10 && b == 31) ||
+              (a == 31 && b == 10) || (a == 0 && b == 1) || (a == 1 && b == 0) ||
+              (a == 0 && b == 31) || (a == 31 && b == 0) || (a == 15 && b == 16) ||
+              (a == 16 && b == 15))
+            $display("model_settle_%0d_%0d_ns = %.4f", a, b, settle_ns);
+        end
+    $display("model_changes = %0d", changes);
+    $display("model_worst_from = %0d", worst_from);
+    $display("model_worst_to = %0d", worst_to);
+    $display("model_worst_step_deg = %.3f", dut.step_deg(worst_from, worst_to));
+    $display("model_worst_settle_ns = %.4f", worst_t);
+    $display("model_done");
+    $finish;
+  end
+
+endmodule

@@ -229,3 +229,19 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   so more of the signal leaks into the grounded idle lane and back.
 - **Fix:** none yet (one measurement, no attempt): open in signoff/pending. The delay rows that
   DR5 guards are met at every corner extracted.
+
+## 20. The DPDT block alone found a false operating point at ss_cold (model bench)
+- **Seen:** the first model bench run at ss_cold (`signoff sim signoff/faithfuldelay.toml model
+  --corner ss_cold`, 2026-12-23): gd_error_ps = 3.85 at code 30 (0.67 at code 0, 1.12 at code 16),
+  where tt and ss_hot agreed to 5e-5 ps. An .op of the model's DPDT deck by hand: in the states
+  with lb = 1 the deep n-wells sat at +8.1 V and the bodies at -0.88 V; with lb = 0, at vdd and
+  +69 nV. The whole chain at the same corner was right (bodies +69 nV, as the sparams bench
+  finds).
+- **Cause:** with each deep n-well floated through its 59 kohm rhigh (R3-1), Newton from its
+  default start can settle on the isolbox diodes' false solution (R3-3); which circuits do
+  depends on their surroundings: the DPDT block alone between four port sources did, at -40 C.
+- **Fix:** the model bench's block decks give Newton a start (.nodeset: deep n-wells at vdd,
+  bodies at 0 V), and every deck of that bench, the chain's too, writes the largest |body
+  voltage| at each operating point; the row model_body_voltage (at most 50 mV) judges it, and
+  the planted tests/faults/model_dpdt_no_nodeset.patch must fail it. After the fix:
+  gd_error_ps = 5e-5 ps and body_dev_mv = 6.9e-5 mV at ss_cold (the same command).
