@@ -245,3 +245,20 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   voltage| at each operating point; the row model_body_voltage (at most 50 mV) judges it, and
   the planted tests/faults/model_dpdt_no_nodeset.patch must fail it. After the fix:
   gd_error_ps = 5e-5 ps and body_dev_mv = 6.9e-5 mV at ss_cold (the same command).
+
+## 21. The flow's first floorplan stopped at the power grid
+- **Seen:** flow/run.sh with CORE_UTILIZATION = 30 made a 50.88 um core, and pdngen stopped:
+  "[ERROR PDN-0185] Insufficient width (50.88 um) to add straps on layer TopMetal1 in grid
+  "grid" with total strap width 40.0 um and offset 13.6 um."
+- **Cause:** the platform's grid needs a core over 53.6 um wide; fd_ctrl's cells take under
+  1,000 um2.
+- **Fix:** DIE_AREA 110 x 110 um and CORE_AREA 75 x 75 um in flow/config.mk.
+
+## 22. The flow's DRC deck fails a bare logic block on density
+- **Seen:** `make drc` (sg13g2_minimal) on fd_ctrl's final GDS: 15 items, every one a global
+  density or 800 x 800 um coverage rule (M1-M5 j/k, M1Fil-M5Fil h/k, TM1/TM2 c/d, AFil, GFil).
+- **Cause:** those rules judge a chip after its fill; the flow adds no Activ or GatPoly fill.
+- **Fix:** benches/flow.sh splits by rule description: drc_violations (every other rule, row
+  = 0) and density_violations (printed, for the integrator). With HOLD_SLACK_MARGIN 0.1 the
+  shift register kept only 0.099 ns of hold slack at the fast corner in the one-corner timing;
+  0.2 gives 0.325 ns worst (`bash benches/flow.sh`, 2026-12-23).
