@@ -10,17 +10,17 @@ switch cells (the README's results). Earlier states, on the schematic, name thei
 
 | id | finding | test or run that covers it | state |
 |---|---|---|---|
-| DR1 | the switching bench never moved a DPDT series device | `switching` bench: 0<->21, 10<->31, 0<->1, 0<->31, 15<->16, each change printed with its own settle time, at every corner | covered by the bench; the 992-change ranking is the model's (third step, pending) |
+| DR1 | the switching bench never moved a DPDT series device | `switching` bench: 0<->21, 10<->31, 0<->1, 0<->31, 15<->16, each change printed with its own settle time, at every corner; `model` bench: the real-number model ranks all 992 code changes by their S21 step at 5 GHz and the gate time constant, and names the worst | covered: the model's worst change is 0 -> 31 at all five corners (5.07 ns model time at ss_hot; `signoff sim signoff/faithfuldelay.toml model --corner C`, 2026-12-23), a change the switching bench runs |
 | DR2 | compression without body effect and standing waves; stacked series devices | every RF NMOS floated in an isolbox, body to vss through 10 kohm rppd, deep n-well to vdd through 59 kohm rhigh (R3-1), gate through rppd; series devices single; `compression` at every corner; `blocks_tran` prints each switch block's P1dB into 1.3:1 VSWR; `vt` prints Vt at every corner | chain row met extracted at every corner: +6.92 dBm worst at ff_hot (full run of 2026-12-23), Vt 0.309 V there; SPDT block +10.19 dBm at ff_hot (met); DPDT block +7.86 dBm at ff_hot, open in signoff/pending |
 | DR3 | -16 dB blocks cannot give -10 dB at the ports | `spdt_block` and `dpdt_block` print each block's worst pin return loss and node capacitance at every corner (and the analog configurations signoff/fd_spdt_sw.toml, fd_dpdt_sw.toml judge the return loss of each drawn cell alone); `sparams` S11/S22 rows | chain rows met extracted at every corner: S11 -13.62 dB, S22 -15.49 dB worst (full run of 2026-12-23); SPDT block met (-22.43 dB at ss_hot); DPDT block -15.53 dB at ss_hot, open with three attempts (docs/failures.md 14) |
 | DR4 | reflections alone could spend the residual | `sparams` post prints the residual's worst code and frequency | met extracted at every corner: 1.126 ps worst at ff_hot, code 12, 15 GHz (full run of 2026-12-23) |
 | DR5 | the idle 16-unit lane rings near 10 GHz | `idle_lane` bench: path through the idle 16- and 8-unit lanes against the main path, 5-18 GHz, every corner (rows <= -40 dB), each section with its floorplan wires as in fd_core; `relative_delay` at the ff corners | 16-unit lane met extracted at every corner (-40.18 dB worst, ss_hot); 8-unit lane missed extracted (-34.91 dB at ss_hot), open in signoff/pending (docs/failures.md 19); `signoff sim ... idle_lane --corner C` of 2026-12-23; relative delay met at the ff corners (92.89 ps at ff_cold, full run of 2026-12-23) |
 | DR6 | relative-delay margin at cap bcs had no allowance | `relative_delay` at every corner and its mismatch row; stretch row `chain_delay_target` (>= 92 ps at the ff corners) | the fixed-element coil left 1.74 ps at ff_cold extracted, so the unit is 1.1% longer (docs/failures.md 17): 92.89 ps at ff_cold, 93.27 ps at ff_hot, mismatch 98.09-98.14 ps at tt (full run of 2026-12-23) |
 | DR7 | the coil model was a zero resistor at the operating point | ip/fd_coil.spice is now a fixed network (L0, Rdc = 1.04 mOhm, three parallel R-L sections and 43.7 fF across, fitted by benches/coil_fit.py): Q = 10 and L within 1% from 4.9 to 18.1 GHz, the same in .op, .ac, .sp and .tran, with no `hertz` and no fd_fq; `coil` bench prints Q and L at 5, 10, 18 GHz, R at the operating point and the loss in a 10 GHz transient against .ac; planted fault tests/faults/coil_ladder_section.patch (one section's R doubled) must fail `coil_q_10g` | met: Q 9.94/9.96/10.04, L 157.6/155.0/157.6 pH, 1.04 mOhm, transient 48.92 against 48.91 uW (`signoff sim ... coil --corner tt`); the fault is caught in the full run's `faults` check; the fit's cost on delay: docs/failures.md 10 and 17 |
-| DR8 | the model would compare phase delay with group delay | rf/ttd.py takes -dphi/domega by +-50 MHz central difference; tests/test_ttd.py (ideal 25 ps line) | extraction covered; the model bench and its ideal-line test are the third step (pending) |
+| DR8 | the model would compare phase delay with group delay | rf/ttd.py takes -dphi/domega by +-50 MHz central difference; tests/test_ttd.py (ideal 25 ps line); the model takes -arg(S21(f + 50 MHz)/S21(f - 50 MHz))/(2 pi 100 MHz) and the model bench takes the chain's the same way; tests/test_model.py feeds the model ideal lines (25 ps in every code; 25 + 3.125 c ps) | covered: tests pass; model_agreement met at all five corners (at most 8.6e-5 ps, ff_hot; the model bench, 2026-12-23) |
 | DR9 | command benches could simulate schematic leaves while reporting extracted | no file above the leaves includes a leaf; command decks include $SIGNOFF_NETLIST first; benches/cell_source.py prints, in every command bench's log, whether each listed cell ran from its schematic or extracted | the `supply` and `wholechip` logs (command.log) of the full run of 2026-12-23 say "cell fd_spdt_sw ran extracted" and "cell fd_dpdt_sw ran extracted" at every corner; signoff's values.csv marks every row's netlist "configured" (the project's extraction) |
-| R2-1 | no hold time from LE to the next SCLK edge: L and X can latch from different codes | the rule "no SCLK rising edge for at least 10 ns after LE rises" in rtl/fd_ctrl.sv's header and the README's port notes | rule written; the flow's SCLK-to-LE setup and hold constraint is not built (fd_ctrl flow, third step): open in signoff/pending |
-| R2-2 | SDO changes on the SCLK edge that the next channel samples | SDO re-timed by a flip-flop on falling SCLK (rtl/fd_ctrl.sv); `logic` bench: two-channel chain with channel 2's SCLK skewed -2..+2 ns; planted fault tests/faults/sdo_rising_edge.patch must make it fail | fixed; the fault is caught in the `faults` check |
+| R2-1 | no hold time from LE to the next SCLK edge: L and X can latch from different codes | the rule in rtl/fd_ctrl.sv's header and the README; flow/fd_ctrl.sdc models LE as a clock rising 10 ns after SCLK, so the holding register's hold check is the rule at its limit and its setup check is 10 ns (tighter than one period); bench `flow` at the slow and fast stdcell corners on the routed layout | met: LE-to-SCLK hold slack 10.26 ns slow, 10.08 ns fast; setup 9.04 / 9.49 ns (`bash benches/flow.sh`, 2026-12-23, its sta_slow.log and sta_fast.log) |
+| R2-2 | SDO changes on the SCLK edge that the next channel samples | SDO re-timed by a flip-flop on falling SCLK (rtl/fd_ctrl.sv); `logic` bench: two-channel chain with channel 2's SCLK skewed -2..+2 ns; planted fault tests/faults/sdo_rising_edge.patch must make it fail; `gate_level` bench: the same chain cases on the flow's synthesised netlist (0 failures in 346), and the planted tests/faults/x_swap.patch must fail it | fixed; the fault is caught in the `faults` check |
 | R3-1 | the bodies do not float at RF: the deep n-well went straight to vdd | each isolbox's deep n-well to vdd through its own 59 kohm rhigh (ip/fd_spdt_sw.spice, ip/fd_dpdt_sw.spice); `spdt_block`/`dpdt_block` node capacitance, `blocks_tran`, `compression`; the compression levels doubled to 8 ns once | done: schematic node capacitance 55.6 to 41.8 fF (SPDT), 87.8 to 70.7 fF (DPDT) at tt; chain P1dB at ff_hot 6.67 to 7.40 dBm on the schematic, 7.398 dBm with 8 ns levels (0.001 dB apart); docs/failures.md 12 |
 | R3-2 | the switch devices use the kit's non-RF model | one-cell trial at tt, rfmode 1 against 0 (docs/failures.md 18) | decided: plain NMOS (rfmode 0), the model of the drawn nmos PCell and of its extraction; the loss rfmode 1 would add (about 3 dB over the chain) is inside the loss row's margin (15.60 dB worst extracted, limit 18) |
 | R3-3 | nothing checks the bodies' operating point | `sparams` (40 bodies, every code), `spdt_block` and `dpdt_block` print the lowest and highest body voltage at the operating point; rows `chain_body_voltage`, `spdt_body_voltage`, `dpdt_body_voltage` (within 50 mV of 0 V) at every corner, on the extracted cells; tests/test_ttd.py checks the post script's reading of them | met extracted at every corner: +69 to +117 nV (full run of 2026-12-23); no .nodeset is left to drop (docs/failures.md 12), so no planted nodeset fault |
