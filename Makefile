@@ -10,6 +10,8 @@
 #   make logic  the control logic's bench alone
 #   make flow   fd_ctrl through the OpenROAD flow and its checks (benches/flow.sh, build/flow);
 #               make gate_level: fd_ctrl's bench on the flow's synthesised netlist
+#   make plots  the datasheet's plots (docs/datasheet/*.png) from the last sign-off run
+#               (benches/datasheet_plots.py, reading build/signoff/faithfuldelay/spec)
 #   make model  the real-number model's bench at typical (benches/model.sh through signoff):
 #               the block tables in build/model/spec/model/tt/blocks, the model's 32 states in
 #               build/model/spec/model/tt/model_states.txt
@@ -20,7 +22,7 @@ CONFIG  := signoff/faithfuldelay.toml
 CELLS   := signoff/fd_spdt_sw.toml signoff/fd_dpdt_sw.toml
 SIMDIR  := build/sim
 
-.PHONY: sim test pytest layout signoff logic flow gate_level model clean
+.PHONY: sim test pytest layout signoff logic flow gate_level model plots clean
 
 sim: layout
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0 --out $(SIMDIR)
@@ -48,6 +50,9 @@ flow:
 
 gate_level:
 	bash benches/gate_level.sh
+
+plots:
+	$(PYTHON) benches/datasheet_plots.py --run build/signoff/faithfuldelay/spec --out docs/datasheet
 
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model

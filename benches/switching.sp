@@ -21,6 +21,10 @@ FaithfulDelay switching time: latch strobe to S21 phase at 5 GHz within 3 degree
 * the set-up load under setup_ names, and settle_ns = the worst of the ten. A change still off
 * by more than 3 degrees after LE + 15 ns is printed with a note (its figure is then only a
 * lower bound, already above the 10 ns limit).
+* For the datasheet's switching plot (benches/datasheet_plots.py) the worst change's S21 phase
+* (degrees) and its offset from final, against time after LE (ns), from LE - 3 ns to LE + 19 ns
+* on the 1 ps grid, go to switching_worst.txt in the run folder (wrdata, a header line of names);
+* the log names that change. Nothing printed above depends on it.
 * The deck compiles the RTL into its run folder itself (d_cosim loads fd_ctrl.vvp at the first
 * analysis, not when the netlist is read; if the build fails, ngspice stops at `source`).
 .include ../ip/fd_coil.spice
@@ -148,6 +152,7 @@ let dt = 1p
 let n = 200
 let w = 2*pi*5e9
 let worst = 0
+let sw_a = -1
 let ngood = 0
 let a = 0
 let k = 0
@@ -220,6 +225,14 @@ while k < nload
     echo "change $&sa to $&sb"
     echo "settle_{$&sa}_{$&sb}_ns = $&sns"
     echo "step_{$&sa}_{$&sb}_deg = $&dphase"
+    * the worst change so far (the first change, if none settles later than 0): kept for the plot
+    if (settle gt worst) | (sw_a lt 0)
+      let sw_a = a
+      let sw_b = b
+      let sw_t_ns = (tz - tle)/1n
+      let sw_ph_deg = 180/pi*ph(zr)
+      let sw_dev_deg = 180/pi*ph(zr/zf)
+    end
     if settle gt worst
       let worst = settle
     end
@@ -239,5 +252,17 @@ if ngood ne nload
 end
 let settle_ns = worst/1n
 echo "settle_ns = $&settle_ns"
+
+* The worst change's phase against time, in a plot of its own so that its time column is its
+* scale (wrdata writes a vector shorter than its plot's scale wrongly).
+echo "worst change $&sw_a to $&sw_b: S21 phase against time after LE in switching_worst.txt"
+set swplot = $curplot
+setplot new
+let t_after_le_ns = {$swplot}.sw_t_ns
+let s21_phase_deg = {$swplot}.sw_ph_deg
+let from_final_deg = {$swplot}.sw_dev_deg
+set wr_singlescale
+set wr_vecnames
+wrdata switching_worst.txt t_after_le_ns s21_phase_deg from_final_deg
 .endc
 .end

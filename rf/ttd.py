@@ -245,6 +245,19 @@ def _worst_of(values: np.ndarray, codes: np.ndarray, f: np.ndarray) -> Worst:
     return Worst(float(values[c, j]), int(codes[c]), float(f[j]))
 
 
+def residual_by_frequency(states: Mapping[int, skrf.Network]) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """(codes ascending, band points f in Hz, r_k(f) in s as [code, f]): delay_residual's
+    residual at every band point, before the RMS and the worst f are taken."""
+    codes, f, s = _stack(states)
+    if codes[0] != 0 or codes.size < 2:
+        raise ValueError("the residual needs code 0 (the reference) and at least one other code")
+    fb, tau = band_group_delay(f, s[:, :, 1, 0])
+    d = tau - tau[0]
+    k = codes[:, None].astype(float)
+    slope = (k * d).sum(axis=0) / (k ** 2).sum()
+    return codes, fb, d - slope * k
+
+
 def delay_residual(states: Mapping[int, skrf.Network]) -> Worst:
     """Group-delay residual about the best straight line through code 0, in ps.
 
@@ -253,14 +266,7 @@ def delay_residual(states: Mapping[int, skrf.Network]) -> Worst:
     (code 0 included). The figure is the worst f; the code is the one with the largest
     |r_k| there.
     """
-    codes, f, s = _stack(states)
-    if codes[0] != 0 or codes.size < 2:
-        raise ValueError("the residual needs code 0 (the reference) and at least one other code")
-    fb, tau = band_group_delay(f, s[:, :, 1, 0])
-    d = tau - tau[0]
-    k = codes[:, None].astype(float)
-    slope = (k * d).sum(axis=0) / (k ** 2).sum()
-    r = d - slope * k
+    codes, fb, r = residual_by_frequency(states)
     rms = np.sqrt(np.mean(r ** 2, axis=0))
     j = int(np.argmax(rms))
     c = int(np.argmax(np.abs(r[:, j])))

@@ -1,10 +1,12 @@
-"""Tests of rf/ttd.py and of the sparams post script on ideal lines.
+"""Tests of rf/ttd.py, of the sparams post script on ideal lines, and of the datasheet's plots.
 
 The specification's four cases each have their own test (ideal 25 ps line, sign flip on
 swapping the states, worst state in either order, truncated file); then zero residual and
-zero amplitude error on ideal sets, the worst code and frequency of each figure, and the
-post and state-table scripts run as subprocesses. Touchstone files are written with
-scikit-rf at ngspice's precision (7 significant digits) and read back through the module.
+zero amplitude error on ideal sets, the worst code and frequency of each figure, the group
+delay against scikit-rf's and the analytic one on a line of known dispersion, and the post,
+state-table and datasheet-plot scripts run as subprocesses (the last on a made-up sign-off
+tree). Touchstone files are written with scikit-rf at ngspice's precision (7 significant
+digits) and read back through the module.
 """
 
 import math
@@ -171,18 +173,59 @@ def test_loss_match_and_amplitude_worst_state():
     assert amp.value == pytest.approx(math.sqrt(np.mean(dev ** 2)))
 
 
+def dispersive_line_s21(f_hz):
+    """S21 of a matched lossless line of known dispersion: group delay
+    tau(f) = 40 ps + 3 ps exp(-((f - 11 GHz) / 2 GHz)^2), the phase being the integral of
+    2 pi tau over f (the erf term is the bump's)."""
+    return np.exp(-1j * (2 * np.pi * f_hz * 40e-12
+                         + 2 * np.pi * 3e-12 * 2e9 * math.sqrt(math.pi) / 2 * erf((f_hz - 11e9) / 2e9)))
+
+
+def dispersive_line_tau(f_hz):
+    return 40e-12 + 3e-12 * np.exp(-(((f_hz - 11e9) / 2e9) ** 2))
+
+
 def test_group_delay_agrees_with_scikit_rf():
-    # On a grid of half the step, scikit-rf's np.gradient takes the same +-50 MHz central
-    # difference at every other point, which are the module's midpoints.
+    """rf/ttd.py's group delay against scikit-rf's Network.group_delay and the analytic one.
+
+    Points both define: the module gives tau at the midpoints between points 100 MHz apart,
+    from those two points; scikit-rf (np.gradient) gives it at every point from its two
+    neighbours. On a grid of half the bench's step (50 MHz), scikit-rf's value at every other
+    point is the same +-50 MHz central difference, at the module's midpoints 5.0 ... 18.0 GHz,
+    so the two are compared there (scikit-rf's values at the other points, and its one-sided
+    ends, have no counterpart in the module).
+    Tolerances: module against scikit-rf within 1e-6 ps, since both take the same difference
+    of the same unwrapped phases and only rounding (about 1e-11 ps) separates them; each
+    against the analytic tau within 1e-3 ps, since a +-50 MHz central difference returns the
+    mean of tau over those 100 MHz, which differs from tau(f) by about (50 MHz)^2 / 6 * tau''(f),
+    at most 0.63e-3 ps for this bump. The same 1e-3 ps holds for the bench's own file: the
+    line on the 132-point sweep, written at ngspice's 7 digits and read back.
+    """
     f50 = ttd.F_START_HZ + ttd.F_STEP_HZ / 2 * np.arange(2 * ttd.N_POINTS - 1)
-    s21 = np.exp(-1j * (2 * np.pi * f50 * 40e-12 + 2 * np.pi * 3e-12 * 2e9 * math.sqrt(math.pi) / 2
-                        * erf((f50 - 11e9) / 2e9)))
+    s21 = dispersive_line_s21(f50)
     s = np.zeros((f50.size, 2, 2), dtype=complex)
     s[:, 1, 0] = s[:, 0, 1] = s21
     fine = skrf.Network(frequency=skrf.Frequency.from_f(f50, unit="hz"), s=s, z0=50)
     f, tau = ttd.group_delay(f50[::2], s21[::2])
     reference = np.real(fine.s21.group_delay[1::2, 0, 0])
-    assert np.allclose(f, f50[1::2]) and np.allclose(tau, reference, rtol=0, atol=1e-16)
+    assert np.allclose(f, f50[1::2], rtol=0, atol=ttd.F_TOL_HZ)
+    assert f.size == ttd.N_POINTS - 1
+    assert np.max(np.abs(tau - reference)) * 1e12 < 1e-6
+    assert np.max(np.abs(tau - dispersive_line_tau(f))) * 1e12 < 1e-3
+    assert np.max(np.abs(reference - dispersive_line_tau(f))) * 1e12 < 1e-3
+    # the dispersion is there to be found: the bump moves tau by 3 ps across the band
+    assert np.ptp(tau) * 1e12 > 2.9
+
+
+def test_group_delay_of_dispersive_line_file(tmp_path):
+    """The same line on the bench's sweep, through a Touchstone file: within 1e-3 ps of the analytic tau."""
+    s = np.zeros((F.size, 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = dispersive_line_s21(F)
+    net = ttd.read_touchstone(write(skrf.Network(frequency=skrf.Frequency.from_f(F, unit="hz"), s=s, z0=50),
+                                    tmp_path, "dispersive"))
+    f, tau = ttd.band_group_delay(net.f, net.s[:, 1, 0])
+    assert np.max(np.abs(tau - dispersive_line_tau(f))) * 1e12 < 1e-3
+    assert ttd.group_delay_at(net.f, net.s[:, 1, 0], 11e9) * 1e12 == pytest.approx(43.0, abs=1e-3)
 
 
 def test_wrong_sweep_and_missing_file_fail(tmp_path):
@@ -279,3 +322,131 @@ def test_state_table_writes_table_and_plot(tmp_path):
     assert float(last[4]) == pytest.approx(0.0, abs=0.01) and float(last[6]) == pytest.approx(-1.0, abs=0.01)
     png = (out_dir / "group_delay.png").read_bytes()
     assert png.startswith(b"\x89PNG") and b"benches/state_table.py" in png
+
+
+# ---------------------------------------------------------------- the datasheet's plots
+
+CELLS_EXTRACTED = ("* The cells of bench {bench}\n"
+                   "* fd_spdt_sw, extracted by the project\n* fd_spdt_sw\n"
+                   ".subckt fd_spdt_sw c t0 t1 sel vdd vss\n.ends fd_spdt_sw\n"
+                   "* fd_dpdt_sw, extracted by the project\n* fd_dpdt_sw\n"
+                   ".subckt fd_dpdt_sw a0 a1 b0 b1 x la lb vdd vss\n.ends fd_dpdt_sw\n")
+CELLS_SCHEMATIC = ("* The cells of bench {bench}\n* fd_spdt_sw: schematic\n"
+                   ".subckt fd_spdt_sw c t0 t1 sel vdd vss\n.ends fd_spdt_sw\n"
+                   ".subckt fd_dpdt_sw a0 a1 b0 b1 x la lb vdd vss\n.ends fd_dpdt_sw\n")
+RUN_AT = {"tt": "* run at tt, 1.2 V, 27 C\n",
+          "ff_hot": "* run at ff, 1.32 V, 125 C, res bcs, cap bcs, hbt bcs\n"}
+
+
+def run_folder(spec: Path, bench: str, corner: str, cells: str = CELLS_EXTRACTED) -> Path:
+    """spec/bench/corner with the run.sp head and cells.spice that signoff writes."""
+    folder = spec / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(RUN_AT[corner] + ".include cells.spice\n")
+    (folder / "cells.spice").write_text(cells.format(bench=bench))
+    return folder
+
+
+def synthetic_spec(spec: Path, corners=("tt", "ff_hot"), cells: str = CELLS_EXTRACTED) -> None:
+    """A made-up sign-off tree: ideal lines for sparams, made-up logs for compression and switching."""
+    for corner in corners:
+        folder = run_folder(spec, "sparams", corner, cells)
+        write_run(folder, ideal_delays(), loss_db=8.0 + 4.0 * (F - F[0]) / (F[-1] - F[0]),
+                  s11=gaussian(12e9, 0.2) + 0.05, s22=0.1)
+        levels = [-10, 0, 2, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14]
+        gain = [-6.6 - 0.02 * math.exp((p - 8) / 1.5) for p in levels]
+        log = "".join(f"level {k}: available input {p} dBm, gain {g:.6g} dB\n"
+                      for k, (p, g) in enumerate(zip(levels, gain)))
+        run_folder(spec, "compression", corner, cells).joinpath("run.log").write_text(
+            "Circuit: compression\n" + log + f"gss_db = {gain[0]:.6g}\np1db_in_dbm = 12.1\n")
+    t = np.round(np.arange(-3.0, 19.0 + 1e-9, 0.01), 6)             # ns after LE
+    final = -120.5
+    phase = np.where(t < 0.2, 10.0, 10.0 + (final - 10.0) * (1 - np.exp(-(t - 0.2) / 0.6)))
+    dev = phase - final
+    off = (t >= 0) & (np.abs(dev) > 3)
+    settle = t[np.flatnonzero(off)[-1]]
+    folder = run_folder(spec, "switching", "tt", cells)
+    rows = "".join(f" {a:.8e} {a:.8e} {b:.8e} {c:.8e}\n" for a, b, c in zip(t, phase, dev))
+    (folder / "switching_worst.txt").write_text(" t_after_le_ns t_after_le_ns s21_phase_deg from_final_deg\n"
+                                                 + rows)
+    (folder / "run.log").write_text(
+        "change 0 to 21\nsettle_0_21_ns = 1.5\nstep_0_21_deg = -120.661\n"
+        f"change 10 to 31\nsettle_10_31_ns = {settle:g}\nstep_10_31_deg = {final - 10.0:g}\n"
+        f"settle_ns = {settle:g}\n"
+        "worst change 10 to 31: S21 phase against time after LE in switching_worst.txt\n")
+
+
+PLOTS = ("group_delay", "residual", "s21", "match", "compression", "switching")
+
+
+def png_facts(path: Path) -> tuple[int, int, str]:
+    """(width, height, text of the tEXt chunks) of a PNG file."""
+    data = path.read_bytes()
+    assert data.startswith(b"\x89PNG\r\n\x1a\n")
+    width, height = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+    texts, i = [], 8
+    while i < len(data):
+        n, kind = int.from_bytes(data[i:i + 4], "big"), data[i + 4:i + 8]
+        if kind == b"tEXt":
+            texts.append(data[i + 8:i + 8 + n].replace(b"\0", b": ").decode("latin-1"))
+        i += 12 + n
+    return width, height, "\n".join(texts)
+
+
+def plots(spec: Path, out: Path, *extra):
+    return run_script(["benches/datasheet_plots.py", "--run", str(spec), "--out", str(out),
+                       "--corners", "tt,ff_hot", *extra])
+
+
+def test_datasheet_plots_on_synthetic_run(tmp_path):
+    synthetic_spec(tmp_path / "spec")
+    run = plots(tmp_path / "spec", tmp_path / "out")
+    assert run.returncode == 0, run.stderr
+    for name in PLOTS:
+        path = tmp_path / "out" / f"{name}.png"
+        width, height, text = png_facts(path)
+        assert (width, height) == (640, 400)
+        assert path.stat().st_size < 60 * 1024
+        assert "Software: benches/datasheet_plots.py" in text
+        assert "extracted" in text                                   # the title says the view
+    for name in ("group_delay", "s21", "match", "switching"):       # one corner: named with its supply
+        assert "tt (1.2 V, 27 C), extracted" in png_facts(tmp_path / "out" / f"{name}.png")[2]
+    assert "worst change 10 to 31" in png_facts(tmp_path / "out" / "switching.png")[2]
+
+
+def test_datasheet_plots_say_schematic_for_schematic_cells(tmp_path):
+    synthetic_spec(tmp_path / "spec", cells=CELLS_SCHEMATIC)
+    run = plots(tmp_path / "spec", tmp_path / "out")
+    assert run.returncode == 0, run.stderr
+    for name in PLOTS:
+        text = png_facts(tmp_path / "out" / f"{name}.png")[2]
+        assert "schematic" in text and "extracted" not in text
+
+
+@pytest.mark.parametrize("broken, message", [
+    ("sparams/ff_hot/code07.s2p", r"code07\.s2p"),
+    ("compression/ff_hot/run.log", r"compression/ff_hot/run\.log: no such file"),
+    ("compression/tt/run.log:level 6", r"compression/tt/run\.log: expected levels 0 to 13"),
+    ("switching/tt/switching_worst.txt", r"switching_worst\.txt: no such file"),
+    ("switching/tt/run.log:worst change", r"switching/tt/run\.log: no line 'worst change"),
+    ("switching/tt/cells.spice", r"switching/tt/cells\.spice: no such file"),
+])
+def test_datasheet_plots_fail_on_missing_input(tmp_path, broken, message):
+    """A missing file, or a log line that is not there, fails the run with the file's name, and no plot is written."""
+    synthetic_spec(tmp_path / "spec")
+    path, _, line = broken.partition(":")
+    target = tmp_path / "spec" / path
+    if line:                                                          # drop the lines that start so
+        target.write_text("".join(x for x in target.read_text().splitlines(keepends=True)
+                                  if not x.startswith(line)))
+    else:
+        target.unlink()
+    run = plots(tmp_path / "spec", tmp_path / "out")
+    assert run.returncode == 1
+    assert re.search(message, run.stderr), run.stderr
+    assert not (tmp_path / "out").exists()                            # nothing written
+
+
+def test_datasheet_plots_fail_without_run_folder(tmp_path):
+    run = plots(tmp_path / "nothing", tmp_path / "out")
+    assert run.returncode == 1 and "no such run folder" in run.stderr

@@ -262,3 +262,18 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   = 0) and density_violations (printed, for the integrator). With HOLD_SLACK_MARGIN 0.1 the
   shift register kept only 0.099 ns of hold slack at the fast corner in the one-corner timing;
   0.2 gives 0.325 ns worst (`bash benches/flow.sh`, 2026-12-23).
+
+## 23. The switching waveform's first wrdata wrote rows past its vectors
+- **Seen:** wrdata of vectors sliced from a transient plot (1,000 points) wrote 4,559 rows, the
+  rows after the 1,000th holding zeros and 1e-320 values; with wr_singlescale set it refused
+  ("Vectors ... have different lengths"). A test deck in scratch, ngspice 45, 2026-12-23.
+- **Cause:** wrdata walks the plot's scale (time, 1.56 M points in benches/switching.sp), not
+  the vector.
+- **Fix:** benches/switching.sp copies the worst change's vectors into a new plot (setplot new),
+  whose first vector becomes its scale, and writes switching_worst.txt from there.
+
+## 24. signoff sim without --out empties the full run's tree
+- **Seen:** `signoff sim --help`: "--out OUT folder for logs and reports, emptied first
+  (default build/signoff/NAME)"; a one-bench run without it removes the full run's figures.
+- **Cause:** a one-bench run shares the full run's default folder.
+- **Fix:** every hand run gives --out (the README says so under Set-up and use).
