@@ -225,10 +225,43 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   bench's sections, as fd_core has them (review of this change): -39.2 dB tt, -34.9 dB ss_hot,
   -37.7 dB ss_cold, -37.5 dB ff_hot, -41.2 dB ff_cold; the 16-unit lane -40.2 dB at ss_hot, met
   (`signoff sim signoff/faithfuldelay.toml idle_lane --corner C`, 2026-12-23).
-- **Cause:** the extracted off series devices carry 8 to 9 fF more from port to port (entry 14),
-  so more of the signal leaks into the grounded idle lane and back.
-- **Fix:** none yet (one measurement, no attempt): open in signoff/pending. The delay rows that
-  DR5 guards are met at every corner extracted.
+  On the schematic with the wires: -37.65 dB at ss_hot, -41.96 dB at tt (`signoff sim
+  signoff/faithfuldelay.toml idle_lane --corner ss_hot --schematic`, 2026-12-23).
+- **Cause:** in code 0 each end of the idle lane is a DPDT node held by its on 40 um shunt
+  (13.5 ohm at ss_hot) and tied to an active node by an off 120 um cross device: 80 fF in the
+  extracted cell at ss_hot, 8.6 fF of it the drain strips. The lane hangs on those nodes through
+  the block's 340 pH coils, so from the lane its ends are 15 + j27 ohm at 13.5 GHz, not ground
+  (|Gamma| 0.63 at 120 degrees): its round trip (27.1 ps) turns 360 degrees at 12.6 GHz with a
+  loop gain of 0.39, where grounded ends would put it at 18.5 GHz. At ss_hot, 13.3 GHz, the lane
+  loading DPDT2's idle node alone gives -43.6 dB, DPDT3's -43.9 dB, the way through the lane
+  -45.4 dB; the three add nearly in phase to -34.9 dB. The coil value does not move it (240-420
+  pH: -34.7 to -35.0 dB).
+- **Attempts** (hand runs of copies of the idle_lane, dpdt_block, sparams, compression and
+  blocks_tran decks on the extracted cells at the signoff corners, 2026-12-23; "estimate" where
+  the extracted DPDT cell was edited, scaled from its drawn shunt):
+  (1) section-3 wires: the turn 80 to 600 um, the reference lane 120 to 640 um: -37.15 dB ss_hot,
+  -41.51 dB tt; chain at ss_hot: loss 15.79 dB, S11 -13.89 dB, S22 -16.14 dB, residual 1.036 ps.
+  (2) wider shunts inside the coils (estimate): 60 um -39.96 dB ss_hot, -44.65 dB tt; 80 um
+  -43.91 dB, -48.93 dB; DPDT node 117/126 fF, return loss -12.85/-10.95 dB at ss_hot (300-460 pH
+  no better than -10.9 dB at 80 um), chain residual 1.71/2.93 ps at ss_hot (limit 1.5). The whole
+  shunt moved outside the coil grounds the lane's ends but leaves the coupled node behind the
+  coil: -26.15 dB ss_hot.
+  (3) split shunt (estimate): the drawn 40 um shunt stays at the cell's port and a 20 um shunt
+  (8 fingers, same gate drive, own isolbox, body tie and deep n-well resistor) grounds each block
+  port outside its coil: -51.34 dB tt, -42.89 dB ss_hot, -47.63 dB ss_cold, -49.33 dB ff_hot,
+  -56.72 dB ff_cold; 16-unit lane -44.36 dB worst; on the schematic with the same devices -44.80
+  dB ss_hot, -52.86 dB tt; 10 and 15 um outer shunts -39.33 and -41.19 dB at ss_hot. Costs: DPDT
+  at ss_hot return loss -15.31 dB (-15.53), loss 1.94 dB (1.91), node 110.8 fF (108.7); chain at
+  ss_hot S11 -14.50 dB (-13.62), S22 -16.62 dB (-16.04), loss 15.56 dB (15.60), residual 1.129 ps
+  (1.018); ff_hot residual 1.188 ps (1.126), S22 -15.10 dB (-15.49); relative delay 92.86 ps at
+  ff_cold (92.89); DPDT P1dB 7.63 dBm (7.86) and chain P1dB 6.885 dBm (6.920) at ff_hot; DPDT idle
+  current 12.98 nA at tt (11.58). The section-3 step at 10 GHz is 26.36 ps at ss_hot against 8 x
+  3.300 ps of units (26.99 ps before: the idle lane had pulled code 0).
+- **Fix:** none applied. (3) meets the row at every corner with every chain row met, as an
+  estimate; it needs four more shunt devices and four more RF pins on the drawn DPDT cell
+  (layout/switch_cells.py, extraction, LVS) and a change of that cell's pins in the
+  architecture's block table, beyond the session that tried it. The row stays open in
+  signoff/pending at -34.91 dB. The trial schematic lines are not committed (scratch).
 
 ## 20. The DPDT block alone found a false operating point at ss_cold (model bench)
 - **Seen:** the first model bench run at ss_cold (`signoff sim signoff/faithfuldelay.toml model
@@ -277,3 +310,22 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   (default build/signoff/NAME)"; a one-bench run without it removes the full run's figures.
 - **Cause:** a one-bench run shares the full run's default folder.
 - **Fix:** every hand run gives --out (the README says so under Set-up and use).
+
+## 25. The DPDT block compresses at +7.86 dBm at ff_hot
+- **Seen:** `blocks_tran` at ff_hot on the extracted cells: dpdt_p1db_dbm = 7.86 (budget +10),
+  SPDT 10.19 dBm (full run of 2026-12-23).
+- **Cause:** an off device whose gate floats through its rppd conducts once the swing passes
+  2 Vt (0.309 V at ff_hot). Each active DPDT node carries two such devices, the off shunt and the
+  off cross series device to the grounded idle port; each active SPDT node carries one. With the
+  two off shunts replaced by their small-signal capacitance (15.9 fF, linear) the block reaches
+  8.61 dBm: the cross series devices, which stay single, set the rest.
+- **Attempts:** (1) floated deep n-well (entry 12); (2) 1.0/2.0 um driver, 8.22 to 8.41 dBm on the
+  schematic (entry 5); (3) stacked shunts (estimate on the extracted cell: each shunt two 80 um
+  devices in series, each with its own 4 kohm gate resistor from the same driver, isolbox, body
+  tie and deep n-well resistor, the shunt's wiring doubled): 8.58 dBm at ff_hot, 11.05 dBm at tt
+  (10.44); DPDT return loss -13.79 dB at ss_hot (-15.53; 300-380 pH no better), loss 2.08 dB, node
+  114.5 fF; chain residual 1.527 ps (limit 1.5) and loss 16.32 dB at ss_hot; DPDT idle current
+  19.76 nA at tt (budget 20) (hand runs of copies of the blocks_tran, dpdt_block and sparams decks,
+  2026-12-23).
+- **Fix:** none: a shunt change gains at most 0.75 dB. The row stays open in signoff/pending; the
+  chain's row is met (6.92 dBm at ff_hot, limit +5).

@@ -11,10 +11,10 @@ switch cells (the README's results). Earlier states, on the schematic, name thei
 | id | finding | test or run that covers it | state |
 |---|---|---|---|
 | DR1 | the switching bench never moved a DPDT series device | `switching` bench: 0<->21, 10<->31, 0<->1, 0<->31, 15<->16, each change printed with its own settle time, at every corner; `model` bench: the real-number model ranks all 992 code changes by their S21 step at 5 GHz and the gate time constant, and names the worst | covered: the model's worst change is 0 -> 31 at all five corners (5.07 ns model time at ss_hot; `signoff sim signoff/faithfuldelay.toml model --corner C`, 2026-12-23), a change the switching bench runs |
-| DR2 | compression without body effect and standing waves; stacked series devices | every RF NMOS floated in an isolbox, body to vss through 10 kohm rppd, deep n-well to vdd through 59 kohm rhigh (R3-1), gate through rppd; series devices single; `compression` at every corner; `blocks_tran` prints each switch block's P1dB into 1.3:1 VSWR; `vt` prints Vt at every corner | chain row met extracted at every corner: +6.92 dBm worst at ff_hot (full run of 2026-12-23), Vt 0.309 V there; SPDT block +10.19 dBm at ff_hot (met); DPDT block +7.86 dBm at ff_hot, open in signoff/pending |
+| DR2 | compression without body effect and standing waves; stacked series devices | every RF NMOS floated in an isolbox, body to vss through 10 kohm rppd, deep n-well to vdd through 59 kohm rhigh (R3-1), gate through rppd; series devices single; `compression` at every corner; `blocks_tran` prints each switch block's P1dB into 1.3:1 VSWR; `vt` prints Vt at every corner | chain row met extracted at every corner: +6.92 dBm worst at ff_hot (full run of 2026-12-23), Vt 0.309 V there; SPDT block +10.19 dBm at ff_hot (met); DPDT block +7.86 dBm at ff_hot, open in signoff/pending with three attempts (docs/failures.md 5, 12, 25); linear off shunts would give only 8.61 dBm, so the cross series devices bound it |
 | DR3 | -16 dB blocks cannot give -10 dB at the ports | `spdt_block` and `dpdt_block` print each block's worst pin return loss and node capacitance at every corner (and the analog configurations signoff/fd_spdt_sw.toml, fd_dpdt_sw.toml judge the return loss of each drawn cell alone); `sparams` S11/S22 rows | chain rows met extracted at every corner: S11 -13.62 dB, S22 -15.49 dB worst (full run of 2026-12-23); SPDT block met (-22.43 dB at ss_hot); DPDT block -15.53 dB at ss_hot, open with three attempts (docs/failures.md 14) |
 | DR4 | reflections alone could spend the residual | `sparams` post prints the residual's worst code and frequency | met extracted at every corner: 1.126 ps worst at ff_hot, code 12, 15 GHz (full run of 2026-12-23) |
-| DR5 | the idle 16-unit lane rings near 10 GHz | `idle_lane` bench: path through the idle 16- and 8-unit lanes against the main path, 5-18 GHz, every corner (rows <= -40 dB), each section with its floorplan wires as in fd_core; `relative_delay` at the ff corners | 16-unit lane met extracted at every corner (-40.18 dB worst, ss_hot); 8-unit lane missed extracted (-34.91 dB at ss_hot), open in signoff/pending (docs/failures.md 19); `signoff sim ... idle_lane --corner C` of 2026-12-23; relative delay met at the ff corners (92.89 ps at ff_cold, full run of 2026-12-23) |
+| DR5 | the idle 16-unit lane rings near 10 GHz | `idle_lane` bench: path through the idle 16- and 8-unit lanes against the main path, 5-18 GHz, every corner (rows <= -40 dB), each section with its floorplan wires as in fd_core; `relative_delay` at the ff corners | 16-unit lane met extracted at every corner (-40.18 dB worst, ss_hot); 8-unit lane missed extracted (-34.91 dB at ss_hot; -37.65 dB on the schematic), open in signoff/pending with three attempts (docs/failures.md 19); a 20 um shunt outside each DPDT coil meets it at every corner as an estimate (-42.89 dB at ss_hot) and needs the drawn DPDT cell changed; `signoff sim ... idle_lane --corner C` of 2026-12-23; relative delay met at the ff corners (92.89 ps at ff_cold, full run of 2026-12-23) |
 | DR6 | relative-delay margin at cap bcs had no allowance | `relative_delay` at every corner and its mismatch row; stretch row `chain_delay_target` (>= 92 ps at the ff corners) | the fixed-element coil left 1.74 ps at ff_cold extracted, so the unit is 1.1% longer (docs/failures.md 17): 92.89 ps at ff_cold, 93.27 ps at ff_hot, mismatch 98.09-98.14 ps at tt (full run of 2026-12-23) |
 | DR7 | the coil model was a zero resistor at the operating point | ip/fd_coil.spice is now a fixed network (L0, Rdc = 1.04 mOhm, three parallel R-L sections and 43.7 fF across, fitted by benches/coil_fit.py): Q = 10 and L within 1% from 4.9 to 18.1 GHz, the same in .op, .ac, .sp and .tran, with no `hertz` and no fd_fq; `coil` bench prints Q and L at 5, 10, 18 GHz, R at the operating point and the loss in a 10 GHz transient against .ac; planted fault tests/faults/coil_ladder_section.patch (one section's R doubled) must fail `coil_q_10g` | met: Q 9.94/9.96/10.04, L 157.6/155.0/157.6 pH, 1.04 mOhm, transient 48.92 against 48.91 uW (`signoff sim ... coil --corner tt`); the fault is caught in the full run's `faults` check; the fit's cost on delay: docs/failures.md 10 and 17 |
 | DR8 | the model would compare phase delay with group delay | rf/ttd.py takes -dphi/domega by +-50 MHz central difference; tests/test_ttd.py (ideal 25 ps line); the model takes -arg(S21(f + 50 MHz)/S21(f - 50 MHz))/(2 pi 100 MHz) and the model bench takes the chain's the same way; tests/test_model.py feeds the model ideal lines (25 ps in every code; 25 + 3.125 c ps) | covered: tests pass; model_agreement met at all five corners (at most 8.6e-5 ps, ff_hot; the model bench, 2026-12-23) |
