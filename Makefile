@@ -1,8 +1,9 @@
 # FaithfulDelay: the main job and the tests.
 #   make sim    S-parameter bench at typical: 32 Touchstone files, figures, state table and
 #               group-delay plot (docs/sim/state_table.md, docs/sim/group_delay.png)
-#   make test   extraction tests (pytest), the drawn switch cells, then the sign-off run of
-#               every bench and corner
+#   make test   the drawn switch cells (make layout), then side by side: the tests (pytest),
+#               the sign-off runs of the two drawn cells and the sign-off run of every bench and
+#               corner; each one's output is printed whole when it ends
 #   make layout the switch cells' GDS (layout/switch_cells.py, with the kit's PCells from
 #               KLAYOUT_PATH, by default the kit's), their klayout-pex netlists
 #               (layout/extract.sh: build/extracted/CELL.pex.spice) and their LVS against the
@@ -20,15 +21,23 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CONFIG  := signoff/faithfuldelay.toml
 CELLS   := signoff/fd_spdt_sw.toml signoff/fd_dpdt_sw.toml
+# Runs that signoff keeps going at once in the main configuration. It starts them in the order
+# of the rows, and the locked rows put the whole-circuit transient (about 25 min a corner) ninth:
+# with 8 it waited for the switching runs (12 min) and ended last, alone. 16 start it within
+# minutes; every run is still one ngspice thread, and 16 take about 11 GB.
+SIGNOFF_JOBS ?= 16
 SIMDIR  := build/sim
 
-.PHONY: sim test pytest layout signoff logic flow gate_level model plots clean
+.PHONY: sim test pytest layout signoff signoff-cells signoff-main logic flow gate_level model plots clean
 
 sim: layout
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0 --out $(SIMDIR)
 	$(PYTHON) benches/state_table.py $(SIMDIR)/spec/sparams/tt docs/sim tt
 
-test: pytest layout signoff
+# Every target runs, and test fails if any of them does (-k).
+test:
+	$(MAKE) layout
+	$(MAKE) -k -j3 --output-sync=target pytest signoff-cells signoff-main
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -39,8 +48,13 @@ layout:
 	bash layout/lvs.sh fd_spdt_sw fd_dpdt_sw
 
 # Every configuration runs, and the target fails if any of them does.
-signoff:
-	status=0; for c in $(CELLS) $(CONFIG); do $(SIGNOFF) run $$c || status=1; done; exit $$status
+signoff: signoff-cells signoff-main
+
+signoff-cells:
+	status=0; for c in $(CELLS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
+
+signoff-main:
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 logic:
 	bash benches/logic.sh

@@ -21,9 +21,11 @@ SCLK SDI LE RST_N ─┤fd_ctrl: 5-bit shift register, 9-bit holding register on
 Every figure names its run. **Extracted** (the signed-off view): both switch cells drawn
 (`layout/switch_cells.py`) and extracted with klayout-pex (devices and wiring capacitance;
 `layout/extract.sh`), placed back between the lumped coils and lines; from the full run
-`make test` of 2026-12-23 on this project's commit of that date (`signoff run` of the three
-configurations, five corners, 30 mismatch samples), copied from
-`build/signoff/faithfuldelay/spec/values.csv`. **Schematic**: the same circuit with the
+`signoff run signoff/faithfuldelay.toml --release` of 2026-12-23 (sources of commit ce26574;
+five corners, 30 mismatch samples, the model, flow and gate-level benches, the planted faults),
+copied from `build/signoff/faithfuldelay/spec/values.csv`; the drawn cells' own checks are from
+`make test` of 2026-12-23 (commit 8a4d351; the cells have not changed since). **Model**: the
+real-number model fed by block runs of the extracted cells at the same corner. **Schematic**: the same circuit with the
 schematic cells and the coils tuned for them (105 pH SPDT, 190 pH DPDT, 156.25 pH unit),
 `signoff sim signoff/faithfuldelay.toml sparams --corner C --schematic` of 2026-12-22, the
 S-parameter rows only. The coils are now tuned for the drawn cells (150 and 340 pH); the
@@ -42,21 +44,37 @@ ss_cold, the same command of 2026-12-23).
 | supply current (tt, 27 C only) | <= 1 uA | | | 0.0653 uA | (tt only) | extracted |
 | whole-circuit tone: phase-delay change against .ac | <= 1 ps | | | 0.0572 ps | 0.0672 ps (ss_hot) | extracted |
 | RMS amplitude error (stretch) | <= 2 dB | 1.452 dB | 1.521 dB (ss_hot, ss_cold) | 1.551 dB | 1.640 dB (ss_hot) | extracted |
-| model against transistors, group delay at 10 GHz | <= 0.5 ps | | | not built (model, third step) | | pending |
+| model against transistors, group delay at 10 GHz, 32 states | <= 0.5 ps | | | 4.5e-5 ps | 8.6e-5 ps (ff_hot) | model |
 
 Mismatch, 30 seeded samples at tt, extracted (full run): relative delay 98.09-98.14 ps, residual at
 most 0.730 ps, loss at most 13.83 dB, S11 at most -16.04 dB, S22 at most -17.79 dB: all within
-the limits. Every row of the specification but the model's is met extracted at every corner.
+the limits. Every row of the specification is met at every corner (extracted; the model's row
+by the model against the extracted chain).
 The bodies sit at +69 to +117 nV at every operating point of every corner (rows
 `chain_body_voltage`, `spdt_body_voltage`, `dpdt_body_voltage`, limit 50 mV; full run).
 Budget rows of the blocks that the drawn DPDT misses (return loss, loss at 18 GHz, node
 capacitance, P1dB at ff_hot), the gate time constant at ss_hot and the idle 8-unit lane are
-open in `signoff/pending` with their figures. The state table and group-delay plot of the main
-job are in `docs/sim/` (made by `make sim`, extracted cells, tt).
+open in `signoff/pending` with their figures and three recorded attempts each. The state table
+and group-delay plot of the main job are in `docs/sim/` (made by `make sim`, extracted cells,
+tt). The datasheet, `docs/datasheet.md`, carries these figures with the pins, the serial
+interface's timing, each corner, mismatch, the model, area and plots.
+
+Control logic (full run): fd_ctrl through the OpenROAD flow (bench `flow`, one run of about
+45 s on 2 threads): worst slack setup 0.724 ns and hold 0.845 ns at the slow stdcell corner,
+1.345 and 0.325 ns at the fast one, on the routed layout with OpenRCX parasitics; 0 DRC
+violations (the flow's KLayout deck; its 15 density and coverage items are chip-level), 0 router
+violations, 0 antenna nets, 45 cells on 110 x 110 um. Gate-level bench: 0 failures in 346 cases
+on the flow's synthesised netlist. RTL bench: 0 failures in 346 cases.
+
+`signoff run signoff/faithfuldelay.toml --release` (the full run above) ends `SIGNOFF FAIL
+faithfuldelay (not signed off)`: with `--release` an open item fails, and the six budget rows
+above are open (spec: 51 of 57 items passed; faults: 5 of 5 caught). The macro is not signed
+off: only `SIGNOFF PASS` is.
 
 ## Set-up and use
 
-The machine needs ngspice 45, Icarus Verilog, Yosys, OpenSTA, KLayout (with its Python module at
+The machine needs ngspice 45, Icarus Verilog, Yosys, OpenSTA, OpenROAD with the OpenROAD flow
+scripts at `$FLOW_HOME`, KLayout (with its Python module at
 `$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.13 with venv (`/usr/bin/python3`,
 for klayout-pex, which `layout/extract.sh` installs into `build/venv-kpex` from
 `layout/requirements-kpex.txt`), and **`signoff`**, the project's sign-off command, which this
@@ -66,11 +84,19 @@ project needs and does not contain. Python packages: `python3 -m pip install -r 
   S-parameter bench at typical (32 codes, 4.95-18.05 GHz) on them, its figures, the state table
   `docs/sim/state_table.md` and the plot `docs/sim/group_delay.png`. The 32 Touchstone files
   land in `build/sim/spec/sparams/tt/`.
-- `make test` — the tests: pytest on the extraction module, `make layout` (GDS, klayout-pex
-  netlists, LVS of both cells on the kit's deck), then `signoff run` of
-  `signoff/fd_spdt_sw.toml`, `signoff/fd_dpdt_sw.toml` (each drawn cell alone: DRC, LVS,
-  extraction, its block's return loss at five corners) and `signoff/faithfuldelay.toml`
-  (every bench at the five corners and 30 mismatch samples, on the extracted cells).
+- `make test` — the tests: `make layout` (GDS, klayout-pex netlists, LVS of both cells on the
+  kit's deck), then side by side: pytest (the extraction module, the model on ideal blocks, the
+  plot script), `signoff run` of `signoff/fd_spdt_sw.toml` and `signoff/fd_dpdt_sw.toml` (each
+  drawn cell alone: DRC, LVS, extraction, its block's return loss at five corners), and
+  `signoff run` of `signoff/faithfuldelay.toml` (every bench at the five corners and 30
+  mismatch samples on the extracted cells, the model, flow and gate-level benches, the planted
+  faults); each one's output is printed whole when it ends.
+- `make model` — the real-number model's bench at tt: block tables and the model's 32 states in
+  `build/model/spec/model/tt/`. `make flow`, `make gate_level`, `make logic` — the control
+  logic's flow and benches alone. `make plots` — the datasheet's plots in `docs/datasheet/`
+  from the last `make test` (benches/datasheet_plots.py).
+- `signoff sim` empties its output folder first: without `--out` that is
+  build/signoff/faithfuldelay, the full run's figures. Give `--out` while designing.
 
 `signoff run` ends with one verdict line. **Only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN`
 means every failure is on the list of open items, `signoff/pending`, which CI prints.
@@ -81,11 +107,13 @@ means every failure is on the list of open items, `signoff/pending`, which CI pr
 |---|---|
 | `ip/` | one block a file: fd_coil (lumped coil, Q = 10), fd_clc (CLC unit), fd_lines, fd_wire (a lane wire of the floorplan), fd_gate_bias, the drawn leaves fd_spdt_sw and fd_dpdt_sw, the blocks fd_spdt and fd_dpdt (cells with their matching coils), fd_core (the chain) |
 | `layout/` | switch_cells.py (KLayout script: the two drawn cells from the kit's PCells, and their PNGs), extract.sh (klayout-pex extraction), lvs.sh with kit_lvs_isolbox_tie.patch (LVS on the kit's deck) |
-| `rtl/fd_ctrl.sv`, `tb/` | the control logic and its self-checking bench |
+| `rtl/fd_ctrl.sv`, `tb/` | the control logic and its self-checking bench; the model's bench (tb/fd_ttd_rnm_tb.sv) |
+| `model/fd_ttd_rnm.sv` | the real-number SystemVerilog model: fd_ctrl itself for control, the chain as a cascade of block scattering matrices from block runs at a corner |
+| `flow/` | fd_ctrl through the OpenROAD flow scripts: config.mk (ihp-sg13g2, slow and fast corners), fd_ctrl.sdc (serial-interface timing and the switch controls' loads), run.sh (the flow into a work folder), synth.sh (the flow's synthesis, shared by the gate-level and leakage benches), sta.tcl and checks.tcl (one-corner timing, antennas and cells of the final layout) |
 | `benches/` | ngspice decks and command benches, one a figure group; `dcosim/` builds fd_ctrl for d_cosim |
 | `rf/ttd.py`, `tests/` | group delay, residual, loss, match and amplitude from Touchstone files (scikit-rf), and its tests |
 | `signoff/` | the locked limits (copied unchanged), the three configurations, the open items |
-| `docs/` | review table, design failures, the main job's state table and plot, layout pictures |
+| `docs/` | review table, design failures, the main job's state table and plot, layout pictures; the datasheet (docs/datasheet.md) and its plots (docs/datasheet/, made by benches/datasheet_plots.py) |
 
 ## Floorplan
 
@@ -128,7 +156,7 @@ band; the DPDT's straight and crossed paths are mirror images, and their group d
 | fd_spdt_sw | 67.31 x 43.00 um | 2,894 um2 | clean | matches (layout/lvs.sh); signoff's LVS cannot read the isolbox (pending, `tool:`) | 31 devices, 144.6 fF of wiring |
 | fd_dpdt_sw | 141.64 x 53.00 um | 7,507 um2 | clean | matches (layout/lvs.sh); as the SPDT | 62 devices, 393.4 fF of wiring |
 
-The six switch cells of the core (two SPDT, four DPDT) take 35,817 um2 (full run: signoff's
+The six switch cells of the core (two SPDT, four DPDT) take 35,816 um2 (full run: signoff's
 `area_um2` of each cell); the coils and lines are lumped models outside the drawn core.
 
 ![fd_spdt_sw](docs/layout/fd_spdt_sw.png)
@@ -143,14 +171,16 @@ The six switch cells of the core (two SPDT, four DPDT) take 35,817 um2 (full run
   lowers compression against a higher drive, so the series devices are 120 um wide.
 - Control: five bits enter MSB first on rising SCLK (at most 50 MHz). LE rises at least one
   SCLK period after the last SCLK edge of a frame, and no SCLK rising edge may come within
-  10 ns after LE rises (else L and X can latch from different codes). SDO changes on falling
-  SCLK, so channels can be daisy-chained with SCLK skew of up to half a period.
-  RST_N (asynchronous, low) sets code 0.
+  10 ns after LE rises (else L and X can latch from different codes). SDI: 3 ns setup and 3 ns
+  hold to rising SCLK. SDO changes on falling SCLK and is valid within 4 ns (flow/fd_ctrl.sdc),
+  so daisy-chained channels tolerate 3 ns of SCLK skew between them. RST_N (asynchronous, low)
+  sets code 0; its release comes at least 2 ns after a rising SCLK edge and 2 ns before the next
+  SCLK edge and LE rise. The datasheet (docs/datasheet.md) has the timing diagram.
 
 ## Design notes
 
-Figures are extracted unless they say schematic, and name their run: "full run" is the
-`make test` of 2026-12-23 that the results table names.
+Figures are extracted unless they say schematic or model, and name their run: "full run" is the
+run that the results table names.
 
 - **Switch devices.** Every RF NMOS is sg13_lv at L = 0.13 um (the kit's plain NMOS, rfmode 0:
   docs/failures.md 18), its body floated in an isolbox and tied to vss through 10 kohm rppd, the
@@ -176,9 +206,13 @@ Figures are extracted unless they say schematic, and name their run: "full run" 
   and .tran. The S-parameter bench took 69 s at tt on the schematic cells (`signoff sim
   signoff/faithfuldelay.toml sparams --corner tt`, 2026-12-22), against 4 min 48 s with the
   former `hertz`-following resistor.
-- **Operating point (R3-3).** With the deep n-wells floated the operating point is right at
-  every corner without any .nodeset (docs/failures.md 12); the body-voltage rows print every
-  body's operating point in the S-parameter and block benches, on the extracted cells.
+- **Operating point (R3-3).** With the deep n-wells floated the operating point of the chain
+  and of the block benches is right at every corner without any .nodeset (docs/failures.md 12);
+  the body-voltage rows print every body's operating point in the S-parameter, block and model
+  benches, on the extracted cells. The DPDT block alone between four port sources (the model
+  bench's block run) settles on the isolbox's false solution at ss_cold, bodies near -0.9 V:
+  that bench's block decks start Newton at the true point (.nodeset) and its row
+  `model_body_voltage` judges the result (docs/failures.md 20, with a planted fault).
 - **Phase and group delay.** The whole-circuit transient and .ac agree on the phase-delay
   change within 0.057 ps at tt (full run; 0.067 ps at the worst corner, ss_hot). Phase delay at
   5 GHz and group delay at 10 GHz differ, so the two are never compared with each other.
@@ -191,3 +225,15 @@ Figures are extracted unless they say schematic, and name their run: "full run" 
   (docs/failures.md 15). Its 2.5D engine gives each DPDT port 11 fF to the substrate, which the
   netlist ties to vss; where that lies over an isolated p-well, whose body floats, the figure
   is pessimistic (not checked).
+- **Real-number model.** `model/fd_ttd_rnm.sv` joins the block runs' scattering tables (both
+  SPDT states, the four DPDT states, each section's two lanes) as lane-pair two-ports by the
+  Redheffer star product; against the chain simulated in all 32 codes it agrees to 8.6e-5 ps at
+  worst (full run, bench `model`), the tables' round-off: the blocks are the chain's own, so
+  reflections and idle-lane paths are in the model. Dropping the reflections between blocks
+  costs up to 1.06 ps (planted fault tests/faults/model_no_reflections.patch). Its switching time
+  is a first-order estimate from the gate time constant (datasheet, Real-number model).
+- **Logic layout.** The flow's `make lvs` compares nothing as installed (the platform leaves
+  KLAYOUT_LVS_FILE unset; pointed at its lvs/sg13g2.lvs, KLayout stops at "'source': No layout
+  loaded"); the gate-level bench (fd_ctrl's own bench on the flow's netlist) stands in. signoff
+  runs a command bench at every corner of its rows, no_corners or not, so the flow and
+  gate-level rows are at tt; the flow times the slow and fast corners itself.

@@ -1,4 +1,4 @@
-# FaithfulDelay datasheet (draft)
+# FaithfulDelay datasheet
 
 5-bit passive true-time-delay macro for one receive channel of a 5-18 GHz phased array, IHP
 SG13G2. 32 states in steps of about 3.125 ps, 50 ohm ports, 1.08-1.32 V, -40 to 125 C, no
@@ -7,12 +7,15 @@ static current in the RF path.
 Every figure below is marked **extracted** (the two drawn switch cells extracted with
 klayout-pex, placed back between the lumped coils and lines), **schematic** or **model**, and
 names its run (for the logic: its RTL is its schematic view, and its routed netlist with
-parasitics its extracted one). "Full run" is `make test` of 2026-12-23: `signoff run` of
-`signoff/fd_spdt_sw.toml`, `signoff/fd_dpdt_sw.toml` and `signoff/faithfuldelay.toml`, every
-bench at five corners and 30 mismatch samples on the extracted cells; its figures are in
-`build/signoff/faithfuldelay/spec/values.csv` and `report.json` (and, for the cells' area,
-`build/signoff/fd_spdt_sw/report.json`, `build/signoff/fd_dpdt_sw/report.json`). The README's
-results table carries the same figures.
+parasitics its extracted one). "Full run" is `signoff run signoff/faithfuldelay.toml --release`
+of 2026-12-23 (04:26 to 05:15 UTC, sources of commit ce26574): every bench at five corners and
+30 mismatch samples on the extracted cells, the model, flow and gate-level benches and the
+planted faults; its figures are in `build/signoff/faithfuldelay/spec/values.csv` and
+`report.json`. The drawn cells' own checks and area are from `make test` of 2026-12-23 (sources
+of commit 8a4d351; the cells have not changed since): `build/signoff/fd_spdt_sw/report.json`,
+`build/signoff/fd_dpdt_sw/report.json`. The README's results table carries the same figures.
+**Model** figures are the real-number model's (model/fd_ttd_rnm.sv) fed by block runs of the
+extracted cells at the same corner.
 
 ## What it is
 
@@ -97,7 +100,7 @@ there on rising SCLK); after the fifth falling edge SDO holds this frame's D4.
 | symbol | rule | value | basis |
 |---|---|---|---|
 | fSCLK | SCLK frequency | at most 50 MHz (tSCLK at least 20 ns) | architecture; the logic and switching benches run at 50 MHz |
-| tSU, tH | SDI setup before and hold after rising SCLK, at the pins | at least 3 ns each | the constraint of flow/fd_ctrl.sdc; setup and hold slack met at the slow and fast Liberty corners on the routed fd_ctrl with OpenRCX parasitics (extracted), worst 0.325 ns (hold, fast) by `bash benches/flow.sh` of 2026-12-23 as the design failures record it ("The flow's DRC deck fails a bare logic block on density"); the flow bench's figures in a full run: pending. The RTL benches change SDI 5 ns before rising SCLK and hold it 15 ns after |
+| tSU, tH | SDI setup before and hold after rising SCLK, at the pins | at least 3 ns each | the constraint of flow/fd_ctrl.sdc; every setup and hold check of the routed fd_ctrl with OpenRCX parasitics (extracted) met at the slow and fast Liberty corners: worst slack setup 0.724 / 1.345 ns, hold 0.845 / 0.325 ns (slow / fast; full run, bench `flow`; SDI's own checks keep at least 2.78 ns). The RTL benches change SDI 5 ns before rising SCLK and hold it 15 ns after |
 | tLS | last SCLK edge (falling edge of the fifth bit) to LE rising | at least one SCLK period | rtl/fd_ctrl.sv header; the benches use 25 ns |
 | tLH | LE rising to the next rising SCLK | at least 10 ns; else L and X can latch from different codes (review finding R2-1) | rtl/fd_ctrl.sv header; constrained in flow/fd_ctrl.sdc (LE modelled as a clock 10 ns after SCLK, so this rule is the holding register's hold check) |
 | tRST | RST_N rising edge, while SCLK runs | 2 to 8 ns after a rising SCLK edge (its fall is asynchronous) | flow/fd_ctrl.sdc (recovery and removal checks) |
@@ -135,14 +138,17 @@ midpoints from 5.0 to 18.0 GHz (rf/ttd.py).
 | S22, any state, 5-18 GHz | at most -10 dB | -17.86 dB (code 0, 4.95 GHz) | -15.49 dB (ff_hot, code 28, 15.35 GHz) | extracted | full run, `sparams`, `output_match` |
 | input 1 dB compression at 10 GHz, code 15 | at least +5 dBm (specified on a schematic transient) | +10.44 dBm | +6.92 dBm (ff_hot) | extracted: the transient runs on the drawn cells; no schematic figure of the present design (its coils are tuned for the drawn cells) | full run, `compression`, `input_p1db` |
 | latch strobe to S21 phase at 5 GHz within 3 degrees of final, worst code change (of the ten changes of review finding DR1), logic in d_cosim | at most 10 ns | 2.634 ns (change 10 to 31) | 3.042 ns (ss_cold, change 0 to 21) | extracted, fd_ctrl RTL in d_cosim | full run, `switching`, `switching_time` |
-| supply current at tt, 27 C: transistors plus the standard-cell leakage figure | at most 1 uA | 0.0653 uA: 58.3 nA from the switch cells' transient, 7.05 nA of fd_ctrl leakage (8.46 nW at 1.2 V) | tt only, as specified | extracted (transistors); in the full run the leakage is of a plain Yosys synthesis at the typical Liberty (the supply bench takes the flow's netlist since commit 8fff91d: figure pending a full run) | full run, `supply`, `supply_current` |
+| supply current at tt, 27 C: transistors plus the standard-cell leakage figure | at most 1 uA | 0.0653 uA: 58.3 nA from the switch cells' transient, 7.05 nA of fd_ctrl leakage (8.46 nW at 1.2 V, 20 cells) | tt only, as specified | extracted (transistors); the leakage is OpenSTA's at the typical Liberty of the flow's synthesised netlist (flow/synth.sh, the gate-level bench's netlist) | full run, `supply`, `supply_current` |
 | stretch: RMS amplitude error about the 32-state mean, 5-18 GHz | at most 2 dB | 1.551 dB (18.05 GHz) | 1.640 dB (ss_hot, 18.05 GHz) | extracted | full run, `sparams`, `amplitude_error` (stretch: gates nothing) |
 | whole-circuit tone: each phase-delay change (codes 0, 1, 16, 31 loaded by the logic) against the .ac phase delay at 5 GHz | at most 1 ps | 0.0572 ps | 0.0672 ps (ss_hot) | extracted, fd_ctrl RTL in d_cosim | full run, `wholechip`, `tone_delay_agreement` |
-| model against the transistors: group delay at 10 GHz, all 32 states | at most 0.5 ps | **pending** (full run) | **pending** (full run) | model | the model bench did not exist at the full run (signoff: "there is no [[bench]] named model yet"); it landed in commit 8fff91d, and its figures at five corners come with the next full run |
+| model against the transistors: group delay at 10 GHz, all 32 states | at most 0.5 ps | 4.5e-5 ps (code 30) | 8.6e-5 ps (ff_hot, code 11) | model (blocks extracted) against extracted | full run, bench `model`, row `model_agreement` |
 
-Every row but the model's is met at every corner, extracted. The full run's verdict line was
-`SIGNOFF FAIL`: every failed row was on the open list (`signoff/pending`) except two pending
-rows that no longer failed (`spdt_return_loss`, `spdt_p1db`), since removed from the list.
+Every row of the specification is met at every corner. The full run's verdict line was
+`SIGNOFF FAIL faithfuldelay (not signed off)`: with `--release` an open item fails, and six
+project rows of the blocks' budgets are open in `signoff/pending` (spec: 51 of 57 items passed;
+the six are the DPDT block's return loss, loss at 18 GHz, node capacitance and P1dB, the gate
+time constant and the idle 8-unit lane, each with its figure and attempts there); the planted
+faults: 5 of 5 caught. Without `--release` the same figures give `SIGNOFF OPEN`.
 
 ### Figures at each corner (extracted, full run)
 
@@ -182,6 +188,63 @@ of each in values.csv.
 | S22 (dB) | -17.916 | -17.786 | -17.858 | 0.031 | at most -10 |
 
 All errors are untrimmed.
+
+## Real-number model
+
+`model/fd_ttd_rnm.sv` (with `rtl/fd_ctrl.sv`) is a SystemVerilog model for array-level
+simulation: the same pins as the macro's control (SCLK, SDI, LE, RST_N, SDO), fd_ctrl itself
+inside, and for the held code: `gd_ps` (group delay at 10 GHz), `s21_db` and `s21_deg` (S21 at
+10 GHz) and `settle_ns` (after the last LE, the time for S21's phase at 5 GHz to come within 3
+degrees of final). Its functions give every state's S21, S11 and S22 at each table frequency
+and its group delay at each 100 MHz point from 5.0 to 18.0 GHz.
+
+- **Blocks.** It reads scattering tables (plusarg `+blocks=DIR`) of the SPDT block (both
+  states), the DPDT block (the four states x = la xor lb), each section's two lanes and the gate
+  time constant, written by the `model` bench from block runs of the extracted cells at one
+  corner, 4.95-18.05 GHz in 50 MHz steps. `make model` writes them at tt to
+  `build/model/spec/model/tt/blocks/`, with the model's 32 states in `model_states.txt` (code,
+  frequency, group delay, |S21|, arg S21, |S11|, |S22|).
+- **Cascade.** The eleven blocks of a state are joined as two-ports whose ports are lane pairs
+  (Redheffer star product, equivalent to the product of transfer matrices without inverting a
+  nearly singular DPDT transmission), so the reflections between blocks and the idle lanes'
+  paths are in the model; nothing is fitted per state. Group delay is -d(phase)/d(omega) from
+  the points 50 MHz either side, as the extraction takes it (review finding DR8).
+- **Agreement.** Against the whole chain simulated in all 32 codes at 9.95 and 10.05 GHz at
+  the same corner, the largest group-delay difference at 10 GHz is 4.5e-5 ps at tt and 8.6e-5 ps
+  at worst (ff_hot), the round-off of the tables (full run, row `model_agreement`, limit 0.5 ps).
+  A model that drops the reflections between blocks is off by 0.49 ps at tt and 1.06 ps at
+  ss_hot (the planted fault tests/faults/model_no_reflections.patch, which the row catches).
+- **Switching.** The model moves S21 at 5 GHz from the old state's value to the new one as
+  1 - exp(-t / tau_g), tau_g being the gate time constant from the bench's own gate run, and
+  ranks all 992 code changes by it (DR1). That is a first-order estimate, not a bound: for the
+  large steps it is longer than the transistors' (change 10 to 31 at tt: 3.97 ns model, 2.634 ns
+  extracted), and for a one-LSB change shorter (0 to 1: 0.75 ns model, 2.22 ns extracted), as it
+  has no dead time for the logic and the gate's rise to threshold, and a change that toggles the
+  crossings weighs only by its phase step. The specification's switching row is judged on the
+  transistors (bench `switching`).
+
+| model figure (full run, bench `model`) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| largest group-delay difference at 10 GHz against the chain (ps), code | 4.5e-5, 30 | 4.9e-5, 5 | 5.0e-5, 10 | 5.9e-5, 26 | 8.6e-5, 11 |
+| relative delay, code 31 against 0, model = chain (ps) | 98.109 | 103.848 | 103.273 | 92.893 | 93.272 |
+| gate time constant tau_g, larger of rising and falling (ns) | 1.116 | 1.352 | 1.297 | 0.992 | 1.039 |
+| worst change of the 992 (model), its phase step at 5 GHz | 0 to 31, -178.0 deg | 0 to 31, 173.6 deg | 0 to 31, 173.3 deg | 0 to 31, -168.8 deg | 0 to 31, -168.8 deg |
+| its settling time (model, ns) | 4.167 | 5.068 | 4.854 | 3.689 | 3.866 |
+| largest body voltage of the block runs and the chain (mV, row `model_body_voltage`, at most 50) | 7.0e-5 | 1.2e-4 | 6.9e-5 | 6.9e-5 | 1.1e-4 |
+
+## Control logic: flow and gate level
+
+fd_ctrl runs through the OpenROAD flow scripts on sg13g2_stdcell (`flow/`, bench `flow`, full
+run): 45 cells on a 110 x 110 um block; every check of flow/fd_ctrl.sdc met on the routed
+layout with OpenRCX parasitics (extracted), one corner a session: worst setup slack 0.724 ns and
+hold slack 0.845 ns at the slow corner (1.08 V, 125 C), 1.345 and 0.325 ns at the fast corner
+(1.32 V, -40 C); no check_setup warning, no slew, capacitance or fanout violation, 0 DRC
+violations on the flow's KLayout deck (its density and fill-coverage rules are the chip's), 0
+router violations, 0 antenna nets. The flow's `make lvs` compares nothing as installed; in its
+place fd_ctrl's own bench runs on the flow's synthesised netlist with the kit's standard-cell
+models (bench `gate_level`): 0 failures in 346 cases, the two-channel daisy chain included; a
+planted swap of two X outputs in the RTL (tests/faults/x_swap.patch) makes it fail. The R2-1
+rule (no SCLK rise within 10 ns after LE rises) is the holding register's hold check in the SDC.
 
 ## Area and layout
 
@@ -237,12 +300,8 @@ each level).
 
 S21 phase at 5 GHz after LE for the worst of the ten code changes at tt (10 to 31, a -120.5
 degree step), and its offset from the final phase (a sliding one-period DFT: each point ends
-its 200 ps window), extracted, fd_ctrl in d_cosim. From `signoff sim
-signoff/faithfuldelay.toml switching --corner tt --out build/h-sheet/switching_tt` of
-2026-12-23 (the sources of commit ac66182 with the switching deck that writes the waveform,
-on the extracted cells of `build/extracted`): its eleven settle times equal the full run's at
-tt to the last digit printed (settle_ns 2.634 ns); the full run's deck did not yet write the
-waveform.
+its 200 ps window), extracted, fd_ctrl in d_cosim (full run, bench `switching`, which writes
+the worst change's waveform to switching_worst.txt).
 
 ## Regenerating
 
@@ -255,6 +314,7 @@ waveform.
 - The plots: after `make test`,
   `python3 benches/datasheet_plots.py` (reads `build/signoff/faithfuldelay/spec`, writes
   `docs/datasheet/`; `--run`, `--out`, `--corner`, `--corners` and `--take BENCH=SPEC_DIR`
-  choose other inputs). It stops with a message naming the file when an input is missing or
-  cannot be read. The committed switching plot was made with
-  `--take switching=build/h-sheet/switching_tt/spec`, the folder of the run named above.
+  choose other inputs; `make plots` runs it). It stops with a message naming the file when an
+  input is missing or cannot be read. The committed plots were made from the full run.
+- The model's tables at tt: `make model` (`signoff sim signoff/faithfuldelay.toml model --corner
+  tt --out build/model`); at another corner, the same with `--corner C`. See Real-number model.
