@@ -82,10 +82,10 @@ module fd_ttd_rnm (
   localparam int NBLK     = 13;
   localparam int LL = 0, LR = 1, RL = 2, RR = 3;
   localparam int SCR  = NBLK * NFMAX * 4;   // scratch matrices
-  localparam int ACC  = SCR;                // the chain so far (4 matrices)
+  localparam int ACC  = SCR;                // one code's whole chain (4 matrices)
   localparam int NEW  = SCR + 4;            // a star product's result (4 matrices)
-  localparam int T0   = SCR + 8;            // temporaries T0 ... T0 + 6
-  localparam int NM   = SCR + 15 + 4 * 62;
+  localparam int T0   = SCR + 8;            // the star product's temporaries T0 ... T0 + 5
+  localparam int NM   = SCR + 15 + 4 * 62;  // and the 62 chain prefixes from SCR + 15 (PRE)
 
   real mr [0:NM-1][0:1][0:1];
   real mi [0:NM-1][0:1][0:1];
