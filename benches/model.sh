@@ -13,12 +13,13 @@
 #       fd_ctrl's serial interface, its S21 over the table and its group delay; then all 992
 #       code changes, each loaded after its start code, with the model's settling time.
 #   (c) The whole chain, fd_core, in all 32 codes at 9.95 and 10.05 GHz (model_chain.sp; its
-#       sweep holds 10.0 GHz too, unused): its
-#       own run; no result of (a) or of another bench enters it.
+#       sweep holds 10.0 GHz too, unused): its own run; no result of (a) or of another bench
+#       enters it.
 # Group delay on both sides is -(phase(10.05 GHz) - phase(9.95 GHz)) / (2 pi 100 MHz) (DR8).
 # Prints (benches/model_compare.py) gd_error_ps, the largest |model - transistors| group delay
 # at 10 GHz over the 32 codes, with its code; the model's worst code change and its settling
-# time; and the gate time constant it used. Runs in $SIGNOFF_DIR; every deck includes
+# time; the gate time constant it used; and body_dev_mv, the largest |body voltage| at the
+# operating points of the block decks and of the chain (R3-3). Runs in $SIGNOFF_DIR; every deck includes
 # $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above the leaves.
 # Exits non-zero when ngspice fails or reports an error, the model does not build or run, or a
 # figure or table is missing.
