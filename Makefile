@@ -23,9 +23,10 @@ CONFIG  := signoff/faithfuldelay.toml
 CELLS   := signoff/fd_spdt_sw.toml signoff/fd_dpdt_sw.toml
 # Runs that signoff keeps going at once in the main configuration. It starts them in the order
 # of the rows, and the locked rows put the whole-circuit transient (about 25 min a corner) ninth:
-# with 8 it waited for the switching runs (12 min) and ended last, alone. 16 start it within
-# minutes; every run is still one ngspice thread, and 16 take about 11 GB.
-SIGNOFF_JOBS ?= 16
+# with 8 at once its fast corners waited for the switching runs (12 min) and ended last, alone.
+# With 10 they start within three minutes; each run is still one ngspice thread. With 16 the
+# shared cores stretched switching and wholechip past their time-outs (docs/failures.md 27).
+SIGNOFF_JOBS ?= 10
 SIMDIR  := build/sim
 
 .PHONY: sim test pytest layout signoff signoff-cells signoff-main logic flow gate_level model plots clean

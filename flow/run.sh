@@ -23,6 +23,11 @@ fi
 
 mkdir -p "$work"
 cd "$work"
+# The flow's make runs alone, one target after another, whoever calls it: a caller's make -j
+# (make test) hands its MAKEFLAGS down through signoff, and the flow's Makefile then ran its
+# targets side by side and stopped at "No rule to make target .../2_1_floorplan.sdc"
+# (docs/failures.md 26).
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 rc=0
 make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" NUM_CORES=2 "${targets[@]}" >"$work/flow.log" 2>&1 || rc=$?

@@ -329,3 +329,27 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   2026-12-23).
 - **Fix:** none: a shunt change gains at most 0.75 dB. The row stays open in signoff/pending; the
   chain's row is met (6.92 dBm at ff_hot, limit +5).
+
+## 26. The flow stopped when make test ran the sign-off runs side by side
+- **Seen:** the clean-clone `.ci/run` of 2026-12-23 (commit 6653227, make test running pytest and
+  the three signoff runs under `make -k -j3`): bench `flow` exited 1, its flow.log opening with
+  "No rule to make target .../results/ihp-sg13g2/fd_ctrl/base/2_1_floorplan.sdc" and ending
+  "Target 'finish' not remade because of errors"; every ctrl_ row without a figure.
+- **Cause:** the outer make's MAKEFLAGS (-k -j3) reached the flow's make through signoff and
+  benches/flow.sh; the flow's Makefile, run in parallel, asked for a file before the step that
+  writes it. Reproduced by hand: the former flow/run.sh with MAKEFLAGS="-k -j3" stops the same way.
+- **Fix:** flow/run.sh unsets MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it calls the
+  flow: with MAKEFLAGS="-k -j3" set, `bash benches/flow.sh` gives the figures of the full run
+  (setup 0.7237 / hold 0.8451 ns slow, 1.3451 / 0.3248 ns fast, 45 cells).
+
+## 27. Sixteen runs at once pushed switching and wholechip past their time-outs
+- **Seen:** the same CI run, `signoff run signoff/faithfuldelay.toml -j 16`: switching "ngspice
+  had not finished after 20 minutes" and wholechip "had not finished after 30 minutes" at all
+  five corners; 37 min 35 s in all.
+- **Cause:** signoff starts runs in the order of the rows, and the locked rows put wholechip
+  (about 25 CPU-minutes a corner) ninth: with 8 at once its fast corners wait for the switching
+  runs and end last (the full run: 48 min 39 s with the faults). 16 at once shared 8 cores
+  between 16 ngspice runs, and the time-outs are wall-clock.
+- **Fix:** 10 at once (Makefile, SIGNOFF_JOBS), so the five wholechip runs start within about
+  three minutes, and time-outs of 30 min (switching) and 45 min (wholechip) for runs that share
+  the cores; the time-outs guard against a hung run, and no figure's limit moves.
