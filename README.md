@@ -156,8 +156,8 @@ band; the DPDT's straight and crossed paths are mirror images, and their group d
 | fd_spdt_sw | 67.31 x 43.00 um | 2,894 um2 | clean | matches (layout/lvs.sh); signoff's LVS cannot read the isolbox (pending, `tool:`) | 31 devices, 144.6 fF of wiring |
 | fd_dpdt_sw | 141.64 x 53.00 um | 7,507 um2 | clean | matches (layout/lvs.sh); as the SPDT | 62 devices, 393.4 fF of wiring |
 
-The six switch cells of the core (two SPDT, four DPDT) take 35,816 um2 (full run: signoff's
-`area_um2` of each cell); the coils and lines are lumped models outside the drawn core.
+The six switch cells of the core (two SPDT, four DPDT) take 35,816 um2 (signoff's `area_um2` of
+each cell, the drawn cells' configurations in `make test` of 2026-12-23); the coils and lines are lumped models outside the drawn core.
 
 ![fd_spdt_sw](docs/layout/fd_spdt_sw.png)
 

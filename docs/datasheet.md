@@ -259,7 +259,7 @@ not drawn (the README's floorplan places them).
 | fd_dpdt_sw | 141.64 x 53.00 um | 7,506.92 um2 | 4 | clean | as the SPDT | 62 devices, 393.4 fF of wiring |
 
 The six cells take 35,816 um2 (2 x 2,894.33 + 4 x 7,506.92; signoff's `area_um2` of each cell,
-full run).
+`make test` of 2026-12-23, the drawn cells' own configurations).
 
 ![fd_spdt_sw layout](layout/fd_spdt_sw.png)
 
