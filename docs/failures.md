@@ -350,6 +350,11 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   (about 25 CPU-minutes a corner) ninth: with 8 at once its fast corners wait for the switching
   runs and end last (the full run: 48 min 39 s with the faults). 16 at once shared 8 cores
   between 16 ngspice runs, and the time-outs are wall-clock.
-- **Fix:** 10 at once (Makefile, SIGNOFF_JOBS), so the five wholechip runs start within about
-  three minutes, and time-outs of 30 min (switching) and 45 min (wholechip) for runs that share
-  the cores; the time-outs guard against a hung run, and no figure's limit moves.
+- **Fix (first):** 10 at once, so the five wholechip runs start within about three minutes,
+  and time-outs of 30 min (switching) and 45 min (wholechip) for runs that share the cores (the
+  time-outs guard against a hung run; no figure's limit moves). The clean-clone `.ci/run` of
+  commit 63ffaa5 was green (all three signoff runs SIGNOFF OPEN, pytest 32 passed) but took
+  52 min 13 s with 348 CPU-minutes: each wholechip run took over 32 CPU-minutes against about
+  25 alone, ten ngspice runs sharing eight cores' caches.
+- **Fix:** one run a core again (SIGNOFF_JOBS = 8), the longer time-outs kept, the tests and the
+  drawn cells' runs side by side with the main run.
