@@ -98,6 +98,10 @@ project needs and does not contain. Python packages: `python3 -m pip install -r 
 - `signoff sim` empties its output folder first: without `--out` that is
   build/signoff/faithfuldelay, the full run's figures. Give `--out` while designing.
 
+`.ci/run` (this command, on a clean clone with an empty HOME) was green in 52 min 13 s on
+commit 63ffaa5 (all three `signoff run`s SIGNOFF OPEN, pytest 32 passed), over the 45-minute
+target: open as `ci_time` in `signoff/pending` (docs/failures.md 27).
+
 `signoff run` ends with one verdict line. **Only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN`
 means every failure is on the list of open items, `signoff/pending`, which CI prints.
 

@@ -356,5 +356,12 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   commit 63ffaa5 was green (all three signoff runs SIGNOFF OPEN, pytest 32 passed) but took
   52 min 13 s with 348 CPU-minutes: each wholechip run took over 32 CPU-minutes against about
   25 alone, ten ngspice runs sharing eight cores' caches.
-- **Fix:** one run a core again (SIGNOFF_JOBS = 8), the longer time-outs kept, the tests and the
-  drawn cells' runs side by side with the main run.
+- **Third try:** one run a core again (SIGNOFF_JOBS = 8), the longer time-outs kept, the tests
+  and the drawn cells' runs side by side with the main run: the clean-clone `.ci/run` of commit
+  7c07114 was green (all three SIGNOFF OPEN, pytest 32 passed) in 63 min 52 s with 363
+  CPU-minutes; the fast corners' wholechip runs started 22 min in (after the switching runs)
+  and took 35 CPU-minutes each, and the faults check took 438 s after them.
+- **Fix:** 10 at once (SIGNOFF_JOBS = 10, the Makefile of 63ffaa5, 52 min 13 s). CI stays over
+  the issue's 45-minute target: the main run holds about 300 to 360 CPU-minutes on 8 cores (a
+  floor near 40 min before the faults), 125 to 175 of them the five whole-circuit transients,
+  which signoff starts ninth. Open as ci_time in signoff/pending.
