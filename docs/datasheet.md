@@ -181,11 +181,11 @@ of each in values.csv.
 
 | figure | least | greatest | mean | sigma | limit |
 |---|---|---|---|---|---|
-| relative delay (ps) | 98.086 | 98.137 | 98.109 | 0.013 | at least 90 |
-| residual (ps) | 0.7115 | 0.7302 | 0.7213 | 0.0048 | at most 1.5 |
+| relative delay (ps) | 98.087 | 98.140 | 98.109 | 0.013 | at least 90 |
+| residual (ps) | 0.7114 | 0.7302 | 0.7213 | 0.0048 | at most 1.5 |
 | insertion loss (dB) | 13.782 | 13.826 | 13.803 | 0.009 | at most 18 |
-| S11 (dB) | -16.133 | -16.043 | -16.088 | 0.024 | at most -10 |
-| S22 (dB) | -17.916 | -17.786 | -17.858 | 0.031 | at most -10 |
+| S11 (dB) | -16.134 | -16.042 | -16.089 | 0.024 | at most -10 |
+| S22 (dB) | -17.918 | -17.789 | -17.858 | 0.031 | at most -10 |
 
 All errors are untrimmed.
 
