@@ -4,8 +4,13 @@ FaithfulDelay switch blocks in the time domain: compression, gate time constant,
 *     50 ohm source into a 65 ohm load (1.3:1 VSWR, the budget's condition); SPDT c to t1,
 *     DPDT a0 to b0. Method as in compression.sp: staircase of available powers, 4 ns a level,
 *     fundamental by DFT over the last 1 ns (10 cycles) of each level.
-*   gate_tau_ns  time from the control's mid-swing to 63% of the gate swing of a series device
-*     (driver into its rppd gate resistor and the device's gate), rising edge (DR2, switching)
+*   gate_tau_ns  the slowest gate of both cells: for every gate (g0-g3 of an SPDT cell, g0-g7 of
+*     a DPDT cell, series and shunt) and both edges, the time from its control's mid-swing at
+*     the cell's pin to the gate's 63% point (63% of the swing from where it starts: 0.632 vdd
+*     rising, 0.368 vdd falling); each is printed as gate_CELL_gN_EDGE_ns and the log names the
+*     slowest (review R4-1). The path is the local inverter where there is one, the driver, its
+*     rppd gate resistor, the gate's wiring and the device's gate. The controls step together
+*     (100 ps edges) at 2 ns and back at 14 ns; the cells' RF ports see 50 ohm.
 *   spdt_idd_na, dpdt_idd_na  idle supply current of one cell (drivers and local inverters),
 *     worst of two states that flip every inverter, mean over the last 10 ns
 .include ../ip/fd_coil.spice
@@ -38,12 +43,18 @@ XD da d1 d0 dx lo lo lo vdd vss fd_dpdt
 Rd1 d1 0 50
 Rdx dx 0 50
 Rd0 d0 0 65
-* gate time constant: an SPDT cell whose sel rises at 2 ns (100 ps edge)
-Vstep gsel 0 pwl(0 0 2n 0 2.1n {vdd})
-XG g0 gt0 gt1 gsel vdd vss fd_spdt_sw
-Rg0 g0 0 50
-Rg1 gt0 0 50
-Rg2 gt1 0 50
+* gate timing: one SPDT cell and one DPDT cell; sel, and x, la, lb together, step at 2 ns and
+* back at 14 ns, so every gate of both cells moves on both edges
+Vstep gsel 0 pwl(0 0 2n 0 2.1n {vdd} 14n {vdd} 14.1n 0)
+XG gc gt0 gt1 gsel vdd vss fd_spdt_sw
+Rgc gc 0 50
+Rg0 gt0 0 50
+Rg1 gt1 0 50
+XGD ga0 ga1 gb0 gb1 gsel gsel gsel vdd vss fd_dpdt_sw
+Rga0 ga0 0 50
+Rga1 ga1 0 50
+Rgb0 gb0 0 50
+Rgb1 gb1 0 50
 * idle current: cells on their own supplies, in two states each
 Vds0 vs0 0 {vdd}
 Vds1 vs1 0 {vdd}
@@ -55,16 +66,57 @@ XJ0 j0a j0b j0c j0d lo lo lo vd0 vss fd_dpdt_sw
 XJ1 j1a j1b j1c j1d hi hi hi vd1 vss fd_dpdt_sw
 
 .control
-save v(s1) v(d0) v(env) xg.g1 gsel hi i(vds0) i(vds1) i(vdd0) i(vdd1)
+save v(s1) v(d0) v(env) gsel hi i(vds0) i(vds1) i(vdd0) i(vdd1)
++ xg.g0 xg.g1 xg.g2 xg.g3 xgd.g0 xgd.g1 xgd.g2 xgd.g3 xgd.g4 xgd.g5 xgd.g6 xgd.g7
 tran 1p 56n 0 2p
-* gate time constant, rising gate of the series device c-t1; the larger of two numbers is
-* written (a + b + |a - b|)/2 below, as ngspice's let has no max of two scalars
-let th1 = 0.5*v(hi)[0]
-let th2 = 0.632*v(hi)[0]
-meas tran t_sel when v(gsel)=$&th1 rise=1
-meas tran t_g when v(xg.g1)=$&th2 rise=1
-let gate_tau_ns = (t_g - t_sel)*1e9
-* idle currents, mean over 46-56 ns
+* gate timing. A gate that starts low rises after the first control edge and falls after the
+* second; one that starts high the other way. A meas that finds no crossing keeps its old
+* value, so each time is preset to 1 s: a gate that never crosses prints a time far over the
+* budget instead of a stale one.
+let th = 0.5*v(hi)[0]
+let up = 0.632*v(hi)[0]
+let dn = 0.368*v(hi)[0]
+meas tran te1 when v(gsel)=$&th rise=1
+meas tran te2 when v(gsel)=$&th fall=1
+let gate_tau_ns = 0
+set slowest = none
+set nodes = ( xg.g0 xg.g1 xg.g2 xg.g3 xgd.g0 xgd.g1 xgd.g2 xgd.g3 xgd.g4 xgd.g5 xgd.g6 xgd.g7 )
+set names = ( spdt_g0 spdt_g1 spdt_g2 spdt_g3 dpdt_g0 dpdt_g1 dpdt_g2 dpdt_g3 dpdt_g4 dpdt_g5 dpdt_g6 dpdt_g7 )
+let i = 1
+while i le 12
+  set k = "$&i"
+  set g = $nodes[$k]
+  set gn = $names[$k]
+  let ta = 1
+  let tb = 1
+  if v($g)[0] lt th
+    meas tran ta when v($g)=$&up rise=1
+    meas tran tb when v($g)=$&dn fall=1
+    set e1 = rise
+    set e2 = fall
+  else
+    meas tran ta when v($g)=$&dn fall=1
+    meas tran tb when v($g)=$&up rise=1
+    set e1 = fall
+    set e2 = rise
+  end
+  let t1 = (ta - te1)*1e9
+  let t2 = (tb - te2)*1e9
+  echo "gate_{$gn}_{$e1}_ns = $&t1"
+  echo "gate_{$gn}_{$e2}_ns = $&t2"
+  if t1 gt gate_tau_ns
+    let gate_tau_ns = t1
+    set slowest = "$gn $e1"
+  end
+  if t2 gt gate_tau_ns
+    let gate_tau_ns = t2
+    set slowest = "$gn $e2"
+  end
+  let i = i + 1
+end
+echo "slowest gate: $slowest (edge of the gate)"
+* idle currents, mean over 46-56 ns; the larger of two numbers is written (a + b + |a - b|)/2,
+* as ngspice's let has no max of two scalars
 meas tran is0 avg i(vds0) from=46n to=56n
 meas tran is1 avg i(vds1) from=46n to=56n
 meas tran id0 avg i(vdd0) from=46n to=56n
