@@ -10,7 +10,7 @@
 #               schematics with the kit's deck (layout/lvs.sh)
 #   make logic  the control logic's bench alone
 #   make flow   fd_ctrl through the OpenROAD flow and its checks (benches/flow.sh, build/flow);
-#               make gate_level: fd_ctrl's bench on the flow's synthesised netlist
+#               make gate_level: fd_ctrl's bench on the flow's routed netlist with its delays
 #   make plots  the datasheet's plots (docs/datasheet/*.png) from the last sign-off run
 #               (benches/datasheet_plots.py, reading build/signoff/faithfuldelay/spec)
 #   make model  the real-number model's bench at typical (benches/model.sh through signoff):

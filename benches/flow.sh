@@ -21,7 +21,7 @@
 # Each figure comes from a report or log line that must be there; a missing or unparsed one,
 # or a failed step, exits non-zero.
 # Layout versus schematic of the logic is left to the gate-level bench (benches/gate_level.sh,
-# the flow's synthesised netlist under fd_ctrl's own bench): the flow's `make lvs` fails as
+# the flow's routed netlist under fd_ctrl's own bench, with its delays): the flow's `make lvs` fails as
 # installed. The platform leaves KLAYOUT_LVS_FILE unset, so the target writes "LVS not
 # supported on this platform" and compares nothing; pointed at the platform's lvs/sg13g2.lvs,
 # KLayout stops at once ("'source': No layout loaded").

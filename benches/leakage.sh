@@ -1,31 +1,82 @@
 #!/usr/bin/env bash
-# Leakage of fd_ctrl on the IHP SG13G2 standard cells at the typical Liberty
-# (1.20 V, 25 C): the OpenROAD flow's synthesis step maps the RTL (flow/synth.sh,
-# the same netlist as the gate-level bench), OpenSTA reads the Liberty and the
-# netlist and reports power; the leakage column of its Total line is the figure.
-# Usage: benches/leakage.sh WORKDIR
-# Prints "logic_leakage_nw = <number>" and "logic_cells = <count>"; exits
-# non-zero on any failure or report it cannot parse.
+# Leakage of fd_ctrl's routed netlist on the IHP SG13G2 standard cells at one corner: the
+# OpenROAD flow runs to its final stage (flow/final.sh, afresh from the RTL, the gate-level
+# bench's netlist: every logic, clock, buffer and hold-repair cell of the routed block),
+# OpenSTA reads the corner's Liberty and the netlist and reports power; the leakage column
+# of its Total line is the figure.
+# Usage: benches/leakage.sh WORKDIR CORNER
+# The Liberty of each corner (the kit's sg13g2_stdcell lib folder); the kit characterises
+# the stdcells at these points only, so two corners take a neighbour:
+#   tt       typ  1.20 V   25 C   the corner's own point (25 C against 27 C)
+#   ss_hot   slow 1.08 V  125 C   the corner's own point
+#   ff_cold  fast 1.32 V  -40 C   the corner's own point
+#   ss_cold  typ  1.20 V   25 C   there is no slow -40 C Liberty; typ is as leaky or more in
+#                                 process, supply and temperature, so its figure bounds the
+#                                 corner's from above
+#   ff_hot   slow 1.35 V  125 C   there is no fast 125 C Liberty (fast is at -40 C only); the
+#                                 nearest in supply and temperature, but slow process: the
+#                                 figure misses the fast process's extra leakage, which is
+#                                 not cornered (it understates the corner)
+# The current is the leakage power over the Liberty's own supply (its nom_voltage), the
+# voltage at which the kit characterised it.
+# The filler cells that the final DEF holds and the netlist drops (flow/final.sh's
+# physical_only.txt) must have zero leakage in the corner's Liberty; a filler with leakage,
+# or with no Liberty entry, stops the bench.
+# Prints "liberty: FILE", "logic_leakage_nw = <number>", "logic_leakage_na = <number>" and
+# "logic_cells = <count>"; exits non-zero on any failure, unknown corner or report it
+# cannot parse.
 set -euo pipefail
 
-if [ $# -ne 1 ]; then
-    echo "usage: $0 WORKDIR" >&2
+if [ $# -ne 2 ]; then
+    echo "usage: $0 WORKDIR CORNER" >&2
     exit 2
 fi
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 work=$(realpath -m "$1")
+corner=$2
+libdir=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+case $corner in
+    tt | ss_cold) lib=$libdir/sg13g2_stdcell_typ_1p20V_25C.lib ;;
+    ss_hot)       lib=$libdir/sg13g2_stdcell_slow_1p08V_125C.lib ;;
+    ff_cold)      lib=$libdir/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    ff_hot)       lib=$libdir/sg13g2_stdcell_slow_1p35V_125C.lib ;;
+    *) echo "leakage.sh: no Liberty chosen for corner '$corner'" >&2; exit 1 ;;
+esac
 mkdir -p "$work"
-lib=${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 if [ ! -r "$lib" ]; then
     echo "leakage.sh: Liberty not found: $lib" >&2
     exit 1
 fi
-# Synthesis by the flow (afresh from the RTL), into WORKDIR/synth.
-net=$(bash "$root/flow/synth.sh" "$work/synth" | tail -1)
-if [ ! -s "$net" ]; then
-    echo "leakage.sh: synthesis left no netlist" >&2
+lib_v=$(awk '$1 == "nom_voltage" { gsub(/;/, "", $3); print $3; exit }' "$lib")
+if ! [[ "$lib_v" =~ ^[0-9]+(\.[0-9]+)?$ ]]; then
+    echo "leakage.sh: no nom_voltage in $lib" >&2
     exit 1
 fi
+echo "liberty: $(basename "$lib") (corner $corner)"
+
+# The flow to its final stage (afresh from the RTL), into WORKDIR/final.
+net=$(bash "$root/flow/final.sh" "$work/final" | tail -1)
+if [ ! -s "$net" ] || [ ! -r "$work/final/physical_only.txt" ]; then
+    echo "leakage.sh: the flow left no final netlist" >&2
+    exit 1
+fi
+
+# The cells the netlist drops: zero leakage in this Liberty, or the bench stops.
+while read -r master count; do
+    leak=$(awk -v cell="$master" '
+        found && $1 == "cell" { exit }
+        $1 == "cell" && $2 == "(" cell ")" { found = 1; next }
+        found && $1 == "cell_leakage_power" { gsub(/;/, "", $3); print $3; exit }' "$lib")
+    if [ -z "$leak" ]; then
+        echo "leakage.sh: $master ($count dropped from the netlist) has no leakage in $lib" >&2
+        exit 1
+    fi
+    if ! awk -v x="$leak" 'BEGIN { exit !(x + 0 == 0) }'; then
+        echo "leakage.sh: $master ($count dropped from the netlist) leaks $leak in $lib" >&2
+        exit 1
+    fi
+    echo "dropped from the netlist: $count $master (no function, zero leakage in this Liberty)"
+done <"$work/final/physical_only.txt"
 
 cat >"$work/leakage.tcl" <<EOT
 read_liberty $lib
@@ -51,5 +102,8 @@ if ! [[ "$leak_w" =~ $num ]] || ! [[ "$cells" =~ ^[0-9]+$ ]] || [ "$cells" -eq 0
     echo "leakage.sh: could not parse the leakage or the cell count" >&2
     exit 1
 fi
-awk -v w="$leak_w" 'BEGIN { printf "logic_leakage_nw = %.4f\n", w * 1e9 }'
+awk -v w="$leak_w" -v v="$lib_v" 'BEGIN {
+    printf "logic_leakage_nw = %.4f\n", w * 1e9
+    printf "logic_leakage_na = %.4f\n", w * 1e9 / v
+}'
 echo "logic_cells = $cells"

@@ -2,12 +2,21 @@
 # Supply bench (command): idle supply current of FaithfulDelay at the corner, in uA.
 #   idd_ua = the RF core's idle VDD current from a transient (transistors: the gate drivers,
 #            local inverters and isolbox junctions of all six switch cells; worst of four codes
-#            that set every control both ways) + the standard-cell leakage of fd_ctrl's netlist
-#            from the OpenROAD flow's synthesis step (benches/leakage.sh through flow/synth.sh,
-#            the gate-level bench's netlist), by OpenSTA at the typical Liberty (25 C, 1.2 V),
-#            divided by the corner's vdd.
-# The specification states this row at the typical corner only. Runs in $SIGNOFF_DIR; the
-# deck includes $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above.
+#            that set every control both ways; the corner's models, vdd and temperature)
+#          + the standard-cell leakage current of fd_ctrl's routed netlist: benches/leakage.sh
+#            through flow/final.sh (the OpenROAD flow's final netlist, the gate-level bench's,
+#            with its clock, buffer and hold-repair cells; the fillers it drops have zero
+#            leakage; printed as logic_cells), by OpenSTA at the Liberty that leakage.sh names
+#            for the corner: tt typ 1.20 V 25 C; ss_hot slow 1.08 V 125 C; ff_cold fast 1.32 V
+#            -40 C; ss_cold typ 1.20 V 25 C (no slow -40 C Liberty; an upper bound); ff_hot
+#            slow 1.35 V 125 C (no fast 125 C Liberty: the fast process's extra leakage is not
+#            cornered, so the logic's share understates that corner). The leakage current is
+#            the Liberty's leakage power over the Liberty's own supply.
+# The corner is signoff's: SIGNOFF_CORNER picks the Liberty, $SIGNOFF_HEADER gives the deck its
+# models, vdd and temperature. The specification states this row at the typical corner only;
+# the bench prints it at every corner it runs at. Runs in $SIGNOFF_DIR; the deck includes
+# $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above. Each run takes
+# the flow afresh (about 35 s on 2 threads).
 set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
@@ -69,15 +78,13 @@ core=$(sed -n 's/^core_idd_na = \([-0-9.eE+]*\)$/\1/p' "$dir/supply.log")
 [ -n "$core" ] || { echo "supply.sh: no core current in supply.log" >&2; exit 1; }
 grep '^core_idd_codes_na' "$dir/supply.log"
 
-leak=$(bash "$root/benches/leakage.sh" "$dir/leakage" | tee "$dir/leakage.out")
+bash "$root/benches/leakage.sh" "$dir/leakage" "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}" >"$dir/leakage.out"
 cat "$dir/leakage.out"
-nw=$(sed -n 's/^logic_leakage_nw = \([-0-9.eE+]*\)$/\1/p' "$dir/leakage.out")
-[ -n "$nw" ] || { echo "supply.sh: no leakage figure from leakage.sh" >&2; exit 1; }
-python3 - "$core" "$nw" "${SIGNOFF_VDD:?}" <<'EOP'
+na=$(sed -n 's/^logic_leakage_na = \([0-9.eE+-]*\)$/\1/p' "$dir/leakage.out")
+[ "$(printf '%s\n' "$na" | grep -c .)" -eq 1 ] || { echo "supply.sh: no single leakage figure from leakage.sh" >&2; exit 1; }
+python3 - "$core" "$na" <<'EOP'
 import sys
-core_na, leak_nw, vdd = map(float, sys.argv[1:])
-logic_na = leak_nw / vdd
+core_na, logic_na = map(float, sys.argv[1:])
 print(f"core_idd_na = {core_na:.3f}")
-print(f"logic_leakage_na = {logic_na:.3f}")
 print(f"idd_ua = {(core_na + logic_na) / 1e3:.5f}")
 EOP

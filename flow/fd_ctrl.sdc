@@ -64,10 +64,19 @@ set_load 0.263 [get_ports sdo]
 set_input_delay -clock sclk -max 17.0 [get_ports sdi]
 set_input_delay -clock sclk -min 3.0  [get_ports sdi]
 
-# RST_N is asynchronous in its fall. Its rise comes at least 2 ns after a rising SCLK edge
-# and at least 2 ns before the next SCLK edge (falling, 10 ns) and the next LE rise (10 ns):
-# a rise between 2 and 8 ns after rising SCLK. The recovery and removal checks of every
-# register then judge it against its own clock edge.
+# RST_N, the rule (README and datasheet carry the same text):
+#   RST_N falls at any time (asynchronous: both registers to code 0, SDO low). It rises at
+#   least 2 ns after a rising SCLK edge and at least 2 ns before the falling SCLK edge and
+#   the LE rise that follow: 2 to 8 ns after rising SCLK at 50 MHz, the window that
+#   flow/fd_ctrl.sdc gives the recovery and removal checks of every register (it places LE's
+#   rise 10 ns after rising SCLK) and that the routed fd_ctrl meets at both stdcell corners.
+#   A release with SCLK stopped, or within 12 ns after an LE rise, is not timed.
+# How these two lines check it: the release arrives 2 (min) to 8 (max) ns after rising SCLK.
+# The 2 ns is the shift register's removal check against that rising edge; the 8 ns is the
+# SDO register's recovery check against the falling edge at 10 ns and the holding register's
+# against LE at 10 ns. The other checks see edges 12 ns away (the SDO and holding registers'
+# removal against the falling edge and LE a period earlier, the shift register's recovery
+# against the next rising edge).
 set_input_delay -clock sclk -max 8.0 [get_ports rst_n]
 set_input_delay -clock sclk -min 2.0 [get_ports rst_n]
 

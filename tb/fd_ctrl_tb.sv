@@ -6,6 +6,11 @@
 // by `skew` (0 except in the chain cases). SCLK is 50 MHz (20 ns period).
 // A case is one check: a channel's outputs against the model at one moment,
 // or one monitor (outputs move only on their edges) over the whole run.
+// L and X are checked T_LX (2 ns, the datasheet's tLX, flow/fd_ctrl.sdc's LE-to-output
+// limit) after LE rises, and the outputs T_LX after RST_N falls while LE is high, so the
+// bench holds for the routed netlist with its delays (benches/gate_level.sh) as for the
+// RTL. T_MOVE is how long after LE's rising edge L and X may still move: 0 for the RTL,
+// which moves them on the edge; the gate-level bench sets it to T_LX with -P.
 // Prints a line per failure, then "failures = N" and "cases = M".
 
 `timescale 1ns/1ps
@@ -13,6 +18,8 @@
 module fd_ctrl_tb;
 
   localparam int SEED_INIT = 20250611;   // fixed seed for the random frames
+  localparam realtime T_LX = 2.0;        // LE rising to L and X checked, ns (tLX)
+  parameter  real T_MOVE   = 0.0;        // L and X may move until LE's edge + T_MOVE, ns
 
   logic       sclk1 = 1'b0, sclk2 = 1'b0, sdi = 1'b0, le = 1'b0, rst_n = 1'b1;
   logic       sdo1, sdo2;
@@ -86,12 +93,12 @@ module fd_ctrl_tb;
   always @(posedge le) t_le = $realtime;
 
   always @(l1 or x1)
-    if (rst_n !== 1'b0 && $realtime != t_le) begin
+    if (rst_n !== 1'b0 && $realtime - t_le > T_MOVE) begin
       if (bad_out1 == 0) t_bad_out1 = $realtime;
       bad_out1++;
     end
   always @(l2 or x2)
-    if (rst_n !== 1'b0 && $realtime != t_le) begin
+    if (rst_n !== 1'b0 && $realtime - t_le > T_MOVE) begin
       if (bad_out2 == 0) t_bad_out2 = $realtime;
       bad_out2++;
     end
@@ -117,7 +124,7 @@ module fd_ctrl_tb;
   // ---------------------------------------------------------------- stimulus
   // One SCLK period: SDI set at t0, ch1 rises at t0+5 ns and falls at t0+15 ns,
   // ch2 the same shifted by skew. With le_mid, LE pulses 7 ns after ch1's rising
-  // edge (13 ns before the next one) and the outputs are checked.
+  // edge (13 ns before the next one) and the outputs are checked T_LX later.
   task automatic clock_bit(input logic b, input bit le_mid = 0);
     sdi = b;
     model_shift(b);
@@ -126,8 +133,8 @@ module fd_ctrl_tb;
       begin #(5.0 + skew) sclk2 = 1'b1; #10.0 sclk2 = 1'b0; end
       if (le_mid) begin
         #12.0 le = 1'b1; model_load();
-        #1.0  check("LE while shifting");
-        #3.0  le = 1'b0;
+        #(T_LX) check("LE while shifting");
+        #(4.0 - T_LX) le = 1'b0;
       end
       #20.0;
     join
@@ -138,11 +145,11 @@ module fd_ctrl_tb;
     for (int i = n - 1; i >= 0; i--) clock_bit(word[i]);
   endtask
 
-  // LE pulse one SCLK period after the frame's last edge, checked at once.
+  // LE pulse one SCLK period after the frame's last edge, checked T_LX later.
   task automatic latch(input string what);
     #20.0 le = 1'b1; model_load();
-    #1.0  check(what);
-    #19.0 le = 1'b0;
+    #(T_LX) check(what);
+    #(20.0 - T_LX) le = 1'b0;
     #20.0;
   endtask
 
@@ -205,8 +212,8 @@ module fd_ctrl_tb;
     // LE held high while shifting a new code: no further load.
     load_code(5'd21, "code 21 before LE held high");
     #20.0 le = 1'b1; model_load();
-    #1.0  check("LE rise, code 21");
-    #19.0 send(5'd10, 5);
+    #(T_LX) check("LE rise, code 21");
+    #(20.0 - T_LX) send(5'd10, 5);
     check("code 10 shifted while LE high");
     le = 1'b0;
     latch("code 10 after LE held high");
@@ -238,8 +245,8 @@ module fd_ctrl_tb;
     #20.0 le = 1'b1; model_load();
     #5.0  check("LE high, code 19");
     #3.3  rst_n = 1'b0; model_reset();
-    #1.0  check("reset while LE high"); check_sdo_low("reset while LE high");
-    #6.0  rst_n = 1'b1;                  // released with LE still high
+    #(T_LX) check("reset while LE high"); check_sdo_low("reset while LE high");
+    #(7.0 - T_LX) rst_n = 1'b1;          // released with LE still high
     #5.0  check("reset released while LE high");
     #20.0 le = 1'b0;
     send(5'd13, 5);
