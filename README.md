@@ -177,9 +177,14 @@ each cell, the drawn cells' configurations in `make test` of 2026-12-23); the co
   SCLK period after the last SCLK edge of a frame, and no SCLK rising edge may come within
   10 ns after LE rises (else L and X can latch from different codes). SDI: 3 ns setup and 3 ns
   hold to rising SCLK. SDO changes on falling SCLK and is valid within 4 ns (flow/fd_ctrl.sdc),
-  so daisy-chained channels tolerate 3 ns of SCLK skew between them. RST_N (asynchronous, low)
-  sets code 0; its release comes at least 2 ns after a rising SCLK edge and 2 ns before the next
-  SCLK edge and LE rise. The datasheet (docs/datasheet.md) has the timing diagram.
+  so daisy-chained channels tolerate 3 ns of SCLK skew between them. The datasheet
+  (docs/datasheet.md) has the timing diagram.
+- Reset: RST_N falls at any time (asynchronous: both registers to code 0, SDO low). It rises at least
+  2 ns after a rising SCLK edge and at least 2 ns before the falling SCLK edge and the LE rise
+  that follow: 2 to 8 ns after rising SCLK at 50 MHz, the window that flow/fd_ctrl.sdc gives
+  the recovery and removal checks of every register (it places LE's rise 10 ns after rising
+  SCLK) and that the routed fd_ctrl meets at both stdcell corners. A release with SCLK stopped,
+  or within 12 ns after an LE rise, is not timed.
 
 ## Design notes
 

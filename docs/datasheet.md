@@ -103,7 +103,7 @@ there on rising SCLK); after the fifth falling edge SDO holds this frame's D4.
 | tSU, tH | SDI setup before and hold after rising SCLK, at the pins | at least 3 ns each | the constraint of flow/fd_ctrl.sdc; every setup and hold check of the routed fd_ctrl with OpenRCX parasitics (extracted) met at the slow and fast Liberty corners: worst slack setup 0.724 / 1.345 ns, hold 0.845 / 0.325 ns (slow / fast; full run, bench `flow`; SDI's own checks keep at least 2.78 ns). The RTL benches change SDI 5 ns before rising SCLK and hold it 15 ns after |
 | tLS | last SCLK edge (falling edge of the fifth bit) to LE rising | at least one SCLK period | rtl/fd_ctrl.sv header; the benches use 25 ns |
 | tLH | LE rising to the next rising SCLK | at least 10 ns; else L and X can latch from different codes (review finding R2-1) | rtl/fd_ctrl.sv header; constrained in flow/fd_ctrl.sdc (LE modelled as a clock 10 ns after SCLK, so this rule is the holding register's hold check) |
-| tRST | RST_N rising edge, while SCLK runs | 2 to 8 ns after a rising SCLK edge (its fall is asynchronous) | flow/fd_ctrl.sdc (recovery and removal checks) |
+| tRST | RST_N release | RST_N falls at any time (asynchronous: both registers to code 0, SDO low). It rises at least 2 ns after a rising SCLK edge and at least 2 ns before the falling SCLK edge and the LE rise that follow: 2 to 8 ns after rising SCLK at 50 MHz, the window that flow/fd_ctrl.sdc gives the recovery and removal checks of every register (it places LE's rise 10 ns after rising SCLK) and that the routed fd_ctrl meets at both stdcell corners. A release with SCLK stopped, or within 12 ns after an LE rise, is not timed. | flow/fd_ctrl.sdc (recovery and removal checks of the routed fd_ctrl at the slow and fast stdcell corners, bench `flow`) |
 | tLX | LE rising to L and X settled at the switch cells' control pins | at most 2 ns, into the control wires' load (about 0.27 pF) | flow/fd_ctrl.sdc (a share of the 10 ns switching limit) |
 | SDO | changes on falling SCLK, valid at most 4 ns after it, into about 0.26 pF | the next channel keeps 3 ns of setup with 3 ns to spare for SCLK skew between channels | flow/fd_ctrl.sdc; logic bench on the RTL (the logic's schematic view): two-channel chain with SCLK skew of -2 to +2 ns between channels, 0 failures in 346 cases (full run, row `logic_failures`) |
 | reset | RST_N low, asynchronous | code 0 (all reference lanes), SDO low; LE ignored while RST_N is low | logic bench on the RTL (reset at power-up, during a frame, while LE is high), full run |
