@@ -3,9 +3,10 @@
 * one off shunt) into a 50 ohm low-pass section, so the block is matched alone.
 * Needs fd_coil (fd_coil.spice); the cell fd_dpdt_sw comes from the sign-off netlist.
 .subckt fd_dpdt a0 a1 b0 b1 x la lb vdd vss
-XLA0 a0 a0i fd_coil l=340p                  ; 107 fF a node in the extracted cell (71 fF in the schematic:
-XLA1 a1 a1i fd_coil l=340p                  ; two 120 um series devices, one 40 um shunt, the bands):
-XLB0 b0 b0i fd_coil l=340p                  ; 230-420 pH swept on the extracted cell, 340 pH best with the
-XLB1 b1 b1i fd_coil l=340p                  ; loss: -15.9 dB tt, -15.5 dB ss_hot (docs/failures.md 14)
+XLA0 a0 a0i fd_coil l=340p                  ; 102 fF a node in the extracted cell at tt, 103.5 fF at ss_hot
+XLA1 a1 a1i fd_coil l=340p                  ; (71 fF in the schematic: two 120 um series devices, one 40 um
+XLB0 b0 b0i fd_coil l=340p                  ; shunt, their strips). Swept 300-440 pH on the redrawn cell: 340 pH
+XLB1 b1 b1i fd_coil l=340p                  ; gives -18.5 dB tt, -18.0 dB ss_hot; 380 pH would gain 0.3 dB of
+*                                             match for 0.1 dB more loss at 18 GHz (docs/failures.md 14, 31)
 XSW a0i a1i b0i b1i x la lb vdd vss fd_dpdt_sw
 .ends fd_dpdt

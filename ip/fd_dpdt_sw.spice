@@ -7,13 +7,14 @@
 * Devices as in fd_spdt_sw (sg13_lv, 0.13 um, floated bodies, gate drives through rppd);
 * series devices single, every path crosses one series device here.
 .subckt fd_dpdt_sw a0 a1 b0 b1 x la lb vdd vss
-* local inverters, each minimal (drives two inverter gates)
-XMXN xb x vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMXP xb x vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMAN lab la vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMAP lab la vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMBN lbb lb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMBP lbb lb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* local inverters, each as the gate drives' own (fd_gate_bias, two 1.5 um fingers): each drives two
+* 3/3 um drivers and their wiring; the former 0.3/0.6 um gave 1.5-1.6 ns gates at ss_hot (review R4-1)
+XMXN xb x vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  ; drives XB2, XB3: about 20 fF of gate and 31 fF of wiring across the cell (extracted)
+XMXP xb x vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  ; equal to the NMOS: equal edges at ss_hot
+XMAN lab la vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; drives XB4
+XMAP lab la vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMBN lbb lb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; drives XB6
+XMBP lbb lb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 * gate drives (g = NOT in)
 XB0 x   g0 vdd vss fd_gate_bias            ; straight a0-b0 on when x = 0
 XB1 x   g1 vdd vss fd_gate_bias            ; straight a1-b1 on when x = 0

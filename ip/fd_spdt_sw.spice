@@ -12,8 +12,8 @@
 * (z1 = 0.34 um end, z2 = 0.38 um shared diffusion).
 .subckt fd_spdt_sw c t0 t1 sel vdd vss
 * local inverter: selb = NOT sel, so each gate bias (itself inverting) gets the right sense
-XMIN selb sel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimal: drives four 1/2 um driver gates (about 16 fF)
-XMIP selb sel vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; twice the NMOS for equal edges
+XMIN selb sel vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; as fd_gate_bias's: drives two 3/3 um drivers and their wiring (0.3/0.6 um: g1 1.35 ns at ss_hot, R4-1)
+XMIP selb sel vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; equal to the NMOS, as in fd_gate_bias
 * gate drives (g = NOT in)
 XB0 sel  g0 vdd vss fd_gate_bias           ; series c-t0 on when sel = 0
 XB1 selb g1 vdd vss fd_gate_bias           ; series c-t1 on when sel = 1

@@ -10,8 +10,10 @@
 # horizontal, sources up and drains down (Metal1 over the diffusion, Metal2 beyond) into bands of
 # Metal5-TopMetal1 between the rows; gate, body and deep n-well leave the box on the right on
 # Metal2 into the row's bias: gate rppd (7.5 um), body rppd (19 um), rhigh (18 um) and the
-# 1/2 um gate-drive inverter. vss and vdd run as vertical Metal3 rails, control inputs as
-# vertical Metal3 lines; the Metal4 layer carries the lines that cross other devices.
+# 3/3 um gate-drive inverter (two 1.5 um fingers a device, as fd_gate_bias). vss and vdd run as
+# vertical Metal3 rails, control inputs as vertical Metal3 lines; the Metal4 layer carries the
+# lines that cross other devices. The DPDT's left half is the mirror image of its right half,
+# bias column and all (review R4-4): its boxes' ties leave on the left.
 # Each box's n+ ring is contacted (cont_ring 'O') and tied to its rhigh: the kit's KLayout LVS
 # deck as installed leaves an isolbox's deep n-well terminal unnamed (IHP-Open-PDK PR #1059
 # adds the ring tie), so there the nw nets compare open; with that tie both cells match.
@@ -29,7 +31,7 @@ LIB = pya.Library.library_by_name('SG13_dev', 'sg13g2')
 
 L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), psd=(14, 0), nwell=(31, 0), m1=(8, 0),
          v1=(19, 0), m2=(10, 0), v2=(29, 0), m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0),
-         m5=(67, 0), tv1=(125, 0), tm1=(126, 0))
+         m5=(67, 0), tv1=(125, 0), tm1=(126, 0), tv2=(133, 0), tm2=(134, 0))
 TXT = dict(m1=(8, 25), m2=(10, 25), m3=(30, 25), m4=(50, 25), tm1=(126, 25))
 
 # row geometry (row frame: origin at the lower left corner of the isolbox hole)
@@ -42,6 +44,7 @@ XD = 1.6                      # first finger's diffusion (after the left body ta
 AY0, AY1 = 1.4, 3.9           # diffusion of the 2.5 um fingers
 PITCH = 0.51                  # finger pitch: contact 0.16 + 2 x 0.11 + gate 0.13
 YG, YB, YN = 0.75, 2.65, 4.5  # gate, body and deep n-well exits (Metal2) in the row frame
+XM = 80.0                     # the DPDT's mirror line
 
 
 class Cell:
@@ -181,26 +184,30 @@ class Cell:
         self.pcell(model, x + 0.43, y + 0.25, t, rot=270, w='0.5u', l='%gu' % length, b=0)
         return x + 0.15, x + length + 0.71               # head centres
 
-    def inverter(self, xi, t, wn=1.0, wp=2.0):
-        """CMOS inverter at xi (row frame), NMOS wn at the bottom, PMOS wp above; returns the
-        Via1 centres of its Metal2 stubs."""
-        yp, yt = 2.9, 2.9 + wp + 0.55                                  # PMOS and well tap
-        self.pcell('nmos', xi, 0.25, t, w='%gu' % wn, l='0.13u', ng=1)
-        self.pcell('pmos', xi, yp, t, w='%gu' % wp, l='0.13u', ng=1)
-        self.box('poly', xi + 0.34, 0.25 + wn + 0.18, xi + 0.47, yp - 0.18, t)
-        self.box('poly', xi - 0.55, 1.86, xi + 0.47, 2.26, t)          # gate contact pad
+    def inverter(self, xi, t):
+        """CMOS inverter at xi (row frame) as fd_gate_bias draws it: NMOS 3 um at the bottom and
+        PMOS 3 um above, two 1.5 um fingers each (drain shared in the middle, both sources out to
+        their taps); returns the Via1 centres of its Metal2 stubs."""
+        w = 1.5                                                        # finger width
+        yp, yt = 2.9, 2.9 + w + 0.55                                   # PMOS and well tap
+        self.pcell('nmos', xi, 0.25, t, w='3u', l='0.13u', ng=2)
+        self.pcell('pmos', xi, yp, t, w='3u', l='0.13u', ng=2)
+        for xg in (xi + 0.34, xi + 0.85):                              # both gates through the gap
+            self.box('poly', xg, 0.25 + w + 0.18, xg + 0.13, yp - 0.18, t)
+        self.box('poly', xi - 0.55, 1.86, xi + 0.98, 2.26, t)          # gate bar and contact pad
         self.box('cont', xi - 0.45, 1.98, xi - 0.29, 2.14, t)
         self.box('m1', xi - 0.55, 1.9, xi - 0.19, 2.22, t)
         self.via1(xi - 0.37, 2.06, t)
-        self.box('m1', xi + 0.58, 0.25, xi + 0.74, yp + wp, t)         # drains joined
+        self.box('m1', xi + 0.58, 0.25, xi + 0.74, yp + w, t)          # shared drains joined
         self.box('m1', xi + 0.535, 0.55, xi + 0.785, 0.95, t)
         self.via1(xi + 0.66, 0.75, t)
-        self.tap(xi, -0.75, xi + 0.81, -0.35, t)                       # source to substrate tap
-        self.box('m1', xi + 0.07, -0.4, xi + 0.23, 0.25, t)
+        self.tap(xi, -0.75, xi + 1.32, -0.35, t)                       # sources to substrate tap
+        self.tap(xi, yt, xi + 1.32, yt + 0.4, t, p=False)              # sources to well tap
+        for xs in (xi + 0.07, xi + 1.09):
+            self.box('m1', xs, -0.4, xs + 0.16, 0.25, t)
+            self.box('m1', xs, yp + w, xs + 0.16, yt + 0.05, t)
         self.via1(xi + 0.4, -0.55, t)
-        self.box('nwell', xi - 0.31, yp - 0.31, xi + 1.12, yt + 0.64, t)
-        self.tap(xi, yt, xi + 0.81, yt + 0.4, t, p=False)              # source to well tap
-        self.box('m1', xi + 0.07, yp + wp, xi + 0.23, yt + 0.05, t)
+        self.box('nwell', xi - 0.31, yp - 0.31, xi + 1.63, yt + 0.64, t)
         self.via1(xi + 0.4, yt + 0.2, t)
         return dict(vss=(xi + 0.4, -0.55), drv=(xi + 0.66, 0.75), inp=(xi - 0.37, 2.06),
                     vdd=(xi + 0.4, yt + 0.2))
@@ -279,7 +286,7 @@ def spdt(ly):
     y_lo, y_hi = bands['vssD'][0], bands['vssA'][1]
     xli = xi + 3.0
     yli = ob + 0.0
-    p = c.inverter(xli, row_trans(0, yli), 0.3, 0.6)     # 0.3/0.6 um, as drawn in the schematic
+    p = c.inverter(xli, row_trans(0, yli))        # 3/3 um as the gate drives: it drives two of them
     _local_inverter_ties(c, p, yli, dict(vss=xvss, vdd=xvdd, inp=xsel, drv=xselb))
     # rails and control lines
     for x, w, n in ((xvss, 1.0, 'vss'), (xvdd, 1.0, 'vdd'), (xsel, 0.3, 'sel'), (xselb, 0.3, None)):
@@ -289,120 +296,122 @@ def spdt(ly):
     return c
 
 
-def _local_inverter_ties(c, p, y0, targets):
+def _local_inverter_ties(c, p, y0, targets, t=pya.DCplxTrans()):
     """Tie a local inverter's four Metal2 stubs to vertical Metal3 lines through Metal4,
-    which passes over the row inverters' Metal1/Metal2 (targets: stub -> line x or list)."""
-    t0 = pya.DCplxTrans()
+    which passes over the row inverters' Metal1/Metal2 (targets: stub -> line x or list);
+    coordinates are those of the frame t (the identity, or a half's mirror)."""
     for key, xts in targets.items():
         xts = xts if isinstance(xts, list) else [xts]
         x, y = p[key]
         y += y0
         xs = {'vss': x + 0.5, 'vdd': x + 0.5, 'inp': x - 0.45, 'drv': x + 0.5}[key]
         # Metal2 stub from the Via1 to a Via2, up to Metal4, Metal4 line to the lines, down to Metal3
-        c.hline('m2', min(x, xs) - 0.2, max(x, xs) + 0.2, y, t0)
-        c.via2(xs, y, t0)
-        c.box('m3', xs - 0.2, y - 0.2, xs + 0.2, y + 0.2, t0)
-        c.box('v3', xs - 0.095, y - 0.095, xs + 0.095, y + 0.095, t0)
-        c.hline('m4', min(xts + [xs]) - 0.2, max(xts + [xs]) + 0.2, y, t0)
+        c.hline('m2', min(x, xs) - 0.2, max(x, xs) + 0.2, y, t)
+        c.via2(xs, y, t)
+        c.box('m3', xs - 0.2, y - 0.2, xs + 0.2, y + 0.2, t)
+        c.box('v3', xs - 0.095, y - 0.095, xs + 0.095, y + 0.095, t)
+        c.hline('m4', min(xts + [xs]) - 0.2, max(xts + [xs]) + 0.2, y, t)
         for xt in xts:
-            c.box('v3', xt - 0.095, y - 0.095, xt + 0.095, y + 0.095, t0)
+            c.box('v3', xt - 0.095, y - 0.095, xt + 0.095, y + 0.095, t)
 
 
 # ------------------------------------------------------------------------------ DPDT
 def dpdt(ly):
-    """fd_dpdt_sw a0 a1 b0 b1 x la lb vdd vss. Rows, top down (row origin y):
-         vss band
-      40 M6 (b0 shunt) | M7 (b1 shunt)      RF parts mirror images about x = 31.74
-         b0 band       | b1 band
-      30 M0 a0-b0      | M2 a0-b1           straight | crossed
+    """fd_dpdt_sw a0 a1 b0 b1 x la lb vdd vss. Two halves, mirror images about x = XM in
+    everything drawn (RF bands, devices, gate, body and deep n-well wiring, bias columns);
+    rows, top down (row origin y):
+         vss band (full width)
+      40 M6 (b0 shunt)    | M7 (b1 shunt)
+         b0 band          | b1 band
+      30 M0 a0-b0         | M2 a0-b1            straight | crossed
          a0 band (full width)
-      20 M4 (a0 shunt), centred
-         vss band
-      10 M5 (a1 shunt), centred
+      20 M4 (a0 shunt), centred, its bias on the left
+         vss band (full width)
+      10 M5 (a1 shunt), centred, its bias on the right
          a1 band (full width)
-       0 M3 a1-b0      | M1 a1-b1           crossed | straight
-         b0 band       | b1 band
+       0 M3 a1-b0         | M1 a1-b1            crossed | straight
+         b0 band          | b1 band
     The two b0 bands are joined by a TopMetal1 strap on the left edge, the b1 bands by one on
     the right: every path crosses one series device and one band, and the b0 half is the
-    mirror image of the b1 half, so straight and crossed paths have the same delay and loss.
-    Right column devices tie to bias column A, left column devices (over Metal4) to column B."""
+    mirror image of the b1 half. Each half has its own bias column beyond its strap, each gate
+    resistor, driver, body and deep-n-well tie in its device's row (the left half's at the
+    mirror images of the right half's places). The left column also holds the three local
+    inverters (xb, lab, lbb); the two columns share vdd, x, xb, la and lb over Metal4 lines
+    above the top vss band, and vss through the vss bands."""
     c = Cell(ly, 'fd_dpdt_sw')
     ser, shu = 33.0, 14.0
-    xR = ser + 2.5                                 # right column origin (box gap 2.5 um)
-    xm = (xR + XD + 0.3 + 48 * PITCH + XD) / 2     # mirror line of the two series diffusions
-    mir = lambda x: 2 * xm - x
-    xgap = ser - RING + 1.25                       # via stacks between the columns
-    ls = (-6.5, -3.5)                              # b0 strap (TopMetal1), b1 strap its mirror
-    rs = (mir(ls[1]), mir(ls[0]))
-    bend = xm - 0.85                               # b0 band ends, b1 band starts at its mirror
-    xr = rs[1] + 1.0                               # bias column A
-    xa = dict(vss=xr + 21.1, vdd=xr + 22.5)
-    for k, n in enumerate(('x', 'xb', 'lb', 'lab', 'la')):
-        xa[n] = xr + 23.6 + 0.7 * k
-    xia = xr + 27.6
-    xr2 = xia + 3.0                                # bias column B
-    xb = dict(vss=xr2 + 21.1, vdd=xr2 + 22.5, x=xr2 + 23.6, xb=xr2 + 24.3, lbb=xr2 + 25.0)
-    xib = xr2 + 26.2
-    xsh = xm - XD - (0.3 + 16 * PITCH) / 2       # shunt diffusion centred on the mirror line
-    x6 = mir(xR + XD + 0.3 + 16 * PITCH) - XD      # M6: mirror image of M7's diffusion
-    rows = [  # device, ng, box, x origin, y origin, input, bias column
-        (6, 16, shu, x6, 40, 'lbb', 'B'),
-        (7, 16, shu, xR, 40, 'lb', 'A'),
-        (0, 48, ser, 0, 30, 'x', 'B'),
-        (2, 48, ser, xR, 30, 'xb', 'A'),
-        (4, 16, shu, xsh, 20, 'lab', 'A'),
-        (5, 16, shu, xsh, 10, 'la', 'A'),
-        (3, 48, ser, 0, 0, 'xb', 'B'),
-        (1, 48, ser, xR, 0, 'x', 'A'),
+    xm = XM                                        # mirror line
+    xR = xm + 2.3                                  # right series column origin: boxes 2.5 um apart
+    mirror = pya.DCplxTrans(1, 180, True, 2 * xm, 0)   # left half: x -> 2 xm - x
+    ident = pya.DCplxTrans()
+    ae = xR + XD + 0.15 + 48 * PITCH + 0.65        # a and vss bands end just past the last strip
+    rs = (ae - 2.0, ae)                            # b1 strap, 2 um of TopMetal2 over the bands' ends (on
+                                                   # TopMetal1 it cost the b ports 3 fF over the a ports'
+                                                   # and had to keep 1.64 um off the a bands); the b0
+                                                   # strap is its mirror image
+    xr = xR + ser - RING + 1.5                     # bias column of each half (right half's x), 1.5 um
+                                                   # past the boxes, as in the SPDT
+    xcol = dict(vss=xr + 21.1, vdd=xr + 22.5)
+    for k, n in enumerate(('x', 'xb', 'la', 'lb', 'lab', 'lbb')):
+        xcol[n] = xr + 23.6 + 0.7 * k
+    xi = xr + 23.6 + 0.7 * 6 + 0.6                 # row inverters
+    xsh = xm - XD - (0.3 + 16 * PITCH) / 2         # shunt diffusion centred on the mirror line
+    halves = [  # side transform, rows (device, ng, box, x origin, y origin, input), its lines
+        (ident, [(7, 16, shu, xR, 40, 'lb'), (2, 48, ser, xR, 30, 'xb'),
+                 (5, 16, shu, xsh, 10, 'la'), (1, 48, ser, xR, 0, 'x')],
+         ('vss', 'vdd', 'x', 'xb', 'la', 'lb')),
+        (mirror, [(6, 16, shu, xR, 40, 'lbb'), (0, 48, ser, xR, 30, 'x'),
+                  (4, 16, shu, xsh, 20, 'lab'), (3, 48, ser, xR, 0, 'xb')],
+         ('vss', 'vdd', 'x', 'xb', 'la', 'lb', 'lab', 'lbb')),
     ]
-    t0 = pya.DCplxTrans()
-    for i, ng, lb, x0, y0, inp, col in rows:
-        t = row_trans(x0, y0)
-        if col == 'A':
-            c.rf_device(t, ng, lb, xr + 0.3 - x0)
-            c.bias(row_trans(0, y0), xr, xa['vss'], xa['vdd'], xa[inp], xia)
-        else:                                      # over the right column on Metal4
-            c.rf_device(t, ng, lb, xgap + 0.2 - x0)
-            rt = row_trans(0, y0)
-            for y in (YG, YB, YN):
-                c.stack(xgap, y, rt, 4, 2)
-                c.hline('m4', xgap - 0.2, xr2 - 0.3, y, rt)
-                c.stack(xr2 - 0.5, y, rt, 4, 2)
-                c.hline('m2', xr2 - 0.7, xr2 + 0.3, y, rt)
-            c.bias(rt, xr2, xb['vss'], xb['vdd'], xb[inp], xib)
-        for n, y in (('g', YG), ('bb', YB), ('nw', YN)):
-            c.label('m2', '%s%d' % (n, i), lb - RING + 0.4, y, t)
-    # RF bands: 3 um of Metal5-TopMetal1 (20 mA rms is far under their limit)
     yb = lambda y0, up: (y0 + UP[0], y0 + UP[1]) if up else (y0 + DN[0], y0 + DN[1])
-    a1x, a2x = -RING, mir(-RING)                   # a0, a1 and vss bands, symmetric
-    for n, (y1, y2) in (('a0', yb(30, False)), ('a1', yb(0, True))):
-        c.bus(a1x, a2x, y1, y2, t0, rf=True)
-        c.label('tm1', n, xm, (y1 + y2) / 2)
-    for y1, y2 in (yb(40, True), yb(20, False)):   # vss bands, Metal5-TopMetal1 over the stacks,
-        c.bus(a1x, a2x, y1, y2, t0, rf=True)       # then Metal3-Metal5 on to rail A, under the
-        c.bus(a2x, xa['vss'] + 0.5, y1, y2, t0, top='m5')   # b1 strap, joined on Metal5
-    for y1, y2 in (yb(40, False), yb(0, False)):   # b0 | b1 bands
-        c.bus(ls[0], bend, y1, y2, t0, rf=True)
-        c.bus(mir(bend), rs[1], y1, y2, t0, rf=True)
-    ylo, yhi = yb(0, False)[0], yb(40, True)[1]
-    c.box('tm1', ls[0], ylo, ls[1], yb(40, False)[1], t0)
-    c.box('tm1', rs[0], ylo, rs[1], yb(40, False)[1], t0)
-    ym = (ylo + yb(40, False)[1]) / 2
-    c.label('tm1', 'b0', (ls[0] + ls[1]) / 2, ym)
-    c.label('tm1', 'b1', (rs[0] + rs[1]) / 2, ym)
-    # local inverters (0.3/0.6 um) right of column B, tied over Metal4 to both columns
-    for xl, y0, a, z in ((xib + 3.5, 20.0, ['x'], ['xb']), (xib + 6.0, 20.6, ['lb'], ['lbb']),
-                         (xib + 3.5, 10.0, ['la'], ['lab'])):
-        p = c.inverter(xl, row_trans(0, y0), 0.3, 0.6)
-        tg = dict(vss=[xa['vss'], xb['vss']], vdd=[xa['vdd'], xb['vdd']],
-                  inp=[d[n] for n in a for d in (xa, xb) if n in d],
-                  drv=[d[n] for n in z for d in (xa, xb) if n in d])
-        _local_inverter_ties(c, p, y0, tg)
-    for d, names in ((xa, ('x', 'la', 'lb', 'vss', 'vdd')), (xb, ())):
-        for n, x in d.items():
-            c.vline('m3', x, ylo, yhi, t0, 1.0 if n in ('vss', 'vdd') else 0.3)
-            if n in names:
-                c.label('m3', n, x, yhi - 0.5)
+    ylo, yvss = yb(0, False)[0], yb(40, True)[1]
+    ybus = dict((n, yvss + 0.65 + 0.6 * k) for k, n in enumerate(('vdd', 'x', 'xb', 'la', 'lb')))
+    LOCAL = ((30.0, 'x', 'xb'), (20.0, 'la', 'lab'), (10.0, 'lb', 'lbb'))   # left column: row, in, out
+    for T, rows, lines in halves:
+        for i, ng, lb, x0, y0, inp in rows:
+            c.rf_device(T * row_trans(x0, y0), ng, lb, xr + 0.3 - x0)
+            c.bias(T * row_trans(0, y0), xr, xcol['vss'], xcol['vdd'], xcol[inp], xi)
+            for n, y in (('g', YG), ('bb', YB), ('nw', YN)):
+                c.label('m2', '%s%d' % (n, i), lb - RING + 0.4, y, T * row_trans(x0, y0))
+        for y1, y2 in (yb(40, True), yb(20, False)):   # vss bands on to the vss rail, Metal3-Metal5
+            c.bus(ae, xcol['vss'] + 0.5, y1, y2, T, top='m5')   # (under the strap), joined on Metal5
+        for y1, y2 in (yb(40, False), yb(0, False)):   # b bands: b1 (right), b0 (left)
+            c.bus(xR + XD + 0.15 - 0.65, ae, y1, y2, T, rf=True)
+        c.box('tm2', rs[0], ylo, rs[1], yb(40, False)[1], T)
+        for y1, y2 in (yb(40, False), yb(0, False)):   # TopVia2 at both ends (0.55 um enclosed)
+            c.box('tv2', rs[0] + 0.55, (y1 + y2) / 2 - 0.45, rs[0] + 1.45, (y1 + y2) / 2 + 0.45, T)
+        taps = {}                                  # where each control line is tapped (Via2)
+        for i, ng, lb, x0, y0, inp in rows:
+            taps.setdefault(inp, []).append(y0 + 2.06)
+        if T is mirror:
+            for y0, a, z in LOCAL:
+                taps.setdefault(a, []).append(y0 + 2.06)
+                taps.setdefault(z, []).append(y0 + 0.75)
+        for n in lines:                            # bias column lines, up to the shared Metal4 lines;
+            w = 1.0 if n in ('vss', 'vdd') else 0.3   # a control line spans only its taps and bus line
+            ys = taps.get(n, [ylo + 0.3]) + [ybus[n]] if n in ybus else taps.get(n, [ylo + 0.3])
+            if n in ('vss', 'vdd'):
+                ys = [ylo + 0.3, ybus.get(n, yvss - 0.2)]
+            c.vline('m3', xcol[n], min(ys) - 0.3, max(ys) + 0.2 if n in ybus or n in ('vss', 'vdd') else max(ys) + 0.3, T, w)
+            if n in ybus:
+                c.box('v3', xcol[n] - 0.095, ybus[n] - 0.095, xcol[n] + 0.095, ybus[n] + 0.095, T)
+    for n, y in ybus.items():                      # the two columns' shared lines
+        c.hline('m4', 2 * xm - xcol[n] - 0.2, xcol[n] + 0.2, y, ident)
+    for n in ('x', 'la', 'lb', 'vss', 'vdd'):      # pins on the right column's lines, at their bus line
+        c.label('m3', n, xcol[n], ybus.get(n, ylo + 0.5))
+    ym = sum(yb(0, False)) / 2                     # b labels on the lower b bands' ends
+    c.label('tm1', 'b1', ae - 1.0, ym)
+    c.label('tm1', 'b0', ae - 1.0, ym, mirror)
+    # RF bands across both halves: a0, a1 and the shunts' vss (Metal5-TopMetal1 over the stacks)
+    for n, (y1, y2) in (('a0', yb(30, False)), ('a1', yb(0, True)), (None, yb(40, True)), (None, yb(20, False))):
+        c.bus(2 * xm - ae, ae, y1, y2, ident, rf=True)
+        if n:
+            c.label('tm1', n, xm, (y1 + y2) / 2)
+    # local inverters (3/3 um) beyond the left column's row inverters, tied over Metal4
+    for y0, a, z in LOCAL:
+        p = c.inverter(xi + 3.5, mirror * row_trans(0, y0))
+        _local_inverter_ties(c, p, y0, dict(vss=xcol['vss'], vdd=xcol['vdd'], inp=xcol[a], drv=xcol[z]), mirror)
     return c
 
 
