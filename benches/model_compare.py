@@ -1,25 +1,34 @@
 #!/usr/bin/env python3
-"""The model bench's figures: the model's group delay at 10 GHz against the whole chain's.
+"""The model bench's figures: the model against the whole chain, group delay and switching.
 
 Usage: python3 benches/model_compare.py RUN_DIR
 
 Reads, in RUN_DIR:
   chain_code00.dat ... chain_code31.dat   S_2_1 of fd_core at 9.95, 10.0, 10.05 GHz (model_chain.sp)
+  chain_code00_offgrid.dat ...            S_2_1 of fd_core at 5.025 ... 18.025 GHz, 50 MHz apart
+                                          (261 points, each midway between two table points)
+  model_offgrid.txt                       the model's group delay there (code f_ghz gd_ps)
   model_sim.log                           the model's run (tb/fd_ttd_rnm_tb.sv): model_gd_ps C,
                                           its settling figures and model_done
-  model_spdt.log, model_dpdt.log, model_gate.log, model_chain.log
+  model_switching.txt                     chain_settle_A_B_ns of each change of the switching
+                                          bench, on the transistors (benches/model_switching.py)
+  model_spdt.log, model_dpdt.log, model_gates.log, model_chain.log, model_switch_A_B.log
                                           each deck's body_dev_mv (largest |body voltage|, mV)
-Group delay of the chain: -(arg S21(10.05 GHz) - arg S21(9.95 GHz)) / (2 pi 100 MHz), the phase
-difference taken as arg(S21(10.05) / S21(9.95)) (DR8; the same as the model's).
+Group delay on both sides: -arg(S21(f + 50 MHz) / S21(f - 50 MHz)) / (2 pi 100 MHz) (DR8).
 Prints each code's pair on a line without " = ", then
-  gd_error_ps        largest |model - chain| over the 32 codes
+  gd_error_ps        largest |model - chain| at 10 GHz over the 32 codes
   gd_error_code      the code where it is
+  gd_offgrid_error_ps  largest |model - chain| over the 32 codes at the 259 inner off-grid
+                     points (5.075 ... 17.975 GHz), with gd_offgrid_code and gd_offgrid_ghz
   chain_rel_delay_ps, model_rel_delay_ps   code 31 against code 0
-  model_worst_settle_ns, model_worst_from, model_worst_to, model_worst_step_deg, tau_g_ns
-  and the model's settling time of each change that the switching bench runs
-  body_dev_mv        largest |body voltage| at the operating points of every block deck and
-                     of the chain in all 32 codes (R3-3), with body_dev_deck
-A missing file, code or figure fails (exit 1).
+  for each change A to B of the switching bench: chain_settle_A_B_ns, model_settle_A_B_ns
+  model_switching_error_ns   largest |model - chain| settling time over those changes, with
+                     model_switching_error_from and model_switching_error_to
+  model_worst_settle_ns, model_worst_from, model_worst_to, model_worst_step_deg (of the 992),
+  model_t_off_CLASS_ns and model_t_on_CLASS_ns (the model's moments of each gate class)
+  body_dev_mv        largest |body voltage| at the operating points of every block deck, of
+                     the chain in all 32 codes and of the switching runs (R3-3), with body_dev_deck
+A missing file, code, frequency or figure fails (exit 1).
 """
 
 import math
@@ -52,7 +61,54 @@ def chain_gd_ps(path: Path) -> float:
     return -np.angle(hi / lo) / (2 * math.pi * (rows[2, 0] - rows[0, 0])) * 1e12
 
 
-BODY_DECKS = ["model_spdt", "model_dpdt", "model_gate", "model_chain"]
+SWITCH_CHANGES = [(0, 21), (21, 0), (0, 1), (1, 0), (0, 31), (31, 10), (10, 31), (31, 0), (15, 16), (16, 15)]
+BODY_DECKS = (["model_spdt", "model_dpdt", "model_gates", "model_chain"]
+              + [f"model_switch_{a}_{b}" for a, b in SWITCH_CHANGES])
+F_OFF = 5.025e9 + 50e6 * np.arange(261)
+
+
+def read_s21(path: Path, freqs: np.ndarray) -> np.ndarray:
+    """S21 at the given frequencies from a wrdata file of S_2_1 (frequency, re, im)."""
+    if not path.is_file():
+        fail(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["frequency", "S_2_1", "S_2_1"]:
+        fail(f"{path}: unexpected header")
+    try:
+        rows = np.array([[float(w) for w in ln.split()] for ln in lines[1:] if ln.strip()])
+    except ValueError as err:
+        fail(f"{path}: unparsed line ({err})")
+    if rows.shape != (freqs.size, 3) or np.max(np.abs(rows[:, 0] - freqs)) > 1e3:
+        fail(f"{path}: expected S21 at {freqs.size} frequencies from {freqs[0]:.4g} Hz, got {rows.shape}")
+    return rows[:, 1] + 1j * rows[:, 2]
+
+
+def offgrid_error(run: Path) -> tuple[float, int, float]:
+    """Largest |model - chain| group delay off the tables' grid: (ps, code, GHz)."""
+    path = run / "model_offgrid.txt"
+    if not path.is_file():
+        fail(f"{path} is missing")
+    try:
+        rows = np.array([[float(w) for w in ln.split()] for ln in path.read_text().split("\n")
+                         if ln.strip() and not ln.startswith("#")])
+    except ValueError as err:
+        fail(f"{path}: unparsed line ({err})")
+    if rows.shape != (32 * 259, 3):
+        fail(f"{path}: {rows.shape} values, expected 32 codes x 259 points")
+    worst = (-1.0, -1, 0.0)
+    for c in range(32):
+        s21 = read_s21(run / f"chain_code{c:02d}_offgrid.dat", F_OFF)
+        chain = -np.angle(s21[2:] / s21[:-2]) / (2 * math.pi * 100e6) * 1e12
+        mine = rows[rows[:, 0] == c]
+        if mine.shape[0] != 259 or np.max(np.abs(mine[:, 1] * 1e9 - F_OFF[1:-1])) > 1e4:
+            fail(f"{path}: code {c} is not at the chain's 259 inner points")
+        err = np.abs(mine[:, 2] - chain)
+        if not np.all(np.isfinite(err)):
+            fail(f"code {c}: a group delay off the grid is not finite")
+        i = int(np.argmax(err))
+        if err[i] > worst[0]:
+            worst = (float(err[i]), c, F_OFF[1 + i] / 1e9)
+    return worst
 
 
 def body_dev_mv(run: Path) -> tuple[float, str]:
@@ -82,9 +138,10 @@ def main() -> None:
     model = {int(c): float(v) for c, v in re.findall(r"^model_gd_ps (\d+) = ([-+0-9.eE]+)$", text, re.M)}
     if sorted(model) != list(range(32)):
         fail(f"{log}: model group delays for {len(model)} codes, not 32")
-    figs = dict(re.findall(r"^(model_\w+|tau_g_ns) = ([-+0-9.eE]+)$", text, re.M))
-    need = ["model_tau_g_ns", "model_changes", "model_worst_from", "model_worst_to",
+    figs = dict(re.findall(r"^(model_\w+) = ([-+0-9.eE]+)$", text, re.M))
+    need = ["model_changes", "model_worst_from", "model_worst_to",
             "model_worst_step_deg", "model_worst_settle_ns"]
+    need += [f"model_settle_{a}_{b}_ns" for a, b in SWITCH_CHANGES]
     missing = [n for n in need if n not in figs]
     if missing:
         fail(f"{log}: {', '.join(missing)} missing")
@@ -100,11 +157,34 @@ def main() -> None:
     print(f"gd_error_code = {worst}")
     print(f"chain_rel_delay_ps = {chain[31] - chain[0]:.4f}")
     print(f"model_rel_delay_ps = {model[31] - model[0]:.4f}")
+    off, off_code, off_ghz = offgrid_error(run)
+    print(f"gd_offgrid_error_ps = {off:.6f}")
+    print(f"gd_offgrid_code = {off_code}")
+    print(f"gd_offgrid_ghz = {off_ghz:.3f}")
+
+    sw = run / "model_switching.txt"
+    if not sw.is_file():
+        fail(f"{sw} is missing")
+    chain_sw = dict(re.findall(r"^(chain_settle_\d+_\d+_ns) = ([-+0-9.eE]+)$", sw.read_text(), re.M))
+    worst_sw = (-1.0, 0, 0)
+    for a, b in SWITCH_CHANGES:
+        key = f"chain_settle_{a}_{b}_ns"
+        if key not in chain_sw:
+            fail(f"{sw}: {key} missing")
+        t_chain, t_model = float(chain_sw[key]), float(figs[f"model_settle_{a}_{b}_ns"])
+        print(f"change {a:2d} to {b:2d}: model {t_model:.4f} ns, chain {t_chain:.4f} ns, "
+              f"model - chain {t_model - t_chain:+.4f} ns")
+        print(f"chain_settle_{a}_{b}_ns = {t_chain:.4f}")
+        print(f"model_settle_{a}_{b}_ns = {t_model:.4f}")
+        if abs(t_model - t_chain) > worst_sw[0]:
+            worst_sw = (abs(t_model - t_chain), a, b)
+    print(f"model_switching_error_ns = {worst_sw[0]:.4f}")
+    print(f"model_switching_error_from = {worst_sw[1]}")
+    print(f"model_switching_error_to = {worst_sw[2]}")
     for name in ["model_worst_settle_ns", "model_worst_from", "model_worst_to", "model_worst_step_deg"]:
         print(f"{name} = {figs[name]}")
-    print(f"tau_g_ns = {figs['model_tau_g_ns']}")
     for name, value in sorted(figs.items()):
-        if name.startswith("model_settle_"):
+        if name.startswith("model_t_o"):
             print(f"{name} = {value}")
     dev, deck = body_dev_mv(run)
     print(f"body_dev_mv = {dev:.6g}")

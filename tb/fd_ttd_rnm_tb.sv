@@ -7,11 +7,17 @@
 //    the file given by +out=FILE (default model_states.txt):
 //      code f_ghz gd_ps s21_db s21_deg s11_db s22_db
 //    Group delay is the model's, from f - 50 MHz and f + 50 MHz (DR8).
-// 2. All 992 code changes: the start code is loaded, then the end code, and the model's
+// 2. Off the tables' grid: the 32 codes at the 261 points 5.025, 5.075 ... 18.025 GHz (each midway
+//    between two table points, the blocks interpolated there: the model's states_at); group
+//    delay at the 259 inner points from their neighbours 50 MHz either side, a line each to the
+//    file given by +offgrid=FILE (default model_offgrid.txt): code f_ghz gd_ps.
+// 3. All 992 code changes: the start code is loaded, then the end code, and the model's
 //    settling time after that LE is read; the worst change is printed with its phase step.
-// Prints "model_gd_ps C = G" for each code at 10 GHz, the changes of the switching bench
-// (0-21, 21-0, 10-31, 31-10, 0-1, 1-0, 0-31, 31-0, 15-16, 16-15), then the worst change,
-// and "model_done" last. A held code that differs from the loaded one stops the run.
+// Prints "model_gd_ps C = G" for each code at 10 GHz, each gate class's moments after LE
+// (model_t_off_CLASS_ns, the old devices stop; model_t_on_CLASS_ns, the new ones conduct), the
+// changes of the switching bench (0-21, 21-0, 10-31, 31-10, 0-1, 1-0, 0-31, 31-0, 15-16, 16-15),
+// then the worst change, and "model_done" last. A held code that differs from the loaded one
+// stops the run.
 
 `timescale 1ns/1ps
 
@@ -42,7 +48,12 @@ module fd_ttd_rnm_tb;
     if (code !== c) $fatal(1, "fd_ttd_rnm_tb: loaded %0d, the model holds %0d", c, code);
   endtask
 
-  string out;
+  localparam int  NOFF   = 261;              // off-grid points
+  localparam real F_OFF0  = 5.025e9;          // the first of them
+  localparam real DF_OFF  = 50e6;
+  real offr [0:31][0:NOFF-1], offi [0:31][0:NOFF-1];
+
+  string out, offgrid;
   int fd;
   real worst_t = -1.0;
   int worst_from = -1, worst_to = -1, changes = 0;
@@ -67,9 +78,34 @@ module fd_ttd_rnm_tb;
                   dut.db(dut.s11r[c][k], dut.s11i[c][k]), dut.db(dut.s22r[c][k], dut.s22i[c][k]));
     end
     $fclose(fd);
-    $display("model_tau_g_ns = %.4f", dut.tau_g_ns);
 
-    // 2. all 992 changes, each through the serial interface
+    // 2. off the grid
+    if (!$value$plusargs("offgrid=%s", offgrid)) offgrid = "model_offgrid.txt";
+    for (int j = 0; j < NOFF; j++) begin
+      dut.states_at(F_OFF0 + DF_OFF * j);
+      for (int c = 0; c < 32; c++) begin
+        offr[c][j] = dut.s21r[c][dut.KX];
+        offi[c][j] = dut.s21i[c][dut.KX];
+      end
+    end
+    fd = $fopen(offgrid, "w");
+    if (fd == 0) $fatal(1, "fd_ttd_rnm_tb: cannot write %s", offgrid);
+    $fdisplay(fd, "# code f_ghz gd_ps (fd_ttd_rnm off the tables' grid, blocks interpolated)");
+    for (int c = 0; c < 32; c++)
+      for (int j = 1; j < NOFF - 1; j++)
+        // -arg(S21(f + 50 MHz) / S21(f - 50 MHz)) / (2 pi 100 MHz)
+        $fdisplay(fd, "%0d %.3f %.6f", c, (F_OFF0 + DF_OFF * j) / 1e9,
+                  -$atan2(offi[c][j+1] * offr[c][j-1] - offr[c][j+1] * offi[c][j-1],
+                          offr[c][j+1] * offr[c][j-1] + offi[c][j+1] * offi[c][j-1])
+                  / (2.0 * dut.PI * 2.0 * DF_OFF) * 1e12);
+    $fclose(fd);
+
+    for (int c = 0; c < dut.NCLS; c++) begin
+      $display("model_t_off_%s_ns = %.4f", dut.cls_name(c), dut.t_off_of(c));
+      $display("model_t_on_%s_ns = %.4f", dut.cls_name(c), dut.t_on_of(c));
+    end
+
+    // 3. all 992 changes, each through the serial interface
     for (int a = 0; a < 32; a++)
       for (int b = 0; b < 32; b++)
         if (a != b) begin
