@@ -365,3 +365,58 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   the issue's 45-minute target: the main run holds about 300 to 360 CPU-minutes on 8 cores (a
   floor near 40 min before the faults), 125 to 175 of them the five whole-circuit transients,
   which signoff starts ninth. Open as ci_time in signoff/pending.
+
+## 28. The gate time constant was one gate on one edge (review R4-1)
+- **Seen:** blocks_tran timed the SPDT's g1 on its rising edge only: 1.24 ns at ss_hot. Timing
+  every gate of both cells on both edges (the bench since commit 3a880d9) gave 1.621 ns at
+  ss_hot on the landed cells, the DPDT's g3 falling; g2 and g3, the crossed gates, took 1.50 to
+  1.62 ns (`signoff sim signoff/faithfuldelay.toml blocks_tran --corner ss_hot`, 2026-12-23).
+- **Cause:** the row measured one gate, and the gates behind a local inverter are the slow
+  ones: the 0.3/0.6 um local inverters drove two 1/2 um driver inputs and 20 to 38 fF of
+  wiring across the cell, so the driver saw a slow edge.
+- **Fix:** the bench prints all 24 gate edges and names the slowest. Hand runs of the gate deck
+  on the landed extraction with the devices resized, ss_hot: local inverters 1/2 um alone,
+  1.26 ns; drivers and local inverters 2/3 um, 1.045 ns; 3/3 um, 1.005 ns with equal edges on
+  the directly driven gates. Drivers and local inverters are now 3/3 um, two 1.5 um fingers
+  each (ip/fd_gate_bias.spice). On the redrawn cells: 1.039 ns at ss_hot, the DPDT's g2
+  falling (blocks_tran, as above); the separate deck benches/gate_step_dpdt.sp (the DPDT alone,
+  a step on x only) gives 1.014 ns, 2.4% from the bench. The row is met. The wider drivers
+  also raised the DPDT block's P1dB at ss_hot from 9.5 to 10.37 dBm (same run).
+
+## 29. The gate-level bench assumed zero delay
+- **Seen:** with the routed design's delays at the slow corner (SDF from OpenROAD), every check
+  1 ns after LE failed (LE to L/X is 1.02 ns), the monitors flagged every L/X move, and after
+  reset SDO was still high at +1 ns (reset to SDO 1.67 ns).
+- **Cause:** the bench checked at 1 ns after LE, inside the logic's own delay, and OpenSTA
+  writes every reset-to-Q delay as 0 unless its preset/clear arcs are enabled.
+- **Fix:** checks at tLX (2 ns, the datasheet's figure), a window for the monitors in which L
+  and X may move, and `sta::set_preset_clr_arcs_enabled 1` before `write_sdf`
+  (benches/gate_level.sh). Icarus applies the cell and wire delays but runs no timing check
+  ("Timing checks are not supported"): setup, hold, recovery and removal rest on the flow's
+  static timing (bench `flow`).
+
+## 31. DPDT node budget, attempt 4: mirror-symmetric redraw and a compact ring (review R4-4)
+- **Tried:** bias columns on both sides, each gate resistor, driver, body and deep-n-well tie in
+  its own device's row, the two halves mirror images; the b straps on TopMetal2 over the ends of
+  the b bands (on TopMetal1 they gave the b ports 3 fF more than the a ports). Also, as
+  extracted studies without bias (not drawn as a cell): the four series devices as a ring
+  a0-b0-a1-b1 with the ports at the corners and no straps.
+- **Figures:** the redraw (klayout-pex; layout/net_caps.py): ports 46.3 to 48.0 fF of wiring
+  (3.7% apart), gates g0-g3 11.17 to 11.18 fF; node 102.1 fF at tt and 103.5 fF at ss_hot
+  (was 108.7), return loss -18.52 dB tt and -18.02 dB ss_hot with 340 pH (was -15.53), loss at
+  18 GHz 1.56 dB tt and 1.81 dB ss_hot (was 1.91); path asymmetry 0.018 ps; DRC clean, LVS
+  matches (`signoff sim signoff/faithfuldelay.toml dpdt_block --corner C` and `signoff run
+  signoff/fd_dpdt_sw.toml`, 2026-12-23, in the redraw's working copy). Ring study: ports 44.2 to
+  46.8 fF, about 100 fF a node (estimate). Coils swept 300-440 pH on the redraw: 380 pH best at
+  -18.36 dB worst corner but 1.91 dB of loss at 18 GHz at ss_hot; 340 pH kept.
+- **Cause:** the node is the devices' own capacitance (70.7 fF on the schematic) plus the source
+  and drain strips inside them: one series device carries 19.6 to 19.9 fF a side and a shunt
+  7.5 fF, so a port carries about 47 fF whatever the arrangement; the bands and straps between
+  devices are now under 1 fF a port.
+- **What stays:** the mirror-symmetric redraw. The node, return-loss and loss rows stay open;
+  75 fF needs less strip capacitance inside each device or other device sizes, which no
+  arrangement of these devices gives.
+- **Floating nets:** the 8 floating nets of 2-5 fF in the landed DPDT netlist (4 in the SPDT)
+  were each isolbox's NWell ring (layer 31/0, drawn by the isolbox PCell): kpex joined the
+  contacted n+ ring to the deep n-well but not the NWell ring. layout/extract.sh now joins a net
+  drawn on NWell alone to the net of the nBuLay under it: 0 floating nets in both cells.
