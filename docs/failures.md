@@ -395,6 +395,22 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   ("Timing checks are not supported"): setup, hold, recovery and removal rest on the flow's
   static timing (bench `flow`).
 
+## 30. Supply current beyond the typical corner (review R4-5)
+- **Seen:** the supply bench at every corner (row `supply_current_corners`, the specification's
+  1 uA applied beyond its tt corner): 0.080 uA at tt, 0.160 ss_hot, 0.021 ss_cold, 0.296
+  ff_cold and 2.63 uA at ff_hot (clean-clone CI run of commit 6e86c3d, 2026-12-23). With the
+  landed cells the review found 1.47 uA from vdd at ff_hot, and the bench 1.57 uA.
+- **Cause:** at 1.32 V and 125 C the switch cells' thin-oxide devices leak: an operating-point
+  probe of the landed cells at code 31 (estimates) put about 0.61 uA in gate-oxide current of
+  the on RF devices (the drop across the 4 kohm gate resistors), 8 nA in the deep n-wells and
+  the rest in the drivers' off devices. The 3/3 um drivers and local inverters of entry 28
+  carry three times the off width of the 1/2 um ones, and the figure rose to 2.63 uA; the
+  blocks_tran idle current at ff_hot is 241 nA an SPDT cell and 526 nA a DPDT cell.
+- **Fix:** none yet. The specification's row (tt) is met with 0.080 uA. Longer or thick-oxide
+  drivers would cut it at the cost of the gate time constant, which entry 28 just closed. The
+  datasheet states the figure at each corner in place of "no static current"; the stretch row
+  is open in signoff/pending.
+
 ## 31. DPDT node budget, attempt 4: mirror-symmetric redraw and a compact ring (review R4-4)
 - **Tried:** bias columns on both sides, each gate resistor, driver, body and deep-n-well tie in
   its own device's row, the two halves mirror images; the b straps on TopMetal2 over the ends of
@@ -420,3 +436,34 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   were each isolbox's NWell ring (layer 31/0, drawn by the isolbox PCell): kpex joined the
   contacted n+ ring to the deep n-well but not the NWell ring. layout/extract.sh now joins a net
   drawn on NWell alone to the net of the nBuLay under it: 0 floating nets in both cells.
+
+## 32. The model's switching time was 3x short (review R4-2)
+- **Seen:** 0.75 ns in the model against 2.22 ns on the transistors for change 0 -> 1 at tt
+  (full run of issue 7); the model's one time constant put the large changes long and the
+  one-LSB changes short.
+- **Cause:** one gate time constant, and S21 moving from the first instant. It missed the
+  logic's delay (1.05 ns from LE in bench `switching`: adc_bridge 50 ps and d_cosim's output
+  delay, the XSPICE default of 1 ns, which that deck had left unset), the drivers' dead time and
+  the threshold: an old device conducts until its gate falls to V_T, and until then the part-on
+  chain distorts the phase whatever the step, so one LSB takes as long as 180 degrees.
+- **Fix:** the model bench fits each gate class (SPDT, DPDT straight, crossed, shunt) with a
+  dead time and time constant on each edge from a block transient, takes V_T and the
+  subthreshold slope from a DC run, mixes the chain's old and new block states multilinearly,
+  and simulates the ten changes of bench `switching` on the chain itself (row
+  `model_switching_error`, limit 0.5 ns). The on-point kappa = 1/2 (a new device counts as on at
+  half its overdrive) was chosen after the ss_cold runs showed the chain settling at 0.4-0.7;
+  with turn-on at bare V_T, ss_cold was 0.47 ns off. Worst 0.343 ns (ss_cold, 31 -> 0;
+  `signoff sim signoff/faithfuldelay.toml model --corner C`, 2026-12-23, redrawn cells).
+  bench `switching` now sets d_cosim's delay to 1 ns explicitly (the routed fd_ctrl: 1.02 ns
+  slow, 0.44 ns fast). The no-nodeset fault of entry 20 falls on the redrawn cells at ff_cold
+  (1106 mV), no longer at ss_cold; signoff reruns a fault at every corner, so it is still caught.
+
+## 33. CI over the 45-minute target again
+- **Seen:** the clean-clone `.ci/run` of commit 6e86c3d (empty HOME, 2026-12-23) was green, all
+  three signoff runs SIGNOFF OPEN, pytest 36 passed, but took 60 min 31 s (main spec check
+  2296 s, faults 1243 s).
+- **Cause:** this issue added work: the model bench simulates ten chain transients at each
+  corner (about 5 CPU-minutes a corner more), the supply bench runs at five corners, and the
+  supply and gate-level benches each run the whole flow; the planted faults rerun the model
+  bench at five corners twice.
+- **Fix:** none in this issue; ci_time stays open in signoff/pending with this figure.

@@ -1,7 +1,8 @@
 # Review table
 
 Each finding of the design review of the plan (DR1-DR9), each case of the second review
-(issue 4, R2-1 and R2-2) and each finding of the review of the first landing (R3-1 to R3-5),
+(issue 4, R2-1 and R2-2) each finding of the review of the first landing (R3-1 to R3-5) and of the review of the drawn
+core, the model, the flow and the datasheet (R4-1 to R4-5),
 with the test or run that covers it and its state. "Bench" means a bench of
 `signoff/faithfuldelay.toml`, run by `signoff run` at every corner unless it says otherwise;
 figures quoted name their run. "Full run of 2026-12-23" is `make test` on this project's
@@ -26,3 +27,8 @@ switch cells (the README's results). Earlier states, on the schematic, name thei
 | R3-3 | nothing checks the bodies' operating point | `sparams` (40 bodies, every code), `spdt_block` and `dpdt_block` print the lowest and highest body voltage at the operating point; rows `chain_body_voltage`, `spdt_body_voltage`, `dpdt_body_voltage` (within 50 mV of 0 V) at every corner, on the extracted cells; tests/test_ttd.py checks the post script's reading of them | met extracted at every corner: +69 to +117 nV (full run of 2026-12-23). The chain and the block benches need no .nodeset (docs/failures.md 12). The model bench's DPDT block run alone needs one at ss_cold (docs/failures.md 20); its row `model_body_voltage` covers every deck of that bench, at most 1.2e-4 mV (full run of 2026-12-23, `--release`). The planted tests/faults/model_dpdt_no_nodeset.patch must fail that row: 886 mV at ss_cold (hand run on a patched copy), and it was caught in the faults check of that run |
 | R3-4 | the reference lanes have no length | floorplan in the README; every reference lane and delay-lane feed is an fd_wire of its floorplan length (TopMetal2 over Metal1, per-um values and source in ip/fd_wire.spice) in ip/fd_core.spice; both lanes of each section carry the same wire | done: relative delay 92.89 ps at ff_cold extracted after the unit's re-centring (DR6; full run of 2026-12-23) |
 | R3-5 | size reasons that are not true | ip/fd_gate_bias.spice's comments from the bench figures; a 1.0/2.0 um driver tried on the gate time constant | done on the schematic (0.87 ns tt, 1.02 ns ss_hot; hand runs of the blocks_tran deck, docs/failures.md 5); extracted 1.01 ns tt, 1.24 ns ss_hot (full run of 2026-12-23): the gate-time-constant row is open at ss_hot |
+| R4-1 | the gate time constant was measured on one gate, one edge | `blocks_tran` times every gate of both cells (SPDT g0-g3, DPDT g0-g7) on both edges at every corner, prints each as gate_CELL_gN_EDGE_ns and names the slowest; row `gate_time_constant` is the slowest; benches/gate_step_dpdt.sp, a separate deck (the DPDT alone, a step on x only, 50 ohm ports), run by hand at ss_hot; drivers and local inverters 3/3 um (docs/failures.md 28) | met at every corner: 1.039 ns worst at ss_hot, DPDT g2 falling (0.929 ns tt; CI run of commit 6e86c3d (2026-12-23: `make test` in a clean clone, every bench at five corners and 30 samples on the redrawn cells)); the separate deck gives 1.014 ns at ss_hot on the same cells (2.4% apart; hand run in a blocks_tran run folder, 2026-12-23); on the landed cells the bench gave 1.621 ns (DPDT g3 falling, commit 3a880d9). `switching` reran with its DR1 changes (0<->21 and 10<->31 toggle every crossing): 2.515 ns worst (ff_hot), the same run |
+| R4-2 | the model's one prediction was unchecked; its switching one time constant | the `model` bench fits each gate class (SPDT, DPDT straight, crossed, shunt) on both edges with a dead time and time constant from a block transient at the corner, V_T and the subthreshold slope from a DC run, and simulates the ten changes of bench `switching` on the chain; row `model_switching_error` (limit 0.5 ns); row `model_gd_offgrid`: the chain in 32 codes at 259 points midway between the tables' points, the model interpolating (limit 0.02 ps); tests/test_model.py (known-answer cases of the switching form, ideal lines off the grid) | met at every corner: switching error 0.087 ns tt, 0.343 ns worst (ss_cold, 31 -> 0); off-grid 2.0e-4 ps tt, 2.7e-4 ps worst (ss_hot); CI run of commit 6e86c3d (2026-12-23: `make test` in a clean clone, every bench at five corners and 30 samples on the redrawn cells). tests/faults/model_no_reflections.patch fails both agreement rows (0.885 and 2.38 ps at ss_hot, hand run on a patched copy); caught in that run's faults check (5 of 5) |
+| R4-3 | the logic's gate-level run and leakage used the pre-layout netlist | flow/final.sh: the flow to its final stage, its routed netlist checked against the DEF (only filler cells absent); `gate_level` on it with the routed design's delays (SDF) at the slow and fast stdcell corners, printing `netlist: PATH`; leakage at the Liberty nearest each corner; the planted tests/faults/x_swap.patch | met: 0 failures in 346 cases on 45 cells, both delay corners (CI run of commit 6e86c3d (2026-12-23: `make test` in a clean clone, every bench at five corners and 30 samples on the redrawn cells)); Icarus runs no timing checks ("Timing checks are not supported"), so setup, hold, recovery and removal rest on bench `flow` (slack 0.831 / 0.779 ns slow, 1.390 / 0.300 ns fast, `bash benches/flow.sh`, 2026-12-23, with the new cells' loads); the fault is caught (282 failures on a patched copy; faults check of that run) |
+| R4-4 | the DPDT was not the mirror image its script claimed | layout/switch_cells.py draws two mirror-image halves, each with its own bias column; layout/net_caps.py and tests/test_layout_symmetry.py (g0-g3 within 5%, a0 a1 b0 b1 within 5%, on the extraction `make layout` builds); `dpdt_block` rows; the compact ring as the fourth attempt on the node budget (docs/failures.md 31) | symmetry met: gates 11.17-11.18 fF, ports 46.3-48.0 fF (3.7%), path asymmetry 0.019 ps worst; node 103.5 fF, return loss -18.02 dB, loss at 18 GHz 1.81 dB at ss_hot (CI run of commit 6e86c3d (2026-12-23: `make test` in a clean clone, every bench at five corners and 30 samples on the redrawn cells)): still over the budgets, open in signoff/pending with four attempts; the ring (extracted studies only) reaches about 100 fF. The idle 8-unit lane's third attempt (shunts outside the coils) needs new RF pins on the cell and was not drawn: -34.85 dB at ss_hot, open |
+| R4-5 | claims wider than their runs | supply at every corner (row `supply_current_corners`, stretch) and in the datasheet; wiring capacitance said to be extracted once on the typical stack (klayout-pex has no corner option; README and datasheet); the floating nets identified (each isolbox's NWell ring) and joined to their deep n-wells in layout/extract.sh; one RST_N release text in the README, the datasheet and flow/fd_ctrl.sdc | supply 0.080 uA at tt (specification row met), 2.63 uA at ff_hot (open, docs/failures.md 30; CI run of commit 6e86c3d (2026-12-23: `make test` in a clean clone, every bench at five corners and 30 samples on the redrawn cells)); 0 floating nets in both extracted cells (`make layout`, 2026-12-23); the RST_N text is the same in the three files (read side by side) |
