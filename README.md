@@ -20,56 +20,62 @@ SCLK SDI LE RST_N ─┤fd_ctrl: 5-bit shift register, 9-bit holding register on
 
 Every figure names its run. **Extracted** (the signed-off view): both switch cells drawn
 (`layout/switch_cells.py`) and extracted with klayout-pex (devices and wiring capacitance;
-`layout/extract.sh`), placed back between the lumped coils and lines; from the full run
-`signoff run signoff/faithfuldelay.toml --release` of 2026-12-23 (sources of commit ce26574;
-five corners, 30 mismatch samples, the model, flow and gate-level benches, the planted faults),
-copied from `build/signoff/faithfuldelay/spec/values.csv`; the drawn cells' own checks are from
-`make test` of 2026-12-23 (commit 8a4d351; the cells have not changed since). **Model**: the
-real-number model fed by block runs of the extracted cells at the same corner. **Schematic**: the same circuit with the
-schematic cells and the coils tuned for them (105 pH SPDT, 190 pH DPDT, 156.25 pH unit),
-`signoff sim signoff/faithfuldelay.toml sparams --corner C --schematic` of 2026-12-22, the
-S-parameter rows only. The coils are now tuned for the drawn cells (150 and 340 pH); the
-schematic cells with those coils are not the design's view (they miss S11 by 0.06 dB at
-ss_cold, the same command of 2026-12-23).
+`layout/extract.sh`; the wiring is extracted once, on the kit's typical stack: klayout-pex has
+no corner option, so the cap corners scale only the kit's own devices), placed back between
+the lumped coils and lines. "Full run" is the clean-clone CI run of commit 6e86c3d
+(2026-12-23: `make test` in a fresh clone with an empty HOME, five corners, 30 mismatch samples,
+the model, flow and gate-level benches, the planted faults), figures copied from its
+`build/signoff/faithfuldelay/spec/values.csv`; this issue's DPDT redraw and 3/3 um gate drivers
+are in it. **Model**: the real-number model fed by block runs of the extracted cells at the same
+corner. **Schematic**: the earlier schematic cells (1/2 um drivers) with the coils tuned for them
+(105 pH SPDT, 190 pH DPDT), `signoff sim signoff/faithfuldelay.toml sparams --corner C
+--schematic` of 2026-12-22, the S-parameter rows only; not rerun on the present schematic.
 
 | row | limit | schematic tt | schematic worst | extracted tt | extracted worst | marked |
 |---|---|---|---|---|---|---|
-| relative group delay at 10 GHz, code 31 against code 0 | >= 90 ps | 96.57 ps | 91.70 ps (ff_cold) | 98.11 ps | 92.89 ps (ff_cold) | extracted |
-| group-delay residual, RMS over 32 states, worst frequency | <= 1.5 ps | 0.455 ps | 1.117 ps (ss_hot) | 0.721 ps | 1.126 ps (ff_hot) | extracted |
-| insertion loss, any state, 5-18 GHz | <= 18 dB | 10.69 dB | 12.35 dB (ss_hot) | 13.81 dB | 15.60 dB (ss_hot) | extracted |
-| S11, any state, 5-18 GHz | <= -10 dB | -16.03 dB | -13.48 dB (ss_hot) | -16.09 dB | -13.62 dB (ss_hot) | extracted |
-| S22, any state, 5-18 GHz | <= -10 dB | -16.04 dB | -13.50 dB (ss_hot) | -17.86 dB | -15.49 dB (ff_hot) | extracted |
-| input P1dB at 10 GHz, code 15 (specified on the schematic) | >= +5 dBm | | | 10.44 dBm | 6.92 dBm (ff_hot) | extracted |
-| latch strobe to S21 phase within 3 degrees at 5 GHz | <= 10 ns | | | 2.634 ns | 3.042 ns (ss_cold) | extracted |
-| supply current (tt, 27 C only) | <= 1 uA | | | 0.0653 uA | (tt only) | extracted |
-| whole-circuit tone: phase-delay change against .ac | <= 1 ps | | | 0.0572 ps | 0.0672 ps (ss_hot) | extracted |
-| RMS amplitude error (stretch) | <= 2 dB | 1.452 dB | 1.521 dB (ss_hot, ss_cold) | 1.551 dB | 1.640 dB (ss_hot) | extracted |
-| model against transistors, group delay at 10 GHz, 32 states | <= 0.5 ps | | | 4.5e-5 ps | 8.6e-5 ps (ff_hot) | model |
+| relative group delay at 10 GHz, code 31 against code 0 | >= 90 ps | 96.57 ps | 91.70 ps (ff_cold) | 98.04 ps | 92.82 ps (ff_cold) | extracted |
+| group-delay residual, RMS over 32 states, worst frequency | <= 1.5 ps | 0.455 ps | 1.117 ps (ss_hot) | 0.502 ps | 0.807 ps (ff_hot) | extracted |
+| insertion loss, any state, 5-18 GHz | <= 18 dB | 10.69 dB | 12.35 dB (ss_hot) | 13.44 dB | 15.22 dB (ss_hot) | extracted |
+| S11, any state, 5-18 GHz | <= -10 dB | -16.03 dB | -13.48 dB (ss_hot) | -15.52 dB | -13.24 dB (ss_hot) | extracted |
+| S22, any state, 5-18 GHz | <= -10 dB | -16.04 dB | -13.50 dB (ss_hot) | -17.04 dB | -15.58 dB (ss_hot) | extracted |
+| input P1dB at 10 GHz, code 15 (specified on the schematic) | >= +5 dBm | | | 10.49 dBm | 6.94 dBm (ff_hot) | extracted |
+| latch strobe to S21 phase within 3 degrees at 5 GHz | <= 10 ns | | | 2.236 ns | 2.515 ns (ff_hot) | extracted |
+| supply current (tt, 27 C only) | <= 1 uA | | | 0.0801 uA | (tt only; 2.63 uA at ff_hot, below) | extracted |
+| whole-circuit tone: phase-delay change against .ac | <= 1 ps | | | 0.0567 ps | 0.0687 ps (ss_hot) | extracted |
+| RMS amplitude error (stretch) | <= 2 dB | 1.452 dB | 1.521 dB (ss_hot, ss_cold) | 1.525 dB | 1.619 dB (ss_hot) | extracted |
+| model against transistors, group delay at 10 GHz, 32 states | <= 0.5 ps | | | 4.8e-5 ps | 8.0e-5 ps (ff_hot) | model |
+| model against transistors off the tables' grid (project) | <= 0.02 ps | | | 2.0e-4 ps | 2.7e-4 ps (ss_hot) | model |
+| model against transistors, settling time of the ten switching changes (project) | <= 0.5 ns | | | 0.087 ns | 0.343 ns (ss_cold) | model |
 
-Mismatch, 30 seeded samples at tt, extracted (full run): relative delay 98.09-98.14 ps, residual at
-most 0.730 ps, loss at most 13.83 dB, S11 at most -16.04 dB, S22 at most -17.79 dB: all within
+Mismatch, 30 seeded samples at tt, extracted (full run): relative delay 98.02-98.07 ps, residual at
+most 0.506 ps, loss at most 13.45 dB, S11 at most -15.47 dB, S22 at most -16.98 dB: all within
 the limits. Every row of the specification is met at every corner (extracted; the model's row
-by the model against the extracted chain).
-The bodies sit at +69 to +117 nV at every operating point of every corner (rows
-`chain_body_voltage`, `spdt_body_voltage`, `dpdt_body_voltage`, limit 50 mV; full run).
-Budget rows of the blocks that the drawn DPDT misses (return loss, loss at 18 GHz, node
-capacitance, P1dB at ff_hot), the gate time constant at ss_hot and the idle 8-unit lane are
-open in `signoff/pending` with their figures and three recorded attempts each. The state table
-and group-delay plot of the main job are in `docs/sim/` (made by `make sim`, extracted cells,
-tt). The datasheet, `docs/datasheet.md`, carries these figures with the pins, the serial
-interface's timing, each corner, mismatch, the model, area and plots.
+by the model against the extracted chain). The bodies sit at +69 to +117 nV at every operating
+point of every corner (rows `chain_body_voltage`, `spdt_body_voltage`, `dpdt_body_voltage`,
+limit 50 mV; full run). The slowest gate of both cells is 1.039 ns at ss_hot (DPDT g2 falling;
+row `gate_time_constant`, budget 1.2 ns, met since the 3/3 um drivers of review R4-1).
+Supply current at every corner (row `supply_current_corners`, stretch, full run): 0.080 uA tt,
+0.160 ss_hot, 0.021 ss_cold, 0.296 ff_cold, 2.63 uA ff_hot: the switches draw no static current
+by design, but at 1.32 V and 125 C the thin-oxide drivers and RF gates leak (docs/failures.md 30).
+Budget rows of the drawn DPDT (return loss -18.02 dB, loss at 18 GHz 1.81 dB, node 103.5 fF, all
+at ss_hot; P1dB 7.90 dBm at ff_hot) and the idle 8-unit lane (-34.85 dB at ss_hot) are open in
+`signoff/pending` with their attempts. The state table and group-delay plot of the main job are
+in `docs/sim/` (made by `make sim`, extracted cells, tt; not remade for the redrawn cells in this
+issue). The datasheet, `docs/datasheet.md`, carries the pins, the serial interface's timing and
+the model; its per-corner tables, mismatch table and plots are still those of the earlier full
+run of commit ce26574 (landed cells) except where it says otherwise.
 
-Control logic (full run): fd_ctrl through the OpenROAD flow (bench `flow`, one run of about
-45 s on 2 threads): worst slack setup 0.724 ns and hold 0.845 ns at the slow stdcell corner,
-1.345 and 0.325 ns at the fast one, on the routed layout with OpenRCX parasitics; 0 DRC
-violations (the flow's KLayout deck; its 15 density and coverage items are chip-level), 0 router
-violations, 0 antenna nets, 45 cells on 110 x 110 um. Gate-level bench: 0 failures in 346 cases
-on the flow's synthesised netlist. RTL bench: 0 failures in 346 cases.
+Control logic (full run): fd_ctrl through the OpenROAD flow (bench `flow`): worst slack setup
+0.831 ns and hold 0.779 ns at the slow stdcell corner, 1.390 and 0.300 ns at the fast one, on
+the routed layout with OpenRCX parasitics and the switch cells' control loads; 0 DRC violations
+(the flow's KLayout deck; its 15 density and coverage items are chip-level), 0 router violations,
+0 antenna nets, 45 cells. Gate-level bench: 0 failures in 346 cases on the flow's routed netlist
+(45 cells) with the routed design's delays at the slow and fast stdcell corners (SDF; Icarus
+runs no timing checks, so timing rests on the flow's). RTL bench: 0 failures in 346 cases.
 
-`signoff run signoff/faithfuldelay.toml --release` (the full run above) ends `SIGNOFF FAIL
-faithfuldelay (not signed off)`: with `--release` an open item fails, and the six budget rows
-above are open (spec: 51 of 57 items passed; faults: 5 of 5 caught). The macro is not signed
-off: only `SIGNOFF PASS` is.
+The full run's three `signoff run`s end SIGNOFF OPEN (main spec: 54 of 59 items passed, the five
+failures all open in signoff/pending; faults: 5 of 5 caught). The macro is not signed off: only
+`SIGNOFF PASS` is.
 
 ## Set-up and use
 
@@ -98,9 +104,9 @@ project needs and does not contain. Python packages: `python3 -m pip install -r 
 - `signoff sim` empties its output folder first: without `--out` that is
   build/signoff/faithfuldelay, the full run's figures. Give `--out` while designing.
 
-`.ci/run` (this command, on a clean clone with an empty HOME) was green in 52 min 13 s on
-commit 63ffaa5 (all three `signoff run`s SIGNOFF OPEN, pytest 32 passed), over the 45-minute
-target: open as `ci_time` in `signoff/pending` (docs/failures.md 27).
+`.ci/run` (this command, on a clean clone with an empty HOME) was green in 60 min 31 s on
+commit 6e86c3d (all three `signoff run`s SIGNOFF OPEN, pytest 36 passed), over the 45-minute
+target: open as `ci_time` in `signoff/pending` (docs/failures.md 27, 33).
 
 `signoff run` ends with one verdict line. **Only `SIGNOFF PASS` is signed off.** `SIGNOFF OPEN`
 means every failure is on the list of open items, `signoff/pending`, which CI prints.
@@ -156,15 +162,15 @@ about the common band. The DPDT is two halves, mirror images in RF wiring and in
 deep-n-well wiring, each with its own bias column (review R4-4): its four series gates carry
 11.17-11.18 fF of wiring and its four ports 46.3-48.0 fF (layout/net_caps.py on the extraction;
 tests/test_layout_symmetry.py holds each group within 5%), and its paths' group delays at
-10 GHz agree within DPDT_ASYM ps extracted (row `dpdt_path_asymmetry`, limit 0.2 ps, full run).
+10 GHz agree within 0.019 ps extracted (row `dpdt_path_asymmetry`, limit 0.2 ps, full run).
 
 | cell | size | area | DRC (kit deck) | LVS | extracted |
 |---|---|---|---|---|---|
-| fd_spdt_sw | 67.31 x 43.00 um | 2,894 um2 | clean | matches (layout/lvs.sh); signoff's LVS cannot read the isolbox (pending, `tool:`) | 31 devices, 144.6 fF of wiring |
-| fd_dpdt_sw | 141.64 x 53.00 um | 7,507 um2 | clean | matches (layout/lvs.sh); as the SPDT | 62 devices, 393.4 fF of wiring |
+| fd_spdt_sw | 67.58 x 43.00 um | 2,906 um2 | clean | matches (layout/lvs.sh); signoff's LVS cannot read the isolbox (pending, `tool:`) | 31 devices, 139.6 fF of wiring |
+| fd_dpdt_sw | 135.06 x 56.25 um | 7,597 um2 | clean | matches (layout/lvs.sh); as the SPDT | 62 devices, 369.6 fF of wiring |
 
-The six switch cells of the core (two SPDT, four DPDT) take 35,816 um2 (signoff's `area_um2` of
-each cell, the drawn cells' configurations in `make test` of 2026-12-23); the coils and lines are lumped models outside the drawn core.
+The six switch cells of the core (two SPDT, four DPDT) take 36,200 um2 (signoff's `area_um2` of
+each cell, 2,905.9 and 7,597.1 um2, the drawn cells' configurations in the full run); the coils and lines are lumped models outside the drawn core.
 
 ![fd_spdt_sw](docs/layout/fd_spdt_sw.png)
 
@@ -197,7 +203,7 @@ run that the results table names.
 - **Switch devices.** Every RF NMOS is sg13_lv at L = 0.13 um (the kit's plain NMOS, rfmode 0:
   docs/failures.md 18), its body floated in an isolbox and tied to vss through 10 kohm rppd, the
   isolbox's deep n-well tied to vdd through 59 kohm rhigh (so the body floats at RF too, R3-1),
-  its gate fed through a 4 kohm rppd from a 1/2 um CMOS inverter (fd_gate_bias). Series devices
+  its gate fed through a 4 kohm rppd from a 3/3 um CMOS inverter (fd_gate_bias; review R4-1). Series devices
   are 120 um (48 fingers of 2.5 um): Ron 5.46 ohm at tt and 8.23 ohm at ss_hot (full run, bench
   `vt`, series_ron_ohm). Shunts are 40 um: an idle port sees 16.4 ohm to ground at tt (same,
   shunt_ron_ohm). No series device is stacked; a path crosses six.
@@ -207,9 +213,9 @@ run that the results table names.
   ff_hot: the chain's input P1dB is +6.92 dBm there (full run, limit +5 dBm).
 - **Matching.** Coils tuned on the extracted cells (docs/failures.md 14): 150 pH at the SPDT
   ends (57 fF a node; block return loss -25.5 dB tt, -22.4 dB ss_hot), 340 pH at the DPDT ends
-  (107 fF a node; -15.9 dB tt, -15.5 dB ss_hot, against a -22 dB budget). On the schematic the
+  (102-104 fF a node on the redrawn cell; -18.52 dB tt, -18.02 dB ss_hot, against a -22 dB budget, full run). On the schematic the
   nodes are 41.8 and 70.7 fF and 105/190 pH coils meet the budget (docs/failures.md 12). The
-  chain's S11 and S22 meet -10 dB at every corner extracted (worst -13.62 dB, full run).
+  chain's S11 and S22 meet -10 dB at every corner extracted (worst -13.24 dB, full run).
 - **Delay unit.** One CLC pi unit is 158 pH between two 31.6 fF cap_cmim (4.54 um square), 1.1%
   longer than 3.125 ps by design (DR6, docs/failures.md 17): 3.143 ps at tt (full run, bench
   `clc_unit`). Sections hold 1, 2, 4, 8 and 16 units, with no shaping against dispersion.
@@ -228,10 +234,12 @@ run that the results table names.
 - **Phase and group delay.** The whole-circuit transient and .ac agree on the phase-delay
   change within 0.057 ps at tt (full run; 0.067 ps at the worst corner, ss_hot). Phase delay at
   5 GHz and group delay at 10 GHz differ, so the two are never compared with each other.
-- **Switching.** Strobe to within 3 degrees of final phase at 5 GHz: 2.634 ns at tt, worst
-  3.042 ns at ss_cold over the five code changes of DR1 (full run, bench `switching`). The gate
-  time constant is 1.01 ns at tt and 1.24 ns at ss_hot (budget 1.2 ns; 1.02 ns on the
-  schematic), so its row is open; the specification's switching row is met with wide margin.
+- **Switching.** Strobe to within 3 degrees of final phase at 5 GHz: 2.236 ns at tt, worst
+  2.515 ns at ff_hot over the ten code changes of DR1 (full run, bench `switching`; d_cosim's
+  output delay of 1 ns stands for the logic's LE-to-L/X, 1.02 ns routed at the slow corner).
+  Every gate of both cells, both edges: slowest 0.929 ns at tt and 1.039 ns at ss_hot (budget
+  1.2 ns; full run, row `gate_time_constant`); the model predicts the ten changes within
+  0.343 ns (row `model_switching_error`).
 - **Extraction.** kpex writes each finger as a device; `layout/extract.sh` joins them into one
   device with ng fingers, as the kit's model and LVS deck mean a multi-finger device
   (docs/failures.md 15). Its 2.5D engine gives each DPDT port 11 fF to the substrate, which the
@@ -239,11 +247,15 @@ run that the results table names.
   is pessimistic (not checked).
 - **Real-number model.** `model/fd_ttd_rnm.sv` joins the block runs' scattering tables (both
   SPDT states, the four DPDT states, each section's two lanes) as lane-pair two-ports by the
-  Redheffer star product; against the chain simulated in all 32 codes it agrees to 8.6e-5 ps at
-  worst (full run, bench `model`), the tables' round-off: the blocks are the chain's own, so
+  Redheffer star product; against the chain simulated in all 32 codes it agrees to 8.0e-5 ps at
+  worst (full run, bench `model`), and 2.7e-4 ps off the tables' grid (row `model_gd_offgrid`), the tables' round-off: the blocks are the chain's own, so
   reflections and idle-lane paths are in the model. Dropping the reflections between blocks
   costs up to 1.06 ps (planted fault tests/faults/model_no_reflections.patch). Its switching time
-  is a first-order estimate from the gate time constant (datasheet, Real-number model).
+  follows the gates a change moves, each class (SPDT, DPDT straight, crossed, shunt) with its
+  dead time and time constant from a block transient at the corner, the threshold from a DC run,
+  and a multilinear mix of the blocks' old and new states; against the ten changes of bench
+  `switching` simulated in the model bench it is within 0.343 ns (ss_cold; row
+  `model_switching_error`, full run; docs/failures.md 32).
 - **Logic layout.** The flow's `make lvs` compares nothing as installed (the platform leaves
   KLAYOUT_LVS_FILE unset; pointed at its lvs/sg13g2.lvs, KLayout stops at "'source': No layout
   loaded"); the gate-level bench (fd_ctrl's own bench on the flow's netlist) stands in. signoff
