@@ -2,20 +2,24 @@
 
 5-bit passive true-time-delay macro for one receive channel of a 5-18 GHz phased array, IHP
 SG13G2. 32 states in steps of about 3.125 ps, 50 ohm ports, 1.08-1.32 V, -40 to 125 C, no
-static current in the RF path.
+static current by design: the idle supply current is leakage and gate current, 0.080 uA at tt
+and up to 2.63 uA at ff_hot (1.32 V, 125 C; extracted, full run, below).
 
 Every figure below is marked **extracted** (the two drawn switch cells extracted with
 klayout-pex, placed back between the lumped coils and lines), **schematic** or **model**, and
 names its run (for the logic: its RTL is its schematic view, and its routed netlist with
-parasitics its extracted one). "Full run" is `signoff run signoff/faithfuldelay.toml --release`
-of 2026-12-23 (04:26 to 05:15 UTC, sources of commit ce26574): every bench at five corners and
-30 mismatch samples on the extracted cells, the model, flow and gate-level benches and the
-planted faults; its figures are in `build/signoff/faithfuldelay/spec/values.csv` and
-`report.json`. The drawn cells' own checks and area are from `make test` of 2026-12-23 (sources
-of commit 8a4d351; the cells have not changed since): `build/signoff/fd_spdt_sw/report.json`,
-`build/signoff/fd_dpdt_sw/report.json`. The README's results table carries the same figures.
-**Model** figures are the real-number model's (model/fd_ttd_rnm.sv) fed by block runs of the
-extracted cells at the same corner.
+parasitics its extracted one). "Full run" is the clean-clone CI run of commit 6e86c3d
+(2026-12-23: `make test` in a fresh clone with an empty HOME; every bench at five corners and
+30 mismatch samples on the extracted cells as redrawn in review R4-4 with the 3/3 um gate
+drivers of R4-1, the model, flow and gate-level benches and the planted faults), its figures
+from that clone's `build/signoff/faithfuldelay/spec/values.csv`; the drawn cells' own checks and
+area are from the same run. The specification rows, the model and the logic below carry that
+run's figures. **The per-corner table, the mismatch table and the plots are still those of the
+earlier full run of commit ce26574 on the landed cells** (`signoff run signoff/faithfuldelay.toml
+--release`, 2026-12-23), marked so; they were not remade for the redrawn cells. Wiring
+capacitance is extracted once, on the kit's typical stack (klayout-pex has no corner option):
+the cap corners scale only the kit's own devices. **Model** figures are the real-number model's
+(model/fd_ttd_rnm.sv) fed by block runs of the extracted cells at the same corner.
 
 ## What it is
 
@@ -131,26 +135,26 @@ midpoints from 5.0 to 18.0 GHz (rf/ttd.py).
 
 | row | limit | typical (tt) | worst corner | view | run |
 |---|---|---|---|---|---|
-| relative group delay at 10 GHz, code 31 against code 0 | at least 90 ps | 98.11 ps | 92.89 ps (ff_cold) | extracted | full run, bench `sparams`, row `relative_delay` |
-| group-delay residual about the best straight line through code 0, fitted at each frequency, RMS over the 32 states, worst frequency 5-18 GHz | at most 1.5 ps | 0.721 ps (18.0 GHz) | 1.126 ps (ff_hot, 15.0 GHz, largest at code 12) | extracted | full run, `sparams`, `delay_residual` |
-| insertion loss, any state, 5-18 GHz | at most 18 dB | 13.81 dB (code 31, 18.05 GHz) | 15.60 dB (ss_hot, code 31, 18.05 GHz) | extracted | full run, `sparams`, `insertion_loss` |
-| S11, any state, 5-18 GHz | at most -10 dB | -16.09 dB (code 16, 4.95 GHz) | -13.62 dB (ss_hot, code 16, 4.95 GHz) | extracted | full run, `sparams`, `input_match` |
-| S22, any state, 5-18 GHz | at most -10 dB | -17.86 dB (code 0, 4.95 GHz) | -15.49 dB (ff_hot, code 28, 15.35 GHz) | extracted | full run, `sparams`, `output_match` |
-| input 1 dB compression at 10 GHz, code 15 | at least +5 dBm (specified on a schematic transient) | +10.44 dBm | +6.92 dBm (ff_hot) | extracted: the transient runs on the drawn cells; no schematic figure of the present design (its coils are tuned for the drawn cells) | full run, `compression`, `input_p1db` |
-| latch strobe to S21 phase at 5 GHz within 3 degrees of final, worst code change (of the ten changes of review finding DR1), logic in d_cosim | at most 10 ns | 2.634 ns (change 10 to 31) | 3.042 ns (ss_cold, change 0 to 21) | extracted, fd_ctrl RTL in d_cosim | full run, `switching`, `switching_time` |
-| supply current at tt, 27 C: transistors plus the standard-cell leakage figure | at most 1 uA | 0.0653 uA: 58.3 nA from the switch cells' transient, 7.05 nA of fd_ctrl leakage (8.46 nW at 1.2 V, 20 cells) | tt only, as specified | extracted (transistors); the leakage is OpenSTA's at the typical Liberty of the flow's synthesised netlist (flow/synth.sh, the gate-level bench's netlist) | full run, `supply`, `supply_current` |
-| stretch: RMS amplitude error about the 32-state mean, 5-18 GHz | at most 2 dB | 1.551 dB (18.05 GHz) | 1.640 dB (ss_hot, 18.05 GHz) | extracted | full run, `sparams`, `amplitude_error` (stretch: gates nothing) |
-| whole-circuit tone: each phase-delay change (codes 0, 1, 16, 31 loaded by the logic) against the .ac phase delay at 5 GHz | at most 1 ps | 0.0572 ps | 0.0672 ps (ss_hot) | extracted, fd_ctrl RTL in d_cosim | full run, `wholechip`, `tone_delay_agreement` |
-| model against the transistors: group delay at 10 GHz, all 32 states | at most 0.5 ps | 4.5e-5 ps (code 30) | 8.6e-5 ps (ff_hot, code 11) | model (blocks extracted) against extracted | full run, bench `model`, row `model_agreement` |
+| relative group delay at 10 GHz, code 31 against code 0 | at least 90 ps | 98.04 ps | 92.82 ps (ff_cold) | extracted | full run, bench `sparams`, row `relative_delay` |
+| group-delay residual about the best straight line through code 0, fitted at each frequency, RMS over the 32 states, worst frequency 5-18 GHz | at most 1.5 ps | 0.502 ps | 0.807 ps (ff_hot) | extracted | full run, `sparams`, `delay_residual` |
+| insertion loss, any state, 5-18 GHz | at most 18 dB | 13.44 dB | 15.22 dB (ss_hot, code 31, 18.05 GHz) | extracted | full run, `sparams`, `insertion_loss` |
+| S11, any state, 5-18 GHz | at most -10 dB | -15.52 dB | -13.24 dB (ss_hot, code 16, 4.95 GHz) | extracted | full run, `sparams`, `input_match` |
+| S22, any state, 5-18 GHz | at most -10 dB | -17.04 dB | -15.58 dB (ss_hot, code 0, 4.95 GHz) | extracted | full run, `sparams`, `output_match` |
+| input 1 dB compression at 10 GHz, code 15 | at least +5 dBm (specified on a schematic transient) | +10.49 dBm | +6.94 dBm (ff_hot) | extracted: the transient runs on the drawn cells | full run, `compression`, `input_p1db` |
+| latch strobe to S21 phase at 5 GHz within 3 degrees of final, worst of the ten code changes of review finding DR1, logic in d_cosim | at most 10 ns | 2.236 ns | 2.515 ns (ff_hot) | extracted, fd_ctrl RTL in d_cosim with a 1 ns output delay (the routed logic: 1.02 ns slow, 0.44 ns fast) | full run, `switching`, `switching_time` |
+| supply current at tt, 27 C: transistors plus the standard-cell leakage figure | at most 1 uA | 0.0801 uA | tt as specified; at every corner (stretch row `supply_current_corners`): 0.160 ss_hot, 0.021 ss_cold, 0.296 ff_cold, 2.63 uA ff_hot (missed, open) | extracted (transistors); leakage by OpenSTA of the flow's routed netlist (45 cells) at the Liberty nearest the corner (benches/leakage.sh) | full run, `supply`, `supply_current` |
+| stretch: RMS amplitude error about the 32-state mean, 5-18 GHz | at most 2 dB | 1.525 dB | 1.619 dB (ss_hot) | extracted | full run, `sparams`, `amplitude_error` (stretch: gates nothing) |
+| whole-circuit tone: each phase-delay change (codes 0, 1, 16, 31 loaded by the logic) against the .ac phase delay at 5 GHz | at most 1 ps | 0.0567 ps | 0.0687 ps (ss_hot) | extracted, fd_ctrl RTL in d_cosim | full run, `wholechip`, `tone_delay_agreement` |
+| model against the transistors: group delay at 10 GHz, all 32 states | at most 0.5 ps | 4.8e-5 ps | 8.0e-5 ps (ff_hot) | model (blocks extracted) against extracted | full run, bench `model`, row `model_agreement` |
 
-Every row of the specification is met at every corner. The full run's verdict line was
-`SIGNOFF FAIL faithfuldelay (not signed off)`: with `--release` an open item fails, and six
-project rows of the blocks' budgets are open in `signoff/pending` (spec: 51 of 57 items passed;
-the six are the DPDT block's return loss, loss at 18 GHz, node capacitance and P1dB, the gate
-time constant and the idle 8-unit lane, each with its figure and attempts there); the planted
-faults: 5 of 5 caught. Without `--release` the same figures give `SIGNOFF OPEN`.
+Every row of the specification is met at every corner. The full run's main `signoff run`
+ended `SIGNOFF OPEN faithfuldelay (not signed off)`: spec 54 of 59 items passed, the five
+failures being the DPDT block's return loss, loss at 18 GHz, node capacitance and P1dB (ff_hot)
+and the idle 8-unit lane, each open in `signoff/pending` with its figure and attempts; planted
+faults 5 of 5 caught. The slowest switch gate is 1.039 ns at ss_hot (row `gate_time_constant`,
+budget 1.2 ns, met).
 
-### Figures at each corner (extracted, full run)
+### Figures at each corner (extracted, earlier full run of commit ce26574, landed cells)
 
 | figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -175,7 +179,11 @@ error against k x 3.125 ps, |S21|, worst S11 and S22) is in `docs/sim/state_tabl
 
 ## Mismatch
 
-30 seeded mismatch samples at tt, the S-parameter rows, extracted (full run; every sample must
+Full run (redrawn cells): relative delay 98.02-98.07 ps, residual at most 0.506 ps, loss at most
+13.45 dB, S11 at most -15.47 dB, S22 at most -16.98 dB. The table below is the earlier full run's
+(commit ce26574, landed cells).
+
+30 seeded mismatch samples at tt, the S-parameter rows, extracted (earlier full run; every sample must
 hold, and every sample does). Mean and sample standard deviation are computed from the 30 rows
 of each in values.csv.
 
@@ -214,14 +222,22 @@ and its group delay at each 100 MHz point from 5.0 to 18.0 GHz.
   at worst (ff_hot), the round-off of the tables (full run, row `model_agreement`, limit 0.5 ps).
   A model that drops the reflections between blocks is off by 0.49 ps at tt and 1.06 ps at
   ss_hot (the planted fault tests/faults/model_no_reflections.patch, which the row catches).
-- **Switching.** The model moves S21 at 5 GHz from the old state's value to the new one as
-  1 - exp(-t / tau_g), tau_g being the gate time constant from the bench's own gate run, and
-  ranks all 992 code changes by it (DR1). That is a first-order estimate, not a bound: for the
-  large steps it is longer than the transistors' (change 10 to 31 at tt: 3.97 ns model, 2.634 ns
-  extracted), and for a one-LSB change shorter (0 to 1: 0.75 ns model, 2.22 ns extracted), as it
-  has no dead time for the logic and the gate's rise to threshold, and a change that toggles the
-  crossings weighs only by its phase step. The specification's switching row is judged on the
-  transistors (bench `switching`).
+- **Switching.** After LE the logic moves L and X (1.075 ns to their mid-swing, as bench
+  `switching` has it). Each moving switch block leaves its old state when its slowest old gate
+  falls to the device threshold V_T; the model bench takes each gate class's dead time and time
+  constant (SPDT; DPDT straight, crossed and shunt) from a block transient at the corner, and
+  V_T and the subthreshold slope from a DC run. The old state then fades with the subthreshold
+  time constant; the new devices count as on at half their overdrive. S21 at 5 GHz is the
+  multilinear mix of the chain's old and new block states, read over one 200 ps period as the
+  bench reads it; the change has settled when that stays within 3 degrees. Against the chain
+  simulated in the model bench for the ten changes of bench `switching`, the largest difference
+  is 0.087 ns at tt and 0.343 ns at worst (ss_cold, change 31 to 0); row
+  `model_switching_error`, limit 0.5 ns (full run). Off the tables' grid, with the blocks
+  interpolated midway between points, group delay agrees to 2.7e-4 ps at worst (row
+  `model_gd_offgrid`, limit 0.02 ps, full run).
+
+The table below is the earlier full run's (commit ce26574), with the former one-time-constant
+switching model; the full run's model figures are in the two bullets above.
 
 | model figure (full run, bench `model`) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -241,8 +257,9 @@ hold slack 0.845 ns at the slow corner (1.08 V, 125 C), 1.345 and 0.325 ns at th
 (1.32 V, -40 C); no check_setup warning, no slew, capacitance or fanout violation, 0 DRC
 violations on the flow's KLayout deck (its density and fill-coverage rules are the chip's), 0
 router violations, 0 antenna nets. The flow's `make lvs` compares nothing as installed; in its
-place fd_ctrl's own bench runs on the flow's synthesised netlist with the kit's standard-cell
-models (bench `gate_level`): 0 failures in 346 cases, the two-channel daisy chain included; a
+place fd_ctrl's own bench runs on the flow's routed netlist (45 cells) with the kit's standard-cell
+models and the routed design's delays at the slow and fast corners (bench `gate_level`, full run;
+Icarus runs no timing checks): 0 failures in 346 cases, the two-channel daisy chain included; a
 planted swap of two X outputs in the RTL (tests/faults/x_swap.patch) makes it fail. The R2-1
 rule (no SCLK rise within 10 ns after LE rises) is the holding register's hold check in the SDC.
 
@@ -255,11 +272,11 @@ not drawn (the README's floorplan places them).
 
 | cell | size | area | in the core | DRC (kit deck) | LVS | extracted |
 |---|---|---|---|---|---|---|
-| fd_spdt_sw | 67.31 x 43.00 um | 2,894.33 um2 | 2 | clean | matches (layout/lvs.sh, the kit's KLayout deck with the isolbox tie) | 31 devices, 144.6 fF of wiring |
-| fd_dpdt_sw | 141.64 x 53.00 um | 7,506.92 um2 | 4 | clean | as the SPDT | 62 devices, 393.4 fF of wiring |
+| fd_spdt_sw | 67.58 x 43.00 um | 2,905.9 um2 | 2 | clean | matches (layout/lvs.sh, the kit's KLayout deck with the isolbox tie) | 31 devices, 139.6 fF of wiring |
+| fd_dpdt_sw | 135.06 x 56.25 um | 7,597.1 um2 | 4 | clean | as the SPDT | 62 devices, 369.6 fF of wiring |
 
-The six cells take 35,816 um2 (2 x 2,894.33 + 4 x 7,506.92; signoff's `area_um2` of each cell,
-`make test` of 2026-12-23, the drawn cells' own configurations).
+The six cells take 36,200 um2 (2 x 2,905.9 + 4 x 7,597.1; signoff's `area_um2` of each cell in
+the full run, the drawn cells' own configurations).
 
 ![fd_spdt_sw layout](layout/fd_spdt_sw.png)
 
