@@ -21,7 +21,7 @@ switch cells (the README's results). Earlier states, on the schematic, name thei
 | DR8 | the model would compare phase delay with group delay | rf/ttd.py takes -dphi/domega by +-50 MHz central difference; tests/test_ttd.py (ideal 25 ps line); the model takes -arg(S21(f + 50 MHz)/S21(f - 50 MHz))/(2 pi 100 MHz) and the model bench takes the chain's the same way; tests/test_model.py feeds the model ideal lines (25 ps in every code; 25 + 3.125 c ps) | covered: tests pass; model_agreement met at all five corners (at most 8.6e-5 ps, ff_hot; the model bench, 2026-12-23) |
 | DR9 | command benches could simulate schematic leaves while reporting extracted | no file above the leaves includes a leaf; command decks include $SIGNOFF_NETLIST first; benches/cell_source.py prints, in every command bench's log, whether each listed cell ran from its schematic or extracted | the `supply`, `wholechip` and (since issue 7) `model` logs (command.log) of the full runs of 2026-12-23 say "cell fd_spdt_sw ran extracted" and "cell fd_dpdt_sw ran extracted" at every corner; signoff's values.csv marks every row's netlist "configured" (the project's extraction) |
 | R2-1 | no hold time from LE to the next SCLK edge: L and X can latch from different codes | the rule in rtl/fd_ctrl.sv's header and the README; flow/fd_ctrl.sdc models LE as a clock rising 10 ns after SCLK, so the holding register's hold check is the rule at its limit and its setup check is 10 ns (tighter than one period); bench `flow` at the slow and fast stdcell corners on the routed layout | met: LE-to-SCLK hold slack 10.26 ns slow, 10.08 ns fast; setup 9.04 / 9.49 ns (`bash benches/flow.sh`, 2026-12-23, its sta_slow.log and sta_fast.log) |
-| R2-2 | SDO changes on the SCLK edge that the next channel samples | SDO re-timed by a flip-flop on falling SCLK (rtl/fd_ctrl.sv); `logic` bench: two-channel chain with channel 2's SCLK skewed -2..+2 ns; planted fault tests/faults/sdo_rising_edge.patch must make it fail; `gate_level` bench: the same chain cases on the flow's synthesised netlist (0 failures in 346), and the planted tests/faults/x_swap.patch must fail it | fixed; the fault is caught in the `faults` check |
+| R2-2 | SDO changes on the SCLK edge that the next channel samples | SDO re-timed by a flip-flop on falling SCLK (rtl/fd_ctrl.sv); `logic` bench: two-channel chain with channel 2's SCLK skewed -2..+2 ns; planted fault tests/faults/sdo_rising_edge.patch must make it fail; `gate_level` bench: the same chain cases on the flow's routed netlist with its delays (0 failures in 346; since R4-3), and the planted tests/faults/x_swap.patch must fail it | fixed; the fault is caught in the `faults` check |
 | R3-1 | the bodies do not float at RF: the deep n-well went straight to vdd | each isolbox's deep n-well to vdd through its own 59 kohm rhigh (ip/fd_spdt_sw.spice, ip/fd_dpdt_sw.spice); `spdt_block`/`dpdt_block` node capacitance, `blocks_tran`, `compression`; the compression levels doubled to 8 ns once | done: schematic node capacitance 55.6 to 41.8 fF (SPDT), 87.8 to 70.7 fF (DPDT) at tt; chain P1dB at ff_hot 6.67 to 7.40 dBm on the schematic, 7.398 dBm with 8 ns levels (0.001 dB apart); docs/failures.md 12 |
 | R3-2 | the switch devices use the kit's non-RF model | one-cell trial at tt, rfmode 1 against 0 (docs/failures.md 18) | decided: plain NMOS (rfmode 0), the model of the drawn nmos PCell and of its extraction; the loss rfmode 1 would add (about 3 dB over the chain) is inside the loss row's margin (15.60 dB worst extracted, limit 18) |
 | R3-3 | nothing checks the bodies' operating point | `sparams` (40 bodies, every code), `spdt_block` and `dpdt_block` print the lowest and highest body voltage at the operating point; rows `chain_body_voltage`, `spdt_body_voltage`, `dpdt_body_voltage` (within 50 mV of 0 V) at every corner, on the extracted cells; tests/test_ttd.py checks the post script's reading of them | met extracted at every corner: +69 to +117 nV (full run of 2026-12-23). The chain and the block benches need no .nodeset (docs/failures.md 12). The model bench's DPDT block run alone needs one at ss_cold (docs/failures.md 20); its row `model_body_voltage` covers every deck of that bench, at most 1.2e-4 mV (full run of 2026-12-23, `--release`). The planted tests/faults/model_dpdt_no_nodeset.patch must fail that row: 886 mV at ss_cold (hand run on a patched copy), and it was caught in the faults check of that run |
