@@ -44,23 +44,6 @@ def fail(msg: str) -> None:
     sys.exit(1)
 
 
-def chain_gd_ps(path: Path) -> float:
-    if not path.is_file():
-        fail(f"{path} is missing")
-    lines = path.read_text().split("\n")
-    if lines[0].split() != ["frequency", "S_2_1", "S_2_1"]:
-        fail(f"{path}: unexpected header")
-    try:
-        rows = np.array([[float(w) for w in ln.split()] for ln in lines[1:] if ln.strip()])
-    except ValueError as err:
-        fail(f"{path}: unparsed line ({err})")
-    # ngspice's "sp lin 3" gives 9.95, 10.0 and 10.05 GHz; the middle point is not used
-    if rows.shape != (3, 3) or abs(rows[0, 0] - 9.95e9) > 1e3 or abs(rows[2, 0] - 10.05e9) > 1e3:
-        fail(f"{path}: expected S21 at 9.95, 10.0 and 10.05 GHz, got {rows.shape} values")
-    lo, hi = rows[0, 1] + 1j * rows[0, 2], rows[2, 1] + 1j * rows[2, 2]
-    return -np.angle(hi / lo) / (2 * math.pi * (rows[2, 0] - rows[0, 0])) * 1e12
-
-
 SWITCH_CHANGES = [(0, 21), (21, 0), (0, 1), (1, 0), (0, 31), (31, 10), (10, 31), (31, 0), (15, 16), (16, 15)]
 BODY_DECKS = (["model_spdt", "model_dpdt", "model_gates", "model_chain"]
               + [f"model_switch_{a}_{b}" for a, b in SWITCH_CHANGES])
@@ -81,6 +64,13 @@ def read_s21(path: Path, freqs: np.ndarray) -> np.ndarray:
     if rows.shape != (freqs.size, 3) or np.max(np.abs(rows[:, 0] - freqs)) > 1e3:
         fail(f"{path}: expected S21 at {freqs.size} frequencies from {freqs[0]:.4g} Hz, got {rows.shape}")
     return rows[:, 1] + 1j * rows[:, 2]
+
+
+def chain_gd_ps(path: Path) -> float:
+    """Group delay at 10 GHz from the chain's S21 at 9.95, 10.0 and 10.05 GHz (ngspice's
+    "sp lin 3"; the middle point is not used), by the +-50 MHz difference (DR8)."""
+    s21 = read_s21(path, np.array([9.95e9, 10.0e9, 10.05e9]))
+    return -np.angle(s21[2] / s21[0]) / (2 * math.pi * 100e6) * 1e12
 
 
 def offgrid_error(run: Path) -> tuple[float, int, float]:
