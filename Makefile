@@ -1,16 +1,19 @@
 # FaithfulDelay: the main job and the tests.
 #   make sim    S-parameter bench at typical: 32 Touchstone files, figures, state table and
 #               group-delay plot (docs/sim/state_table.md, docs/sim/group_delay.png)
-#   make test   the drawn switch cells (make layout), then side by side: the tests (pytest),
-#               the sign-off runs of the two drawn cells and the sign-off run of every bench and
-#               corner; each one's output is printed whole when it ends
+#   make test   the drawn switch cells (make layout) and fd_ctrl's one build (make flow_build)
+#               side by side, then side by side: the tests (pytest), the sign-off runs of the
+#               two drawn cells and the sign-off run of every bench and corner; each one's
+#               output is printed whole when it ends
 #   make layout the switch cells' GDS (layout/switch_cells.py, with the kit's PCells from
 #               KLAYOUT_PATH, by default the kit's), their klayout-pex netlists
 #               (layout/extract.sh: build/extracted/CELL.pex.spice) and their LVS against the
 #               schematics with the kit's deck (layout/lvs.sh)
 #   make logic  the control logic's bench alone
-#   make flow   fd_ctrl through the OpenROAD flow and its checks (benches/flow.sh, build/flow);
-#               make gate_level: fd_ctrl's bench on the flow's routed netlist with its delays
+#   make flow_build  fd_ctrl through the OpenROAD flow, once, into build/flow (flow/build.sh):
+#               the routed layout that the flow, gate-level and supply benches read
+#   make flow   the flow build and its checks (benches/flow.sh, build/flow_checks);
+#               make gate_level: fd_ctrl's bench on the built routed netlist with its delays
 #   make plots  the datasheet's plots (docs/datasheet/*.png) from the last sign-off run
 #               (benches/datasheet_plots.py, reading build/signoff/faithfuldelay/spec)
 #   make model  the real-number model's bench at typical (benches/model.sh through signoff):
@@ -21,15 +24,14 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CONFIG  := signoff/faithfuldelay.toml
 CELLS   := signoff/fd_spdt_sw.toml signoff/fd_dpdt_sw.toml
-# Runs that signoff keeps going at once in the main configuration. It starts them in the order
-# of the rows, and the locked rows put the whole-circuit transient (about 25 min a corner) ninth:
-# with 8 at once its fast corners waited for the switching runs (12 min) and ended last, alone.
-# With 10 they start within three minutes; each run is still one ngspice thread. With 16 the
-# shared cores stretched switching and wholechip past their time-outs (docs/failures.md 27).
-SIGNOFF_JOBS ?= 10
+# Parallelism from the machine: the main sign-off run keeps one run a core going (each run is
+# one ngspice thread); the drawn cells' runs, small, take one core between them beside it.
+# docs/failures.md 27 has the earlier tries with a fixed count.
+NPROC        := $(shell nproc)
+SIGNOFF_JOBS ?= $(NPROC)
 SIMDIR  := build/sim
 
-.PHONY: sim test pytest layout signoff signoff-cells signoff-main logic flow gate_level model plots clean
+.PHONY: sim test pytest layout flow_build signoff signoff-cells signoff-main logic flow gate_level model plots clean
 
 sim: layout
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0 --out $(SIMDIR)
@@ -37,7 +39,7 @@ sim: layout
 
 # Every target runs, and test fails if any of them does (-k).
 test:
-	$(MAKE) layout
+	$(MAKE) -j2 --output-sync=target layout flow_build
 	$(MAKE) -k -j3 --output-sync=target pytest signoff-cells signoff-main
 
 pytest:
@@ -52,7 +54,7 @@ layout:
 signoff: signoff-cells signoff-main
 
 signoff-cells:
-	status=0; for c in $(CELLS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
+	status=0; for c in $(CELLS); do $(SIGNOFF) run $$c -j 1 || status=1; done; exit $$status
 
 signoff-main:
 	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS)
@@ -60,7 +62,10 @@ signoff-main:
 logic:
 	bash benches/logic.sh
 
-flow:
+flow_build:
+	bash flow/build.sh build/flow
+
+flow: flow_build
 	bash benches/flow.sh
 
 gate_level:

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
-# Flow bench (command, no corners): fd_ctrl through the OpenROAD flow scripts on IHP SG13G2
-# (flow/config.mk, flow/fd_ctrl.sdc) from the RTL to a routed, filled layout and its GDS, then
-# the checks of that layout. Prints, as "name = number":
+# Flow bench (command, no corners): the checks of fd_ctrl's routed, filled layout, built once
+# by the OpenROAD flow scripts on IHP SG13G2 (flow/build.sh, `make flow_build`, from the RTL with
+# flow/config.mk and flow/fd_ctrl.sdc; read through flow/built.sh, which stops the bench when the
+# build is missing or stale and names what it reads). Prints, as "name = number":
 #   setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
 #       worst slack over every path group (recovery and removal included), one OpenROAD session
 #       a corner with that corner's stdcell Liberty alone (slow 1.08 V 125 C, fast 1.32 V
@@ -25,29 +26,26 @@
 # installed. The platform leaves KLAYOUT_LVS_FILE unset, so the target writes "LVS not
 # supported on this platform" and compares nothing; pointed at the platform's lvs/sg13g2.lvs,
 # KLayout stops at once ("'source': No layout loaded").
-# Runs in $SIGNOFF_DIR, else build/flow; the flow's own folders go to orfs/ there, emptied first.
-# Two threads at most. Run from the project root.
+# Runs in $SIGNOFF_DIR, else build/flow_checks. Two threads at most. Run from the project root.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-out=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
-work=$out/orfs
+out=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow_checks}")
 : "${FLOW_HOME:?FLOW_HOME is not set}" "${PDK_ROOT:?PDK_ROOT is not set}"
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 rules=$PDK_ROOT/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules
 for f in "$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib" "$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" "$rules"; do
     [ -r "$f" ] || { echo "flow.sh: not found: $f" >&2; exit 1; }
 done
-rm -rf "$work"
 mkdir -p "$out"
 
-# The flow: RTL to final layout and GDS, and the KLayout DRC of the GDS.
-bash "$root/flow/run.sh" "$work" finish drc
-res=$work/results/ihp-sg13g2/fd_ctrl/base
-rep=$work/reports/ihp-sg13g2/fd_ctrl/base
-log=$work/logs/ihp-sg13g2/fd_ctrl/base
+# The one build: final layout and GDS, and the KLayout DRC of the GDS.
+. "$root/flow/built.sh"
+res=$flow_res
+rep=$flow_rep
+log=$flow_log
 for f in "$res/6_final.odb" "$res/6_final.gds" "$rep/6_drc.lyrdb" "$log/5_2_route.log"; do
-    [ -s "$f" ] || { echo "flow.sh: the flow left no $f" >&2; exit 1; }
+    [ -s "$f" ] || { echo "flow.sh: the flow build holds no $f" >&2; exit 1; }
 done
 
 # Timing, one corner a session.

@@ -4,12 +4,14 @@
 # netlist, with the delays of the routed design, in Icarus Verilog. It stands in for layout
 # versus schematic of the logic, which the flow's `make lvs` does not give (benches/flow.sh).
 #
-# Netlist: the OpenROAD flow runs from rtl/fd_ctrl.sv to its final stage afresh each run
-# (flow/final.sh, shared with benches/leakage.sh); its 6_final.v holds every cell of the
-# routed block: logic, clock-tree buffers, input and output buffers, hold-repair delay cells.
-# The flow writes it without its physical-only cells: the fillers (sg13g2_fill_1, _2), which
-# have no pins but the supplies and no function in the kit's models. flow/final.sh checks that
-# the final DEF holds nothing else that the netlist lacks, and prints the fillers it dropped.
+# Netlist: fd_ctrl's one build (flow/build.sh, `make flow_build`: the OpenROAD flow from
+# rtl/fd_ctrl.sv to its final stage), read through flow/built.sh, which stops the bench when the
+# build is missing or was made from other sources and prints the files read. Its 6_final.v
+# holds every cell of the routed block: logic, clock-tree buffers, input and output buffers,
+# hold-repair delay cells. The flow writes it without its physical-only cells: the fillers
+# (sg13g2_fill_1, _2), which have no pins but the supplies and no function in the kit's models.
+# flow/build.sh checks that the final DEF holds nothing else that the netlist lacks, and lists
+# the fillers it dropped.
 #
 # Delays: for each of the flow's two stdcell corners, slow (1.08 V, 125 C, capacitance x1.12)
 # and fast (1.32 V, -40 C, x0.88), OpenROAD times the final database as benches/flow.sh does
@@ -61,14 +63,13 @@ for f in "$models/sg13g2_udp.v" "$models/sg13g2_stdcell.v" "$rules" \
 done
 mkdir -p "$out"
 
-net=$(bash "$root/flow/final.sh" "$out/final" | tail -1)
-[ -s "$net" ] || { echo "gate_level.sh: the flow left no final netlist" >&2; exit 1; }
-odb=$out/final/results/ihp-sg13g2/fd_ctrl/base/6_final.odb
-[ -s "$odb" ] || { echo "gate_level.sh: the flow left no $odb" >&2; exit 1; }
+. "$root/flow/built.sh"
+net=$flow_net
+odb=$flow_odb
 echo "netlist: $net ($(grep -cE '^[[:space:]]*sg13g2_[a-z0-9_]+[[:space:]]' "$net") kit cells)"
 while read -r master count; do
     echo "netlist: $count $master dropped by the flow (physical only, no function)"
-done <"$out/final/physical_only.txt"
+done <"$flow_physical"
 
 # Kit cells whose ifnone edge paths Icarus drops, and which of them have been reviewed.
 reviewed_ifnone="sg13g2_xor2_1"

@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # Leakage of fd_ctrl's routed netlist on the IHP SG13G2 standard cells at one corner: the
-# OpenROAD flow runs to its final stage (flow/final.sh, afresh from the RTL, the gate-level
-# bench's netlist: every logic, clock, buffer and hold-repair cell of the routed block),
-# OpenSTA reads the corner's Liberty and the netlist and reports power; the leakage column
-# of its Total line is the figure.
+# netlist of fd_ctrl's one build (flow/build.sh, `make flow_build`, read through flow/built.sh,
+# which stops when the build is missing or stale; the gate-level bench's netlist: every logic,
+# clock, buffer and hold-repair cell of the routed block), OpenSTA reads the corner's Liberty
+# and the netlist and reports power; the leakage column of its Total line is the figure.
 # Usage: benches/leakage.sh WORKDIR CORNER
 # The Liberty of each corner (the kit's sg13g2_stdcell lib folder); the kit characterises
 # the stdcells at these points only, so two corners take a neighbour:
@@ -19,7 +19,7 @@
 #                                 not cornered (it understates the corner)
 # The current is the leakage power over the Liberty's own supply (its nom_voltage), the
 # voltage at which the kit characterised it.
-# The filler cells that the final DEF holds and the netlist drops (flow/final.sh's
+# The filler cells that the final DEF holds and the netlist drops (flow/build.sh's
 # physical_only.txt) must have zero leakage in the corner's Liberty; a filler with leakage,
 # or with no Liberty entry, stops the bench.
 # Prints "liberty: FILE", "logic_leakage_nw = <number>", "logic_leakage_na = <number>" and
@@ -54,12 +54,9 @@ if ! [[ "$lib_v" =~ ^[0-9]+(\.[0-9]+)?$ ]]; then
 fi
 echo "liberty: $(basename "$lib") (corner $corner)"
 
-# The flow to its final stage (afresh from the RTL), into WORKDIR/final.
-net=$(bash "$root/flow/final.sh" "$work/final" | tail -1)
-if [ ! -s "$net" ] || [ ! -r "$work/final/physical_only.txt" ]; then
-    echo "leakage.sh: the flow left no final netlist" >&2
-    exit 1
-fi
+# The one build's routed netlist.
+. "$root/flow/built.sh"
+net=$flow_net
 
 # The cells the netlist drops: zero leakage in this Liberty, or the bench stops.
 while read -r master count; do
@@ -76,7 +73,7 @@ while read -r master count; do
         exit 1
     fi
     echo "dropped from the netlist: $count $master (no function, zero leakage in this Liberty)"
-done <"$work/final/physical_only.txt"
+done <"$flow_physical"
 
 cat >"$work/leakage.tcl" <<EOT
 read_liberty $lib

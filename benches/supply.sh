@@ -4,8 +4,8 @@
 #            local inverters and isolbox junctions of all six switch cells; worst of four codes
 #            that set every control both ways; the corner's models, vdd and temperature)
 #          + the standard-cell leakage current of fd_ctrl's routed netlist: benches/leakage.sh
-#            through flow/final.sh (the OpenROAD flow's final netlist, the gate-level bench's,
-#            with its clock, buffer and hold-repair cells; the fillers it drops have zero
+#            on fd_ctrl's one build (flow/build.sh: the OpenROAD flow's final netlist, the
+#            gate-level bench's, with its clock, buffer and hold-repair cells; the fillers it drops have zero
 #            leakage; printed as logic_cells), by OpenSTA at the Liberty that leakage.sh names
 #            for the corner: tt typ 1.20 V 25 C; ss_hot slow 1.08 V 125 C; ff_cold fast 1.32 V
 #            -40 C; ss_cold typ 1.20 V 25 C (no slow -40 C Liberty; an upper bound); ff_hot
@@ -15,8 +15,9 @@
 # The corner is signoff's: SIGNOFF_CORNER picks the Liberty, $SIGNOFF_HEADER gives the deck its
 # models, vdd and temperature. The specification states this row at the typical corner only;
 # the bench prints it at every corner it runs at. Runs in $SIGNOFF_DIR; the deck includes
-# $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above. Each run takes
-# the flow afresh (about 35 s on 2 threads).
+# $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above. The flow is not
+# run here: `make flow_build` builds it once before the sign-off runs, and leakage.sh stops
+# when that build is missing or stale.
 set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
