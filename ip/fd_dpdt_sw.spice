@@ -7,14 +7,26 @@
 * Devices as in fd_spdt_sw (sg13_lv, 0.13 um, floated bodies, gate drives through rppd);
 * series devices single, every path crosses one series device here.
 .subckt fd_dpdt_sw a0 a1 b0 b1 x la lb vdd vss
-* local inverters, each as the gate drives' own (fd_gate_bias, two 1.5 um fingers): each drives two
-* 3/3 um drivers and their wiring; the former 0.3/0.6 um gave 1.5-1.6 ns gates at ss_hot (review R4-1)
+* local inverters, NMOS 3 um as the gate drives' own (fd_gate_bias, two 1.5 um fingers), PMOS 6 um
+* (two 3 um fingers): each drives one or two 3/3 um drivers and their wiring; the former 0.3/0.6 um
+* gave 1.5-1.6 ns gates at ss_hot (review R4-1), and a 3 um PMOS made the PMOS edge the slow one on
+* the crossed gates (0.196 ns against 0.110 ns for the NMOS edge, DPDT g2 at ss_hot, review R5-5).
+* The PMOS is twice the NMOS from the kit's sg13_lv mobility ratio: uo 0.0172 against 0.0456 (2.6x
+* at low field); velocity saturation at 0.13 um leaves 1.9-2.0x in drive (3 um devices at
+* |vgs| = |vds| = vdd, an operating point of the kit's models run by hand: 1.97x at tt, 1.88x at
+* ss_hot). Extracted cell at ss_hot (`signoff sim signoff/faithfuldelay.toml blocks_tran --corner
+* ss_hot`, 2026-12-23): crossed gates g2, g3 0.936 ns rising, 0.953 ns falling (1.039 ns falling
+* with a 3 um PMOS), the slowest gate of both cells; the xb stage alone (x mid-swing to xb
+* mid-swing, a hand run in that run's folder) 0.106 ns on its NMOS edge, 0.103 ns on its PMOS
+* edge (0.106 and 0.168 ns with 3 um, same measure). The cost is leakage: the cell's idle current
+* 12.67 nA at tt (12.36 nA with 3 um), 18.63 nA at ss_hot (15.33 nA); bench supply at ff_hot, the
+* whole chain, 2.99 uA (2.63 uA).
 XMXN xb x vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  ; drives XB2, XB3: about 20 fF of gate and 31 fF of wiring across the cell (extracted)
-XMXP xb x vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  ; equal to the NMOS: equal edges at ss_hot
+XMXP xb x vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; twice the NMOS (mobility ratio, above)
 XMAN lab la vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; drives XB4
-XMAP lab la vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMAP lab la vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 XMBN lbb lb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; drives XB6
-XMBP lbb lb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMBP lbb lb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 * gate drives (g = NOT in)
 XB0 x   g0 vdd vss fd_gate_bias            ; straight a0-b0 on when x = 0
 XB1 x   g1 vdd vss fd_gate_bias            ; straight a1-b1 on when x = 0

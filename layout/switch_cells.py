@@ -10,7 +10,8 @@
 # horizontal, sources up and drains down (Metal1 over the diffusion, Metal2 beyond) into bands of
 # Metal5-TopMetal1 between the rows; gate, body and deep n-well leave the box on the right on
 # Metal2 into the row's bias: gate rppd (7.5 um), body rppd (19 um), rhigh (18 um) and the
-# 3/3 um gate-drive inverter (two 1.5 um fingers a device, as fd_gate_bias). vss and vdd run as
+# 3/3 um gate-drive inverter (two 1.5 um fingers a device, as fd_gate_bias); the local inverters
+# beyond the rows are 3/6 um (NMOS as the drivers', PMOS of two 3 um fingers). vss and vdd run as
 # vertical Metal3 rails, control inputs as vertical Metal3 lines; the Metal4 layer carries the
 # lines that cross other devices. The DPDT's left half is the mirror image of its right half,
 # bias column and all (review R4-4): its boxes' ties leave on the left.
@@ -184,28 +185,29 @@ class Cell:
         self.pcell(model, x + 0.43, y + 0.25, t, rot=270, w='0.5u', l='%gu' % length, b=0)
         return x + 0.15, x + length + 0.71               # head centres
 
-    def inverter(self, xi, t):
-        """CMOS inverter at xi (row frame) as fd_gate_bias draws it: NMOS 3 um at the bottom and
-        PMOS 3 um above, two 1.5 um fingers each (drain shared in the middle, both sources out to
-        their taps); returns the Via1 centres of its Metal2 stubs."""
-        w = 1.5                                                        # finger width
-        yp, yt = 2.9, 2.9 + w + 0.55                                   # PMOS and well tap
+    def inverter(self, xi, t, wp=3.0):
+        """CMOS inverter at xi (row frame): NMOS 3 um at the bottom and PMOS wp um above, two
+        fingers each (drain shared in the middle, both sources out to their taps); wp = 3 as
+        fd_gate_bias draws it, 6 for the cells' local inverters (the PMOS twice the NMOS, two 3 um
+        fingers, taller only); returns the Via1 centres of its Metal2 stubs."""
+        w, wf = 1.5, wp / 2                                            # NMOS and PMOS finger widths
+        yp, yt = 2.9, 2.9 + wf + 0.55                                  # PMOS and well tap
         self.pcell('nmos', xi, 0.25, t, w='3u', l='0.13u', ng=2)
-        self.pcell('pmos', xi, yp, t, w='3u', l='0.13u', ng=2)
+        self.pcell('pmos', xi, yp, t, w='%gu' % wp, l='0.13u', ng=2)
         for xg in (xi + 0.34, xi + 0.85):                              # both gates through the gap
             self.box('poly', xg, 0.25 + w + 0.18, xg + 0.13, yp - 0.18, t)
         self.box('poly', xi - 0.55, 1.86, xi + 0.98, 2.26, t)          # gate bar and contact pad
         self.box('cont', xi - 0.45, 1.98, xi - 0.29, 2.14, t)
         self.box('m1', xi - 0.55, 1.9, xi - 0.19, 2.22, t)
         self.via1(xi - 0.37, 2.06, t)
-        self.box('m1', xi + 0.58, 0.25, xi + 0.74, yp + w, t)          # shared drains joined
+        self.box('m1', xi + 0.58, 0.25, xi + 0.74, yp + wf, t)         # shared drains joined
         self.box('m1', xi + 0.535, 0.55, xi + 0.785, 0.95, t)
         self.via1(xi + 0.66, 0.75, t)
         self.tap(xi, -0.75, xi + 1.32, -0.35, t)                       # sources to substrate tap
         self.tap(xi, yt, xi + 1.32, yt + 0.4, t, p=False)              # sources to well tap
         for xs in (xi + 0.07, xi + 1.09):
             self.box('m1', xs, -0.4, xs + 0.16, 0.25, t)
-            self.box('m1', xs, yp + w, xs + 0.16, yt + 0.05, t)
+            self.box('m1', xs, yp + wf, xs + 0.16, yt + 0.05, t)
         self.via1(xi + 0.4, -0.55, t)
         self.box('nwell', xi - 0.31, yp - 0.31, xi + 1.63, yt + 0.64, t)
         self.via1(xi + 0.4, yt + 0.2, t)
@@ -286,7 +288,7 @@ def spdt(ly):
     y_lo, y_hi = bands['vssD'][0], bands['vssA'][1]
     xli = xi + 3.0
     yli = ob + 0.0
-    p = c.inverter(xli, row_trans(0, yli))        # 3/3 um as the gate drives: it drives two of them
+    p = c.inverter(xli, row_trans(0, yli), wp=6.0)   # 3/6 um: it drives two 3/3 um gate drives (R5-5)
     _local_inverter_ties(c, p, yli, dict(vss=xvss, vdd=xvdd, inp=xsel, drv=xselb))
     # rails and control lines
     for x, w, n in ((xvss, 1.0, 'vss'), (xvdd, 1.0, 'vdd'), (xsel, 0.3, 'sel'), (xselb, 0.3, None)):
@@ -408,9 +410,9 @@ def dpdt(ly):
         c.bus(2 * xm - ae, ae, y1, y2, ident, rf=True)
         if n:
             c.label('tm1', n, xm, (y1 + y2) / 2)
-    # local inverters (3/3 um) beyond the left column's row inverters, tied over Metal4
+    # local inverters (3/6 um, R5-5) beyond the left column's row inverters, tied over Metal4
     for y0, a, z in LOCAL:
-        p = c.inverter(xi + 3.5, mirror * row_trans(0, y0))
+        p = c.inverter(xi + 3.5, mirror * row_trans(0, y0), wp=6.0)
         _local_inverter_ties(c, p, y0, dict(vss=xcol['vss'], vdd=xcol['vdd'], inp=xcol[a], drv=xcol[z]), mirror)
     return c
 
