@@ -467,3 +467,31 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   supply and gate-level benches each run the whole flow; the planted faults rerun the model
   bench at five corners twice.
 - **Fix:** none in this issue; ci_time stays open in signoff/pending with this figure.
+
+## 34. The local inverters' PMOS edge was the slow one (review R5-5)
+- **Seen:** the 3/3 um local inverters were sized for "equal edges", but they drive their load
+  (about 51 fF for the DPDT's xb: two driver inputs and 31 fF of wiring) harder on the NMOS
+  edge. On the extracted cells at ss_hot the xb stage took 0.168 ns on its PMOS edge against
+  0.106 ns on its NMOS edge (x mid-swing to xb mid-swing), the SPDT's selb stage 0.081 against
+  0.057 ns, and the slowest gate, DPDT g2 falling at 1.039 ns (budget 1.2 ns), sat behind that
+  PMOS edge (`signoff sim signoff/faithfuldelay.toml blocks_tran --corner ss_hot`, 2026-12-23,
+  on commit 5b34a6d with its own `make layout`; the stage delays from a hand run in a copy of
+  that run's folder that also saves the inverters' outputs).
+- **Cause:** an equal-width PMOS: the kit's sg13_lv PMOS has 0.38 of the NMOS's low-field
+  mobility (uo 0.0172 against 0.0456 m2/Vs); velocity saturation at 0.13 um leaves it about
+  half the NMOS's drive (on-current ratio 1.97 at tt, 1.88 at ss_hot at |vgs| = |vds| = vdd,
+  3 um devices, an operating point of the kit's models run by hand).
+- **Fix:** the local inverters' PMOS is 6 um (two 3 um fingers), NMOS 3 um as before, in both
+  cells, schematic and layout (layout/switch_cells.py draws the local inverter's PMOS taller;
+  the DPDT's halves stay mirror images, cell outlines unchanged). Same runs on the new cells:
+  the xb stage 0.103 ns PMOS edge and 0.106 ns NMOS edge, the selb stage 0.058 and 0.060 ns;
+  slowest gate 0.953 ns at ss_hot (DPDT g2 falling; g2 and g3 0.936 ns rising) and 0.878 ns at
+  tt (was 0.929 ns); SPDT g1 falling 0.899 ns at ss_hot (was 0.935). P1dB unchanged (SPDT
+  12.33 dBm, DPDT 10.37 dBm at ss_hot; 12.26 and 10.51 dBm at tt). The cost is the PMOS's
+  leakage: idle current a cell at tt 6.38 nA SPDT, 12.67 nA DPDT (was 6.33, 12.36; budget 20 nA),
+  at ss_hot 8.18 and 18.63 nA (was 7.08, 15.33); bench supply 0.0808 uA at tt and 2.99 uA at
+  ff_hot (2.63 uA on commit 5b34a6d, same command; the stretch row supply_current_corners stays
+  missed there). Blocks at ss_hot (spdt_block, dpdt_block) as before to the printed digits:
+  SPDT -22.50 dB return loss, 1.126 dB at 18 GHz, 57.99 fF a node; DPDT -18.02 dB, 1.813 dB,
+  103.5 fF. `make layout`: LVS of both cells matches (kit deck); `signoff run` of each cell:
+  DRC clean, the open items as before (tool: LVS; the DPDT's return loss).
