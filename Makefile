@@ -16,6 +16,8 @@
 #               make gate_level: fd_ctrl's bench on the built routed netlist with its delays
 #   make plots  the datasheet's plots (docs/datasheet/*.png) from the last sign-off run
 #               (benches/datasheet_plots.py, reading build/signoff/faithfuldelay/spec)
+#   make tables the datasheet's and the README's tables from the last sign-off run
+#               (benches/datasheet_tables.py); RUN_NAME="..." names that run in them
 #   make model  the real-number model's bench at typical (benches/model.sh through signoff):
 #               the block tables in build/model/spec/model/tt/blocks, the model's 32 states in
 #               build/model/spec/model/tt/model_states.txt
@@ -31,7 +33,7 @@ NPROC        := $(shell nproc)
 SIGNOFF_JOBS ?= $(NPROC)
 SIMDIR  := build/sim
 
-.PHONY: sim test pytest layout flow_build signoff signoff-cells signoff-main logic flow gate_level model plots clean
+.PHONY: sim test pytest layout flow_build signoff signoff-cells signoff-main logic flow gate_level model plots tables clean
 
 sim: layout
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0 --out $(SIMDIR)
@@ -73,6 +75,10 @@ gate_level:
 
 plots:
 	$(PYTHON) benches/datasheet_plots.py --run build/signoff/faithfuldelay/spec --out docs/datasheet
+
+RUN_NAME ?= the last make test in this tree
+tables:
+	$(PYTHON) benches/datasheet_tables.py --name "$(RUN_NAME)" --run build/signoff/faithfuldelay
 
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model

@@ -33,32 +33,33 @@ set_max_fanout 8 [current_design]
 
 # Loads of the switch controls. Each control pin of a switch cell drives the cell's local
 # inverter and the inverters of its gate drives (ip/fd_spdt_sw.spice, ip/fd_dpdt_sw.spice,
-# ip/fd_gate_bias.spice; all sg13_lv at L = 0.13 um, every inverter 3 um N + 3 um P since
-# review R4-1), gate width counted N + P:
-#   SPDT sel: local inverter 3 + 3, two gate drives 2 x (3 + 3)       = 18 um
-#   DPDT x:   local inverter 3 + 3, two gate drives 2 x (3 + 3)       = 18 um
-#   DPDT la, lb: local inverter 3 + 3, one gate drive 3 + 3            = 12 um each
+# ip/fd_gate_bias.spice; all sg13_lv at L = 0.13 um: the gate drives' inverters 3 um N + 3 um
+# P since review R4-1, the local inverters 3 um N + 6 um P since review R5-5), gate width
+# counted N + P:
+#   SPDT sel: local inverter 3 + 6, two gate drives 2 x (3 + 3)       = 21 um
+#   DPDT x:   local inverter 3 + 6, two gate drives 2 x (3 + 3)       = 21 um
+#   DPDT la, lb: local inverter 3 + 6, one gate drive 3 + 3            = 15 um each
 # Gate capacitance taken as 1.7 fF/um: the kit's sg13g2_inv_1 (0.74 + 1.12 um of the same
 # devices) shows 2.70, 2.87 and 3.10 fF on pin A in its slow, typical and fast Liberty,
 # 1.45 to 1.67 fF/um. Wiring inside the cells, from their klayout-pex netlists (every wiring
-# capacitor on the pin's net, layout/net_caps.py): SPDT sel 7.9 fF; DPDT x 31.3, la 30.4,
-# lb 21.3 fF. So, a pin: SPDT sel 30.6 + 7.9 = 38.5 fF; DPDT x 30.6 + 31.3 = 61.9 fF,
-# la 20.4 + 30.4 = 50.8 fF, lb 20.4 + 21.3 = 41.7 fF.
+# capacitor on the pin's net, layout/net_caps.py on the cells with the 6 um local-inverter
+# PMOS): SPDT sel 8.0 fF; DPDT x 31.4, la 30.5, lb 21.3 fF. So, a pin: SPDT sel 35.7 + 8.0 =
+# 43.7 fF; DPDT x 35.7 + 31.4 = 67.1 fF, la 25.5 + 30.5 = 56.0 fF, lb 25.5 + 21.3 = 46.8 fF.
 # In ip/fd_core.spice, L0 drives SPDT in (sel) and DPDT0 (la); L1 to L3 drive DPDT(i-1) (lb)
 # and DPDT(i) (la); L4 drives DPDT3 (lb) and SPDT out (sel); X_i drives DPDT i (x).
 # Wire: fd_ctrl's place on the floorplan is not fixed, so each control wire is taken as long
 # as the whole spine of switch cells, 1,235 um (two SPDT cells of 67.6 um, four DPDT cells of
 # 135.1 um, 80 + 4 x 120 um of lane wire between them), rounded up to 1,300 um, at 0.2 fF/um
 # (the platform's signal-wire estimate is 0.173 fF/um): 260 fF.
-#   L0:         260 + 38.5 + 50.8 = 349.3 fF
-#   L1 to L3:   260 + 41.7 + 50.8 = 352.5 fF
-#   L4:         260 + 41.7 + 38.5 = 340.2 fF
-#   X0 to X3:   260 + 61.9        = 321.9 fF
+#   L0:         260 + 43.7 + 56.0 = 359.7 fF
+#   L1 to L3:   260 + 46.8 + 56.0 = 362.8 fF
+#   L4:         260 + 46.8 + 43.7 = 350.5 fF
+#   X0 to X3:   260 + 67.1        = 327.1 fF
 # (The wire's resistance, not in a lumped load, is outside this check.)
-set_load 0.3493 [get_ports {l[0]}]
-set_load 0.3525 [get_ports {l[1] l[2] l[3]}]
-set_load 0.3402 [get_ports {l[4]}]
-set_load 0.3219 [get_ports {x[*]}]
+set_load 0.3597 [get_ports {l[0]}]
+set_load 0.3628 [get_ports {l[1] l[2] l[3]}]
+set_load 0.3505 [get_ports {l[4]}]
+set_load 0.3271 [get_ports {x[*]}]
 # SDO drives the next channel's SDI: one input pin (about 3 fF, a kit buffer's input) at the
 # end of a wire as long as the spine (260 fF).
 set_load 0.263 [get_ports sdo]
