@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The model bench's figures: the model against the whole chain, group delay and switching.
+"""Bench model's figures: the model against the whole chain, group delay in the 32 states.
 
 Usage: python3 benches/model_compare.py RUN_DIR
 
@@ -8,11 +8,9 @@ Reads, in RUN_DIR:
   chain_code00_offgrid.dat ...            S_2_1 of fd_core at 5.025 ... 18.025 GHz, 50 MHz apart
                                           (261 points, each midway between two table points)
   model_offgrid.txt                       the model's group delay there (code f_ghz gd_ps)
-  model_sim.log                           the model's run (tb/fd_ttd_rnm_tb.sv): model_gd_ps C,
-                                          its settling figures and model_done
-  model_switching.txt                     chain_settle_A_B_ns of each change of the switching
-                                          bench, on the transistors (benches/model_switching.py)
-  model_spdt.log, model_dpdt.log, model_gates.log, model_chain.log, model_switch_A_B.log
+  model_sim.log                           the model's run (tb/fd_ttd_rnm_tb.sv, +only=states):
+                                          model_gd_ps C and model_done
+  model_spdt.log, model_dpdt.log, model_chain.log
                                           each deck's body_dev_mv (largest |body voltage|, mV)
 Group delay on both sides: -arg(S21(f + 50 MHz) / S21(f - 50 MHz)) / (2 pi 100 MHz) (DR8).
 Prints each code's pair on a line without " = ", then
@@ -21,14 +19,10 @@ Prints each code's pair on a line without " = ", then
   gd_offgrid_error_ps  largest |model - chain| over the 32 codes at the 259 inner off-grid
                      points (5.075 ... 17.975 GHz), with gd_offgrid_code and gd_offgrid_ghz
   chain_rel_delay_ps, model_rel_delay_ps   code 31 against code 0
-  for each change A to B of the switching bench: chain_settle_A_B_ns, model_settle_A_B_ns
-  model_switching_error_ns   largest |model - chain| settling time over those changes, with
-                     model_switching_error_from and model_switching_error_to
-  model_worst_settle_ns, model_worst_from, model_worst_to, model_worst_step_deg (of the 992),
-  model_t_off_CLASS_ns and model_t_on_CLASS_ns (the model's moments of each gate class)
-  body_dev_mv        largest |body voltage| at the operating points of every block deck, of
-                     the chain in all 32 codes and of the switching runs (R3-3), with body_dev_deck
-A missing file, code, frequency or figure fails (exit 1).
+  body_dev_mv        largest |body voltage| at the operating points of the SPDT and DPDT block
+                     decks and of the chain in all 32 codes (R3-3), with body_dev_deck
+A missing file, code, frequency or figure fails (exit 1). benches/model_switching.py uses its
+log_figures and body_dev_mv.
 """
 
 import math
@@ -44,9 +38,7 @@ def fail(msg: str) -> None:
     sys.exit(1)
 
 
-SWITCH_CHANGES = [(0, 21), (21, 0), (0, 1), (1, 0), (0, 31), (31, 10), (10, 31), (31, 0), (15, 16), (16, 15)]
-BODY_DECKS = (["model_spdt", "model_dpdt", "model_gates", "model_chain"]
-              + [f"model_switch_{a}_{b}" for a, b in SWITCH_CHANGES])
+BODY_DECKS = ["model_spdt", "model_dpdt", "model_chain"]
 F_OFF = 5.025e9 + 50e6 * np.arange(261)
 
 
@@ -101,10 +93,10 @@ def offgrid_error(run: Path) -> tuple[float, int, float]:
     return worst
 
 
-def body_dev_mv(run: Path) -> tuple[float, str]:
-    """The largest body_dev_mv over the decks that hold switch cells, and that deck."""
+def body_dev_mv(run: Path, decks: list[str]) -> tuple[float, str]:
+    """The largest body_dev_mv over the given decks (those that hold switch cells), and that deck."""
     worst = (-1.0, "")
-    for deck in BODY_DECKS:
+    for deck in decks:
         log = run / f"{deck}.log"
         if not log.is_file():
             fail(f"{log} is missing")
@@ -115,28 +107,33 @@ def body_dev_mv(run: Path) -> tuple[float, str]:
     return worst
 
 
-def main() -> None:
-    if len(sys.argv) != 2:
-        fail("usage: model_compare.py RUN_DIR")
-    run = Path(sys.argv[1])
-    log = run / "model_sim.log"
+def log_figures(log: Path, need: list[str]) -> dict[str, float]:
+    """The "model_NAME = value" figures of the model's run log, which must have finished and
+    hold every name in need."""
     if not log.is_file():
         fail(f"{log} is missing")
     text = log.read_text()
     if not re.search(r"^model_done$", text, re.M):
         fail(f"{log}: the model's run did not finish")
-    model = {int(c): float(v) for c, v in re.findall(r"^model_gd_ps (\d+) = ([-+0-9.eE]+)$", text, re.M)}
-    if sorted(model) != list(range(32)):
-        fail(f"{log}: model group delays for {len(model)} codes, not 32")
-    figs = dict(re.findall(r"^(model_\w+) = ([-+0-9.eE]+)$", text, re.M))
-    need = ["model_changes", "model_worst_from", "model_worst_to",
-            "model_worst_step_deg", "model_worst_settle_ns"]
-    need += [f"model_settle_{a}_{b}_ns" for a, b in SWITCH_CHANGES]
+    figs = {k: float(v) for k, v in re.findall(r"^(model_\w+) = ([-+0-9.eE]+)$", text, re.M)}
     missing = [n for n in need if n not in figs]
     if missing:
         fail(f"{log}: {', '.join(missing)} missing")
-    if int(float(figs["model_changes"])) != 992:
-        fail(f"{log}: the model ranked {figs['model_changes']} changes, not 992")
+    if not all(math.isfinite(figs[n]) for n in need):
+        fail(f"{log}: a figure is not finite")
+    return figs
+
+
+def main() -> None:
+    if len(sys.argv) != 2:
+        fail("usage: model_compare.py RUN_DIR")
+    run = Path(sys.argv[1])
+    log = run / "model_sim.log"
+    log_figures(log, [])
+    model = {int(c): float(v) for c, v in re.findall(r"^model_gd_ps (\d+) = ([-+0-9.eE]+)$",
+                                                      log.read_text(), re.M)}
+    if sorted(model) != list(range(32)):
+        fail(f"{log}: model group delays for {len(model)} codes, not 32")
 
     chain = {c: chain_gd_ps(run / f"chain_code{c:02d}.dat") for c in range(32)}
     err = {c: model[c] - chain[c] for c in range(32)}
@@ -151,32 +148,7 @@ def main() -> None:
     print(f"gd_offgrid_error_ps = {off:.6f}")
     print(f"gd_offgrid_code = {off_code}")
     print(f"gd_offgrid_ghz = {off_ghz:.3f}")
-
-    sw = run / "model_switching.txt"
-    if not sw.is_file():
-        fail(f"{sw} is missing")
-    chain_sw = dict(re.findall(r"^(chain_settle_\d+_\d+_ns) = ([-+0-9.eE]+)$", sw.read_text(), re.M))
-    worst_sw = (-1.0, 0, 0)
-    for a, b in SWITCH_CHANGES:
-        key = f"chain_settle_{a}_{b}_ns"
-        if key not in chain_sw:
-            fail(f"{sw}: {key} missing")
-        t_chain, t_model = float(chain_sw[key]), float(figs[f"model_settle_{a}_{b}_ns"])
-        print(f"change {a:2d} to {b:2d}: model {t_model:.4f} ns, chain {t_chain:.4f} ns, "
-              f"model - chain {t_model - t_chain:+.4f} ns")
-        print(f"chain_settle_{a}_{b}_ns = {t_chain:.4f}")
-        print(f"model_settle_{a}_{b}_ns = {t_model:.4f}")
-        if abs(t_model - t_chain) > worst_sw[0]:
-            worst_sw = (abs(t_model - t_chain), a, b)
-    print(f"model_switching_error_ns = {worst_sw[0]:.4f}")
-    print(f"model_switching_error_from = {worst_sw[1]}")
-    print(f"model_switching_error_to = {worst_sw[2]}")
-    for name in ["model_worst_settle_ns", "model_worst_from", "model_worst_to", "model_worst_step_deg"]:
-        print(f"{name} = {figs[name]}")
-    for name, value in sorted(figs.items()):
-        if name.startswith("model_t_o"):
-            print(f"{name} = {value}")
-    dev, deck = body_dev_mv(run)
+    dev, deck = body_dev_mv(run, BODY_DECKS)
     print(f"body_dev_mv = {dev:.6g}")
     print(f"body_dev_deck: {deck}")
 

@@ -1,39 +1,42 @@
 #!/usr/bin/env python3
-"""The model bench's block tables: ngspice's wrdata files -> the tables model/fd_ttd_rnm.sv reads.
+"""The model benches' tables: ngspice's wrdata files -> the tables model/fd_ttd_rnm.sv reads.
 
-Usage: python3 benches/model_tables.py RUN_DIR T_LX_NS
+Usage: python3 benches/model_tables.py RUN_DIR                    the scattering tables
+       python3 benches/model_tables.py RUN_DIR --paths T_LX_NS    the switching table
 
-Reads, in RUN_DIR, what benches/model.sh's block decks wrote:
+Reads, in RUN_DIR, what benches/model_blocks.sh's decks wrote:
   spdt_s0.dat spdt_s1.dat                     3-port S of fd_spdt (c t0 t1), sel = 0, 1
   dpdt_a0b0.dat ... dpdt_a1b1.dat             4-port S of fd_dpdt (a0 a1 b0 b1), la, lb
   section0.dat ... section4.dat               4-port S of fd_sectionI (ra da rb db)
-  gate_waves.dat                              model_gates.sp: the controls and every gate of an
-                                              SPDT block (xs) and a DPDT block (xd) after steps
-  model_vt.log                                vt_v and nphit_v of the series device
 and writes RUN_DIR/blocks/NAME.tab, one per block and state:
   line 1:  NPORTS NFREQ
   then a line per frequency: f_hz, then S[i][j] as "re im" for i (out), j (in) = 0..N-1, row by row
-and RUN_DIR/blocks/gate.tab, a "key value" line each, in this order: vdd_v, vt_v, nphit_v,
-t_lx_ns (LE to the controls' mid-swing, given by the bench), then for each gate class (spdt,
-straight, crossed, shunt) and each edge of its gates (rise, fall) CLASS_EDGE_dead_ns and
-CLASS_EDGE_tau_ns.
-
-Gate classes: spdt, the SPDT's four gates (sel moves them all); straight, the DPDT's g0 and g1 (x);
-crossed, its g2 and g3 (x, through the cell's local inverter); shunt, its g4 to g7 (la and lb).
-Each gate on each of its edges is fitted, from its control's mid-swing, by a delayed exponential
-  rising:  v(t) = v0 + (v1 - v0) (1 - exp(-(t - d) / tau))      falling: v(t) = v1 + (v0 - v1) exp(-(t - d) / tau)
-through two points of the part of its swing where the device's channel turns: 50% and 90% of the
-swing on a rising edge (the new device's conductance follows v - V_T, above the threshold; this
-upper part is the slow one, as the channel's charge loads the gate), 50% and 80% on a falling one
-(the threshold, 35-50% of vdd, lies between them), so
-  tau = (t_p2 - t_p1) / ln((1 - p1) / (1 - p2)),   d = t_p1 + tau ln(1 - p1).
-The class's figure on an edge is the slowest gate's: on a falling edge the one that falls to vt_v
-last, on a rising edge the one that rises last to vt_v + KAPPA (vdd - vt_v), the model's levels.
 Every file must be there, with the same frequency grid (4.95-18.05 GHz, 50 MHz apart) and
-every S_i_j column, and every gate must swing on each of its edges; anything else fails (exit 1).
+every S_i_j column.
+
+With --paths it reads instead paths_spdt.dat and paths_dpdt.dat (model_paths_spdt.sp and
+model_paths_dpdt.sp: each switch block in copies driven by 0.2 V EMF cos, sin and no tone at
+5 GHz, on a 1 ps grid) and writes RUN_DIR/blocks/switch.tab. Each path's instantaneous transfer
+at 5 GHz is
+  H(t) = 2 ((y_cos - y_none) + j (y_sin - y_none)) exp(-j w t) / 0.2 V
+(the copy without tone removes what the control edges alone put on the port). At each change of
+a block's state, with the change's control at mid-swing at t_c, the block's transfers (SPDT:
+c -> t0, c -> t1; DPDT: a_i -> b_j, four) are taken as a mix of its old and new states,
+  H(t_c + tau) = e(tau) H_old + n(tau) H_new     (least squares over the block's transfers)
+with H_old the mean over tau = -0.6 ... -0.1 ns and H_new over tau = 5.0 ... 5.9 ns (the next
+change comes at 6 ns). e is the weight of the old state, n that of the new; both are complex,
+and their sum need not be 1: while the old devices are off and the new ones not yet on, both
+are small. switch.tab holds
+  t_lx_ns T_LX_NS                  (LE to the controls' mid-swing in the chain, given by the bench)
+  grid TAU0_NS DT_NS NPTS          (tau = -0.3 ... 5.0 ns in 10 ps steps)
+then for each change a line "spdt FROM TO" (sel) or "dpdt FROM TO" (2 la + lb), and NPTS lines
+"e_re e_im n_re n_im", in the order spdt 0 1, spdt 1 0, dpdt 0 1, 0 2, 0 3, 1 0, 1 2, ..., 3 2.
+A change whose old weight has not fallen under 0.02 and new weight come within 0.02 of 1 by
+tau = 5 ns, or that starts elsewhere than (1, 0), fails, as does a missing file or column, a
+grid that is not 1 ps, or a value that is not finite (exit 1). Prints, for each change, when its
+old state's weight |e| last exceeds 0.1 and its new state's |n - 1| last exceeds 0.1.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -85,116 +88,114 @@ def write_table(path: Path, f: np.ndarray, s: np.ndarray) -> None:
     path.write_text("\n".join(out) + "\n")
 
 
-# gate class: (cell instance in model_gates.sp, its gates); each gate's control and its edges (ns)
-CLASSES = {
-    "spdt": ("xs", ["g0", "g1", "g2", "g3"]),
-    "straight": ("xd", ["g0", "g1"]),
-    "crossed": ("xd", ["g2", "g3"]),
-    "shunt": ("xd", ["g4", "g5", "g6", "g7"]),
-}
-CONTROL = {("xs", g): "sel" for g in ("g0", "g1", "g2", "g3")}
-CONTROL.update({("xd", g): "x" for g in ("g0", "g1", "g2", "g3")})
-CONTROL.update({("xd", "g4"): "la", ("xd", "g5"): "la", ("xd", "g6"): "lb", ("xd", "g7"): "lb"})
-EDGES_NS = {"sel": [2, 12], "x": [2, 12], "la": [22, 32], "lb": [2, 12, 22, 32]}
-FIT_LEVELS = {"rise": (0.5, 0.9), "fall": (0.5, 0.8)}
-KAPPA = 0.5            # the model's turn-on: half the full overdrive (fd_ttd_rnm.sv)
+F_TONE = 5e9
+EMF = 0.2                    # the tone's EMF in the paths decks, V
+DT = 1e-12                   # their linearize grid
+PERIOD = 6e-9                # one change every 6 ns, the first control edge at 2 ns
+T_EDGE0 = 2e-9
+T_MID = 25e-12               # the control's mid-swing after its edge starts (50 ps edges)
+TAU0, DTAU, NTAU = -0.3e-9, 10e-12, 531
+OLD_WIN = (-0.6e-9, -0.1e-9)
+NEW_WIN = (5.0e-9, 5.9e-9)
+DPDT_TOUR = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]     # 2 la + lb, as benches/model_blocks.sh
 
 
-def log_value(log: Path, name: str) -> float:
-    if not log.is_file():
-        fail(f"{log} is missing")
-    m = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", log.read_text(), re.M)
-    if len(m) != 1:
-        fail(f"{log}: {name} missing or repeated")
-    return float(m[0])
-
-
-def crossing(t: np.ndarray, v: np.ndarray, level: float, falling: bool) -> float:
-    """First time v passes level (linear between the simulator's points)."""
-    idx = np.flatnonzero(v <= level) if falling else np.flatnonzero(v >= level)
-    if idx.size == 0 or idx[0] == 0:
-        return float("nan")
-    i = idx[0]
-    return t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
-
-
-def gate_classes(path: Path, vt: float) -> tuple[float, dict]:
-    """vdd and {(class, edge): (dead_s, tau_s, t_vt_s, gate)} from the gate deck's waveforms."""
+def read_waves(path: Path, names: list[str]) -> tuple[np.ndarray, dict]:
     if not path.is_file():
         fail(f"{path} is missing")
     lines = path.read_text().split("\n")
     head = lines[0].split()
+    if head != ["time"] + names:
+        fail(f"{path}: unexpected header {' '.join(head[:4])} ...")
     try:
         rows = np.array([[float(w) for w in ln.split()] for ln in lines[1:] if ln.strip()])
     except ValueError as err:
         fail(f"{path}: unparsed line ({err})")
-    if rows.ndim != 2 or rows.shape[1] != len(head) or rows.shape[0] < 1000 or not np.all(np.isfinite(rows)):
-        fail(f"{path}: {rows.shape} values under {len(head)} names")
-    col = {n: rows[:, i] for i, n in enumerate(head)}
-    t = col["time"]
-    vdd = float(np.max(col["v(sel)"]))
-    out = {}
-    for cls, (cell, gates) in CLASSES.items():
-        for g in gates:
-            name = f"v({cell}.xsw.{g})"
-            if name not in col:
-                fail(f"{path}: no column {name}")
-            ctl = CONTROL[(cell, g)]
-            for e_ns in EDGES_NS[ctl]:
-                m = (t >= (e_ns - 0.1) * 1e-9) & (t <= (e_ns + 9.9) * 1e-9)
-                tt, v, c = t[m], col[name][m], col[f"v({ctl})"][m]
-                tc = crossing(tt, c, vdd / 2, c[0] > vdd / 2)
-                v0, v1 = v[0], v[-1]
-                if abs(v1 - v0) < 0.8 * vdd or not np.isfinite(tc):
-                    fail(f"{name} does not swing after {ctl}'s edge at {e_ns} ns ({v0:.3f} to {v1:.3f} V)")
-                edge = "fall" if v1 < v0 else "rise"
-                p1, p2 = FIT_LEVELS[edge]
-                t1 = crossing(tt, v, v0 + p1 * (v1 - v0), edge == "fall") - tc
-                t2 = crossing(tt, v, v0 + p2 * (v1 - v0), edge == "fall") - tc
-                tau = (t2 - t1) / np.log((1 - p1) / (1 - p2))
-                dead = t1 + tau * np.log(1 - p1)
-                lvl = vt if edge == "fall" else vt + KAPPA * (v1 - vt)
-                p_vt = (v0 - lvl) / (v0 - v1) if edge == "fall" else (lvl - v0) / (v1 - v0)
-                t_vt = dead - tau * np.log(1 - p_vt)
-                if not (np.isfinite(tau) and tau > 0 and np.isfinite(t_vt)):
-                    fail(f"{name}, edge at {e_ns} ns: no fit (t1 {t1}, t2 {t2})")
-                key = (cls, edge)
-                if key not in out or t_vt > out[key][2]:
-                    out[key] = (dead, tau, t_vt, f"{cell}.{g}@{e_ns}ns")
-    for cls in CLASSES:
-        for edge in ("rise", "fall"):
-            if (cls, edge) not in out:
-                fail(f"gate class {cls} has no {edge} edge in {path}")
-    return vdd, out
+    if rows.ndim != 2 or rows.shape[1] != len(head) or not np.all(np.isfinite(rows)):
+        fail(f"{path}: {rows.shape} values under {len(head)} names, or one not finite")
+    t = rows[:, 0]
+    if np.max(np.abs(np.diff(t) - DT)) > 1e-15:
+        fail(f"{path}: not on the 1 ps grid")
+    return t, {n: rows[:, i + 1] for i, n in enumerate(names)}
+
+
+def transfer(t: np.ndarray, col: dict, cos: str, sin: str, none: str) -> np.ndarray:
+    """H(t) of one path: its output in the cos, sin and tone-free copies."""
+    y = (col[cos] - col[none]) + 1j * (col[sin] - col[none])
+    return 2 * y * np.exp(-2j * np.pi * F_TONE * t) / EMF
+
+
+def weights(t: np.ndarray, h: np.ndarray, t_edge: float, label: str) -> np.ndarray:
+    """(e, n) on the tau grid for one change: h[k, path], least squares on the block's paths."""
+    tc = t_edge + T_MID
+    def mean(win):
+        m = (t >= tc + win[0] - DT / 2) & (t <= tc + win[1] + DT / 2)
+        if not np.any(m):
+            fail(f"{label}: the waves do not hold tau {win[0] * 1e9:.1f} ... {win[1] * 1e9:.1f} ns")
+        return h[m].mean(axis=0)
+    a = np.stack([mean(OLD_WIN), mean(NEW_WIN)], axis=1)          # paths x (old, new)
+    idx = np.rint((tc + TAU0 + DTAU * np.arange(NTAU) - t[0]) / DT).astype(int)
+    if idx[0] < 0 or idx[-1] >= t.size:
+        fail(f"{label}: the waves do not hold tau {TAU0 * 1e9:.1f} ... 5.0 ns")
+    w, *_ = np.linalg.lstsq(a, h[idx].T, rcond=None)              # 2 x NTAU
+    e, n = w[0], w[1]
+    if not (abs(e[0] - 1) < 0.02 and abs(n[0]) < 0.02 and abs(e[-1]) < 0.02 and abs(n[-1] - 1) < 0.02):
+        fail(f"{label}: not settled in its 6 ns (e {e[0]:.3f} -> {e[-1]:.3f}, n {n[0]:.3f} -> {n[-1]:.3f})")
+    tau = TAU0 + DTAU * np.arange(NTAU)
+    t_old = tau[np.flatnonzero(np.abs(e) > 0.1)[-1]] * 1e9
+    t_new = tau[np.flatnonzero(np.abs(n - 1) > 0.1)[-1]] * 1e9
+    print(f"{label}: old state's weight over 0.1 until {t_old:.3f} ns, new state's off by over 0.1 "
+          f"until {t_new:.3f} ns after the control")
+    return np.stack([e, n])
+
+
+def switch_table(run: Path, t_lx_ns: float) -> None:
+    out = [f"t_lx_ns {t_lx_ns:.6f}", f"grid {TAU0 * 1e9:.3f} {DTAU * 1e9:.3f} {NTAU}"]
+
+    def block(kind: str, f: int, to: int, w: np.ndarray) -> None:
+        out.append(f"{kind} {f} {to}")
+        out.extend(f"{e.real:.6e} {e.imag:.6e} {n.real:.6e} {n.imag:.6e}" for e, n in zip(w[0], w[1]))
+
+    copies = ["cos", "sin", "none"]
+    names = [f"v(t{k}{c})" for c in copies for k in (0, 1)]
+    t, col = read_waves(run / "paths_spdt.dat", names)
+    h = np.stack([transfer(t, col, f"v(t{k}cos)", f"v(t{k}sin)", f"v(t{k}none)") for k in (0, 1)], axis=1)
+    spdt = {(0, 1): weights(t, h, T_EDGE0, "spdt sel 0 -> 1"),
+            (1, 0): weights(t, h, T_EDGE0 + PERIOD, "spdt sel 1 -> 0")}
+    for f, to in ((0, 1), (1, 0)):
+        block("spdt", f, to, spdt[(f, to)])
+
+    copies = ["a0cos", "a0sin", "a1cos", "a1sin", "none"]
+    names = [f"v(b{k}{c})" for c in copies for k in (0, 1)]
+    t, col = read_waves(run / "paths_dpdt.dat", names)
+    h = np.stack([transfer(t, col, f"v(b{j}a{i}cos)", f"v(b{j}a{i}sin)", f"v(b{j}none)")
+                  for i in (0, 1) for j in (0, 1)], axis=1)
+    dpdt = {}
+    for k in range(12):
+        f, to = DPDT_TOUR[k], DPDT_TOUR[k + 1]
+        dpdt[(f, to)] = weights(t, h, T_EDGE0 + PERIOD * k, f"dpdt (la, lb) {f >> 1}{f & 1} -> {to >> 1}{to & 1}")
+    if len(dpdt) != 12:
+        fail("the DPDT's tour does not hold its 12 changes")
+    for f in range(4):
+        for to in range(4):
+            if to != f:
+                block("dpdt", f, to, dpdt[(f, to)])
+    (run / "blocks").mkdir(exist_ok=True)
+    (run / "blocks" / "switch.tab").write_text("\n".join(out) + "\n")
 
 
 def main() -> None:
-    if len(sys.argv) != 3:
-        fail("usage: model_tables.py RUN_DIR T_LX_NS")
+    if len(sys.argv) == 4 and sys.argv[2] == "--paths":
+        switch_table(Path(sys.argv[1]), float(sys.argv[3]))
+        return
+    if len(sys.argv) != 2:
+        fail("usage: model_tables.py RUN_DIR [--paths T_LX_NS]")
     run = Path(sys.argv[1])
-    t_lx_ns = float(sys.argv[2])
     out = run / "blocks"
     out.mkdir(exist_ok=True)
     for name, n in BLOCKS:
         f, s = read_block(run / f"{name}.dat", n)
         write_table(out / f"{name}.tab", f, s)
-    vt = log_value(run / "model_vt.log", "vt_v")
-    nphit = log_value(run / "model_vt.log", "nphit_v")
-    if not (0.05 < vt < 1.0 and 0.005 < nphit < 0.2):
-        fail(f"threshold {vt} V or slope {nphit} V out of any reason")
-    vdd, cls = gate_classes(run / "gate_waves.dat", vt)
-    lines = [f"vdd_v {vdd:.6f}", f"vt_v {vt:.6f}", f"nphit_v {nphit:.6f}", f"t_lx_ns {t_lx_ns:.6f}"]
-    print(f"vt_v = {vt:.4f}")
-    print(f"nphit_mv = {nphit * 1e3:.2f}")
-    for name in CLASSES:
-        for edge in ("rise", "fall"):
-            dead, tau, t_vt, gate = cls[(name, edge)]
-            lines += [f"{name}_{edge}_dead_ns {dead * 1e9:.6f}", f"{name}_{edge}_tau_ns {tau * 1e9:.6f}"]
-            print(f"{name}_{edge}_dead_ns = {dead * 1e9:.4f}")
-            print(f"{name}_{edge}_tau_ns = {tau * 1e9:.4f}")
-            at = "vt" if edge == "fall" else f"vt + {KAPPA} (vdd - vt)"
-            print(f"{name} {edge}: slowest gate {gate}, at {at} {t_vt * 1e9:.4f} ns after its control")
-    (out / "gate.tab").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -2,10 +2,21 @@
 # Whole-circuit bench (command): a 5 GHz tone from a 50 ohm source passes through fd_core while
 # fd_ctrl, in d_cosim, loads codes 0, 1, 16 and 31 in turn; each phase-delay change (codes 1,
 # 16, 31 against code 0) is compared with the same change from .ac at 5 GHz.
-#   (a) wholechip_tran.sp: SCLK 50 MHz, LE after each frame; the tone runs from time 0 to the
-#       end. Each code's phase is taken by a DFT over 100 whole cycles (20 ns, 1 ps grid) of
-#       v(rfb) from LE + 25 ns, against the same DFT of the source's EMF. The coils are the
-#       same fixed elements as in (b), so they have their 5 GHz loss here too (DR7).
+#   (a) wholechip_tran.sp: SCLK 50 MHz, LE after each frame (LE k at 125 + 130k ns, k = 0..3).
+#       The tone is gated around each LE: it ramps on over LE - 6 ... LE - 5 ns (raised cosine),
+#       holds from LE - 5 ns (25 periods before LE) to LE + 45 ns and ramps off over LE + 45 ...
+#       LE + 46 ns; between these spans it is off. The transient ends at 560 ns, the end of the
+#       last window (its tone does not ramp off): 207 ns of tone in all. Each code's phase is
+#       taken by a DFT over 100 whole cycles (20 ns, 1 ps grid) of v(rfb) from LE + 25 ns to
+#       LE + 45 ns, against the same DFT of the source's EMF; it must drift by less than 1
+#       degree between the window's halves. Each window holds the next frame's SCLK rise at
+#       LE + 35 ns and its falls at LE + 25 and LE + 45 ns (the 50 ps edges straddle the
+#       window's ends), and window 1 its SDI fall at LE + 30 ns, so the tone passes while the
+#       logic shifts; LE (high from LE to LE + 10 ns) falls inside the tone too. The same DFT
+#       over the 20 periods before LE (LE - 4 ns ... LE) is printed against the window of the
+#       code held then (for LE 0 the reset code 0, against window 0), to show the tone settled
+#       before LE (printed, not a gate). The coils are the same fixed elements as in (b), so
+#       they have their 5 GHz loss here too (DR7).
 #   (b) wholechip_ac.sp: .ac at 5 GHz of four cores, the controls as sources set
 #       as the holding register sets them; phase of V(rfb)/V(source EMF).
 # Phase delay is -phase/omega. A gap is the change from (a) minus the change from (b), from
@@ -15,8 +26,9 @@
 # tran_change_C_ps, ac_change_C_ps, gap_C_ps for C = 1, 16, 31 and
 # phase_delay_error_ps = the largest |gap|. Runs in $SIGNOFF_DIR; both decks include
 # $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above the leaves.
-# Exits non-zero when the RTL does not build, ngspice fails or reports an error, the logic
-# loads a wrong code, the output is not steady in a DFT window, or a figure is missing.
+# Exits non-zero when the RTL does not build, ngspice fails or reports an error (d_cosim not
+# finding fd_ctrl.vvp or its ports among them), the logic loads a wrong code, the output is
+# not steady in a DFT window, or a figure is missing.
 set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
@@ -24,6 +36,10 @@ net=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 hdr=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 [ -r "$root/rtl/fd_ctrl.sv" ] || { echo "wholechip.sh: run from the project root" >&2; exit 1; }
 mkdir -p "$dir"
+# ngspice runs in $dir (run below), so every path it reads is made absolute here
+dir=$(cd "$dir" && pwd)
+net=$(realpath -e "$net")
+hdr=$(realpath -e "$hdr")
 
 python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw
 
@@ -47,7 +63,11 @@ includes=".include $net
 # [20b, 20b + 20] ns of the frame, SCLK rises 5 ns into each bit and falls 10 ns later, LE
 # rises at 120 ns (25 ns after the last SCLK edge) and falls at 130 ns; the next SCLK rise
 # comes 15 ns after LE. LE k is at 125 + 130k ns. RST_N falls at 1 ns and rises at 3 ns (a
-# level held low from time 0 gives d_cosim no edge). The tone ramps on over the first 1 ns.
+# level held low from time 0 gives d_cosim no edge). The tone's envelope env (0 to 1) is a
+# PWL whose corners are breakpoints; the source takes (1 - cos(pi env))/2 of it, a ramp with
+# no kink at either end. The time step is set by the truncation error while the tone runs;
+# the maximum step stays 1 ns, which the idle spans reach between the logic's edges (SCLK
+# every 10 ns): a larger one would gain little there, and nothing in the windows rests on it.
 cat >"$dir/wholechip_tran.sp" <<EOD
 FaithfulDelay whole circuit: fd_ctrl in d_cosim loads 0, 1, 16, 31 while a 5 GHz tone passes
 $includes
@@ -56,8 +76,15 @@ $includes
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vdd vss fd_core
-Venv env 0 pwl(0 0 1n 1)
-Bsrc src 0 v = 0.2*v(env)*sin(2*pi*5e9*time)
+* tone on LE - 6 ... LE + 46 ns for LE 0, 1, 2; on from LE - 6 ns to the end for LE 3. 5 ns of
+* steady tone before LE is enough: the phase over LE - 4 ns ... LE was within 0.002 degrees of
+* the held code's window at tt and ss_hot (signoff sim, 2026-12-23).
+Venv env 0 pwl(0 0
++ 119n 0 120n 1 170n 1 171n 0
++ 249n 0 250n 1 300n 1 301n 0
++ 379n 0 380n 1 430n 1 431n 0
++ 509n 0 510n 1 560n 1)
+Bsrc src 0 v = 0.2*0.5*(1 - cos(pi*v(env)))*sin(2*pi*5e9*time)
 Rsrc src rfa 50
 Rload rfb 0 50
 
@@ -80,14 +107,16 @@ ain [sclk sdi le_pin rst_n] [d_sclk d_sdi d_le d_rst_n] fd_in
 .model fd_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 afd [d_sclk d_sdi d_le d_rst_n]
 +   [d_sdo d_l4 d_l3 d_l2 d_l1 d_l0 d_x3 d_x2 d_x1 d_x0] fd_ctrl_cosim
-.model fd_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$dir/fd_ctrl.vvp"]
+* fd_ctrl.vvp by its bare name, in ngspice's working folder: ngspice lowercases this line, so
+* a full path with a capital letter in it would not be found
+.model fd_ctrl_cosim d_cosim simulation="ivlng" sim_args=["fd_ctrl.vvp"]
 aout [d_sdo d_l4 d_l3 d_l2 d_l1 d_l0 d_x3 d_x2 d_x1 d_x0]
 +    [sdo l4 l3 l2 l1 l0 x3 x2 x1 x0] fd_out
 .model fd_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 
 .control
 save v(rfb) v(src) v(vdd) v(l4) v(l3) v(l2) v(l1) v(l0) v(x3) v(x2) v(x1) v(x0)
-tran 1p 561n 0 1n
+tran 1p 560n 0 1n
 compose seq values 0 1 16 31
 let vh = 0.5*v(vdd)[0]
 let jt = vector(length(time))
@@ -148,7 +177,25 @@ while k < 4
     let ngood = ngood + 1
   end
   echo "tran_phase_\$&c: \$&ph_deg deg, S21 \$&gain_db dB, drift between the window's halves \$&drift_deg deg"
+  * the 20 periods before LE (the tone steady from LE - 5 ns), against the window of the code
+  * held then: window k - 1, or for LE 0 (reset code 0 held, code 0 loaded) window 0
+  let ip1 = floor((125n + k*130n - 4n)/1p + 0.5)
+  let ip2 = ip1 + 3999
+  let tp = time[ip1,ip2]
+  let vp = v(rfb)[ip1,ip2]
+  let vsp = v(src)[ip1,ip2]
+  let zp = (mean(vp*sin(w*tp)) + j(mean(vp*cos(w*tp))))/(mean(vsp*sin(w*tp)) + j(mean(vsp*cos(w*tp))))
+  if k eq 0
+    let zref = zo/zs
+  else
+    let zref = zprev
+  end
+  let pre_deg = 180/pi*ph(zp)
+  let pre_off_deg = 180/pi*ph(zp/zref)
+  echo "tone_before_le_\$&k: \$&pre_deg deg over LE - 4 ns ... LE, \$&pre_off_deg deg from the window of the code held"
+  let zprev = zo/zs
   unlet i1 i2 im im1 tt vo vs zo zs ph_deg ta tb va vb sa sb za zb drift_deg gain_db
+  unlet ip1 ip2 tp vp vsp zp zref pre_deg pre_off_deg
   let k = k + 1
 end
 if ngood ne 4
@@ -194,10 +241,10 @@ echo "ac_phase_31: \$&p31 deg"
 .end
 EOD
 
-run() {   # run DECK LOG: ngspice must exit 0 and report no error
-    ngspice -b "$1" >"$2" 2>&1 || { tail -20 "$2" >&2; echo "wholechip.sh: ngspice failed on $1" >&2; exit 1; }
-    if grep -qiE '^error|fatal|timestep too small|simulation\(s\) aborted|no such vector' "$2"; then
-        grep -iE '^error|fatal|timestep too small|simulation\(s\) aborted|no such vector' "$2" | head -5 >&2
+run() {   # run DECK LOG in $dir: ngspice must exit 0 and report no error
+    (cd "$dir" && exec ngspice -b "$1") >"$2" 2>&1 || { tail -20 "$2" >&2; echo "wholechip.sh: ngspice failed on $1" >&2; exit 1; }
+    if grep -qiE '^error|fatal|timestep too small|simulation\(s\) aborted|no such vector|unable to open|mismatched' "$2"; then
+        grep -iE '^error|fatal|timestep too small|simulation\(s\) aborted|no such vector|unable to open|mismatched' "$2" | head -5 >&2
         echo "wholechip.sh: ngspice reported an error in $2" >&2
         exit 1
     fi
@@ -206,6 +253,7 @@ run "$dir/wholechip_ac.sp" "$dir/wholechip_ac.log"
 run "$dir/wholechip_tran.sp" "$dir/wholechip_tran.log"
 grep -E '^load [0-9]: ' "$dir/wholechip_tran.log"
 grep -E '^tran_phase_[0-9]+: ' "$dir/wholechip_tran.log"
+grep -E '^tone_before_le_[0-9]: ' "$dir/wholechip_tran.log"
 grep -E '^ac_phase_[0-9]+: ' "$dir/wholechip_ac.log"
 
 num='^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$'

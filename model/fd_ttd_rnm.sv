@@ -34,49 +34,69 @@
 // by 2 pi 51 ps 50 MHz = 0.016 rad from one point to the next, so the chord is short of the arc
 // by 0.016^2 / 8 = 3e-5 in magnitude and errs far less in phase.
 //
-// Switching (review finding R4-2). The logic moves L and X t_lx after LE (to the controls'
-// mid-swing). A change moves the switch blocks M whose state changes: SPDT in if L0 does, SPDT
-// out if L4 does, DPDT i if (L_i, L_i+1) does. An SPDT moves its four gates (class spdt); a DPDT
-// its straight and crossed series gates (classes straight and crossed) if X_i changes, and its
-// shunt gates (class shunt), which follow L_i and L_i+1. A gate of class c follows, from its
-// control's mid-swing, a delayed exponential with the class's dead time d and time constant tau
-// on that edge (the slowest gate of the class in the bench's block transient):
-//   rising:  v(t) = vdd (1 - exp(-(t - d_c,rise) / tau_c,rise))
-//   falling: v(t) = vdd exp(-(t - d_c,fall) / tau_c,fall)
-// A device conducts while its gate is above its threshold V_T; below V_T its channel's
-// conductance falls as exp((v - V_T) / (n phi_t)), and a falling gate's slope there is V_T / tau.
-// So the old devices of class c stop at, and then fade with,
-//   t_off,c = t_lx + d_c,fall + tau_c,fall ln(vdd / V_T)        tau_s,c = n phi_t tau_c,fall / V_T
-// Above V_T a new device's conductance follows v - V_T; it counts as on once it has half its
-// full overdrive, v = V_T + kappa (vdd - V_T) with kappa = 1/2 (twice its on-resistance, about
-// 16 ohm at the slow corners, where its block then loses some 0.5 dB more):
-//   t_on,c  = t_lx + d_c,rise + tau_c,rise ln(vdd / ((1 - kappa) (vdd - V_T))).
-// Block b takes the latest of its classes: t_off,b (with that class's tau_s,b) and t_on,b. Its
-// old state's weight is
-//   e_b(t) = 1 for t < t_off,b,  exp(-(t - t_off,b) / tau_s,b) after,
-// and S21 at 5 GHz is the chain's multilinear mix over the moving blocks' old and new states:
-//   S21(t) = sum over A in M of  S21[A old, M - A new]  prod_(b in A) e_b(t)  prod_(b in M - A) (1 - e_b(t))
+// Switching (review findings R4-2, R5-3). The logic moves L and X t_lx after LE (to the
+// controls' mid-swing). A change moves the switch blocks M whose state changes: SPDT in if L0
+// does, SPDT out if L4 does, DPDT i if (L_i, L_i+1) does. What a moving block does to its paths
+// at 5 GHz is measured at the corner, not derived (benches/model_blocks.sh, model_paths): the
+// block alone, 50 ohm on every port, goes through each change of its state (the SPDT: sel 0 -> 1,
+// 1 -> 0; the DPDT: all 12 changes of (la, lb)) with a 5 GHz tone at its input in quadrature, so
+// its paths' instantaneous transfers H(t) are known exactly, and each change's are written as a
+// mix of the block's two states,
+//   H(t_c + tau) = e(tau) H_old + n(tau) H_new       (least squares over the block's paths)
+// from the control's mid-swing t_c (benches/model_tables.py). e and n are complex. Their sum is
+// not 1: the runs show the old path cut first (its throw's shunt turns on in about 0.3 ns) and
+// the new one rising with the slower series gates, while the old series devices, still partly
+// on into the shunts now on, load it; in between both weights are small, and while n is small
+// the new devices' channels also turn its phase (+28 degrees at |n| = 0.08, +1.6 at |n| = 0.42,
+// SPDT at tt). In the chain, block b of the change follows its change's e_b and n_b from t_lx,
+// each seen at RFB after the chain's delay from the block's output to RFB at 5 GHz (the group
+// delay of the whole chain less that of the chain from RFA through the block, DR8's difference
+// on the tables), e_b on the start code's path and n_b on the end code's:
+//   e_b(t) = e(t - t_lx - d_b,from),  n_b(t) = n(t - t_lx - d_b,to)
+// (for the SPDT in, from 57 ps in code 0 to 158 ps in code 31 at ss_cold; without these delays
+// the model read the ten bench changes about 0.1 ns early at tt), and S21 at 5 GHz is the
+// multilinear mix over the moving blocks' old and new states:
+//   S21(t) = sum over A in M of  S21[A old, M - A new]  prod_(b in A) e_b(t)  prod_(b in M - A) n_b(t)
 // S21[A old, M - A new] is the chain with the blocks of A in their old states and the rest in
 // their new ones, the tables joined at 5 GHz (all 1,024 combinations of the six switch blocks'
 // states, computed once): a mixed state is another code's path, or one that ends in an idle,
-// shunted lane. Until t_off the chain is held in its old state: in the transistors the devices
-// that are partly on then distort S21's phase whatever the step, so a one-LSB change takes as
-// long as a large one. The switching bench reads S21 by a sliding one-period DFT, the mean of
-// S21 over the period T = 1 / 5 GHz that ends at t:
-//   S21_T(t) = (1 / T) integral from t - T to t of S21(u) du
-// and the change has settled when S21_T stays within 3 degrees of S21_new and the new devices
-// conduct:
-//   t_settle = max( max_b t_on,b,  the last t with |arg(S21_T(t) / S21_new)| > 3 deg )
-// on a 10 ps grid, from LE. The 992 code changes are ranked by it (DR1).
+// shunted lane.
+// The switching bench reads the phase with a one-period DFT of the real output against the
+// source's EMF, E sin(w u) from u = 0, so with the output E Im(S21(u) e^(jwu)) it reads, for the
+// period T = 1 / 5 GHz that ends at u,
+//   Z(u) = mean over [u - T, u] of S21  -  mean over [u - T, u] of conj(S21) e^(-2jwu)
+// The second term, the image at 2w, is no error of the model: while |S21| changes within the
+// period it turns Z's phase by up to about (d ln|S21| / du) T / (4 pi), and so the bench's phase
+// is within 3 degrees only once the new path's magnitude rises by less than about 3.3 / ns (with
+// six blocks moving, 0 -> 21 at tt on the cells before review R5-5, the transistors' phase is
+// 3.5 degrees off when |S21| is at 45% of its final value and rising by 6.5 / ns). The model
+// reads its S21(t) the same way, on a 10 ps grid from LE (u = 5 ns + t, LE 5 ns after the tone
+// starts, as in bench model_switching's decks), and the change's settling time is the bench's
+// 3-degree test itself:
+//   t_settle = the last t at which |arg(Z(t) / S21_new)| > 3 degrees
+// (to the crossing, linear between the grid's two points), from LE. The 992 code changes are
+// ranked by it (DR1). The former model held each block in its old state until its old gates
+// fell to V_T, mixed in the new one as they faded, and took the later of that and t_on, the
+// moment the new devices reached half their overdrive; that floor stood for the turn-on that
+// the mix left out, and it set 7 of the 10 bench changes at ss_cold to the same 2.3251 ns. The
+// turn-on now is in e and n, and the floor is gone: two changes tie only when the 3-degree test
+// gives them the same time.
+// Known limit: a block part on is only a mix of its two states' S, so what it reflects while its
+// series devices turn on is missing from the chain's standing waves. The transistors then show a
+// phase offset of 2 to 4 degrees that fades as the new path comes up; where the turn-on is slow
+// it sets the time: 21 -> 0 at ss_cold, 2.467 ns on the transistors against 2.220 ns here (bench
+// model_switching, 2026-12-23), so the model's worst change there (15 -> 26, 2.396 ns; 2.367 ns
+// on the transistors) is not the slowest of the changes the bench simulates.
 //
 // Tables (plusarg +blocks=DIR, default "blocks"): spdt_s0, spdt_s1 (3-port c t0 t1),
 // dpdt_a0b0 ... dpdt_a1b1 (4-port a0 a1 b0 b1), section0 ... section4 (4-port ra da rb db),
 // each DIR/NAME.tab: "NPORTS NFREQ", then per frequency f_hz and S[i][j] as "re im" row by
 // row (i the output port); every table on the same grid, which must hold 5.0 and 10.0 GHz
-// with their 50 MHz neighbours. DIR/gate.tab, "key value" lines in this order: vdd_v, vt_v,
-// nphit_v, t_lx_ns, then for CLASS = spdt, straight, crossed, shunt and EDGE = rise, fall:
-// CLASS_EDGE_dead_ns, CLASS_EDGE_tau_ns. A missing, short or disordered table stops the run
-// ($fatal).
+// with their 50 MHz neighbours. DIR/switch.tab (switching only): "t_lx_ns T", "grid TAU0 DT N"
+// (ns; DT = 10 ps), then for each change "spdt F T" or "dpdt F T" (sel, or 2 la + lb) and N lines
+// "e_re e_im n_re n_im", in the order spdt 0 1, spdt 1 0, dpdt 0 1, 0 2, 0 3, 1 0, 1 2, ..., 3 2.
+// A missing, short or disordered table stops the run ($fatal); without switch.tab the model
+// gives no settling time (settle_ns is NaN).
 
 `timescale 1ns/1ps
 
@@ -99,9 +119,9 @@ module fd_ttd_rnm (
   localparam real   F_GD    = 10.0e9;       // group delay and S21 outputs
   localparam real   F_SW    = 5.0e9;        // switching: phase at 5 GHz
   localparam real   TAN3    = 0.05240777928304121;   // tan(3 degrees)
-  localparam real   DT_SW   = 10e-3;        // switching: time grid, ns
+  localparam real   DT_SW   = 10e-3;        // switching: time grid, ns (switch.tab's)
   localparam int    NWIN    = 20;           // one period of 5 GHz on that grid (200 ps)
-  localparam real   KAPPA   = 0.5;          // switching: a new device is on at half its overdrive
+  localparam real   T_LE_NS = 5.0;          // LE after the tone's start in bench model_switching
 
   // ---------------------------------------------------------------- control: fd_ctrl itself
   logic [4:0] l;
@@ -205,13 +225,13 @@ module fd_ttd_rnm (
   // ---------------------------------------------------------------- tables
   int  nf = 0;                 // table points
   real freq [0:NFMAX-1];
-  // switching (gate.tab): gate classes and their edges
-  localparam int NCLS = 4;
-  localparam int C_SPDT = 0, C_STRAIGHT = 1, C_CROSSED = 2, C_SHUNT = 3;
-  localparam int RISE = 0, FALL = 1;
-  real vdd_v, vt_v, nphit_v, t_lx_ns;
-  real dead_ns [0:NCLS-1][0:1];
-  real tau_ns  [0:NCLS-1][0:1];
+  // switching (switch.tab): each change of a switch block's state, its old and new weights
+  localparam int NTR  = 14;            // spdt 0 1, spdt 1 0, then the DPDT's 12 changes
+  localparam int NTAU = 1024;          // points of a change, at most
+  real t_lx_ns, tau0_ns;
+  int  ntau = 0;                       // 0: no switch.tab, no settling time
+  real w_er [0:NTR-1][0:NTAU-1], w_ei [0:NTR-1][0:NTAU-1];
+  real w_nr [0:NTR-1][0:NTAU-1], w_ni [0:NTR-1][0:NTAU-1];
   int  k_gd, k_sw;             // table points of 10 GHz and 5 GHz
 
   real sr [0:15];              // one table line's S[i][j], real and imaginary parts
@@ -386,44 +406,97 @@ module fd_ttd_rnm (
     return (2 << (2 * (b - 1))) * (2 * ((c >> (b - 1)) & 1) + ((c >> b) & 1));
   endfunction
 
-  // the latest moment and fade of a class's old devices, and the start of its new ones (ns after LE)
-  function automatic real t_off_of(input int cls);
-    return t_lx_ns + dead_ns[cls][FALL] + tau_ns[cls][FALL] * $ln(vdd_v / vt_v);
-  endfunction
-  function automatic real t_on_of(input int cls);
-    return t_lx_ns + dead_ns[cls][RISE] + tau_ns[cls][RISE] * $ln(vdd_v / ((1.0 - KAPPA) * (vdd_v - vt_v)));
+  // the state of block b (as field_of) in code c: sel of an SPDT, 2 la + lb of a DPDT
+  function automatic int state_of(input int c, input int b);
+    if (b == 0) return c & 1;
+    if (b == 5) return (c >> 4) & 1;
+    return 2 * ((c >> (b - 1)) & 1) + ((c >> b) & 1);
   endfunction
 
-  // t_settle of a change (equations in the header), ns after LE; 0 for no change
+  // switch.tab's change of block b from state f to state t (f != t)
+  function automatic int change_of(input int b, input int f, input int t);
+    if (b == 0 || b == 5) return f;
+    return 2 + 3 * f + (t > f ? t - 1 : t);
+  endfunction
+
+  // the weights of change c at tau (ns after its control's mid-swing), linear between the
+  // table's points; the table's first point before it, the new state alone after it
+  task automatic w_at(input int c, input real tau, output real er, output real ei,
+                      output real nr, output real ni);
+    real x, u;
+    int  k;
+    x = (tau - tau0_ns) / DT_SW;
+    if (x <= 0.0) begin
+      er = w_er[c][0]; ei = w_ei[c][0]; nr = w_nr[c][0]; ni = w_ni[c][0];
+    end else if (x >= ntau - 1) begin
+      er = 0.0; ei = 0.0; nr = 1.0; ni = 0.0;
+    end else begin
+      k = $rtoi(x);
+      u = x - k;
+      er = w_er[c][k] + u * (w_er[c][k+1] - w_er[c][k]);
+      ei = w_ei[c][k] + u * (w_ei[c][k+1] - w_ei[c][k]);
+      nr = w_nr[c][k] + u * (w_nr[c][k+1] - w_nr[c][k]);
+      ni = w_ni[c][k] + u * (w_ni[c][k+1] - w_ni[c][k]);
+    end
+  endtask
+
+  // Delay at 5 GHz from the output of switch block b (as field_of) to RFB in code c, ns: the
+  // chain's group delay less that of the chain from RFA through block b, each from its through
+  // entry at 5 GHz +- 50 MHz (DR8's difference). A block's change reaches RFB that much later.
+  real down_ns [0:31][0:5];
+  task automatic downstream_all();
+    real pr0, pi0, pr1, pi1;
+    int  lane, j;
+    for (int c = 0; c < 32; c++)
+      for (int b = 0; b < 6; b++) begin
+        for (int q = 0; q < 2; q++) begin
+          j = k_sw - 1 + 2 * q;
+          for (int h = 0; h < 4; h++) m_copy(ACC + h, blk(SPDT_IN + (c & 1), j) + h);
+          lane = c & 1;
+          for (int i = 0; i < b && i < 4; i++) begin
+            star(ACC, ACC, blk(SECTION + i, j));
+            star(ACC, ACC, blk(DPDT + 2 * ((c >> i) & 1) + ((c >> (i + 1)) & 1), j));
+            lane = (c >> (i + 1)) & 1;
+          end
+          if (q == 0) begin pr0 = mr[ACC + RL][lane][0]; pi0 = mi[ACC + RL][lane][0]; end
+          else begin pr1 = mr[ACC + RL][lane][0]; pi1 = mi[ACC + RL][lane][0]; end
+        end
+        if (b == 5) down_ns[c][b] = 0.0;
+        else down_ns[c][b] = gd_at(c, k_sw) * 1e-3
+          + $atan2(pi1 * pr0 - pr1 * pi0, pr1 * pr0 + pi1 * pi0)
+            / (2.0 * PI * (freq[k_sw + 1] - freq[k_sw - 1])) * 1e9;
+        if (down_ns[c][b] < 0.0) $fatal(1, "fd_ttd_rnm: code %0d, block %0d: a delay to RFB under 0", c, b);
+      end
+  endtask
+
+  // t_settle of a change (equations in the header), ns after LE; 0 for no change, NaN without
+  // switch.tab
   function automatic real settle_of(input int from, input int to);
-    int  m, nmix, v_new, v, ring_k;
-    int  mv [0:5];
-    real toff [0:5], taus [0:5], e [0:5];
-    real ton, t_first, t_last, t_end, t, tl, zr, zi, sr_, si_, nr, ni;
+    int  m, nmix, v_new, v, ring_k, ntot, k_last, idx;
+    int  mv [0:5], tr [0:5], ce [0:5], cn [0:5];
+    real ue [0:5], un [0:5], dmax, d;
+    real er [0:5], ei [0:5], nr_ [0:5], ni_ [0:5];
     real wr [0:63], wi [0:63];                  // S21 of the mixes; reduced block by block
     real mixr [0:63], mixi [0:63];
-    real ringr [0:NWIN-1], ringi [0:NWIN-1];
-    int  cls [0:2], ncls;
-    m = 0; ton = 0.0;
+    real ringr [0:NWIN-1], ringi [0:NWIN-1];     // S21 over the last period
+    real imgr [0:NWIN-1], imgi [0:NWIN-1];       // conj(S21) e^(-2jwu) over the last period
+    real rot_c [0:9], rot_s [0:9];               // e^(-2jwu) on the grid: 10 ps turns it by 36 degrees
+    real t, ph, sr_, si_, gr, gi, zr, zi, nr, ni, ar, ai, br, bi, dev, dev_last, dev_next, t_last;
+    if (ntau == 0) return 0.0 / 0.0;
+    m = 0; dmax = 0.0;
     for (int b = 0; b < 6; b++)
       if (field_of(from, b) != field_of(to, b)) begin
-        // the classes this block moves
-        ncls = 0;
-        if (b == 0 || b == 5) begin cls[0] = C_SPDT; ncls = 1; end
-        else begin
-          cls[0] = C_SHUNT; ncls = 1;
-          if ((((from >> (b - 1)) ^ (from >> b)) & 1) != (((to >> (b - 1)) ^ (to >> b)) & 1)) begin
-            cls[1] = C_STRAIGHT; cls[2] = C_CROSSED; ncls = 3;
-          end
-        end
-        mv[m] = b; toff[m] = -1.0e9;
-        for (int j = 0; j < ncls; j++) begin
-          if (t_off_of(cls[j]) > toff[m]) begin
-            toff[m] = t_off_of(cls[j]);
-            taus[m] = nphit_v * tau_ns[cls[j]][FALL] / vt_v;
-          end
-          if (t_on_of(cls[j]) > ton) ton = t_on_of(cls[j]);
-        end
+        mv[m] = b;
+        tr[m] = change_of(b, state_of(from, b), state_of(to, b));
+        // each weight reaches RFB after the block's delay to it: the old state's on the old path,
+        // the new state's on the new one. At grid step k (t = t_lx + tau0 + (k - 1) DT) the table
+        // is read at k - 1 - d / DT = (k - 1 - c) + u, c = ceil(d / DT), u = c - d / DT.
+        d = down_ns[from][b] / DT_SW;
+        ce[m] = $rtoi(d); if (ce[m] < d) ce[m]++; ue[m] = ce[m] - d;
+        d = down_ns[to][b] / DT_SW;
+        cn[m] = $rtoi(d); if (cn[m] < d) cn[m]++; un[m] = cn[m] - d;
+        if (ce[m] > dmax) dmax = ce[m];
+        if (cn[m] > dmax) dmax = cn[m];
         m++;
       end
     if (m == 0) return 0.0;
@@ -438,36 +511,66 @@ module fd_ttd_rnm (
       mixi[a] = comb_i[v];
     end
     nr = comb_r[v_new]; ni = comb_i[v_new];
-    // from one window before the first t_off (all old) to the last fade, on the DT_SW grid
-    t_first = toff[0]; t_end = toff[0] + 12.0 * taus[0];
-    for (int j = 1; j < m; j++) begin
-      if (toff[j] < t_first) t_first = toff[j];
-      if (toff[j] + 12.0 * taus[j] > t_end) t_end = toff[j] + 12.0 * taus[j];
+    for (int i = 0; i < 10; i++) begin
+      ph = -4.0 * PI * F_SW * 1e-9 * (T_LE_NS + t_lx_ns + tau0_ns + i * DT_SW);
+      rot_c[i] = $cos(ph); rot_s[i] = $sin(ph);
     end
-    t_end = t_end + NWIN * DT_SW;
-    for (int i = 0; i < NWIN; i++) begin ringr[i] = mixr[nmix - 1]; ringi[i] = mixi[nmix - 1]; end
-    sr_ = NWIN * mixr[nmix - 1]; si_ = NWIN * mixi[nmix - 1];
-    t_last = -1.0; ring_k = 0;
-    // the old state itself, before t_first: off if its phase step exceeds 3 degrees
-    zr = sr_ * nr + si_ * ni; zi = si_ * nr - sr_ * ni;               // S21_T conj(S21_new)
-    if ($abs(zi) > TAN3 * zr || zr <= 0.0) t_last = t_first;
-    t = t_first;
-    while (t <= t_end) begin
-      for (int j = 0; j < m; j++) e[j] = (t < toff[j]) ? 1.0 : $exp(-(t - toff[j]) / taus[j]);
-      for (int a = 0; a < nmix; a++) begin wr[a] = mixr[a]; wi[a] = mixi[a]; end
-      for (int j = m - 1; j >= 0; j--)                                 // block mv[j]: new (1 - e) or old (e)
-        for (int a = 0; a < (1 << j); a++) begin
-          wr[a] = wr[a] * (1.0 - e[j]) + wr[a + (1 << j)] * e[j];
-          wi[a] = wi[a] * (1.0 - e[j]) + wi[a + (1 << j)] * e[j];
+    // the period before the table's first point (steps k = 1 - NWIN ... 0): the old state
+    sr_ = 0.0; si_ = 0.0; gr = 0.0; gi = 0.0;
+    for (int i = 0; i < NWIN; i++) begin
+      idx = (i + 10 * NWIN - NWIN) % 10;                 // (k - 1) mod 10 for k = i + 1 - NWIN
+      ringr[i] = mixr[nmix - 1]; ringi[i] = mixi[nmix - 1];
+      imgr[i] = ringr[i] * rot_c[idx] + ringi[i] * rot_s[idx];    // conj(S) e^(-2jwu)
+      imgi[i] = ringr[i] * rot_s[idx] - ringi[i] * rot_c[idx];
+      sr_ += ringr[i]; si_ += ringi[i]; gr += imgr[i]; gi += imgi[i];
+    end
+    t_last = -1.0; k_last = -2; dev_last = 0.0; dev_next = 0.0; ring_k = 0;
+    ntot = ntau + NWIN + $rtoi(dmax) + 1;
+    for (int k = 0; k <= ntot; k++) begin
+      t = t_lx_ns + tau0_ns + (k - 1) * DT_SW;
+      if (k > 0) begin
+        // the moving blocks' weights, each at its own delay to RFB (w_at's rule, inline)
+        for (int j = 0; j < m; j++) begin
+          idx = k - 1 - ce[j];
+          if (idx + ue[j] <= 0.0) begin er[j] = w_er[tr[j]][0]; ei[j] = w_ei[tr[j]][0]; end
+          else if (idx + ue[j] >= ntau - 1) begin er[j] = 0.0; ei[j] = 0.0; end
+          else begin
+            er[j] = w_er[tr[j]][idx] + ue[j] * (w_er[tr[j]][idx + 1] - w_er[tr[j]][idx]);
+            ei[j] = w_ei[tr[j]][idx] + ue[j] * (w_ei[tr[j]][idx + 1] - w_ei[tr[j]][idx]);
+          end
+          idx = k - 1 - cn[j];
+          if (idx + un[j] <= 0.0) begin nr_[j] = w_nr[tr[j]][0]; ni_[j] = w_ni[tr[j]][0]; end
+          else if (idx + un[j] >= ntau - 1) begin nr_[j] = 1.0; ni_[j] = 0.0; end
+          else begin
+            nr_[j] = w_nr[tr[j]][idx] + un[j] * (w_nr[tr[j]][idx + 1] - w_nr[tr[j]][idx]);
+            ni_[j] = w_ni[tr[j]][idx] + un[j] * (w_ni[tr[j]][idx + 1] - w_ni[tr[j]][idx]);
+          end
         end
-      sr_ = sr_ - ringr[ring_k] + wr[0]; si_ = si_ - ringi[ring_k] + wi[0];   // sum over the last period
-      ringr[ring_k] = wr[0]; ringi[ring_k] = wi[0];
-      ring_k = (ring_k + 1) % NWIN;
-      zr = sr_ * nr + si_ * ni; zi = si_ * nr - sr_ * ni;
-      if ($abs(zi) > TAN3 * zr || zr <= 0.0) t_last = t;
-      t = t + DT_SW;
+        for (int a = 0; a < nmix; a++) begin wr[a] = mixr[a]; wi[a] = mixi[a]; end
+        for (int j = m - 1; j >= 0; j--)                               // block mv[j]: new (n) or old (e)
+          for (int a = 0; a < (1 << j); a++) begin
+            ar = wr[a] * nr_[j] - wi[a] * ni_[j] + wr[a + (1 << j)] * er[j] - wi[a + (1 << j)] * ei[j];
+            ai = wr[a] * ni_[j] + wi[a] * nr_[j] + wr[a + (1 << j)] * ei[j] + wi[a + (1 << j)] * er[j];
+            wr[a] = ar; wi[a] = ai;
+          end
+        idx = (k - 1) % 10;
+        br = wr[0] * rot_c[idx] + wi[0] * rot_s[idx];
+        bi = wr[0] * rot_s[idx] - wi[0] * rot_c[idx];
+        sr_ = sr_ - ringr[ring_k] + wr[0]; si_ = si_ - ringi[ring_k] + wi[0];
+        gr = gr - imgr[ring_k] + br; gi = gi - imgi[ring_k] + bi;
+        ringr[ring_k] = wr[0]; ringi[ring_k] = wi[0]; imgr[ring_k] = br; imgi[ring_k] = bi;
+        ring_k = (ring_k + 1) % NWIN;
+      end
+      // Z conj(S21_new), Z = the period's S21 less its image; its angle against 3 degrees
+      ar = sr_ - gr; ai = si_ - gi;
+      zr = ar * nr + ai * ni; zi = ai * nr - ar * ni;
+      dev = (zr > 0.0) ? $abs($atan2(zi, zr)) * 180.0 / PI - 3.0 : 177.0;   // no signal: off
+      if (dev > 0.0) begin t_last = t; k_last = k; dev_last = dev; dev_next = 0.0; end
+      else if (k == k_last + 1) dev_next = dev;
     end
-    return (t_last > ton) ? t_last : ton;
+    if (t_last < -0.5) return 0.0;
+    // to the crossing, linear between the last point off and the next one within 3 degrees
+    return t_last + DT_SW * dev_last / (dev_last - dev_next);
   endfunction
 
   // the phase step at 5 GHz from one code to another, degrees in (-180, 180]
@@ -479,26 +582,37 @@ module fd_ttd_rnm (
   endfunction
 
   // ---------------------------------------------------------------- start: read, compute
-  function automatic string cls_name(input int c);
-    case (c)
-      C_SPDT:     return "spdt";
-      C_STRAIGHT: return "straight";
-      C_CROSSED:  return "crossed";
-      default:    return "shunt";
-    endcase
-  endfunction
-
-  // one "key value" line of gate.tab, which must be KEY
-  task automatic read_value(input int fd, input string want, output real value);
-    string key;
-    if ($fscanf(fd, "%s %e", key, value) != 2 || key != want)
-      $fatal(1, "fd_ttd_rnm: gate.tab: expected %s, read %s", want, key);
+  // DIR/switch.tab (format in the header) into w_er ... w_ni; without the file, ntau stays 0
+  task automatic read_switch(input string dir);
+    int fd, f, t, rf, rt, np;
+    string key, kind, want;
+    real dt, q0, q1, q2, q3;
+    fd = $fopen({dir, "/switch.tab"}, "r");
+    if (fd == 0) return;
+    if ($fscanf(fd, "%s %e", key, t_lx_ns) != 2 || key != "t_lx_ns" || t_lx_ns < 0.0)
+      $fatal(1, "fd_ttd_rnm: switch.tab: no t_lx_ns first");
+    if ($fscanf(fd, "%s %e %e %d", key, tau0_ns, dt, np) != 4 || key != "grid")
+      $fatal(1, "fd_ttd_rnm: switch.tab: no grid line");
+    if ($abs(dt - DT_SW) > 1e-9 || np < NWIN || np > NTAU)
+      $fatal(1, "fd_ttd_rnm: switch.tab: a grid of %g ns and %0d points, not %g ns and %0d to %0d",
+             dt, np, DT_SW, NWIN, NTAU);
+    for (int c = 0; c < NTR; c++) begin
+      if (c < 2) begin want = "spdt"; f = c; t = 1 - c; end
+      else begin want = "dpdt"; f = (c - 2) / 3; t = (c - 2) % 3; if (t >= f) t++; end
+      if ($fscanf(fd, "%s %d %d", kind, rf, rt) != 3 || kind != want || rf != f || rt != t)
+        $fatal(1, "fd_ttd_rnm: switch.tab: change %0d is not %s %0d %0d", c, want, f, t);
+      for (int k = 0; k < np; k++) begin
+        if ($fscanf(fd, "%e %e %e %e", q0, q1, q2, q3) != 4)
+          $fatal(1, "fd_ttd_rnm: switch.tab: %s %0d %0d is short at point %0d", want, f, t, k);
+        w_er[c][k] = q0; w_ei[c][k] = q1; w_nr[c][k] = q2; w_ni[c][k] = q3;
+      end
+    end
+    $fclose(fd);
+    ntau = np;
   endtask
 
   initial begin
     string dir;
-    int fd, n;
-    string key;
     ready = 1'b0;
     if (!$value$plusargs("blocks=%s", dir)) dir = "blocks";
     read_block(dir, "spdt_s0", SPDT_IN + 0, 0, -1, 1, 2);
@@ -510,25 +624,12 @@ module fd_ttd_rnm (
     read_block(dir, "dpdt_a1b0", DPDT + 2, 0, 1, 2, 3);
     read_block(dir, "dpdt_a1b1", DPDT + 3, 0, 1, 2, 3);
     for (int i = 0; i < 5; i++) read_block(dir, $sformatf("section%0d", i), SECTION + i, 0, 1, 2, 3);
-    fd = $fopen({dir, "/gate.tab"}, "r");
-    if (fd == 0) $fatal(1, "fd_ttd_rnm: cannot read %s/gate.tab", dir);
-    read_value(fd, "vdd_v", vdd_v);
-    read_value(fd, "vt_v", vt_v);
-    read_value(fd, "nphit_v", nphit_v);
-    read_value(fd, "t_lx_ns", t_lx_ns);
-    for (int c = 0; c < NCLS; c++)
-      for (int ed = 0; ed < 2; ed++) begin
-        read_value(fd, {cls_name(c), ed == RISE ? "_rise" : "_fall", "_dead_ns"}, dead_ns[c][ed]);
-        read_value(fd, {cls_name(c), ed == RISE ? "_rise" : "_fall", "_tau_ns"}, tau_ns[c][ed]);
-        if (tau_ns[c][ed] <= 0.0) $fatal(1, "fd_ttd_rnm: gate.tab: %s has no time constant", cls_name(c));
-      end
-    if (vdd_v <= 0.0 || vt_v <= 0.0 || vt_v >= vdd_v || nphit_v <= 0.0 || t_lx_ns < 0.0)
-      $fatal(1, "fd_ttd_rnm: gate.tab: bad supply, threshold, slope or logic delay");
-    $fclose(fd);
+    read_switch(dir);
     k_gd = point_at(F_GD);
     k_sw = point_at(F_SW);
     for (int k = 0; k < nf; k++) cascade_all(k);
     combine_all();
+    downstream_all();
     ready = 1'b1;
   end
 

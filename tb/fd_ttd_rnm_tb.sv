@@ -12,12 +12,14 @@
 //    delay at the 259 inner points from their neighbours 50 MHz either side, a line each to the
 //    file given by +offgrid=FILE (default model_offgrid.txt): code f_ghz gd_ps.
 // 3. All 992 code changes: the start code is loaded, then the end code, and the model's
-//    settling time after that LE is read; the worst change is printed with its phase step.
-// Prints "model_gd_ps C = G" for each code at 10 GHz, each gate class's moments after LE
-// (model_t_off_CLASS_ns, the old devices stop; model_t_on_CLASS_ns, the new ones conduct), the
-// changes of the switching bench (0-21, 21-0, 10-31, 31-10, 0-1, 1-0, 0-31, 31-0, 15-16, 16-15),
-// then the worst change, and "model_done" last. A held code that differs from the loaded one
-// stops the run.
+//    settling time after that LE is read; the worst change is printed with its phase step (the
+//    first change in the order a = 0..31, b = 0..31 among those of the longest time).
+// +only=states runs 1 and 2 (bench model), +only=changes runs 3 (bench model_switching); without
+// it, all three. Prints "model_gd_ps C = G" for each code at 10 GHz (1); the changes of the
+// switching bench (0-21, 21-0, 10-31, 31-10, 0-1, 1-0, 0-31, 31-0, 15-16, 16-15), the ten slowest
+// changes (lines "model rank R: ..."), the worst change and how many changes share its time
+// (model_worst_ties, within 1 fs) (3); and "model_done" last. A held code that differs from the
+// loaded one, or a change without a settling time, stops the run.
 
 `timescale 1ns/1ps
 
@@ -53,29 +55,39 @@ module fd_ttd_rnm_tb;
   localparam real DF_OFF  = 50e6;
   real offr [0:31][0:NOFF-1], offi [0:31][0:NOFF-1];
 
-  string out, offgrid;
+  string out, offgrid, only;
   int fd;
+  bit run_states, run_changes;
   real worst_t = -1.0;
-  int worst_from = -1, worst_to = -1, changes = 0;
+  int worst_from = -1, worst_to = -1, changes = 0, ties = 0;
+  real settle_all [0:31][0:31];
+  real last_t, best;                          // the ranking's print
+  int  last_a, last_b, ba, bb;
 
   initial begin
     if (!$value$plusargs("out=%s", out)) out = "model_states.txt";
+    if (!$value$plusargs("only=%s", only)) only = "";
+    if (only != "" && only != "states" && only != "changes")
+      $fatal(1, "fd_ttd_rnm_tb: +only=%s is neither states nor changes", only);
+    run_states = (only != "changes");
+    run_changes = (only != "states");
     #1 rst_n = 1'b0;
     #2 rst_n = 1'b1;
     wait (ready);
     #10;
 
     // 1. the 32 states
-    fd = $fopen(out, "w");
-    if (fd == 0) $fatal(1, "fd_ttd_rnm_tb: cannot write %s", out);
-    $fdisplay(fd, "# code f_ghz gd_ps s21_db s21_deg s11_db s22_db (fd_ttd_rnm, tables of this run)");
-    for (int c = 0; c < 32; c++) begin
-      load(c);
-      $display("model_gd_ps %0d = %.4f", c, gd_ps);
-      for (int k = 1; k < dut.nf - 1; k += 2)
-        $fdisplay(fd, "%0d %.3f %.5f %.5f %.4f %.5f %.5f", c, dut.freq[k] / 1e9, dut.gd_at(c, k),
-                  dut.db(dut.s21r[c][k], dut.s21i[c][k]), dut.deg(dut.s21r[c][k], dut.s21i[c][k]),
-                  dut.db(dut.s11r[c][k], dut.s11i[c][k]), dut.db(dut.s22r[c][k], dut.s22i[c][k]));
+    if (run_states) begin
+      fd = $fopen(out, "w");
+      if (fd == 0) $fatal(1, "fd_ttd_rnm_tb: cannot write %s", out);
+      $fdisplay(fd, "# code f_ghz gd_ps s21_db s21_deg s11_db s22_db (fd_ttd_rnm, tables of this run)");
+      for (int c = 0; c < 32; c++) begin
+        load(c);
+        $display("model_gd_ps %0d = %.4f", c, gd_ps);
+        for (int k = 1; k < dut.nf - 1; k += 2)
+          $fdisplay(fd, "%0d %.3f %.5f %.5f %.4f %.5f %.5f", c, dut.freq[k] / 1e9, dut.gd_at(c, k),
+                    dut.db(dut.s21r[c][k], dut.s21i[c][k]), dut.deg(dut.s21r[c][k], dut.s21i[c][k]),
+                    dut.db(dut.s11r[c][k], dut.s11i[c][k]), dut.db(dut.s22r[c][k], dut.s22i[c][k]));
     end
     $fclose(fd);
 
@@ -99,33 +111,53 @@ module fd_ttd_rnm_tb;
                           offr[c][j+1] * offr[c][j-1] + offi[c][j+1] * offi[c][j-1])
                   / (2.0 * dut.PI * 2.0 * DF_OFF) * 1e12);
     $fclose(fd);
-
-    for (int c = 0; c < dut.NCLS; c++) begin
-      $display("model_t_off_%s_ns = %.4f", dut.cls_name(c), dut.t_off_of(c));
-      $display("model_t_on_%s_ns = %.4f", dut.cls_name(c), dut.t_on_of(c));
     end
 
-    // 3. all 992 changes, each through the serial interface
-    for (int a = 0; a < 32; a++)
-      for (int b = 0; b < 32; b++)
-        if (a != b) begin
-          load(a);
-          load(b);
-          changes++;
-          if (settle_ns > worst_t) begin
-            worst_t = settle_ns; worst_from = a; worst_to = b;
+    if (run_changes) begin
+      // 3. all 992 changes, each through the serial interface
+      for (int a = 0; a < 32; a++)
+        for (int b = 0; b < 32; b++)
+          if (a != b) begin
+            load(a);
+            load(b);
+            changes++;
+            if (settle_ns != settle_ns)
+              $fatal(1, "fd_ttd_rnm_tb: no settling time for %0d to %0d (no switch.tab?)", a, b);
+            settle_all[a][b] = settle_ns;
+            if (settle_ns > worst_t) begin
+              worst_t = settle_ns; worst_from = a; worst_to = b;
+            end
+            if ((a == 0 && b == 21) || (a == 21 && b == 0) || (a == 10 && b == 31) ||
+                (a == 31 && b == 10) || (a == 0 && b == 1) || (a == 1 && b == 0) ||
+                (a == 0 && b == 31) || (a == 31 && b == 0) || (a == 15 && b == 16) ||
+                (a == 16 && b == 15))
+              $display("model_settle_%0d_%0d_ns = %.4f", a, b, settle_ns);
           end
-          if ((a == 0 && b == 21) || (a == 21 && b == 0) || (a == 10 && b == 31) ||
-              (a == 31 && b == 10) || (a == 0 && b == 1) || (a == 1 && b == 0) ||
-              (a == 0 && b == 31) || (a == 31 && b == 0) || (a == 15 && b == 16) ||
-              (a == 16 && b == 15))
-            $display("model_settle_%0d_%0d_ns = %.4f", a, b, settle_ns);
-        end
-    $display("model_changes = %0d", changes);
-    $display("model_worst_from = %0d", worst_from);
-    $display("model_worst_to = %0d", worst_to);
-    $display("model_worst_step_deg = %.3f", dut.step_deg(worst_from, worst_to));
-    $display("model_worst_settle_ns = %.4f", worst_t);
+      for (int a = 0; a < 32; a++)
+        for (int b = 0; b < 32; b++)
+          if (a != b && settle_all[a][b] > worst_t - 1e-6) ties++;
+      // the ten slowest, on lines that are no figures
+      last_t = 1.0e9; last_a = -1; last_b = -1;
+      for (int r = 1; r <= 10; r++) begin
+        best = -1.0; ba = -1; bb = -1;
+        for (int a = 0; a < 32; a++)
+          for (int b = 0; b < 32; b++)
+            if (a != b && (settle_all[a][b] < last_t ||
+                           (settle_all[a][b] == last_t && 32 * a + b > 32 * last_a + last_b)) &&
+                settle_all[a][b] > best) begin
+              best = settle_all[a][b]; ba = a; bb = b;
+            end
+        $display("model rank %0d: %0d to %0d, %.4f ns, step %.3f degrees", r, ba, bb, best,
+                 dut.step_deg(ba, bb));
+        last_t = best; last_a = ba; last_b = bb;
+      end
+      $display("model_changes = %0d", changes);
+      $display("model_worst_from = %0d", worst_from);
+      $display("model_worst_to = %0d", worst_to);
+      $display("model_worst_step_deg = %.3f", dut.step_deg(worst_from, worst_to));
+      $display("model_worst_settle_ns = %.4f", worst_t);
+      $display("model_worst_ties = %0d", ties);
+    end
     $display("model_done");
     $finish;
   end

@@ -1,21 +1,23 @@
-"""Tests of the real-number model, model/fd_ttd_rnm.sv, on ideal blocks (DR8).
+"""Tests of the real-number model, model/fd_ttd_rnm.sv, on ideal blocks (DR8, R5-3).
 
 The model is fed tables of ideal blocks (switches that are lossless through-connections on
 their on paths, sections that are ideal matched lines) and run in Icarus Verilog with its
-bench tb/fd_ttd_rnm_tb.sv, as benches/model.sh runs it:
+bench tb/fd_ttd_rnm_tb.sv, as benches/model.sh and benches/model_switching.sh run it:
 - every section's two lanes an ideal 5 ps line: a 25 ps line in every code, and the model gives
   25 ps (group delay, so a phase taken modulo 2 pi or phase over omega would show);
 - delay lanes of 5 ps + 2^i x 3.125 ps: code c gives 25 + 3.125 c ps;
 - off the tables' grid (the blocks interpolated midway between table points) it gives the
   same group delays;
-- its settling time (R4-2) on ideal switches whose gate classes have known dead times and time
-  constants: with a vanishing subthreshold slope every moving block leaves its old state at its
-  class's t_off = t_lx + d_fall + tau_fall ln(vdd / V_T) as a step, so S21 read over one 200 ps
-  period is (1 - w) S21_old + w S21_new, w the share of the period after the step, and the phase
-  is within 3 degrees once w >= w3 = (sin D - tan 3 cos D) / (sin D - tan 3 cos D + tan 3) for a
-  step D of equal magnitudes: t = t_off + w3 200 ps; the slowest class of the moving blocks sets
-  t_off; and when the new devices conduct later (t_on) than that, t_on sets it;
-- a table missing, short or out of order stops it.
+- its settling time (R5-3), with switch.tab's weights given: with no phase step between codes
+  and each block's old and new weights trading places at one instant, S21 never moves, so every
+  change settles at 0 and all 992 tie; with binary lanes and weights that step (the DPDT's
+  crossings later than its shunt-only changes and the SPDTs) or that leave a dark gap, each
+  change's time and the ranking of the 992 (the worst change, its time and how many tie with
+  it) are those of this file's own reading of the header's equations (settle below): each
+  block's weights seen at RFB after the ideal chain's delay from the block, S21 the
+  multilinear mix, read as the switching bench reads it (the period's mean less its image at
+  2w) on the 10 ps grid, the last 3-degree crossing;
+- a table missing, short or out of order stops it; without switch.tab the switching part stops.
 """
 
 import math
@@ -42,40 +44,38 @@ def write_table(path: Path, s: np.ndarray) -> None:
     path.write_text("\n".join(rows) + "\n")
 
 
-CLASSES = ("spdt", "straight", "crossed", "shunt")
-GATE = dict(vdd_v=1.2, vt_v=0.6, nphit_v=1e-7, t_lx_ns=1.0)
-EDGES = {"rise": (-0.5, 1.0), "fall": (0.5, 1.0)}       # (dead time, time constant), ns
+TAU0, DTAU, NTAU = -0.3, 0.01, 150   # switch.tab's grid (ns): the bench's tau0 and step, a shorter span (1.19 ns)
+T_LX = 1.075
+DPDT_CHANGES = [(f, t) for f in range(4) for t in range(4) if t != f]
 
 
-def gate_tab(path: Path, gate: dict = GATE, edges: dict | None = None) -> None:
-    """gate.tab in the model's order; edges[(class, edge)] overrides EDGES for one class."""
-    lines = [f"{k} {gate[k]}" for k in ("vdd_v", "vt_v", "nphit_v", "t_lx_ns")]
-    for c in CLASSES:
-        for e in ("rise", "fall"):
-            d, tau = (edges or {}).get((c, e), EDGES[e])
-            lines += [f"{c}_{e}_dead_ns {d}", f"{c}_{e}_tau_ns {tau}"]
-    path.write_text("\n".join(lines) + "\n")
+def steps(tau_e: float, tau_n: float) -> np.ndarray:
+    """Weights that step: the old state's 1 -> 0 at tau_e, the new state's 0 -> 1 at tau_n."""
+    tau = TAU0 + DTAU * np.arange(NTAU)
+    return np.stack([np.where(tau < tau_e - 1e-9, 1.0, 0.0), np.where(tau < tau_n - 1e-9, 0.0, 1.0)]).astype(complex)
 
 
-def t_off(dead: float, tau: float, gate: dict = GATE) -> float:
-    return gate["t_lx_ns"] + dead + tau * math.log(gate["vdd_v"] / gate["vt_v"])
+def switch_tab(path: Path, weights: dict) -> None:
+    """switch.tab: weights[(kind, from, to)] = 2 x NTAU complex (e, n)."""
+    out = [f"t_lx_ns {T_LX}", f"grid {TAU0} {DTAU} {NTAU}"]
+    order = [("spdt", 0, 1), ("spdt", 1, 0)] + [("dpdt", f, t) for f, t in DPDT_CHANGES]
+    for key in order:
+        out.append(" ".join(str(k) for k in key))
+        e, n = weights[key]
+        out.extend(f"{a.real:.9e} {a.imag:.9e} {b.real:.9e} {b.imag:.9e}" for a, b in zip(e, n))
+    path.write_text("\n".join(out) + "\n")
 
 
-def t_on(dead: float, tau: float, gate: dict = GATE) -> float:
-    # the new devices are on at half their overdrive: v = V_T + (vdd - V_T) / 2
-    return gate["t_lx_ns"] + dead + tau * math.log(gate["vdd_v"] / (0.5 * (gate["vdd_v"] - gate["vt_v"])))
+def uniform(tau_e: float, tau_n: float, dpdt_x: tuple[float, float] | None = None) -> dict:
+    """Every change steps at (tau_e, tau_n); the DPDT's changes that toggle x at dpdt_x."""
+    w = {("spdt", 0, 1): steps(tau_e, tau_n), ("spdt", 1, 0): steps(tau_e, tau_n)}
+    for f, t in DPDT_CHANGES:
+        x_moves = ((f >> 1) ^ (f & 1)) != ((t >> 1) ^ (t & 1))
+        w[("dpdt", f, t)] = steps(*(dpdt_x if (x_moves and dpdt_x) else (tau_e, tau_n)))
+    return w
 
 
-def w3(step_rad: float) -> float:
-    """Share of the 200 ps period after the step at which the mean is within 3 degrees."""
-    d, t3 = abs(step_rad), math.tan(math.radians(3))
-    if d <= math.radians(3):
-        return 0.0
-    num = math.sin(d) - t3 * math.cos(d)
-    return num / (num + t3)
-
-
-def ideal_blocks(folder: Path, ref_ps, del_ps, edges: dict | None = None) -> Path:
+def ideal_blocks(folder: Path, ref_ps, del_ps, weights: dict | None = None) -> Path:
     folder.mkdir(parents=True, exist_ok=True)
     for sel in (0, 1):                     # SPDT c t0 t1: c joined to t_sel
         s = np.zeros((F.size, 3, 3), complex)
@@ -94,7 +94,7 @@ def ideal_blocks(folder: Path, ref_ps, del_ps, edges: dict | None = None) -> Pat
         s[:, 0, 2] = s[:, 2, 0] = line(ref_ps[i] * 1e-12)
         s[:, 1, 3] = s[:, 3, 1] = line(del_ps[i] * 1e-12)
         write_table(folder / f"section{i}.tab", s)
-    gate_tab(folder / "gate.tab", edges=edges)
+    switch_tab(folder / "switch.tab", weights or uniform(0.5, 0.5))
     return folder
 
 
@@ -109,9 +109,9 @@ def model_vvp(tmp_path_factory) -> Path:
     return out
 
 
-def run_model(vvp: Path, blocks: Path) -> tuple[subprocess.CompletedProcess, dict[str, float]]:
+def run_model(vvp: Path, blocks: Path, only: str = "") -> tuple[subprocess.CompletedProcess, dict[str, float]]:
     res = subprocess.run(["vvp", "-n", str(vvp), f"+blocks={blocks}", f"+out={blocks}/states.txt",
-                          f"+offgrid={blocks}/offgrid.txt"],
+                          f"+offgrid={blocks}/offgrid.txt"] + ([f"+only={only}"] if only else []),
                          capture_output=True, text=True, cwd=blocks.parent, timeout=None)
     figs = {m[0]: float(m[1]) for m in re.findall(r"^(model_[\w ]+?) = ([-+0-9.eE]+)$", res.stdout, re.M)}
     return res, figs
@@ -130,81 +130,128 @@ def test_ideal_25ps_line_gives_25ps_in_every_code(model_vvp, tmp_path):
     assert off.shape == (32 * 259, 3)
     assert np.allclose(off[:, 1], np.tile(5.075 + 0.05 * np.arange(259), 32), atol=1e-6)
     assert np.allclose(off[:, 2], 25.0, atol=1e-3)            # off the grid too
-    # no phase step at all: a change has settled once the new devices conduct
-    assert figs["model_worst_settle_ns"] == pytest.approx(t_on(*EDGES["rise"]), abs=1e-4)
+    # every code has the same S21 and each block's weights trade places at one instant, yet
+    # the blocks' changes reach RFB at their own delays (0 to 25 ps): for a few ps a change can
+    # pass through a mix of blocks that leads no path to RFB, and the period's S21 and its image
+    # then turn the phase; the worst change and its ties are this file's reading of the header
+    assert_ranking(res.stdout, figs, uniform(0.5, 0.5), [5.0] * 5, [5.0] * 5)
 
 
 SWITCHING_CHANGES = [(0, 21), (21, 0), (0, 1), (1, 0), (0, 31), (31, 10), (10, 31), (31, 0), (15, 16), (16, 15)]
 BINARY = ([5.0] * 5, [5.0 + 3.125 * 2 ** i for i in range(5)])
 
 
-def step_rad(a: int, b: int) -> float:
-    """The ideal lanes' phase step at 5 GHz from code a to code b, wrapped to (-pi, pi]."""
-    d = -2 * math.pi * 5e9 * 3.125e-12 * (b - a)
-    return math.atan2(math.sin(d), math.cos(d))
+def states(c: int) -> list[int]:
+    """The six switch blocks' states in code c: sel of SPDT in, 2 la + lb of DPDT 0..3, sel out."""
+    d = [(c >> i) & 1 for i in range(5)]
+    return [d[0]] + [2 * d[i] + d[i + 1] for i in range(4)] + [d[4]]
 
 
-def test_binary_lanes_give_code_steps_and_settling(model_vvp, tmp_path):
-    res, figs = run_model(model_vvp, ideal_blocks(tmp_path / "blocks", *BINARY))
+def chain(st: list[int], ref_ps, del_ps) -> tuple[complex, list[float]]:
+    """The ideal chain with its blocks in states st: S21 at 5 GHz (0 if no path reaches RFB)
+    and, for each block, the delay (ns) from its output to RFB along the path."""
+    lane, delays = st[0], []
+    for i in range(5):
+        delays.append(del_ps[i] if lane else ref_ps[i])
+        if i < 4:
+            lane ^= (st[i + 1] >> 1) ^ (st[i + 1] & 1)        # the ideal DPDT crosses when x = la ^ lb
+    if lane != st[5]:
+        return 0j, []
+    total = sum(delays)
+    down = [total - sum(delays[:b]) for b in range(5)] + [0.0]
+    return np.exp(-2j * np.pi * 5e9 * total * 1e-12), [d * 1e-3 for d in down]
+
+
+def settle(a: int, b: int, weights: dict, ref_ps, del_ps) -> float:
+    """The header's settling time of change a -> b on ideal blocks, computed here."""
+    sa, sb = states(a), states(b)
+    moving = [k for k in range(6) if sa[k] != sb[k]]
+    if not moving:
+        return 0.0
+    s_new, down_new = chain(sb, ref_ps, del_ps)
+    _, down_old = chain(sa, ref_ps, del_ps)
+    kind = lambda k: "spdt" if k in (0, 5) else "dpdt"
+    nwin, dmax = 20, max(max(down_old[k], down_new[k]) for k in moving)
+    ntot = NTAU + nwin + int(dmax / DTAU + 1e-9) + 1
+    k = np.arange(1, ntot + 1)                              # grid steps; t = T_LX + TAU0 + (k - 1) DTAU
+
+    def at(tab: np.ndarray, delay: float, final: complex) -> np.ndarray:
+        x = (k - 1) - delay / DTAU                          # the table's index at each step
+        v = np.interp(x, np.arange(NTAU), tab.real) + 1j * np.interp(x, np.arange(NTAU), tab.imag)
+        return np.where(x >= NTAU - 1, final, v)
+
+    we = [at(weights[(kind(m), sa[m], sb[m])][0], down_old[m], 0j) for m in moving]
+    wn = [at(weights[(kind(m), sa[m], sb[m])][1], down_new[m], 1 + 0j) for m in moving]
+    s21 = np.zeros(k.size, complex)
+    for bits in range(1 << len(moving)):                    # bit j: block moving[j] in its old state
+        st, f = list(sb), np.ones(k.size, complex)
+        for j, m in enumerate(moving):
+            if bits >> j & 1:
+                st[m], f = sa[m], f * we[j]
+            else:
+                f = f * wn[j]
+        s21 += f * chain(st, ref_ps, del_ps)[0]
+    s_old = chain(sa, ref_ps, del_ps)[0]
+    s_all = np.concatenate([np.full(nwin, s_old), s21])    # steps 1 - nwin ... ntot
+    rot = np.exp(-4j * np.pi * 5.0 * (5.0 + T_LX + TAU0 + DTAU * np.arange(10)))
+    img = np.conj(s_all) * rot[(np.arange(1 - nwin, ntot + 1) - 1) % 10]
+    c = np.concatenate([[0], np.cumsum(s_all - img)])
+    z = c[nwin:] - c[:-nwin]                                # the period ending at steps 0 ... ntot
+    zr = (z * np.conj(s_new)).real
+    dev = np.where(zr > 0, np.abs(np.degrees(np.angle(z * np.conj(s_new)))) - 3.0, 177.0)
+    off = np.flatnonzero(dev > 0)
+    if off.size == 0:
+        return 0.0
+    kl = off[-1]
+    t_last = T_LX + TAU0 + (kl - 1) * DTAU
+    dev_next = dev[kl + 1] if kl + 1 < dev.size else 0.0
+    return t_last + DTAU * dev[kl] / (dev[kl] - dev_next)
+
+
+def test_binary_lanes_give_code_steps(model_vvp, tmp_path):
+    # the 32 states alone (+only=states, as bench model runs them): no switching figure
+    res, figs = run_model(model_vvp, ideal_blocks(tmp_path / "blocks", *BINARY), only="states")
     assert res.returncode == 0 and "model_done" in res.stdout, res.stdout + res.stderr
     for c in range(32):
         assert figs[f"model_gd_ps {c}"] == pytest.approx(25.0 + 3.125 * c, abs=1e-3)
     off = np.loadtxt(tmp_path / "blocks/offgrid.txt")
     assert np.allclose(off[:, 2], 25.0 + 3.125 * off[:, 0], atol=1e-3)
+    assert "model_changes" not in figs and "model rank" not in res.stdout
 
-    # every class alike: each change leaves its old state at one t_off; 10 ps grid
-    t0 = t_off(*EDGES["fall"])
-    for a, b in SWITCHING_CHANGES:
-        want = t0 + 0.2 * w3(step_rad(a, b))
-        assert figs[f"model_settle_{a}_{b}_ns"] == pytest.approx(want, abs=0.011), (a, b)
+
+def rank(weights: dict, ref_ps, del_ps) -> list[tuple[float, int, int]]:
+    return sorted(((settle(a, b, weights, ref_ps, del_ps), a, b) for a in range(32) for b in range(32)
+                   if a != b), key=lambda r: (-r[0], r[1], r[2]))
+
+
+def assert_ranking(stdout: str, figs: dict, weights: dict, ref_ps, del_ps) -> None:
+    """The model's worst change, its ties and its ten slowest, against this file's ranking."""
+    times = {(a, b): settle(a, b, weights, ref_ps, del_ps) for a in range(32) for b in range(32) if a != b}
+    worst = max(times.values())
+    assert figs["model_worst_settle_ns"] == pytest.approx(worst, abs=1e-3)
+    assert times[(int(figs["model_worst_from"]), int(figs["model_worst_to"]))] == pytest.approx(worst, abs=1e-6)
+    assert figs["model_worst_ties"] == sum(1 for t in times.values() if t > worst - 1e-6)
+    lines = re.findall(r"^model rank (\d+): (\d+) to (\d+), ([-+0-9.eE]+) ns", stdout, re.M)
+    assert [int(r) for r, _, _, _ in lines] == list(range(1, 11))
+    top = sorted(times.values(), reverse=True)[:10]
+    for (_, a, b, t), want in zip(lines, top):
+        assert float(t) == pytest.approx(want, abs=1e-3)               # the ten slowest times
+        assert times[(int(a), int(b))] == pytest.approx(float(t), abs=1e-3)   # and their changes
+
+
+@pytest.mark.parametrize("case", ["crossings_late", "dark_gap"])
+def test_switching_ranks_the_992_changes_by_the_3_degree_test(model_vvp, tmp_path, case):
+    # crossings_late: every change trades its weights at 0.4 ns, but a DPDT whose x toggles at
+    # 0.9 ns, so a change that toggles a crossing waits for it; dark_gap: the old state's weight
+    # falls at 0.3 ns and the new one's rises at 0.6 ns (the DPDT's crossings 0.5 and 1.0 ns),
+    # S21 is 0 in between
+    weights = uniform(0.4, 0.4, (0.9, 0.9)) if case == "crossings_late" else uniform(0.3, 0.6, (0.5, 1.0))
+    res, figs = run_model(model_vvp, ideal_blocks(tmp_path / "blocks", *BINARY, weights=weights), only="changes")
+    assert res.returncode == 0 and "model_done" in res.stdout, res.stdout + res.stderr
     assert figs["model_changes"] == 992
-    # worst: the step whose mean over the period comes within 3 degrees last, sin D - tan 3 cos D
-    # largest, D = 93 degrees: 16 or 17 codes apart (90.0 or 95.6 degrees, 10 ps apart on the grid)
-    worst = max((w3(step_rad(a, b)), a, b) for a in range(32) for b in range(32) if a != b)
-    assert figs["model_worst_settle_ns"] == pytest.approx(t0 + 0.2 * worst[0], abs=0.011)
-    assert abs(figs["model_worst_to"] - figs["model_worst_from"]) in (16, 17)
-    assert abs(abs(figs["model_worst_step_deg"]) - 93.0) <= 3.0 + 1e-3
-    assert figs["model_t_off_crossed_ns"] == pytest.approx(t0, abs=1e-4)
-
-
-def ideal_path(sel_in: int, xs: list[int], sel_out: int) -> int | None:
-    """The code whose lanes an ideal chain's signal follows, or None if no path reaches RFB:
-    SPDT in puts it on lane sel_in, each DPDT i crosses it when x_i = 1, SPDT out takes lane sel_out."""
-    lane, code = sel_in, sel_in
-    for i, x in enumerate(xs):
-        lane ^= x
-        code |= lane << (i + 1)
-    return code if lane == sel_out else None
-
-
-def test_slowest_class_of_the_moving_blocks_sets_the_settling(model_vvp, tmp_path):
-    # crossed gates 0.3 ns later: a change that toggles a crossing waits for them; one that swaps
-    # lanes but keeps the crossings (0 <-> 31, 15 <-> 16) does not. In between, the DPDTs whose X
-    # moves are still in their old state and the rest in their new one: the ideal chain then
-    # follows another code's lanes, or passes nothing (S21 = 0, never settled); from that state
-    # the step to the new one sets the share w3 of the period.
-    edges = {("crossed", "fall"): (0.8, 1.0)}
-    res, figs = run_model(model_vvp, ideal_blocks(tmp_path / "blocks", *BINARY, edges=edges))
-    assert res.returncode == 0 and "model_done" in res.stdout, res.stdout + res.stderr
-    fast, slow = t_off(*EDGES["fall"]), t_off(0.8, 1.0)
     for a, b in SWITCHING_CHANGES:
-        xa = [((a >> i) ^ (a >> (i + 1))) & 1 for i in range(4)]
-        xb = [((b >> i) ^ (b >> (i + 1))) & 1 for i in range(4)]
-        if xa == xb:
-            want = fast + 0.2 * w3(step_rad(a, b))
-        else:
-            mid = ideal_path(b & 1, xa, (b >> 4) & 1)
-            want = slow + (0.0 if mid is None else 0.2 * w3(step_rad(mid, b)))
-        assert figs[f"model_settle_{a}_{b}_ns"] == pytest.approx(want, abs=0.011), (a, b)
-
-
-def test_late_turn_on_sets_the_settling(model_vvp, tmp_path):
-    # the new devices conduct only at t_on, after the old ones stop: t_on sets every change
-    edges = {(c, "rise"): (3.0, 1.0) for c in CLASSES}
-    res, figs = run_model(model_vvp, ideal_blocks(tmp_path / "blocks", *BINARY, edges=edges))
-    assert res.returncode == 0 and "model_done" in res.stdout, res.stdout + res.stderr
-    for a, b in SWITCHING_CHANGES:
-        assert figs[f"model_settle_{a}_{b}_ns"] == pytest.approx(t_on(3.0, 1.0), abs=1e-4), (a, b)
+        assert figs[f"model_settle_{a}_{b}_ns"] == pytest.approx(settle(a, b, weights, *BINARY), abs=1e-3), (a, b)
+    assert_ranking(res.stdout, figs, weights, *BINARY)
 
 
 def test_missing_short_or_disordered_table_stops_the_model(model_vvp, tmp_path):
@@ -222,9 +269,16 @@ def test_missing_short_or_disordered_table_stops_the_model(model_vvp, tmp_path):
     assert "dpdt_a1b0.tab" in res.stdout + res.stderr
 
     blocks = ideal_blocks(tmp_path / "c", [5.0] * 5, [5.0] * 5)
-    text = (blocks / "gate.tab").read_text().split("\n")
-    text[5], text[6] = text[6], text[5]                     # two keys swapped
-    (blocks / "gate.tab").write_text("\n".join(text))
+    text = (blocks / "switch.tab").read_text().split("\n")
+    i, j = text.index("spdt 0 1"), text.index("spdt 1 0")
+    text[i], text[j] = text[j], text[i]                     # two changes swapped
+    (blocks / "switch.tab").write_text("\n".join(text))
     res, _ = run_model(model_vvp, blocks)
     assert res.returncode != 0 or "model_done" not in res.stdout
-    assert "gate.tab" in res.stdout + res.stderr
+    assert "switch.tab" in res.stdout + res.stderr
+
+    blocks = ideal_blocks(tmp_path / "d", [5.0] * 5, [5.0] * 5)
+    (blocks / "switch.tab").unlink()                        # the 32 states run; the changes stop
+    res, _ = run_model(model_vvp, blocks)
+    assert res.returncode != 0 or "model_done" not in res.stdout
+    assert "no settling time" in res.stdout + res.stderr

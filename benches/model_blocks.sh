@@ -1,0 +1,281 @@
+# Shared part of the command benches `model` (benches/model.sh) and `model_switching`
+# (benches/model_switching.sh); sourced by both, never run alone. Benches share no results, so
+# each bench runs these block decks in its own run folder and builds its own tables from them.
+#   model_blocks   the block runs at the corner, through $SIGNOFF_NETLIST (the drawn cells,
+#                  extracted) and $SIGNOFF_HEADER:
+#       model_spdt.sp      fd_spdt, ports c t0 t1, sel = 0 and 1, .sp 4.95-18.05 GHz in 50 MHz
+#                          steps (263 points)
+#       model_dpdt.sp      fd_dpdt, ports a0 a1 b0 b1, (la, lb) = 00 01 10 11 with x = la ^ lb, .sp
+#       model_sectionI.sp  fd_sectionI (I = 0..4), ports ra da rb db: both lanes of section I, .sp
+#                  then benches/model_tables.py turns what they write into the model's
+#                  scattering tables (blocks/). The SPDT and DPDT decks write body_dev_mv, the
+#                  largest |body voltage| (mV) at their operating points (R3-3).
+#   model_paths    (bench model_switching only) each switch block through every change of its
+#                  state with a 5 GHz tone in quadrature (model_paths_spdt.sp, model_paths_dpdt.sp,
+#                  below), turned into blocks/switch.tab by benches/model_tables.py --paths: the
+#                  weights of the block's old and new states after each change. Both decks write
+#                  body_dev_mv.
+#   model_run ARG  the model (model/fd_ttd_rnm.sv, with fd_ctrl) compiled and run in Icarus
+#                  Verilog on those tables by its bench tb/fd_ttd_rnm_tb.sv, +only=ARG (states:
+#                  the 32 codes and off the grid; changes: the 992 code changes), model_sim.log.
+# Expects root (the project root), dir ($SIGNOFF_DIR), net ($SIGNOFF_NETLIST), hdr
+# ($SIGNOFF_HEADER) and bench (the bench's name, for messages). Every deck includes
+# $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above the leaves.
+
+includes=".include $net
+.include $hdr
+.include $root/ip/fd_coil.spice
+.include $root/ip/fd_clc.spice
+.include $root/ip/fd_lines.spice
+.include $root/ip/fd_spdt.spice
+.include $root/ip/fd_dpdt.spice
+.include $root/ip/fd_wire.spice
+.include $root/ip/fd_core.spice"
+sweep="sp lin 263 4.95e9 18.05e9 0"
+# The switching bench's logic moves L and X 1.05 ns after LE (adc_bridge 50 ps, d_cosim's output
+# delay, set to delay=1n in benches/switching.sp) with 50 ps edges (dac_bridge): the chain's
+# switching decks do the same, and the model takes LE to the controls' mid-swing, t_lx_ns, as
+# its logic's delay.
+lx_start=1.05n
+lx_edge=50p
+t_lx_ns=1.075
+
+spice() {   # spice DECK: run one deck in the run folder, fail on any error
+  local deck=$1 log=${1%.sp}.log
+  (cd "$dir" && ngspice -b "$deck" >"$log" 2>&1) || {
+    tail -20 "$dir/$log" >&2; echo "$bench: ngspice failed on $deck" >&2; exit 1; }
+  if grep -qiE '^(error|.*fatal)|timestep too small|singular matrix' "$dir/$log"; then
+    grep -iE '^(error|.*fatal)|timestep too small|singular matrix' "$dir/$log" | head -5 >&2
+    echo "$bench: ngspice reported an error in $deck" >&2; exit 1
+  fi
+}
+svec() {    # svec N: the names S_i_j of an N-port, row by row
+  local n=$1 i j out=""
+  for ((i = 1; i <= n; i++)); do for ((j = 1; j <= n; j++)); do out+=" S_${i}_${j}"; done; done
+  echo "$out"
+}
+
+# Bodies (R3-3). Alone, a DPDT block at ss_cold settled on a false operating point with its deep
+# n-wells near +8 V and its bodies near -0.9 V (docs/failures.md 20; on the redrawn cells the
+# same happens at ff_cold), so the block decks give Newton a start, deep n-wells at vdd and
+# bodies at 0 V (.nodeset: a first guess, not a constraint), and every deck with switch cells
+# writes the largest |body voltage| (mV) at each state's operating point as body_dev_mv.
+nodeset() {  # nodeset INSTANCE NBODY BODYNAME: .nodeset of one cell's deep n-wells and bodies
+  local x=$1 n=$2 b=$3 k out=".nodeset"
+  for ((k = 0; k < n; k++)); do out+=" v($x.nw$k)={vdd} v($x.$b$k)=0"; done
+  echo "$out"
+}
+bodies() {  # bodies NODE...: control lines raising bdev to the largest |v| (mV) of the nodes
+  echo "op"
+  echo "foreach node $*"
+  echo '  let vb = abs(1e3*v($node))'
+  echo '  let bdev = (bdev + vb + abs(bdev - vb))/2'
+  echo "end"
+}
+cellbodies() {  # cellbodies INSTANCE NBODY BODYNAME: the node names of one cell's bodies
+  local x=$1 n=$2 b=$3 k out=""
+  for ((k = 0; k < n; k++)); do out+=" $x.$b$k"; done
+  echo "$out"
+}
+chainbodies() {  # chainbodies PREFIX: the 40 body nodes of one fd_core instance (PREFIX: its path)
+  local p=$1 i
+  cellbodies "$p.xsin.xsw" 4 b
+  cellbodies "$p.xsout.xsw" 4 b
+  for i in 0 1 2 3; do cellbodies "$p.xp$i.xsw" 8 bb; done
+}
+
+model_blocks() {
+  cat >"$dir/model_spdt.sp" <<EOD
+FaithfulDelay model blocks: the SPDT block (ports c t0 t1) with sel = 0 and 1
+$includes
+.param sel=0
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vsel sel 0 {vdd*sel}
+XB c t0 t1 sel vdd vss fd_spdt
+V1 c  0 dc 0 ac 1 portnum 1 z0 50
+V2 t0 0 dc 0 ac 0 portnum 2 z0 50
+V3 t1 0 dc 0 ac 0 portnum 3 z0 50
+$(nodeset xb.xsw 4 b)
+.control
+set wr_singlescale
+set wr_vecnames
+let bdev = 0
+foreach s 0 1
+  alterparam sel = \$s
+  reset
+$(bodies $(cellbodies xb.xsw 4 b))
+  $sweep
+  wrdata spdt_s{\$s}.dat $(svec 3)
+end
+echo "body_dev_mv = \$&bdev"
+.endc
+.end
+EOD
+  spice model_spdt.sp
+
+  cat >"$dir/model_dpdt.sp" <<EOD
+FaithfulDelay model blocks: the DPDT block (ports a0 a1 b0 b1) in its four states
+$includes
+.param la=0 lb=0
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vla la 0 {vdd*la}
+Vlb lb 0 {vdd*lb}
+Vx  x  0 {vdd*(la+lb-2*la*lb)}
+XB a0 a1 b0 b1 x la lb vdd vss fd_dpdt
+V1 a0 0 dc 0 ac 1 portnum 1 z0 50
+V2 a1 0 dc 0 ac 0 portnum 2 z0 50
+V3 b0 0 dc 0 ac 0 portnum 3 z0 50
+V4 b1 0 dc 0 ac 0 portnum 4 z0 50
+$(nodeset xb.xsw 8 bb)
+.control
+set wr_singlescale
+set wr_vecnames
+let bdev = 0
+foreach a 0 1
+  foreach b 0 1
+    alterparam la = \$a
+    alterparam lb = \$b
+    reset
+$(bodies $(cellbodies xb.xsw 8 bb))
+    $sweep
+    wrdata dpdt_a{\$a}b{\$b}.dat $(svec 4)
+  end
+end
+echo "body_dev_mv = \$&bdev"
+.endc
+.end
+EOD
+  spice model_dpdt.sp
+
+  local i
+  for i in 0 1 2 3 4; do
+    cat >"$dir/model_section$i.sp" <<EOD
+FaithfulDelay model blocks: section $i, both lanes (ports ra da rb db)
+$includes
+XB ra da rb db fd_section$i
+V1 ra 0 dc 0 ac 1 portnum 1 z0 50
+V2 da 0 dc 0 ac 0 portnum 2 z0 50
+V3 rb 0 dc 0 ac 0 portnum 3 z0 50
+V4 db 0 dc 0 ac 0 portnum 4 z0 50
+.control
+set wr_singlescale
+set wr_vecnames
+$sweep
+wrdata section$i.dat $(svec 4)
+.endc
+.end
+EOD
+    spice "model_section$i.sp"
+  done
+
+  python3 "$root/benches/model_tables.py" "$dir"
+}
+
+# The switching blocks (bench model_switching): each switch block through every change of its
+# state, a 5 GHz tone on, with 50 ohm on every RF port, its controls stepping as the chain's
+# logic moves them (50 ps edges). Each block is there in copies that differ only in the tone at
+# its input: 0.2 V EMF cos(w t), 0.2 V EMF sin(w t) (each input port of the DPDT in turn) and
+# none. The copy without tone holds what the control edges alone put on the ports, which the
+# other copies' outputs lose; then cos and sin give the path's instantaneous transfer exactly,
+#   H(t) = 2 ((y_cos(t) - y_none(t)) + j (y_sin(t) - y_none(t))) exp(-j w t) / 0.2 V
+# (a linear network answers e^(jwt) with H(t) e^(jwt), and cos + j sin = e^(jwt)). The SPDT steps
+# sel 0 -> 1 -> 0; the DPDT goes through its 12 changes of (la, lb), with x = la ^ lb, in the
+# order 00 01 00 10 00 11 01 10 01 11 10 11 00; one change every 6 ns, the first at 2 ns (the tone
+# ramps on over 0.5 ns from 0). benches/model_tables.py turns the waves into switch.tab. Both decks
+# start Newton at the true point (.nodeset, as the block decks) and write body_dev_mv.
+model_paths() {
+  local period=6 k
+  local states=(0 1 0 2 0 3 1 2 1 3 2 3 0)     # 2 la + lb, the DPDT's Eulerian tour of its changes
+  local sel_pwl="pwl(0 0 2n 0 2.05n {vdd} 8n {vdd} 8.05n 0)" la_pwl="pwl(0 0" lb_pwl="pwl(0 0" x_pwl="pwl(0 0"
+  for ((k = 1; k < ${#states[@]}; k++)); do
+    local t=$((2 + period * (k - 1))) o=${states[k-1]} n=${states[k]}
+    la_pwl+=" ${t}n {vdd*$((o >> 1))} ${t}.05n {vdd*$((n >> 1))}"
+    lb_pwl+=" ${t}n {vdd*$((o & 1))} ${t}.05n {vdd*$((n & 1))}"
+    x_pwl+=" ${t}n {vdd*$(((o >> 1) ^ (o & 1)))} ${t}.05n {vdd*$(((n >> 1) ^ (n & 1)))}"
+  done
+  la_pwl+=")" lb_pwl+=")" x_pwl+=")"
+  local tone="Venv env 0 pwl(0 0 0.5n 1)
+Bcos ecos 0 v = 0.2*v(env)*cos(2*pi*5e9*time)
+Bsin esin 0 v = 0.2*v(env)*sin(2*pi*5e9*time)"
+
+  cat >"$dir/model_paths_spdt.sp" <<EOD
+FaithfulDelay model switching blocks: the SPDT's paths at 5 GHz while sel steps, tone in quadrature
+$includes
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+$tone
+Vsel sel 0 $sel_pwl
+$(for c in cos sin none; do
+  src=$([ $c = none ] && echo 0 || echo e$c)
+  echo "XS$c c$c t0$c t1$c sel vdd vss fd_spdt"
+  echo "Rc$c $src c$c 50"
+  echo "Rt0$c t0$c 0 50"
+  echo "Rt1$c t1$c 0 50"
+  nodeset xs$c.xsw 4 b
+done)
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+let bdev = 0
+$(bodies $(for c in cos sin none; do cellbodies xs$c.xsw 4 b; done))
+echo "body_dev_mv = \$&bdev"
+save $(for c in cos sin none; do echo -n " v(t0$c) v(t1$c)"; done)
+tran 1p 14n 0 1n
+linearize $(for c in cos sin none; do echo -n " v(t0$c) v(t1$c)"; done)
+wrdata paths_spdt.dat $(for c in cos sin none; do echo -n " v(t0$c) v(t1$c)"; done)
+.endc
+.end
+EOD
+  spice model_paths_spdt.sp
+
+  local copies="a0cos a0sin a1cos a1sin none"
+  cat >"$dir/model_paths_dpdt.sp" <<EOD
+FaithfulDelay model switching blocks: the DPDT's paths at 5 GHz through its 12 changes, tone in quadrature
+$includes
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+$tone
+Vla la 0 $la_pwl
+Vlb lb 0 $lb_pwl
+Vx x 0 $x_pwl
+$(for c in $copies; do
+  s0=0 s1=0
+  case $c in a0*) s0=e${c#a0} ;; a1*) s1=e${c#a1} ;; esac
+  echo "XD$c a0$c a1$c b0$c b1$c x la lb vdd vss fd_dpdt"
+  echo "Ra0$c $s0 a0$c 50"
+  echo "Ra1$c $s1 a1$c 50"
+  echo "Rb0$c b0$c 0 50"
+  echo "Rb1$c b1$c 0 50"
+  nodeset xd$c.xsw 8 bb
+done)
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+let bdev = 0
+$(bodies $(for c in $copies; do cellbodies xd$c.xsw 8 bb; done))
+echo "body_dev_mv = \$&bdev"
+save $(for c in $copies; do echo -n " v(b0$c) v(b1$c)"; done)
+tran 1p $((2 + period * 12))n 0 1n
+linearize $(for c in $copies; do echo -n " v(b0$c) v(b1$c)"; done)
+wrdata paths_dpdt.dat $(for c in $copies; do echo -n " v(b0$c) v(b1$c)"; done)
+.endc
+.end
+EOD
+  spice model_paths_dpdt.sp
+
+  python3 "$root/benches/model_tables.py" "$dir" --paths "$t_lx_ns"
+}
+
+model_run() {   # model_run PART: the model in Icarus Verilog on blocks/, +only=PART
+  iverilog -g2012 -Wall -o "$dir/fd_ttd_rnm_tb.vvp" \
+    "$root/rtl/fd_ctrl.sv" "$root/model/fd_ttd_rnm.sv" "$root/tb/fd_ttd_rnm_tb.sv" 2>"$dir/model_compile.log" || {
+    cat "$dir/model_compile.log" >&2; echo "$bench: the model does not compile" >&2; exit 1; }
+  (cd "$dir" && vvp -n fd_ttd_rnm_tb.vvp +blocks=blocks +only="$1" +out=model_states.txt >model_sim.log 2>&1) || {
+    tail -20 "$dir/model_sim.log" >&2; echo "$bench: the model's run failed" >&2; exit 1; }
+  grep -qE '^model_done$' "$dir/model_sim.log" || {
+    tail -20 "$dir/model_sim.log" >&2; echo "$bench: the model's run did not finish" >&2; exit 1; }
+}

@@ -173,9 +173,10 @@ degrees of final). Its functions give every state's S21, S11 and S22 at each tab
 and its group delay at each 100 MHz point from 5.0 to 18.0 GHz.
 
 - **Blocks.** It reads scattering tables (plusarg `+blocks=DIR`) of the SPDT block (both
-  states), the DPDT block (the four states x = la xor lb), each section's two lanes and the gate
-  time constant, written by the `model` bench from block runs of the extracted cells at one
-  corner, 4.95-18.05 GHz in 50 MHz steps. `make model` writes them at tt to
+  states), the DPDT block (the four states x = la xor lb) and each section's two lanes, written
+  by the `model` bench from block runs of the extracted cells at one corner, 4.95-18.05 GHz in
+  50 MHz steps; for its switching, the table switch.tab of each block change (bench
+  `model_switching`). `make model` writes the tables at tt to
   `build/model/spec/model/tt/blocks/`, with the model's 32 states in `model_states.txt` (code,
   frequency, group delay, |S21|, arg S21, |S11|, |S22|).
 - **Cascade.** The eleven blocks of a state are joined as two-ports whose ports are lane pairs
@@ -183,24 +184,25 @@ and its group delay at each 100 MHz point from 5.0 to 18.0 GHz.
   nearly singular DPDT transmission), so the reflections between blocks and the idle lanes'
   paths are in the model; nothing is fitted per state. Group delay is -d(phase)/d(omega) from
   the points 50 MHz either side, as the extraction takes it (review finding DR8).
-- **Agreement.** Against the whole chain simulated in all 32 codes at 9.95 and 10.05 GHz at
-  the same corner, the largest group-delay difference at 10 GHz is 4.5e-5 ps at tt and 8.6e-5 ps
-  at worst (ff_hot), the round-off of the tables (full run, row `model_agreement`, limit 0.5 ps).
-  A model that drops the reflections between blocks is off by 0.49 ps at tt and 1.06 ps at
-  ss_hot (the planted fault tests/faults/model_no_reflections.patch, which the row catches).
+- **Agreement.** Against the whole chain simulated in all 32 codes at 9.95 and 10.05 GHz at the
+  same corner (row `model_agreement`, limit 0.5 ps), and off the tables' grid with the blocks
+  interpolated midway between points (row `model_gd_offgrid`, limit 0.02 ps): the table below.
+  A model that drops the reflections between blocks is off by about 0.9 ps at ss_hot (the
+  planted fault tests/faults/model_no_reflections.patch, which the row catches).
 - **Switching.** After LE the logic moves L and X (1.075 ns to their mid-swing, as bench
-  `switching` has it). Each moving switch block leaves its old state when its slowest old gate
-  falls to the device threshold V_T; the model bench takes each gate class's dead time and time
-  constant (SPDT; DPDT straight, crossed and shunt) from a block transient at the corner, and
-  V_T and the subthreshold slope from a DC run. The old state then fades with the subthreshold
-  time constant; the new devices count as on at half their overdrive. S21 at 5 GHz is the
-  multilinear mix of the chain's old and new block states, read over one 200 ps period as the
-  bench reads it; the change has settled when that stays within 3 degrees. Against the chain
-  simulated in the model bench for the ten changes of bench `switching`, the largest difference
-  is 0.087 ns at tt and 0.343 ns at worst (ss_cold, change 31 to 0); row
-  `model_switching_error`, limit 0.5 ns (full run). Off the tables' grid, with the blocks
-  interpolated midway between points, group delay agrees to 2.7e-4 ps at worst (row
-  `model_gd_offgrid`, limit 0.02 ps, full run).
+  `switching` has it). Each moving switch block follows its change as a mix of its old and new
+  states, H(t) = e(t) H_old + n(t) H_new, with complex weights measured at the corner: the block
+  alone in 50 ohm goes through the change with a 5 GHz tone in quadrature (bench
+  `model_switching`). In the chain each block's weights reach RFB after the chain's delay from
+  that block, and S21 at 5 GHz is the multilinear mix of the chain's old and new block states. The
+  model reads it as the switching bench reads the transistors (a one-period DFT against the
+  source, its image term included), and a change has settled when its phase stays within 3
+  degrees; the 992 code changes are ranked by that test. Against the chain simulated on the
+  transistors for the ten changes of bench `switching` and the model's worst change (row
+  `model_switching_error`, limit 0.5 ns): the table below. Known limit: a block part on is only a
+  mix of its two states, so what it reflects while its series devices turn on is missing; where
+  the turn-on is slow (the slow cold corner) the model's worst change need not be the slowest
+  on the transistors (docs/review.md, DR1).
 
 <!-- generated: model (benches/datasheet_tables.py) -->
 <!-- end generated: model -->

@@ -362,7 +362,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   CPU-minutes; the fast corners' wholechip runs started 22 min in (after the switching runs)
   and took 35 CPU-minutes each, and the faults check took 438 s after them.
 - **Fix:** 10 at once (SIGNOFF_JOBS = 10, the Makefile of 63ffaa5, 52 min 13 s). CI stays over
-  the issue's 45-minute target: the main run holds about 300 to 360 CPU-minutes on 8 cores (a
+  the 45-minute target of that time: the main run holds about 300 to 360 CPU-minutes on 8 cores (a
   floor near 40 min before the faults), 125 to 175 of them the five whole-circuit transients,
   which signoff starts ninth. Open as ci_time in signoff/pending.
 
@@ -439,7 +439,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
 
 ## 32. The model's switching time was 3x short (review R4-2)
 - **Seen:** 0.75 ns in the model against 2.22 ns on the transistors for change 0 -> 1 at tt
-  (full run of issue 7); the model's one time constant put the large changes long and the
+  (the full run that landed the model); the model's one time constant put the large changes long and the
   one-LSB changes short.
 - **Cause:** one gate time constant, and S21 moving from the first instant. It missed the
   logic's delay (1.05 ns from LE in bench `switching`: adc_bridge 50 ps and d_cosim's output
@@ -462,11 +462,11 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
 - **Seen:** the clean-clone `.ci/run` of commit 6e86c3d (empty HOME, 2026-12-23) was green, all
   three signoff runs SIGNOFF OPEN, pytest 36 passed, but took 60 min 31 s (main spec check
   2296 s, faults 1243 s).
-- **Cause:** this issue added work: the model bench simulates ten chain transients at each
+- **Cause:** the review repairs of R4-1 to R4-5 added work: the model bench simulates ten chain transients at each
   corner (about 5 CPU-minutes a corner more), the supply bench runs at five corners, and the
   supply and gate-level benches each run the whole flow; the planted faults rerun the model
   bench at five corners twice.
-- **Fix:** none in this issue; ci_time stays open in signoff/pending with this figure.
+- **Fix:** none then; ci_time stayed open in signoff/pending with this figure.
 
 ## 34. The local inverters' PMOS edge was the slow one (review R5-5)
 - **Seen:** the 3/3 um local inverters were sized for "equal edges", but they drive their load

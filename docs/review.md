@@ -11,7 +11,7 @@ switch cells (the README's results). Earlier states, on the schematic, name thei
 
 | id | finding | test or run that covers it | state |
 |---|---|---|---|
-| DR1 | the switching bench never moved a DPDT series device | `switching` bench: 0<->21, 10<->31, 0<->1, 0<->31, 15<->16, each change printed with its own settle time, at every corner; `model` bench: the real-number model ranks all 992 code changes by their S21 step at 5 GHz and the gate time constant, and names the worst | covered: the model's worst change is 0 -> 31 at all five corners (5.07 ns model time at ss_hot; `signoff sim signoff/faithfuldelay.toml model --corner C`, 2026-12-23), a change the switching bench runs |
+| DR1 | the switching bench never moved a DPDT series device | `switching` bench: 0<->21, 10<->31, 0<->1, 0<->31, 15<->16, each change printed with its own settle time, at every corner; `model` bench: the real-number model ranks all 992 code changes by their S21 step at 5 GHz and the gate time constant, and names the worst | ranked by the 3-degree test and the worst simulated (bench `model_switching`, which runs the model's worst change on the transistors as an eleventh change when it is not one of the ten; `signoff sim signoff/faithfuldelay.toml model_switching --corner C` for C = tt and ss_cold, 2026-12-23, cells with the 6 um local-inverter PMOS): at tt the worst is 10 -> 31, 2.217 ns (2.235 ns on the transistors), a change of bench `switching` and the slowest of the ten there; at ss_cold it is 15 -> 26, 2.396 ns (2.367 ns on the transistors), none of the ten, and not the slowest change simulated: 21 -> 0 takes 2.467 ns on the transistors against 2.220 ns in the model, whose part-on blocks lack their reflections (model header, known limit); open at ss_cold. ss_hot, ff_cold and ff_hot not run with this ranking |
 | DR2 | compression without body effect and standing waves; stacked series devices | every RF NMOS floated in an isolbox, body to vss through 10 kohm rppd, deep n-well to vdd through 59 kohm rhigh (R3-1), gate through rppd; series devices single; `compression` at every corner; `blocks_tran` prints each switch block's P1dB into 1.3:1 VSWR; `vt` prints Vt at every corner | chain row met extracted at every corner: +6.92 dBm worst at ff_hot (full run of 2026-12-23), Vt 0.309 V there; SPDT block +10.19 dBm at ff_hot (met); DPDT block +7.86 dBm at ff_hot, open in signoff/pending with three attempts (docs/failures.md 5, 12, 25); linear off shunts would give only 8.61 dBm, so the cross series devices bound it |
 | DR3 | -16 dB blocks cannot give -10 dB at the ports | `spdt_block` and `dpdt_block` print each block's worst pin return loss and node capacitance at every corner (and the analog configurations signoff/fd_spdt_sw.toml, fd_dpdt_sw.toml judge the return loss of each drawn cell alone); `sparams` S11/S22 rows | chain rows met extracted at every corner: S11 -13.62 dB, S22 -15.49 dB worst (full run of 2026-12-23); SPDT block met (-22.43 dB at ss_hot); DPDT block -15.53 dB at ss_hot, open with three attempts (docs/failures.md 14) |
 | DR4 | reflections alone could spend the residual | `sparams` post prints the residual's worst code and frequency | met extracted at every corner: 1.126 ps worst at ff_hot, code 12, 15 GHz (full run of 2026-12-23) |
