@@ -1,10 +1,11 @@
 # FaithfulDelay: the main job and the tests.
 #   make sim    S-parameter bench at typical: 32 Touchstone files, figures, state table and
 #               group-delay plot (docs/sim/state_table.md, docs/sim/group_delay.png)
-#   make test   the drawn switch cells (make layout) and fd_ctrl's one build (make flow_build)
-#               side by side, then side by side: the tests (pytest), the sign-off runs of the
-#               two drawn cells and the sign-off run of every bench and corner; each one's
-#               output is printed whole when it ends
+#   make test   the drawn switch cells (make layout), fd_ctrl's one build (make flow_build) and
+#               the model's Verilator build (make model_build) side by side, then side by
+#               side: the tests (pytest), the sign-off runs of the two drawn cells and the
+#               sign-off run of every bench and corner; each one's output is printed whole
+#               when it ends
 #   make layout the switch cells' GDS (layout/switch_cells.py, with the kit's PCells from
 #               KLAYOUT_PATH, by default the kit's), their klayout-pex netlists
 #               (layout/extract.sh: build/extracted/CELL.pex.spice) and their LVS against the
@@ -12,6 +13,8 @@
 #   make logic  the control logic's bench alone
 #   make flow_build  fd_ctrl through the OpenROAD flow, once, into build/flow (flow/build.sh):
 #               the routed layout that the flow, gate-level and supply benches read
+#   make model_build  the real-number model and its bench built once with Verilator into
+#               build/model_vl (model/build.sh), which bench model_switching runs
 #   make flow   the flow build and its checks (benches/flow.sh, build/flow_checks);
 #               make gate_level: fd_ctrl's bench on the built routed netlist with its delays
 #   make plots  the datasheet's plots (docs/datasheet/*.png) from the last sign-off run
@@ -33,7 +36,7 @@ NPROC        := $(shell nproc)
 SIGNOFF_JOBS ?= $(NPROC)
 SIMDIR  := build/sim
 
-.PHONY: sim test pytest layout flow_build signoff signoff-cells signoff-main logic flow gate_level model plots tables clean
+.PHONY: sim test pytest layout flow_build model_build signoff signoff-cells signoff-main logic flow gate_level model plots tables clean
 
 sim: layout
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0 --out $(SIMDIR)
@@ -41,7 +44,7 @@ sim: layout
 
 # Every target runs, and test fails if any of them does (-k).
 test:
-	$(MAKE) -j2 --output-sync=target layout flow_build
+	$(MAKE) -j3 --output-sync=target layout flow_build model_build
 	$(MAKE) -k -j3 --output-sync=target pytest signoff-cells signoff-main
 
 pytest:
@@ -66,6 +69,9 @@ logic:
 
 flow_build:
 	bash flow/build.sh build/flow
+
+model_build:
+	bash model/build.sh build/model_vl
 
 flow: flow_build
 	bash benches/flow.sh

@@ -270,12 +270,19 @@ EOD
   python3 "$root/benches/model_tables.py" "$dir" --paths "$t_lx_ns"
 }
 
-model_run() {   # model_run PART: the model in Icarus Verilog on blocks/, +only=PART
-  iverilog -g2012 -Wall -o "$dir/fd_ttd_rnm_tb.vvp" \
-    "$root/rtl/fd_ctrl.sv" "$root/model/fd_ttd_rnm.sv" "$root/tb/fd_ttd_rnm_tb.sv" 2>"$dir/model_compile.log" || {
-    cat "$dir/model_compile.log" >&2; echo "$bench: the model does not compile" >&2; exit 1; }
-  (cd "$dir" && vvp -n fd_ttd_rnm_tb.vvp +blocks=blocks +only="$1" +out=model_states.txt >model_sim.log 2>&1) || {
-    tail -20 "$dir/model_sim.log" >&2; echo "$bench: the model's run failed" >&2; exit 1; }
+model_run() {   # model_run PART [BINARY]: the model on blocks/, +only=PART; in Icarus Verilog,
+                # compiled here from the sources, or the Verilator BINARY of model/build.sh
+  if [ $# -ge 2 ]; then
+    cp "$2" "$dir/fd_ttd_rnm_tb.bin"
+    (cd "$dir" && ./fd_ttd_rnm_tb.bin +blocks=blocks +only="$1" +out=model_states.txt >model_sim.log 2>&1) || {
+      tail -20 "$dir/model_sim.log" >&2; echo "$bench: the model's run failed" >&2; exit 1; }
+  else
+    iverilog -g2012 -Wall -o "$dir/fd_ttd_rnm_tb.vvp" \
+      "$root/rtl/fd_ctrl.sv" "$root/model/fd_ttd_rnm.sv" "$root/tb/fd_ttd_rnm_tb.sv" 2>"$dir/model_compile.log" || {
+      cat "$dir/model_compile.log" >&2; echo "$bench: the model does not compile" >&2; exit 1; }
+    (cd "$dir" && vvp -n fd_ttd_rnm_tb.vvp +blocks=blocks +only="$1" +out=model_states.txt >model_sim.log 2>&1) || {
+      tail -20 "$dir/model_sim.log" >&2; echo "$bench: the model's run failed" >&2; exit 1; }
+  fi
   grep -qE '^model_done$' "$dir/model_sim.log" || {
     tail -20 "$dir/model_sim.log" >&2; echo "$bench: the model's run did not finish" >&2; exit 1; }
 }

@@ -6,8 +6,9 @@
 #       blocks' S (model_blocks), and each switch block through every change of its state with a
 #       5 GHz tone in quadrature (model_paths), turned into the model's tables (blocks/, with
 #       switch.tab) by benches/model_tables.py.
-#   (b) The model in Icarus Verilog (tb/fd_ttd_rnm_tb.sv, +only=changes): all 992 code changes,
-#       each loaded through fd_ctrl's serial interface after its start code, ranked by the
+#   (b) The model (tb/fd_ttd_rnm_tb.sv, +only=changes), its Verilator build from model/build.sh
+#       (make model_build; checked against the sources, a stale build stops the bench): all 992
+#       code changes, each loaded through fd_ctrl's serial interface after its start code, ranked by the
 #       model's settling time (the bench's 3-degree test on the model's S21 at 5 GHz, model
 #       header); it names the worst and its ten slowest.
 #   (c) The whole chain switching (model_switch_A_B.sp, one deck a change): the ten changes of
@@ -45,11 +46,18 @@ mkdir -p "$dir"
 source "$root/benches/model_blocks.sh"
 
 python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw
+# The model's Verilator build (model/build.sh, make model_build): stops here when it is missing
+# or stale.
+source "$root/benches/build_stamp.sh"
+build_check "$root/build/model_vl" model_build
+model_bin=$root/build/model_vl/obj_dir/fd_ttd_rnm_tb
+[ -x "$model_bin" ] || { echo "$bench: no model binary $model_bin: run 'make model_build'" >&2; exit 1; }
+echo "model: $model_bin (Verilator)"
 
 # ---- (a) block runs, (b) the model's 992 changes
 model_blocks
 model_paths
-model_run changes
+model_run changes "$model_bin"
 
 changes="0:21 21:0 0:1 1:0 0:31 31:10 10:31 31:0 15:16 16:15"
 worst_from=$(sed -n 's/^model_worst_from = \([0-9][0-9]*\)$/\1/p' "$dir/model_sim.log")

@@ -76,7 +76,8 @@ while read -r master in_def in_net; do
 done <"$out/counts.txt"
 
 cp "$net" "$out/fd_ctrl_final.v"
-# The sources, by path from the project root, as flow/built.sh checks them.
-(cd "$root" && sha256sum rtl/fd_ctrl.sv flow/config.mk flow/fd_ctrl.sdc flow/make_tracks.tcl \
-    flow/fastroute.tcl flow/run.sh flow/build.sh) >"$out/sources.sha256"
+# The sources, as flow/built.sh checks them.
+. "$root/benches/build_stamp.sh"
+build_stamp "$out" rtl/fd_ctrl.sv flow/config.mk flow/fd_ctrl.sdc flow/make_tracks.tcl \
+    flow/fastroute.tcl flow/run.sh flow/build.sh
 echo "build.sh: fd_ctrl built in $out ($(wc -l <"$out/netlist_masters.txt") cells in $out/fd_ctrl_final.v)"

@@ -145,6 +145,11 @@ module fd_ttd_rnm (
   localparam int NM   = CMB + 4 * 682;      // the 682 prefixes of the block-state combinations
   localparam int KX   = NFMAX - 1;          // table point kept free for a frequency off the grid
 
+  // |x| of a real: $abs is an Icarus extension, so the model carries its own for other simulators
+  function automatic real fabs(input real x);
+    return (x < 0.0) ? -x : x;
+  endfunction
+
   real mr [0:NM-1][0:1][0:1];
   real mi [0:NM-1][0:1][0:1];
 
@@ -395,7 +400,7 @@ module fd_ttd_rnm (
       comb_i[v] = mi[ACC + RL][0][0];
     end
     for (int c = 0; c < 32; c++)                                    // the codes, as cascade_all has them
-      if ($abs(comb_r[comb_of(c)] - s21r[c][k_sw]) + $abs(comb_i[comb_of(c)] - s21i[c][k_sw]) > 1e-9)
+      if (fabs(comb_r[comb_of(c)] - s21r[c][k_sw]) + fabs(comb_i[comb_of(c)] - s21i[c][k_sw]) > 1e-9)
         $fatal(1, "fd_ttd_rnm: block combinations disagree with code %0d", c);
   endtask
 
@@ -564,7 +569,7 @@ module fd_ttd_rnm (
       // Z conj(S21_new), Z = the period's S21 less its image; its angle against 3 degrees
       ar = sr_ - gr; ai = si_ - gi;
       zr = ar * nr + ai * ni; zi = ai * nr - ar * ni;
-      dev = (zr > 0.0) ? $abs($atan2(zi, zr)) * 180.0 / PI - 3.0 : 177.0;   // no signal: off
+      dev = (zr > 0.0) ? fabs($atan2(zi, zr)) * 180.0 / PI - 3.0 : 177.0;   // no signal: off
       if (dev > 0.0) begin t_last = t; k_last = k; dev_last = dev; dev_next = 0.0; end
       else if (k == k_last + 1) dev_next = dev;
     end
@@ -593,7 +598,7 @@ module fd_ttd_rnm (
       $fatal(1, "fd_ttd_rnm: switch.tab: no t_lx_ns first");
     if ($fscanf(fd, "%s %e %e %d", key, tau0_ns, dt, np) != 4 || key != "grid")
       $fatal(1, "fd_ttd_rnm: switch.tab: no grid line");
-    if ($abs(dt - DT_SW) > 1e-9 || np < NWIN || np > NTAU)
+    if (fabs(dt - DT_SW) > 1e-9 || np < NWIN || np > NTAU)
       $fatal(1, "fd_ttd_rnm: switch.tab: a grid of %g ns and %0d points, not %g ns and %0d to %0d",
              dt, np, DT_SW, NWIN, NTAU);
     for (int c = 0; c < NTR; c++) begin

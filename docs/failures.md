@@ -495,3 +495,42 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   SPDT -22.50 dB return loss, 1.126 dB at 18 GHz, 57.99 fF a node; DPDT -18.02 dB, 1.813 dB,
   103.5 fF. `make layout`: LVS of both cells matches (kit deck); `signoff run` of each cell:
   DRC clean, the open items as before (tool: LVS; the DPDT's return loss).
+
+## 35. The model's settling time had a floor, and its worst change lay outside the bench's ten (review R5-2, R5-3)
+- **Seen:** the model bench simulated the ten changes of bench `switching` on the chain at every
+  corner (about 4 of its 6 CPU-minutes), and the two planted model faults, whose rows read only
+  the states, reran all of it at five corners. Its ranking of the 992 changes put seven of the
+  ten bench changes at ss_cold on the same 2.3251 ns, and its named worst change (0 -> 8,
+  0 -> 10, 0 -> 1, 0 -> 20, 8 -> 29 by corner) lay outside the ten at four corners; on the
+  transistors 21 -> 0 was the slowest at ss_cold (2.469 ns).
+- **Cause:** the settling time was the later of the 3-degree time and t_on, the moment the new
+  devices reached half their overdrive: a floor that stood for the turn-on that the gate-class
+  mix left out. Where the floor ruled, ties were the floor's, not the 3-degree test's. Block
+  transients with a quadrature tone show what the floor stood for: the old path is cut first by
+  its throw's shunt, the new one rises with the slower series gates while the old series devices
+  load it, and the bench's one-period DFT of a signal whose magnitude changes carries an image
+  term at 2f, which sets the 3-degree time.
+- **Fix:** the switching is bench `model_switching` (its own block runs, the model's 992 changes,
+  the ten chain transients and the model's worst change as an eleventh when it is not one of the
+  ten; row model_switching_error covers it). The model mixes each moving block's measured old
+  and new weights (complex, from the block's own transient at the corner), each seen at RFB after
+  the chain's delay from that block, reads S21 at 5 GHz as the bench does (image term included)
+  and takes the last 3-degree crossing, with no floor. Bench `model` keeps the states, so the
+  planted faults rerun about 1.8 CPU-minutes a corner. Runs (`signoff sim
+  signoff/faithfuldelay.toml model_switching --corner C`, 2026-12-23, cells with the 6 um
+  local-inverter PMOS): tt, error 0.105 ns (1 -> 0), worst 10 -> 31 (2.217 ns model, 2.235 ns
+  transistors), one of the ten, no tie; ss_cold, error 0.247 ns (21 -> 0), worst 15 -> 26
+  (2.396 ns model, 2.367 ns transistors), no tie.
+- **Still open:** at ss_cold the model's worst change is not the slowest change simulated on the
+  transistors: 21 -> 0 takes 2.467 ns there against 2.220 ns in the model. A block part on is
+  only a mix of its two states, so what it reflects while its series devices turn on is missing
+  from the chain's standing waves; where the turn-on is slow that sets the time. The error is
+  within the row's 0.5 ns, and the slowest change on the transistors is 2.5 ns against the
+  specification's 10 ns.
+- **Cost:** the model's 992 changes take about 3.6 CPU-minutes a corner in Icarus Verilog and
+  about 1 s in Verilator, whose build takes about 3.5 CPU-minutes once: `make model_build`
+  (model/build.sh) builds the model with Verilator beside `make layout`, and bench
+  model_switching runs that build, checked against its sources; bench `model`, which the planted
+  faults patch, compiles the model in Icarus in each run. The two gave the same lines, every
+  printed digit, on the tables of one tt block run (hand run, 2026-12-23). The model's `$abs`,
+  an Icarus extension, became a function of its own.
