@@ -15,12 +15,22 @@
 #                  below), turned into blocks/switch.tab by benches/model_tables.py --paths: the
 #                  weights of the block's old and new states after each change. Both decks write
 #                  body_dev_mv.
-#   model_run ARG  the model (model/fd_ttd_rnm.sv, with fd_ctrl) compiled and run in Icarus
-#                  Verilog on those tables by its bench tb/fd_ttd_rnm_tb.sv, +only=ARG (states:
-#                  the 32 codes and off the grid; changes: the 992 code changes), model_sim.log.
-# Expects root (the project root), dir ($SIGNOFF_DIR), net ($SIGNOFF_NETLIST), hdr
-# ($SIGNOFF_HEADER) and bench (the bench's name, for messages). Every deck includes
-# $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above the leaves.
+#   model_run ARG [BINARY]  the model (model/fd_ttd_rnm.sv, with fd_ctrl) run on those tables by
+#                  its bench tb/fd_ttd_rnm_tb.sv, +only=ARG (states: the 32 codes and off the
+#                  grid; changes: the 992 code changes), model_sim.log: compiled here in Icarus
+#                  Verilog, or the Verilator BINARY of model/build.sh.
+# Expects bench (the bench's name, for messages), and the project root as the working folder;
+# sets root, dir ($SIGNOFF_DIR), net ($SIGNOFF_NETLIST) and hdr ($SIGNOFF_HEADER), makes the run
+# folder and prints where each switch cell came from (benches/cell_source.py, DR9). Every deck
+# includes $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above the leaves.
+
+root=$(pwd)
+dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+net=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+hdr=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+[ -r "$root/model/fd_ttd_rnm.sv" ] || { echo "$bench: run from the project root" >&2; exit 1; }
+mkdir -p "$dir"
+python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw
 
 includes=".include $net
 .include $hdr

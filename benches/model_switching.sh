@@ -36,16 +36,8 @@
 # levels above the leaves. Exits non-zero when ngspice fails or reports an error, the model does
 # not build or run, or a figure or table is missing.
 set -euo pipefail
-root=$(pwd)
 bench=model_switching.sh
-dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-net=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
-hdr=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
-[ -r "$root/model/fd_ttd_rnm.sv" ] || { echo "$bench: run from the project root" >&2; exit 1; }
-mkdir -p "$dir"
-source "$root/benches/model_blocks.sh"
-
-python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw
+source "$(pwd)/benches/model_blocks.sh"
 # The model's Verilator build (model/build.sh, make model_build): stops here when it is missing
 # or stale.
 source "$root/benches/build_stamp.sh"
