@@ -215,6 +215,13 @@ run that the results table names.
   Every gate of both cells, both edges: slowest 0.929 ns at tt and 1.039 ns at ss_hot (budget
   1.2 ns; full run, row `gate_time_constant`); the model predicts the ten changes within
   0.343 ns (row `model_switching_error`).
+- **Built once.** `make test` builds three products before the sign-off runs, side by side: the
+  switch cells' extraction (`make layout`), fd_ctrl's routed layout (`make flow_build`, read by
+  the flow, gate-level and supply benches) and the model's Verilator build (`make
+  model_build`, run by bench `model_switching`). Each bench that reads a build checks it against
+  the sources it was built from and stops on a stale or missing one. The planted faults patch
+  sources that a bench compiles in its own run: the RTL (bench `logic`), the model (bench
+  `model`, in Icarus Verilog), the coil and the model bench's decks.
 - **Extraction.** kpex writes each finger as a device; `layout/extract.sh` joins them into one
   device with ng fingers, as the kit's model and LVS deck mean a multi-finger device
   (docs/failures.md 15). Its 2.5D engine gives each DPDT port 11 fF to the substrate, which the
@@ -222,15 +229,16 @@ run that the results table names.
   is pessimistic (not checked).
 - **Real-number model.** `model/fd_ttd_rnm.sv` joins the block runs' scattering tables (both
   SPDT states, the four DPDT states, each section's two lanes) as lane-pair two-ports by the
-  Redheffer star product; against the chain simulated in all 32 codes it agrees to 8.0e-5 ps at
-  worst (full run, bench `model`), and 2.7e-4 ps off the tables' grid (row `model_gd_offgrid`), the tables' round-off: the blocks are the chain's own, so
-  reflections and idle-lane paths are in the model. Dropping the reflections between blocks
-  costs up to 1.06 ps (planted fault tests/faults/model_no_reflections.patch). Its switching time
-  follows the gates a change moves, each class (SPDT, DPDT straight, crossed, shunt) with its
-  dead time and time constant from a block transient at the corner, the threshold from a DC run,
-  and a multilinear mix of the blocks' old and new states; against the ten changes of bench
-  `switching` simulated in the model bench it is within 0.343 ns (ss_cold; row
-  `model_switching_error`, full run; docs/failures.md 32).
+  Redheffer star product; against the chain simulated in all 32 codes it agrees to @MODEL_GD@
+  at worst (bench `model`), and to @MODEL_OFFGRID@ off the tables' grid (row `model_gd_offgrid`),
+  the tables' round-off: the blocks are the chain's own, so reflections and idle-lane paths are
+  in the model. Dropping the reflections between blocks costs 0.885 ps at ss_hot (planted fault
+  tests/faults/model_no_reflections.patch). Its switching mixes each moving block's old and new
+  states with weights measured in a block transient at the corner, each seen at RFB after the
+  chain's delay from the block, and reads S21 at 5 GHz as bench `switching` reads it; against
+  the chain on the transistors for the ten changes of that bench and the model's worst change
+  it is within @MODEL_SW@ (row `model_switching_error`, bench `model_switching`;
+  docs/failures.md 35).
 - **Logic layout.** The flow's `make lvs` compares nothing as installed (the platform leaves
   KLAYOUT_LVS_FILE unset; pointed at its lvs/sg13g2.lvs, KLayout stops at "'source': No layout
   loaded"); the gate-level bench (fd_ctrl's own bench on the flow's netlist) stands in. signoff
