@@ -40,7 +40,7 @@ SIMDIR  := build/sim
 
 sim: layout
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0 --out $(SIMDIR)
-	$(PYTHON) benches/state_table.py $(SIMDIR)/spec/sparams/tt docs/sim tt
+	$(PYTHON) benches/state_table.py $(SIMDIR)/spec/sparams/tt docs/sim tt "make sim (bench sparams at tt, $(SIMDIR))"
 
 # Every target runs, and test fails if any of them does (-k).
 test:

@@ -138,6 +138,8 @@ class Run:
 
 def num(x: float, digits: int = 4) -> str:
     """Four significant figures; small figures in e-notation (model round-off)."""
+    if x == int(x) and abs(x) >= 1:
+        return str(int(x))                      # counts (cases, cells, failures)
     if x == 0:
         return "0"
     if abs(x) < 1e-3:
@@ -184,7 +186,7 @@ def where_text(run: Run, row: dict, corner: str) -> str:
 
 def table(head: list[str], body: list[list[str]]) -> list[str]:
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    lines += ["| " + " | ".join(cells) + " |" for cells in body]
+    lines += ["| " + " | ".join(c.replace("|", "\\|") for c in cells) + " |" for cells in body]
     return lines
 
 
@@ -313,6 +315,8 @@ def make_model(run: Run) -> list[str]:
          lambda e, a, b: f"{num(e)}, {int(a)} to {int(b)}"),
         ("model's worst change of the 992", "model_switching",
          ("model_worst_from", "model_worst_to"), lambda a, b: f"{int(a)} to {int(b)}"),
+        ("its settling time, model / transistors (ns)", "model_switching",
+         ("model_worst_settle_ns", "chain_worst_settle_ns"), lambda m, c: f"{num(m)} / {num(c)}"),
     ]
     body = [[label] + [cell(bench, c, *names, fmt=fmt) for c in CORNERS] for label, bench, names, fmt in rows]
     return table(["model figure"] + list(CORNERS), body)
@@ -350,22 +354,28 @@ def make_logic(run: Run) -> list[str]:
 
 
 def make_area(cells: list[Path]) -> list[str]:
+    """Each drawn cell's area and the status of its own run's drawn checks (signoff's words)."""
     body = []
-    total = {}
     for folder in cells:
         path = folder / "report.json"
         try:
             report = json.loads(read_text(path))
         except json.JSONDecodeError as exc:
             raise InputError(f"{rel(path)}: {exc}") from exc
+        name = report.get("name", folder.name)
         figures = report.get("figures", {})
         keys = [k for k in figures if k.endswith("area_um2")]
-        if not keys:
-            raise InputError(f"{rel(path)}: no area_um2 figure")
-        area = float(figures[keys[0]])
-        total[report.get("name", folder.name)] = area
-        body.append([report.get("name", folder.name), f"{area:,.1f} um2", report.get("verdict", "")])
-    return table(["cell", "area (signoff)", "verdict of its own run"], body)
+        checks = report.get("checks", {})
+        missing = [c for c in ("drc", "lvs", "pex", "spec") if c not in checks]
+        if not keys or missing:
+            raise InputError(f"{rel(path)}: no area_um2 figure or no check {', '.join(missing)}")
+        wiring = [k for k in figures if k.endswith("wiring_fF")]
+        body.append([name, f"{float(figures[keys[0]]):,.1f} um2",
+                     f"{float(figures[wiring[0]]):.1f} fF" if wiring else "",
+                     checks["drc"]["status"], checks["lvs"]["status"], checks["pex"]["status"],
+                     checks["spec"]["status"], report.get("verdict", "")])
+    return table(["cell", "area", "wiring capacitance", "DRC", "LVS", "extraction", "block row",
+                  "verdict of its own run"], body)
 
 
 # ---------------------------------------------------------------- writing

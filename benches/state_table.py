@@ -33,11 +33,11 @@ def fixed(x: float, digits: int, sign: str = "") -> str:
     return f"{0.0 if round(x, digits) == 0 else x:{sign}.{digits}f}"
 
 
-def table(states, corner: str) -> str:
+def table(states, corner: str, run: str) -> str:
     """The Markdown state table, headed by the line naming this script."""
     tau0 = ttd.group_delay_at(states[0].f, states[0].s[:, 1, 0]) * 1e12
     lines = [
-        f"Made by {SCRIPT} from the {len(states)} Touchstone files of one sparams run, corner {corner}.",
+        f"Made by {SCRIPT} from the {len(states)} Touchstone files of {run}, corner {corner}.",
         "",
         "Group delay -d(arg S21)/d(omega) at 10 GHz (+-50 MHz central difference); "
         "|S21| in dB; worst S11 and S22 over 5-18 GHz.",
@@ -85,14 +85,15 @@ def plot(states, corner: str, path: Path) -> None:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) not in (3, 4):
-        print(f"usage: python3 {SCRIPT} RUN_DIR OUT_DIR [CORNER]", file=sys.stderr)
+    if len(argv) not in (3, 4, 5):
+        print(f"usage: python3 {SCRIPT} RUN_DIR OUT_DIR [CORNER [RUN_NAME]]", file=sys.stderr)
         return 2
     run_dir, out_dir = Path(argv[1]), Path(argv[2])
-    corner = argv[3] if len(argv) == 4 else os.environ.get("SIGNOFF_CORNER", "not given")
+    corner = argv[3] if len(argv) >= 4 else os.environ.get("SIGNOFF_CORNER", "not given")
+    run = argv[4] if len(argv) == 5 else f"the sparams run in {run_dir}"
     try:
         states = ttd.load_run(run_dir)
-        text = table(states, corner)
+        text = table(states, corner, run)
     except ValueError as exc:                       # TouchstoneError is a ValueError
         print(f"state_table.py: {exc}", file=sys.stderr)
         return 1

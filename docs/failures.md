@@ -534,3 +534,31 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   faults patch, compiles the model in Icarus in each run. The two gave the same lines, every
   printed digit, on the tables of one tt block run (hand run, 2026-12-23). The model's `$abs`,
   an Icarus extension, became a function of its own.
+
+## 36. CI over the 30-minute aim and 200 CPU-minutes (review R5-1, R5-2, the flow built once)
+- **Seen:** the clean-clone `.ci/run` of commit 5b34a6d took 62 min 6 s on 8 cores (2,500 s of
+  main rows, 1,123 s of planted faults), over 330 CPU-minutes of rows alone: on a 2-core machine
+  it would not finish inside CI's 120 minutes.
+- **Cause:** cost follows the time that an RF tone runs through the chain (the whole-circuit
+  tone on for 561 ns, about 25 CPU-minutes a corner; the switching deck's eleven 24.5 ns windows,
+  about 13); the model bench's ten chain transients, rerun by both planted model faults at five
+  corners; fd_ctrl's flow run seven times (supply at five corners, gate level, flow); a fixed
+  SIGNOFF_JOBS.
+- **Attempts this round** (each measured by `signoff sim ... --corner C` on one core, 2026-12-23):
+  (1) the whole-circuit tone gated around each LE and its window: 545 s of CPU at tt against
+  1,484 s, 593 against 1,532 at ss_hot, gaps unchanged (R5-1); (2) the model's switching a bench
+  of its own, so the faults rerun about 1.5 CPU-minutes a corner (R5-2); (3) fd_ctrl built once
+  beside `make layout` (supply bench 49 s at tt against 128 s); (4) the model's 992 changes in a
+  Verilator build made once beside `make layout` (bench model_switching 381 s at tt against 555 s
+  with Icarus); (5) jobs from `nproc`. Tried and dropped: KLU in the S-parameter deck (128 s
+  against 43 s at tt) and `alter` of the control sources in place of `alterparam` and `reset`
+  (47 s against 43 s). The switching deck's cost is its tone windows, not the idle spans (a
+  290 ns copy: 114 s with the tone, 8 s without).
+- **Result:** the clean-clone `.ci/run` of commit 0079788 (empty HOME, 8 cores) was green in
+  37 min 52 s with 232 CPU-minutes (user 13,739 s, system 189 s; main rows 1,676 s, planted
+  faults 415 s, these run two or three at a time after the rows). By the one-core runs of each
+  bench at one corner, about 65 CPU-minutes are the
+  switching bench, 48 the whole-circuit bench, 32 the model_switching bench, 29 the 35
+  S-parameter runs (five corners and 30 samples), about 15 the planted faults. What is left is
+  transistor-level transient time that the rows read; no check is shortened and no tolerance
+  changed to save time. `ci_time` stays open in signoff/pending with these figures.

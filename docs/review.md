@@ -28,13 +28,13 @@ switch cells (the README's results). Earlier states, on the schematic, name thei
 | R3-3 | nothing checks the bodies' operating point | `sparams` (40 bodies, every code), `spdt_block` and `dpdt_block` print the lowest and highest body voltage at the operating point; rows `chain_body_voltage`, `spdt_body_voltage`, `dpdt_body_voltage` (within 50 mV of 0 V) at every corner, on the extracted cells; tests/test_ttd.py checks the post script's reading of them | met extracted at every corner: +69 to +117 nV (full run of 2026-12-23). The chain and the block benches need no .nodeset (docs/failures.md 12). The model bench's DPDT block run alone needs one at ss_cold (docs/failures.md 20); its row `model_body_voltage` covers every deck of that bench, at most 1.2e-4 mV (full run of 2026-12-23, `--release`). The planted tests/faults/model_dpdt_no_nodeset.patch must fail that row: 886 mV at ss_cold (hand run on a patched copy), and it was caught in the faults check of that run |
 | R3-4 | the reference lanes have no length | floorplan in the README; every reference lane and delay-lane feed is an fd_wire of its floorplan length (TopMetal2 over Metal1, per-um values and source in ip/fd_wire.spice) in ip/fd_core.spice; both lanes of each section carry the same wire | done: relative delay 92.89 ps at ff_cold extracted after the unit's re-centring (DR6; full run of 2026-12-23) |
 | R3-5 | size reasons that are not true | ip/fd_gate_bias.spice's comments from the bench figures; a 1.0/2.0 um driver tried on the gate time constant | done on the schematic (0.87 ns tt, 1.02 ns ss_hot; hand runs of the blocks_tran deck, docs/failures.md 5); extracted 1.01 ns tt, 1.24 ns ss_hot (full run of 2026-12-23): the gate-time-constant row is open at ss_hot |
-| R4-1 | the gate time constant was measured on one gate, one edge | `blocks_tran` times every gate of both cells (SPDT g0-g3, DPDT g0-g7) on both edges at every corner, prints each as gate_CELL_gN_EDGE_ns and names the slowest; row `gate_time_constant` is the slowest; benches/gate_step_dpdt.sp, a separate deck (the DPDT alone, a step on x only, 50 ohm ports), run by hand at ss_hot; drivers and local inverters 3/3 um (docs/failures.md 28) | met at every corner: 1.039 ns worst at ss_hot, DPDT g2 falling (0.929 ns tt; CI run of commit 6e86c3d (2026-12-23: `make test` in a clean clone, every bench at five corners and 30 samples on the redrawn cells)); the separate deck gives 1.014 ns at ss_hot on the same cells (2.4% apart; hand run in a blocks_tran run folder, 2026-12-23); on the landed cells the bench gave 1.621 ns (DPDT g3 falling, commit 3a880d9). `switching` reran with its DR1 changes (0<->21 and 10<->31 toggle every crossing): 2.515 ns worst (ff_hot), the same run |
-| R4-2 | the model's one prediction was unchecked; its switching one time constant | row `model_switching_error` (limit 0.5 ns): the model's settling time against the chain simulated on the transistors for the ten changes of bench `switching` and the model's worst change, bench `model_switching` (since R5-2; the gate-class fit of R4-2 was replaced by block transients, R5-3, docs/failures.md 35); row `model_gd_offgrid`: the chain in 32 codes at 259 points midway between the tables' points, the model interpolating (limit 0.02 ps); tests/test_model.py (ideal lines off the grid; the 992 changes ranked against a numpy reading of the model's equations) | see R5-2 and R5-3 for the switching figures; off-grid at every corner in the full run below (FULLRUN). tests/faults/model_no_reflections.patch fails model_agreement (0.885 ps at ss_hot, hand run on a patched copy, 2026-12-23) and is caught in the faults check of FULLRUN |
+| R4-1 | the gate time constant was measured on one gate, one edge | `blocks_tran` times every gate of both cells (SPDT g0-g3, DPDT g0-g7) on both edges at every corner, prints each as gate_CELL_gN_EDGE_ns and names the slowest; row `gate_time_constant` is the slowest; benches/gate_step_dpdt.sp, a separate deck (the DPDT alone, a step on x only, 50 ohm ports), run by hand at ss_hot; drivers and local inverters 3/3 um (docs/failures.md 28) | met at every corner: 1.039 ns worst at ss_hot, DPDT g2 falling, on the 3/3 um local inverters (CI run of commit 6e86c3d, 2026-12-23); since R5-5 (6 um local-inverter PMOS) 0.953 ns at ss_hot and 0.878 ns at tt (clean-clone CI run of commit 0079788, 2026-12-23); the separate deck gave 1.014 ns at ss_hot on the 3/3 um cells (2.4% apart; hand run, 2026-12-23); on the landed cells the bench gave 1.621 ns (DPDT g3 falling, commit 3a880d9). `switching` reran with its DR1 changes (0<->21 and 10<->31 toggle every crossing): 2.467 ns worst (ss_cold, 21 -> 0), the run of commit 0079788 |
+| R4-2 | the model's one prediction was unchecked; its switching one time constant | row `model_switching_error` (limit 0.5 ns): the model's settling time against the chain simulated on the transistors for the ten changes of bench `switching` and the model's worst change, bench `model_switching` (since R5-2; the gate-class fit of R4-2 was replaced by block transients, R5-3, docs/failures.md 35); row `model_gd_offgrid`: the chain in 32 codes at 259 points midway between the tables' points, the model interpolating (limit 0.02 ps); tests/test_model.py (ideal lines off the grid; the 992 changes ranked against a numpy reading of the model's equations) | see R5-2 and R5-3 for the switching figures; row `model_gd_offgrid` met at every corner in the clean-clone CI run of commit 0079788 (2026-12-23, `.ci/run`, empty HOME, every bench at five corners and 30 samples), 2.7e-4 ps worst (ss_hot). tests/faults/model_no_reflections.patch fails model_agreement (0.885 ps at ss_hot, hand run on a patched copy, 2026-12-23) and is caught in the faults check of the clean-clone CI run of commit 0079788 (2026-12-23, `.ci/run`, empty HOME, every bench at five corners and 30 samples) |
 | R4-3 | the logic's gate-level run and leakage used the pre-layout netlist | flow/final.sh: the flow to its final stage, its routed netlist checked against the DEF (only filler cells absent); `gate_level` on it with the routed design's delays (SDF) at the slow and fast stdcell corners, printing `netlist: PATH`; leakage at the Liberty nearest each corner; the planted tests/faults/x_swap.patch | met: 0 failures in 346 cases on 45 cells, both delay corners (CI run of commit 6e86c3d (2026-12-23: `make test` in a clean clone, every bench at five corners and 30 samples on the redrawn cells)); Icarus runs no timing checks ("Timing checks are not supported"), so setup, hold, recovery and removal rest on bench `flow` (slack 0.831 / 0.779 ns slow, 1.390 / 0.300 ns fast, `bash benches/flow.sh`, 2026-12-23, with the new cells' loads); the fault is caught (282 failures on a patched copy; faults check of that run) |
 | R4-4 | the DPDT was not the mirror image its script claimed | layout/switch_cells.py draws two mirror-image halves, each with its own bias column; layout/net_caps.py and tests/test_layout_symmetry.py (g0-g3 within 5%, a0 a1 b0 b1 within 5%, on the extraction `make layout` builds); `dpdt_block` rows; the compact ring as the fourth attempt on the node budget (docs/failures.md 31) | symmetry met: gates 11.17-11.18 fF, ports 46.3-48.0 fF (3.7%), path asymmetry 0.019 ps worst; node 103.5 fF, return loss -18.02 dB, loss at 18 GHz 1.81 dB at ss_hot (CI run of commit 6e86c3d (2026-12-23: `make test` in a clean clone, every bench at five corners and 30 samples on the redrawn cells)): still over the budgets, open in signoff/pending with four attempts; the ring (extracted studies only) reaches about 100 fF. The idle 8-unit lane's third attempt (shunts outside the coils) needs new RF pins on the cell and was not drawn: -34.85 dB at ss_hot, open |
 | R4-5 | claims wider than their runs | supply at every corner (row `supply_current_corners`, stretch) and in the datasheet; wiring capacitance said to be extracted once on the typical stack (klayout-pex has no corner option; README and datasheet); the floating nets identified (each isolbox's NWell ring) and joined to their deep n-wells in layout/extract.sh; one RST_N release text in the README, the datasheet and flow/fd_ctrl.sdc | supply 0.080 uA at tt (specification row met), 2.63 uA at ff_hot (open, docs/failures.md 30; CI run of commit 6e86c3d (2026-12-23: `make test` in a clean clone, every bench at five corners and 30 samples on the redrawn cells)); 0 floating nets in both extracted cells (`make layout`, 2026-12-23); the RST_N text is the same in the three files (read side by side) |
-| R5-1 | the whole-circuit bench played its tone for 561 ns and read 80 | benches/wholechip.sh: the tone ramps on over LE - 6 ... LE - 5 ns, stays on to the end of the DFT window (LE + 45 ns) and ramps off, 207 ns of tone in all; each window keeps the next frame's SCLK rise (LE + 35 ns) inside it; the four codes, the read-back of L and X, the steadiness test and the three gaps kept; the tone's phase before each LE printed (tone_before_le_k) | done: at tt the three gaps and phase_delay_error_ps are those of the earlier bench to every printed digit (-0.0006, 0.0272, 0.0567 ps), 545 s of CPU against 1,484 s; at ss_hot the gaps move by about +0.0005 ps (0.0692 against 0.0687 ps), 593 s against 1,532 s (`signoff sim signoff/faithfuldelay.toml wholechip --corner C`, both benches on the same extracted cells, 2026-12-23); row `tone_delay_agreement` at every corner in FULLRUN |
-| R5-2 | the planted model faults reran ten chain transients that their rows do not read | the model's switching is bench `model_switching` (its own block runs and tables, the model's 992 changes, the chain transients, rows `model_switching_error` and `model_switching_body_voltage`); bench `model` keeps the states, the off-grid points and the body check, and the two planted model faults rerun only it | done: bench `model` about 1.5 CPU-minutes a corner (91 s at tt); both faults caught on patched copies (model_no_reflections: model_agreement 0.885 ps at ss_hot; model_dpdt_no_nodeset: model_body_voltage 1105 mV at ff_cold; hand runs, 2026-12-23) and in the faults check of FULLRUN |
-| R5-3 | DR1's closure was untrue under the gate-class switching model: a floor made ties, and the named worst change lay outside the bench's ten | the model ranks the 992 changes by the bench's 3-degree test on its own S21 at 5 GHz (each moving block's measured old and new weights, each seen at RFB after the chain's delay from it, read as the bench reads it; no floor: docs/failures.md 35); bench `model_switching` simulates each corner's named worst change on the transistors and row `model_switching_error` includes it; tests/test_model.py checks the ranking, its ties and its ten slowest against an independent numpy reading of the model's equations | the floor is gone (the worst change ties with no other at tt and ss_cold); each corner's worst change and its error in FULLRUN. At ss_cold the model's worst change (15 -> 26) is not the slowest change simulated on the transistors (21 -> 0, 2.467 ns against 2.220 ns in the model; a part-on block's reflections are not in the mix): the error stays within the row's 0.5 ns and the slowest change within the specification's 10 ns, but the ranking there does not find the transistors' slowest change (open, docs/failures.md 35) |
+| R5-1 | the whole-circuit bench played its tone for 561 ns and read 80 | benches/wholechip.sh: the tone ramps on over LE - 6 ... LE - 5 ns, stays on to the end of the DFT window (LE + 45 ns) and ramps off, 207 ns of tone in all; each window keeps the next frame's SCLK rise (LE + 35 ns) inside it; the four codes, the read-back of L and X, the steadiness test and the three gaps kept; the tone's phase before each LE printed (tone_before_le_k) | done: at tt the three gaps and phase_delay_error_ps are those of the earlier bench to every printed digit (-0.0006, 0.0272, 0.0567 ps), 545 s of CPU against 1,484 s; at ss_hot the gaps move by about +0.0005 ps (0.0692 against 0.0687 ps), 593 s against 1,532 s (`signoff sim signoff/faithfuldelay.toml wholechip --corner C`, both benches on the same extracted cells, 2026-12-23); row `tone_delay_agreement` met at every corner in the clean-clone CI run of commit 0079788 (2026-12-23, `.ci/run`, empty HOME, every bench at five corners and 30 samples), 0.0567 ps tt to 0.0686 ps ss_hot |
+| R5-2 | the planted model faults reran ten chain transients that their rows do not read | the model's switching is bench `model_switching` (its own block runs and tables, the model's 992 changes, the chain transients, rows `model_switching_error` and `model_switching_body_voltage`); bench `model` keeps the states, the off-grid points and the body check, and the two planted model faults rerun only it | done: bench `model` 91 s of CPU at tt (`signoff sim`, 2026-12-23); both faults caught on patched copies (model_no_reflections: model_agreement 0.885 ps at ss_hot; model_dpdt_no_nodeset: model_body_voltage 1105 mV at ff_cold; hand runs, 2026-12-23) and in the faults check of the clean-clone CI run of commit 0079788 (2026-12-23, `.ci/run`, empty HOME, every bench at five corners and 30 samples) (5 of 5 faults caught) |
+| R5-3 | DR1's closure was untrue under the gate-class switching model: a floor made ties, and the named worst change lay outside the bench's ten | the model ranks the 992 changes by the bench's 3-degree test on its own S21 at 5 GHz (each moving block's measured old and new weights, each seen at RFB after the chain's delay from it, read as the bench reads it; no floor: docs/failures.md 35); bench `model_switching` simulates each corner's named worst change on the transistors and row `model_switching_error` includes it; tests/test_model.py checks the ranking, its ties and its ten slowest against an independent numpy reading of the model's equations | the floor is gone (the worst change ties with no other at tt and ss_cold, hand runs). the clean-clone CI run of commit 0079788 (2026-12-23, `.ci/run`, empty HOME, every bench at five corners and 30 samples): the model's worst change is 10 -> 31 (one of the ten) at tt, ss_hot, ff_cold and ff_hot and 15 -> 26 at ss_cold, simulated there as an eleventh change; row `model_switching_error` 0.105, 0.148, 0.247, 0.109 and 0.210 ns (tt, ss_hot, ss_cold, ff_cold, ff_hot), met. At ss_cold the model's worst change (15 -> 26) is not the slowest change simulated on the transistors (21 -> 0, 2.467 ns against 2.220 ns in the model; a part-on block's reflections are not in the mix): the error stays within the row's 0.5 ns and the slowest change within the specification's 10 ns, but the ranking there does not find the transistors' slowest change (open, docs/failures.md 35) |
 | R5-4 | the attenuator's budgets allowed a trimmed residual over 1.5 ps | the attenuator's cascade study (a script in rf/ cascading the chain's Touchstone files with a candidate block, the worst trimmed residual over the block's reflection phase), with the block budget of at most -22 dB at the port facing the output SPDT in every code | open: the attenuator is not built yet (signoff/pending, amplitude_trim_attenuator) |
-| R5-5 | the local inverters' "equal edges" was untrue: the PMOS edge was the slow one | the local inverters' PMOS 6 um (NMOS 3 um) in both cells, schematic and layout (docs/failures.md 34); `blocks_tran` times every gate on both edges; the size comments give its figures | done: slowest gate 0.953 ns at ss_hot (was 1.039 ns), DPDT g2 falling; the xb stage 0.103 ns PMOS edge, 0.106 ns NMOS edge (`signoff sim signoff/faithfuldelay.toml blocks_tran --corner ss_hot`, 2026-12-23, and a hand run in its folder); row `gate_time_constant` at every corner in FULLRUN |
+| R5-5 | the local inverters' "equal edges" was untrue: the PMOS edge was the slow one | the local inverters' PMOS 6 um (NMOS 3 um) in both cells, schematic and layout (docs/failures.md 34); `blocks_tran` times every gate on both edges; the size comments give its figures | done: slowest gate 0.953 ns at ss_hot (was 1.039 ns), DPDT g2 falling; the xb stage 0.103 ns PMOS edge, 0.106 ns NMOS edge (`signoff sim signoff/faithfuldelay.toml blocks_tran --corner ss_hot`, 2026-12-23, and a hand run in its folder); row `gate_time_constant` met at every corner in the clean-clone CI run of commit 0079788 (2026-12-23, `.ci/run`, empty HOME, every bench at five corners and 30 samples): 0.878 ns tt, 0.953 ns ss_hot (DPDT g2 falling); supply at ff_hot 2.99 uA (2.63 before; stretch row open) |
