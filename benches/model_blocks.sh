@@ -32,15 +32,8 @@ hdr=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 mkdir -p "$dir"
 python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw
 
-includes=".include $net
-.include $hdr
-.include $root/ip/fd_coil.spice
-.include $root/ip/fd_clc.spice
-.include $root/ip/fd_lines.spice
-.include $root/ip/fd_spdt.spice
-.include $root/ip/fd_dpdt.spice
-.include $root/ip/fd_wire.spice
-.include $root/ip/fd_core.spice"
+. "$root/benches/core_levels.sh"
+includes=$(core_includes "$net" "$hdr")
 sweep="sp lin 263 4.95e9 18.05e9 0"
 # The switching bench's logic moves L and X 1.05 ns after LE (adc_bridge 50 ps, d_cosim's output
 # delay, set to delay=1n in benches/switching.sp) with 50 ps edges (dac_bridge): the chain's

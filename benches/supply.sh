@@ -22,18 +22,11 @@ set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 python3 "$root/benches/cell_source.py" "$SIGNOFF_NETLIST" fd_spdt_sw fd_dpdt_sw
+. "$root/benches/core_levels.sh"
 
 cat >"$dir/supply.sp" <<EOD
 FaithfulDelay idle supply current of the RF core
-.include $SIGNOFF_NETLIST
-.include $SIGNOFF_HEADER
-.include $root/ip/fd_coil.spice
-.include $root/ip/fd_clc.spice
-.include $root/ip/fd_lines.spice
-.include $root/ip/fd_spdt.spice
-.include $root/ip/fd_dpdt.spice
-.include $root/ip/fd_wire.spice
-.include $root/ip/fd_core.spice
+$(core_includes "$SIGNOFF_NETLIST" "$SIGNOFF_HEADER")
 .option method=gear
 .include $root/benches/fd_core_at.spice
 .subckt core_at vcc vss code=0

@@ -49,15 +49,8 @@ rm -f "$dir/fd_ctrl.vvp"
 iverilog -g2012 -Wall -o "$dir/fd_ctrl.vvp" "$root/rtl/fd_ctrl.sv"
 [ -s "$dir/fd_ctrl.vvp" ] || { echo "wholechip.sh: iverilog wrote no fd_ctrl.vvp" >&2; exit 1; }
 
-includes=".include $net
-.include $hdr
-.include $root/ip/fd_coil.spice
-.include $root/ip/fd_clc.spice
-.include $root/ip/fd_lines.spice
-.include $root/ip/fd_spdt.spice
-.include $root/ip/fd_dpdt.spice
-.include $root/ip/fd_wire.spice
-.include $root/ip/fd_core.spice"
+. "$root/benches/core_levels.sh"
+includes=$(core_includes "$net" "$hdr")
 
 # (a) Frame k (codes 0, 1, 16, 31) starts at 5 + 130k ns: SDI holds bit b (MSB first) over
 # [20b, 20b + 20] ns of the frame, SCLK rises 5 ns into each bit and falls 10 ns later, LE

@@ -562,3 +562,13 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   S-parameter runs (five corners and 30 samples), about 15 the planted faults. What is left is
   transistor-level transient time that the rows read; no check is shortened and no tolerance
   changed to save time. `ci_time` stays open in signoff/pending with these figures.
+
+## 37. The whole-circuit bench failed in a folder whose path held a capital letter
+- **Seen:** run with `--out build/A_old` (and from a work tree named with capitals), the
+  whole-circuit bench stopped at "load 1 did not set L to code 1" (hand runs, 2026-12-23).
+- **Cause:** ngspice lowercases the netlist line of the d_cosim model, so the absolute path to
+  fd_ctrl.vvp in `sim_args` named a file that does not exist; d_cosim then drove no outputs. The
+  message pointed at the logic, not at the path.
+- **Fix:** ngspice runs in the run folder and d_cosim loads `fd_ctrl.vvp` by its bare name, as
+  benches/switching.sp does; the log check also fails on "unable to open" and "mismatched".
+  benches/dcosim/build.sh still writes an absolute path (not changed; noted).
