@@ -95,9 +95,10 @@ project needs and does not contain. Python packages: `python3 -m pip install -r 
 - `signoff sim` empties its output folder first: without `--out` that is
   build/signoff/faithfuldelay, the full run's figures. Give `--out` while designing.
 
-`.ci/run` (this command, on a clean clone with an empty HOME) was green in 37 min 52 s on
-commit 0079788 with 232 CPU-minutes (user 13,739 s plus system 189 s, `/usr/bin/time -v`; all
-three `signoff run`s SIGNOFF OPEN, pytest 36 passed), on 8 cores: over the specification's
+`.ci/run` (this command, on a clean clone with an empty HOME) was green in 35 min 42 s on
+commit 99101a7 with 217 CPU-minutes (user 12,846 s plus system 170 s, `/usr/bin/time -v`; all
+three `signoff run`s SIGNOFF OPEN, faults 5 of 5, pytest 36 passed; commit 0079788, whose run
+made the tables: 37 min 52 s, 232 CPU-minutes), on 8 cores: over the specification's
 30-minute aim and the 200 CPU-minutes that a 2-core machine needs to finish inside CI's 120
 minutes. Open as `ci_time` in `signoff/pending` (docs/failures.md 27, 33, 36).
 

@@ -561,7 +561,9 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   switching bench, 48 the whole-circuit bench, 32 the model_switching bench, 29 the 35
   S-parameter runs (five corners and 30 samples), about 15 the planted faults. What is left is
   transistor-level transient time that the rows read; no check is shortened and no tolerance
-  changed to save time. `ci_time` stays open in signoff/pending with these figures.
+  changed to save time. The clean-clone `.ci/run` of commit 99101a7 (the command benches' include
+  list shared, no figure changed at any corner) took 35 min 42 s and 217 CPU-minutes (main rows
+  1,556 s, faults 427 s). `ci_time` stays open in signoff/pending with these figures.
 
 ## 37. The whole-circuit bench failed in a folder whose path held a capital letter
 - **Seen:** run with `--out build/A_old` (and from a work tree named with capitals), the
