@@ -11,6 +11,7 @@ FaithfulDelay input 1 dB compression at 10 GHz, code 15
 .include ../ip/fd_lines.spice
 .include ../ip/fd_spdt.spice
 .include ../ip/fd_dpdt.spice
+.include ../ip/fd_atten.spice
 .include ../ip/fd_wire.spice
 .include ../ip/fd_core.spice
 
@@ -32,7 +33,8 @@ VX0 x0 0 0
 VX1 x1 0 0
 VX2 x2 0 0
 VX3 x3 0 {vdd}
-XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vdd vss fd_core
+Vtrim ttrim 0 0                           ; trim 0: the specification's rows are untrimmed
+XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 ttrim ttrim ttrim vdd vss fd_core
 * staircase envelope (1 ps edges between levels) times the tone, through 50 ohm
 Venv env 0 pwl(0 {vemf(p0)}
 + {1*tstep} {vemf(p0)} {1*tstep+1p} {vemf(p1)}   {2*tstep} {vemf(p1)} {2*tstep+1p} {vemf(p2)}

@@ -7,7 +7,7 @@
 core_includes() {
     local f
     printf '.include %s\n' "$1" "$2"
-    for f in fd_coil fd_clc fd_lines fd_spdt fd_dpdt fd_wire fd_core; do
+    for f in fd_coil fd_clc fd_lines fd_spdt fd_dpdt fd_atten fd_wire fd_core; do
         printf '.include %s\n' "$root/ip/$f.spice"
     done
 }

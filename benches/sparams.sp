@@ -5,7 +5,7 @@ FaithfulDelay S-parameters in all 32 codes, 4.95-18.05 GHz
 * rel_delay_ps, gd_residual_ps, il_max_db, s11_max_db, s22_max_db, amp_rms_db and where each
 * is worst. The logic is not simulated here: the nine controls are set from the code as the
 * holding register sets them (L = D, X_i = D_i ^ D_(i+1)).
-* Before each code's .sp, an .op writes the lowest and highest voltage over the 40 switch
+* Before each code's .sp, an .op writes the lowest and highest voltage over the 45 switch
 * bodies (mV) to bodies_codeNN.txt; the post script prints body_min_mv, body_max_mv and
 * body_dev_mv, the larger magnitude over all codes (R3-3: the isolbox diodes' false solution
 * puts bodies near -7.9 V, which no other figure of this bench would show clearly).
@@ -14,6 +14,7 @@ FaithfulDelay S-parameters in all 32 codes, 4.95-18.05 GHz
 .include ../ip/fd_lines.spice
 .include ../ip/fd_spdt.spice
 .include ../ip/fd_dpdt.spice
+.include ../ip/fd_atten.spice
 .include ../ip/fd_wire.spice
 .include ../ip/fd_core.spice
 
@@ -36,7 +37,8 @@ VX0 x0 0 {vdd*(d0+d1-2*d0*d1)}
 VX1 x1 0 {vdd*(d1+d2-2*d1*d2)}
 VX2 x2 0 {vdd*(d2+d3-2*d2*d3)}
 VX3 x3 0 {vdd*(d3+d4-2*d3*d4)}
-XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vdd vss fd_core
+Vtrim ttrim 0 0                           ; trim 0: the specification's rows are untrimmed
+XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 ttrim ttrim ttrim vdd vss fd_core
 V1 rfa 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfb 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -53,7 +55,7 @@ while k < 32
   op
   let bmin = 1e3*v(xdut.xsin.xsw.b0)
   let bmax = bmin
-  foreach node xdut.xsin.xsw.b0 xdut.xsin.xsw.b1 xdut.xsin.xsw.b2 xdut.xsin.xsw.b3 xdut.xsout.xsw.b0 xdut.xsout.xsw.b1 xdut.xsout.xsw.b2 xdut.xsout.xsw.b3 xdut.xp0.xsw.bb0 xdut.xp0.xsw.bb1 xdut.xp0.xsw.bb2 xdut.xp0.xsw.bb3 xdut.xp0.xsw.bb4 xdut.xp0.xsw.bb5 xdut.xp0.xsw.bb6 xdut.xp0.xsw.bb7 xdut.xp1.xsw.bb0 xdut.xp1.xsw.bb1 xdut.xp1.xsw.bb2 xdut.xp1.xsw.bb3 xdut.xp1.xsw.bb4 xdut.xp1.xsw.bb5 xdut.xp1.xsw.bb6 xdut.xp1.xsw.bb7 xdut.xp2.xsw.bb0 xdut.xp2.xsw.bb1 xdut.xp2.xsw.bb2 xdut.xp2.xsw.bb3 xdut.xp2.xsw.bb4 xdut.xp2.xsw.bb5 xdut.xp2.xsw.bb6 xdut.xp2.xsw.bb7 xdut.xp3.xsw.bb0 xdut.xp3.xsw.bb1 xdut.xp3.xsw.bb2 xdut.xp3.xsw.bb3 xdut.xp3.xsw.bb4 xdut.xp3.xsw.bb5 xdut.xp3.xsw.bb6 xdut.xp3.xsw.bb7
+  foreach node xdut.xsin.xsw.b0 xdut.xsin.xsw.b1 xdut.xsin.xsw.b2 xdut.xsin.xsw.b3 xdut.xsout.xsw.b0 xdut.xsout.xsw.b1 xdut.xsout.xsw.b2 xdut.xsout.xsw.b3 xdut.xp0.xsw.bb0 xdut.xp0.xsw.bb1 xdut.xp0.xsw.bb2 xdut.xp0.xsw.bb3 xdut.xp0.xsw.bb4 xdut.xp0.xsw.bb5 xdut.xp0.xsw.bb6 xdut.xp0.xsw.bb7 xdut.xp1.xsw.bb0 xdut.xp1.xsw.bb1 xdut.xp1.xsw.bb2 xdut.xp1.xsw.bb3 xdut.xp1.xsw.bb4 xdut.xp1.xsw.bb5 xdut.xp1.xsw.bb6 xdut.xp1.xsw.bb7 xdut.xp2.xsw.bb0 xdut.xp2.xsw.bb1 xdut.xp2.xsw.bb2 xdut.xp2.xsw.bb3 xdut.xp2.xsw.bb4 xdut.xp2.xsw.bb5 xdut.xp2.xsw.bb6 xdut.xp2.xsw.bb7 xdut.xp3.xsw.bb0 xdut.xp3.xsw.bb1 xdut.xp3.xsw.bb2 xdut.xp3.xsw.bb3 xdut.xp3.xsw.bb4 xdut.xp3.xsw.bb5 xdut.xp3.xsw.bb6 xdut.xp3.xsw.bb7 xdut.xat.xsw.bs1 xdut.xat.xsw.bs2 xdut.xat.xsw.bh0 xdut.xat.xsw.bh1 xdut.xat.xsw.bh2
     let vb = 1e3*v($node)
     let bmin = (bmin + vb - abs(bmin - vb))/2
     let bmax = (bmax + vb + abs(bmax - vb))/2

@@ -1,9 +1,12 @@
 * fd_core: the RF chain of FaithfulDelay.
 *   RFA - SPDT in (sel L0) - section 0 (1 unit) - DPDT0 (X0) - section 1 (2 units) - DPDT1 (X1)
-*   - section 2 (4) - DPDT2 (X2) - section 3 (8) - DPDT3 (X3) - section 4 (16) - SPDT out (sel L4) - RFB
+*   - section 2 (4) - DPDT2 (X2) - section 3 (8) - DPDT3 (X3) - section 4 (16) - SPDT out (sel L4)
+*   - attenuator (T[2:0]: 0.5, 1, 2 dB) - RFB
 * Section i carries the signal on lane L_i: lane 1 is its delay line of 2^i units, lane 0 the
 * reference lane. DPDT i sits between sections i and i+1: la = L_i, lb = L_(i+1), crossing
-* when X_i = 1. A path meets six series devices in every code. Bidirectional; RFA is the input.
+* when X_i = 1. A path meets six series devices in the delay chain in every code and two more in
+* the attenuator, whose code 0 (trim 0) is in the path in every delay state. Bidirectional; RFA
+* is the input.
 * Lane wires follow the floorplan (README, Floorplan; R3-4), each an fd_wire of its length:
 *   section 0: reference 80 um; delay lane 40 um feed, the unit, 40 um feed (80 um in all)
 *   sections 1-4: reference 120 um (80 um along the spine and a 40 um jog); delay lane folded
@@ -13,8 +16,8 @@
 * Each section's two lanes are a subcircuit of their own (fd_section0 ... fd_section4, pins
 * ra da rb db: reference and delay lane at the a end, then at the b end), so the model bench
 * runs the very lanes that the core holds.
-* Needs fd_coil, fd_clc, fd_lines, fd_wire, fd_spdt, fd_dpdt; the two switch cells come from
-* the sign-off netlist (never included here, so an extracted cell cannot lose to a schematic copy).
+* Needs fd_coil, fd_clc, fd_lines, fd_wire, fd_spdt, fd_dpdt, fd_atten; the three drawn cells come
+* from the sign-off netlist (never included here, so an extracted cell cannot lose to a schematic copy).
 * section 0: 1 unit
 .subckt fd_section0 ra da rb db
 XWR  ra rb fd_wire len=80                  ; reference lane
@@ -63,7 +66,7 @@ XDb  du dn fd_line8
 XWB  dn db fd_wire len=20
 .ends fd_section4
 
-.subckt fd_core rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vdd vss
+.subckt fd_core rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 t0 t1 t2 vdd vss
 XSIN  rfa s0r s0d l0 vdd vss fd_spdt                  ; t0 = reference lane, t1 = delay lane
 XS0   s0r s0d s1r0 s1d0 fd_section0
 XP0   s1r0 s1d0 s1r s1d x0 l0 l1 vdd vss fd_dpdt      ; a0 = lane 0, a1 = lane 1 of section 0
@@ -74,5 +77,6 @@ XP2   s3r0 s3d0 s3r s3d x2 l2 l3 vdd vss fd_dpdt
 XS3   s3r s3d s4r0 s4d0 fd_section3
 XP3   s4r0 s4d0 s4r s4d x3 l3 l4 vdd vss fd_dpdt
 XS4   s4r s4d s5r s5d fd_section4
-XSOUT rfb s5r s5d l4 vdd vss fd_spdt                  ; output SPDT: lane 1 is the delayed one
+XSOUT so s5r s5d l4 vdd vss fd_spdt                   ; output SPDT: lane 1 is the delayed one
+XAT   so rfb t0 t1 t2 vdd vss fd_atten               ; p faces the output SPDT, q is RFB
 .ends fd_core

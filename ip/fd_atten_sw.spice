@@ -1,0 +1,74 @@
+* fd_atten_sw: three-bit amplitude-trim attenuator cell (drawn leaf), 0.5, 1 and 2 dB.
+*   p faces the output SPDT, q is RFB. t0 = 0.5 dB, t1 = 1 dB, t2 = 2 dB; a bit at 1 attenuates.
+*   p - [1 dB bridged T] - pm ... qm - [2 dB bridged T] - q, the 0.5 dB switched shunt at qm.
+*   pm and qm are joined outside the cell by fd_atten's middle coil (a lumped model, not drawn).
+* The reference path (code 0) crosses two series devices, the bridged T's bypasses (review T-3).
+* A bridged T (bridge R1 across its ends, arms Ra = 50 ohm from each end to its middle, shunt arm
+* R2 from the middle to vss) is matched in both states: bypass on and shunt arm off, or bypass off
+* and shunt arm on. Its loss is set by R1/Ra and R2/Ra, so the rppd corner (+-10%) moves all its
+* resistors alike and its step only to second order; the switched shunt's step is set by its
+* resistance against 50 ohm and moves with the rppd corner to first order (docs/failures.md).
+* Each bridged T is sized for its step plus its own reference loss (R1 || 2 Ra || bypass), which
+* its bypass adds in code 0: 1.215 dB and 2.33 dB matched attenuators for the 1 and 2 dB steps.
+* Every resistor is rppd 2 um long (the same share of head resistance, about 12%, in each, so the
+* heads follow the ratios too): R = 590 ohm.um / w at tt (hand run of the kit's rppd).
+* Each node's capacitance is kept nearly the same in both states of a bit, since the block's group
+* delay follows it (50 ohm x 1 fF / 2 = 0.025 ps): the shunt devices sit on the RF side of their
+* resistors, so that an off device's capacitance is not seen through the resistor, and a MIM
+* capacitor across each bridged T's shunt resistor joins the node only in the attenuating state,
+* making up for the bypass's capacitance that the off state loses. Group-delay spread over the 8
+* codes at tt on the schematic: 0.93 ps with the shunt devices at the vss end and no capacitors,
+* 0.37 ps flipped, 0.16 ps with the capacitors (hand runs of benches/atten_block.sp).
+* Every RF NMOS is sg13_lv at 0.13 um, body floated in its own isolbox (review T-5), tied to
+* vss through a 10 kohm rppd, deep n-well to vdd through 59 kohm rhigh, gate driven through
+* fd_gate_bias, as in the switch cells; RF nodes sit at 0 V DC.
+.subckt fd_atten_sw p pm qm q t0 t1 t2 vdd vss
+* local inverters: tkb = NOT tk, so that each gate bias (itself inverting) gets the right sense
+XMN0 t0b t0 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; as the switch cells' local inverter
+XMP0 t0b t0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; twice the NMOS (review R5-5)
+XMN1 t1b t1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMP1 t1b t1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XMN2 t2b t2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMP2 t2b t2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+* gate drives (g = NOT in)
+XB1  t1  gs1 vdd vss fd_gate_bias          ; 1 dB bypass on when t1 = 0
+XB2  t2  gs2 vdd vss fd_gate_bias          ; 2 dB bypass on when t2 = 0
+XBH0 t0b gh0 vdd vss fd_gate_bias          ; 0.5 dB shunt on when t0 = 1
+XBH1 t1b gh1 vdd vss fd_gate_bias          ; 1 dB shunt arm on when t1 = 1
+XBH2 t2b gh2 vdd vss fd_gate_bias          ; 2 dB shunt arm on when t2 = 1
+* 1 dB bridged T, p to pm
+XMS1 p gs1 pm bs1 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u ; bypass: 5.5 ohm at tt, 8.2 at ss_hot, across R1 || 2 Ra
+XR11 p pm vss rppd w=78.7u l=2u b=0        ; R1 = 7.50 ohm
+XRA1 p m1 vss rppd w=11.8u l=2u b=0        ; Ra = 50 ohm
+XRB1 pm m1 vss rppd w=11.8u l=2u b=0       ; Ra
+XR21 h1 vss vss rppd w=1.97u l=2u b=0       ; R2 = 333 ohm less the shunt device's 33 ohm
+XC21 h1 vss cap_cmim w=2u l=2u                ; 6.8 fF joins m1 when the arm is on (see above)
+XMH1 m1 gh1 h1 bh1 sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; 33 ohm at tt: 8% of R2, so its corner spread (+-50%) moves the step by about 2%
+* 2 dB bridged T, qm to q
+XMS2 qm gs2 q bs2 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u ; bypass, as XMS1
+XR12 qm q vss rppd w=38.3u l=2u b=0        ; R1 = 15.4 ohm
+XRA2 qm m2 vss rppd w=11.8u l=2u b=0       ; Ra
+XRB2 q m2 vss rppd w=11.8u l=2u b=0        ; Ra
+XR22 h2 vss vss rppd w=4.04u l=2u b=0       ; R2 = 162 ohm less the shunt device's 16 ohm
+XC22 h2 vss cap_cmim w=3u l=3u                ; 14 fF joins m2 when the arm is on
+XMH2 m2 gh2 h2 bh2 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; 16 ohm at tt: 8% of R2, as XMH1
+* 0.5 dB switched shunt at qm
+XR05 h0 vss vss rppd w=1.31u l=2u b=0       ; 482 ohm less the device's 33: 0.5 dB at qm between the coils (421 ohm between bare 50 ohm planes)
+XMH0 qm gh0 h0 bh0 sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; as XMH1
+* floated bodies: an isolbox for each device (review T-5)
+XIS1 bs1 nws1 vss isolbox l=7u w=33u
+XIS2 bs2 nws2 vss isolbox l=7u w=33u
+XIH0 bh0 nwh0 vss isolbox l=7u w=9.5u
+XIH1 bh1 nwh1 vss isolbox l=7u w=9.5u
+XIH2 bh2 nwh2 vss isolbox l=7u w=14u
+XRBS1 bs1 vss vss rppd w=0.5u l=19u b=0    ; 10 kohm: the body floats at RF and sits at 0 V DC
+XRBS2 bs2 vss vss rppd w=0.5u l=19u b=0
+XRBH0 bh0 vss vss rppd w=0.5u l=19u b=0
+XRBH1 bh1 vss vss rppd w=0.5u l=19u b=0
+XRBH2 bh2 vss vss rppd w=0.5u l=19u b=0
+XRNS1 nws1 vdd vss rhigh w=0.5u l=18u b=0  ; 59 kohm: the deep n-well floats at RF (R3-1)
+XRNS2 nws2 vdd vss rhigh w=0.5u l=18u b=0
+XRNH0 nwh0 vdd vss rhigh w=0.5u l=18u b=0
+XRNH1 nwh1 vdd vss rhigh w=0.5u l=18u b=0
+XRNH2 nwh2 vdd vss rhigh w=0.5u l=18u b=0
+.ends fd_atten_sw
