@@ -21,6 +21,9 @@
 #               (benches/datasheet_plots.py, reading build/signoff/faithfuldelay/spec)
 #   make tables the datasheet's and the README's tables from the last sign-off run
 #               (benches/datasheet_tables.py); RUN_NAME="..." names that run in them
+#   make trim_table  the tt trim table (benches/trim_table_tt.txt, generated: the trim bench at
+#               tt through signoff, its table with a header), which the trim bench applies at
+#               every corner
 #   make model  the real-number model's bench at typical (benches/model.sh through signoff):
 #               the block tables in build/model/spec/model/tt/blocks, the model's 32 states in
 #               build/model/spec/model/tt/model_states.txt
@@ -36,7 +39,7 @@ NPROC        := $(shell nproc)
 SIGNOFF_JOBS ?= $(NPROC)
 SIMDIR  := build/sim
 
-.PHONY: sim test pytest layout flow_build model_build signoff signoff-cells signoff-main logic flow gate_level model plots tables clean
+.PHONY: sim test pytest layout flow_build model_build signoff signoff-cells signoff-main logic flow gate_level model plots tables trim_table clean
 
 sim: layout
 	$(SIGNOFF) sim $(CONFIG) sparams --corner tt --samples 0 --out $(SIMDIR)
@@ -88,6 +91,11 @@ tables:
 
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model
+
+trim_table: layout
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 --out build/trim_tt
+	{ echo "# trim table at tt (code trim), written by \`make trim_table\` (benches/trim.sh at tt, the rule of rf/trim.py)"; \
+	  grep -v '^#' build/trim_tt/spec/trim/tt/trim_table.txt; } > benches/trim_table_tt.txt
 
 clean:
 	rm -rf build

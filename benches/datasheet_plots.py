@@ -25,6 +25,8 @@ Written to OUT_DIR (default docs/datasheet), 640x400 px each:
 - compression.png  gain against available input power at 10 GHz, code 15, each of --corners
                    (compression/CORNER/run.log: "level k: available input P dBm, gain G dB"
                    and "p1db_in_dbm = X")
+- trim.png         |S21| of the 32 states against frequency, untrimmed (trim 0) and each at its
+                   trim code, --corner (trim/CORNER/code00.s2p .. and trimmed_code00.s2p ..)
 - switching.png    S21 phase at 5 GHz against time after LE for the worst code change, and its
                    offset from the final phase, --corner (switching/CORNER/switching_worst.txt
                    and the settle times of run.log)
@@ -58,7 +60,7 @@ SCRIPT = "benches/datasheet_plots.py"
 DEFAULT_RUN = "build/signoff/faithfuldelay/spec"
 DEFAULT_OUT = "docs/datasheet"
 ALL_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
-SWITCH_CELLS = ("fd_spdt_sw", "fd_dpdt_sw")
+SWITCH_CELLS = ("fd_spdt_sw", "fd_dpdt_sw", "fd_atten_sw")
 SIZE_IN, DPI = (6.4, 4.0), 100                  # 640 x 400 px
 PALETTE = 192                                   # colours kept: 32 antialiased curves fit, under 60 kB
 MAG_XLIM_GHZ = (ttd.GRID_HZ[0] / 1e9, ttd.GRID_HZ[-1] / 1e9)   # loss and match: the whole sweep
@@ -302,6 +304,22 @@ def plot_s21(run: Run, states, out: Path) -> Path:
     return path
 
 
+def plot_trim(run: Run, untrimmed, trimmed, out: Path) -> Path:
+    fig, axes = new_figure(1, 2, sharey=True)
+    colour = code_colours(axes[1], fig)
+    for ax, states, name in ((axes[0], untrimmed, "trim 0"), (axes[1], trimmed, "trimmed")):
+        for k in sorted(states):
+            net = states[k]
+            ax.plot(net.f / 1e9, 20 * np.log10(np.abs(net.s[:, 1, 0])), color=colour(k), linewidth=0.8)
+        err = ttd.amplitude_error(states)
+        ax.set_xlim(*MAG_XLIM_GHZ)
+        style(ax, "frequency (GHz)", "S21 (dB)" if ax is axes[0] else "")
+        ax.set_title(f"{name}: RMS error {err.value:.2f} dB at {err.freq_hz / 1e9:.1f} GHz", fontsize=8)
+    path = out / "trim.png"
+    save(fig, path, f"S21 of the 32 states, untrimmed and trimmed\n{run.label()}", [run.folder])
+    return path
+
+
 def plot_match(run: Run, states, out: Path) -> Path:
     fig, axes = new_figure(1, 2, sharey=True)
     cmap = plt.get_cmap("viridis")
@@ -391,7 +409,8 @@ def parse(argv: list[str]) -> argparse.Namespace:
 def main(argv: list[str]) -> int:
     args = parse(argv)
     corners = [c for c in args.corners.split(",") if c]
-    spec = {"sparams": Path(args.run), "compression": Path(args.run), "switching": Path(args.run)}
+    spec = {"sparams": Path(args.run), "compression": Path(args.run), "switching": Path(args.run),
+            "trim": Path(args.run)}
     for item in args.take:
         bench, sep, folder = item.partition("=")
         if not sep or bench not in spec or not folder:
@@ -411,6 +430,13 @@ def main(argv: list[str]) -> int:
         curves = {run.corner: compression_curve(run) for run in comp_runs}
         sw_run = Run(spec["switching"], "switching", args.corner)
         worst = switching_worst(sw_run)
+        trim_run = Run(spec["trim"], "trim", args.corner)
+        try:
+            untrimmed = ttd.load_run(trim_run.folder)
+            trimmed = ttd.load_states({k: trim_run.folder / f"trimmed_code{k:02d}.s2p"
+                                       for k in range(ttd.N_CODES)})
+        except ValueError as exc:
+            raise InputError(str(exc)) from exc
     except InputError as exc:
         print(f"{SCRIPT}: {exc}", file=sys.stderr)
         return 1
@@ -423,6 +449,7 @@ def main(argv: list[str]) -> int:
         plot_match(main_run, states, out),
         plot_compression(comp_runs, curves, out),
         plot_switching(sw_run, worst, out),
+        plot_trim(trim_run, untrimmed, trimmed, out),
     ]
     for path in written:
         print(f"{SCRIPT}: wrote {path} ({math.ceil(path.stat().st_size / 1024)} kB)")

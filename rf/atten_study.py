@@ -14,11 +14,8 @@ The attenuator is either
                    (16 values) and an electrical length (0, 5 and 10 ps round trip at the
                    reflection's plane), and the worst of the 48 cases is printed with its phase.
 
-Calibration rule (the datasheet's): each state's mean loss over 5-18 GHz, L_k = mean over the
-band of -20 log10 |S21| at trim 0, sets its trim code
-    T_k = min(7, max(0, round((max_j L_j - L_k) / 0.5 dB)))
-so that every state is brought toward the lossiest one in 0.5 dB steps. --table FILE uses
-another corner's codes (one line "code trim" each) instead of this corner's.
+The trim codes follow the calibration rule of rf/trim.py (the datasheet's), from the cascade at
+trim 0; --table FILE uses another corner's codes (one line "code trim" each) instead.
 
 Figures (rf/ttd.py's definitions): relative delay at 10 GHz, group-delay residual, loss, S11,
 S22 and the RMS amplitude error about the 32-state mean at the worst frequency.
@@ -35,36 +32,14 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from rf import ttd
+from rf import trim, ttd
 
-STEP_DB = 0.5
-N_TRIM = 8
+STEP_DB = trim.STEP_DB
+N_TRIM = trim.N_TRIM
 PHASES = np.linspace(0, 2 * np.pi, 16, endpoint=False)
 LENGTHS_S = (0.0, 5e-12, 10e-12)
-
-
-def mean_loss_db(net: skrf.Network) -> float:
-    """Mean of -20 log10 |S21| over the band's sweep points (dB)."""
-    mask = ttd.band_mask(net.f)
-    return float(np.mean(-20 * np.log10(np.abs(net.s[mask, 1, 0]))))
-
-
-def trim_table(states: dict[int, skrf.Network]) -> dict[int, int]:
-    """The calibration rule: each state's trim code from its mean loss at trim 0."""
-    loss = {k: mean_loss_db(n) for k, n in states.items()}
-    top = max(loss.values())
-    return {k: int(min(N_TRIM - 1, max(0, round((top - v) / STEP_DB)))) for k, v in loss.items()}
-
-
-def read_table(path: str | Path) -> dict[int, int]:
-    table = {}
-    for line in Path(path).read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            code, trim = line.split()[:2]
-            table[int(code)] = int(trim)
-    if sorted(table) != list(range(ttd.N_CODES)):
-        raise ValueError(f"{path}: a trim table needs one line for each of the 32 codes")
-    return table
+trim_table = trim.trim_table
+read_table = trim.read_table
 
 
 def synthetic_block(freq: skrf.Frequency, trim: int, rl_p: float, rl_q: float,
@@ -144,7 +119,7 @@ def main() -> None:
         show("chain + block, trimmed, worst", *worst1)
     print("trim table (code:trim): " + " ".join(f"{k}:{t}" for k, t in sorted(table.items())))
     if args.write_table:
-        Path(args.write_table).write_text("".join(f"{k} {t}\n" for k, t in sorted(table.items())))
+        Path(args.write_table).write_text(trim.table_text(table))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,98 @@
+#!/usr/bin/env bash
+# Trim bench (command): the amplitude trim calibrated against the state loss at this corner.
+#   (a) trim_pass0.sp: the whole chain (fd_core through $SIGNOFF_NETLIST and $SIGNOFF_HEADER) in
+#       its 32 delay states at trim 0, .sp 4.95-18.05 GHz 100 MHz apart (the sparams bench's
+#       grid), code00.s2p ... code31.s2p. Benches share no results: these are its own runs.
+#   (b) The calibration rule (rf/trim.py, the datasheet's) turns each state's mean loss into its
+#       trim code: this corner's table, trim_table.txt.
+#   (c) trim_pass1.sp: the 32 states again, each at its trim code: trimmed_code00.s2p ...
+#   (d) trim_pass2.sp: the 32 states at the codes of the tt table, benches/trim_table_tt.txt (the
+#       table a channel calibrated once at 27 C keeps over temperature; written by this bench at
+#       tt with `make trim_table`), tt_table_code00.s2p ...
+# Prints (benches/trim_post.py): trimmed_amplitude_error_db, trimmed_residual_ps,
+# trimmed_loss_db, trimmed_s11_db, trimmed_s22_db (the specification's definitions, rf/ttd.py, on
+# the trimmed states), tt_table_amplitude_error_db, untrimmed_amplitude_error_db (pass a), and
+# tt_table_differences, the number of codes whose trim at this corner differs from the tt
+# table's (0 at tt unless the committed table is stale), then the corner's table.
+# Runs in $SIGNOFF_DIR. Exits non-zero when ngspice fails or reports an error, a file is
+# missing, or a figure cannot be taken.
+set -euo pipefail
+root=$(pwd)
+bench=trim.sh
+dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+net=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+hdr=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+[ -r "$root/ip/fd_core.spice" ] || { echo "$bench: run from the project root" >&2; exit 1; }
+mkdir -p "$dir"
+dir=$(cd "$dir" && pwd)
+net=$(realpath -e "$net")
+hdr=$(realpath -e "$hdr")
+table_tt=$(realpath -e "$root/benches/trim_table_tt.txt")
+
+python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw fd_atten_sw
+
+. "$root/benches/core_levels.sh"
+includes=$(core_includes "$net" "$hdr")
+
+spice() {   # spice DECK: run one deck in the run folder, fail on any error
+  local deck=$1 log=${1%.sp}.log
+  (cd "$dir" && ngspice -b "$deck" >"$log" 2>&1) || {
+    tail -20 "$dir/$log" >&2; echo "$bench: ngspice failed on $deck" >&2; exit 1; }
+  if grep -qiE '^(error|.*fatal)|timestep too small|singular matrix' "$dir/$log"; then
+    grep -iE '^(error|.*fatal)|timestep too small|singular matrix' "$dir/$log" | head -5 >&2
+    echo "$bench: ngspice reported an error in $deck" >&2; exit 1
+  fi
+}
+
+pass() {    # pass N PREFIX TABLE: the 32 states at the trims of TABLE (a file, or "zero")
+  local n=$1 prefix=$2 table=$3 trims k
+  if [ "$table" = zero ]; then
+    trims=$(printf '0 %.0s' $(seq 32))
+  else
+    trims=$(python3 -c "import sys; sys.path.insert(0, '$root')
+from rf.trim import read_table
+t = read_table('$table'); print(' '.join(str(t[k]) for k in range(32)))")
+  fi
+  cat >"$dir/trim_pass$n.sp" <<EOD
+FaithfulDelay trim bench, pass $n: the chain in its 32 delay states, each at its trim ($table)
+$includes
+.include $root/benches/fd_core_at.spice
+.param code=0 trim=0
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+XDUT rfa rfb vdd vss fd_core_at code={code} trim={trim}
+V1 rfa 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfb 0 dc 0 ac 0 portnum 2 z0 50
+.control
+compose trims values $trims
+let k = 0
+while k < 32
+  let t = trims[k]
+  alterparam code = \$&k
+  alterparam trim = \$&t
+  reset
+  if k < 10
+    set name = ${prefix}code0\$&k
+  else
+    set name = ${prefix}code\$&k
+  end
+  sp lin 132 4.95e9 18.05e9 0
+  let Rbase = 50
+  wrs2p {\$name}.s2p
+  let k = k + 1
+end
+echo "pass $n: codes_run = \$&k"
+.endc
+.end
+EOD
+  spice "trim_pass$n.sp"
+  grep -q "pass $n: codes_run = 32" "$dir/trim_pass$n.log" || {
+    echo "$bench: pass $n did not run all 32 codes" >&2; exit 1; }
+}
+
+# (a) trim 0, (b) this corner's table, (c) trimmed, (d) the tt table
+pass 0 "" zero
+python3 "$root/benches/trim_post.py" table "$dir" "$dir/trim_table.txt"
+pass 1 trimmed_ "$dir/trim_table.txt"
+pass 2 tt_table_ "$table_tt"
+python3 "$root/benches/trim_post.py" figures "$dir" "$table_tt"
