@@ -26,6 +26,9 @@ first line; nothing outside those lines is touched. Tables:
              model      the model's figures at each corner (benches model, model_switching)
              logic      fd_ctrl's flow and gate-level figures
              area       the drawn cells' size and area
+             atten      the attenuator block's figures at each corner (bench atten_block)
+             trim       untrimmed and trimmed figures side by side at each corner (benches
+                        sparams and trim), and the tt trim table (the trim bench's at tt)
   README     results    the specification's rows, tt and worst, status
 Every figure is marked with its view: extracted (the drawn switch cells extracted, placed back
 in the chain), model (the real-number model), or the logic's (RTL, routed netlist).
@@ -279,6 +282,61 @@ def make_corners(run: Run) -> list[str]:
     return table(["figure"] + list(CORNERS), body)
 
 
+def make_atten(run: Run) -> list[str]:
+    def at(figure, fmt=num):
+        return [fmt(run.figure("atten_block", c, figure)) for c in CORNERS]
+
+    body = [
+        ["worst return loss at p, every code (dB)"] + at("atten_rl_p_db"),
+        ["worst return loss at q, code 0 (dB)"] + at("atten_rl_q0_db"),
+        ["worst return loss at q, every code (dB)"] + at("atten_rl_q_db"),
+        ["loss at 18 GHz, code 0 (dB)"] + at("atten_il18_db"),
+        ["step at 10 GHz, code 1 / 2 / 4 (dB)"] + [
+            " / ".join(num(run.figure("atten_block", c, f"atten_step_t{k}_db")) for k in (1, 2, 4))
+            for c in CORNERS],
+        ["step at 10 GHz, code 7 (dB)"] + at("atten_step_t7_db"),
+        ["worst step error at 10 GHz, codes 1-7 (%)"] + at("atten_step_err_pct"),
+        ["step rise 5 to 18 GHz, least / most (dB)"] + [
+            f"{num(run.figure('atten_block', c, 'atten_rise_min_db'))} / "
+            f"{num(run.figure('atten_block', c, 'atten_rise_max_db'))}" for c in CORNERS],
+        ["group-delay spread over the codes (ps)"] + at("atten_gd_spread_ps"),
+        ["input P1dB at 10 GHz, lower of codes 0 and 7 (dBm)"] + at("atten_p1db_dbm"),
+        ["slowest gate (ns)"] + at("atten_gate_tau_ns"),
+    ]
+    return table(["attenuator block alone, extracted"] + list(CORNERS), body)
+
+
+def make_trim(run: Run) -> list[str]:
+    def pair(untrimmed_row, trim_figure):
+        rowv = run.row(untrimmed_row)
+        return [f"{num(rowv[c])} / {num(run.figure('trim', c, trim_figure))}" for c in CORNERS]
+
+    body = [
+        ["RMS amplitude error (dB), untrimmed / trimmed"] + pair("amplitude_error", "trimmed_amplitude_error_db"),
+        ["RMS amplitude error with the tt table (dB)"] + [
+            num(run.figure("trim", c, "tt_table_amplitude_error_db")) for c in CORNERS],
+        ["group-delay residual (ps), untrimmed / trimmed"] + pair("delay_residual", "trimmed_residual_ps"),
+        ["insertion loss, largest (dB), untrimmed / trimmed"] + pair("insertion_loss", "trimmed_loss_db"),
+        ["S11, largest (dB), untrimmed / trimmed"] + pair("input_match", "trimmed_s11_db"),
+        ["S22, largest (dB), untrimmed / trimmed"] + pair("output_match", "trimmed_s22_db"),
+        ["codes whose trim differs from the tt table"] + [
+            num(run.figure("trim", c, "tt_table_differences")) for c in CORNERS],
+    ]
+    lines = table(["figure (extracted)"] + list(CORNERS), body)
+    path = run.spec / "trim" / "tt" / "trim_table.txt"
+    codes = {}
+    for line in read_text(path).splitlines():
+        if line.strip() and not line.startswith("#"):
+            k, t = line.split()
+            codes[int(k)] = int(t)
+    if sorted(codes) != list(range(32)):
+        raise InputError(f"{rel(path)}: not a table of the 32 codes")
+    lines += ["", "Trim table at tt (the trim bench's, extracted): delay code and its trim code.", ""]
+    lines += table(["delay code"] + [str(k) for k in range(8)],
+                   [[f"{8 * r}-{8 * r + 7}"] + [str(codes[8 * r + k]) for k in range(8)] for r in range(4)])
+    return lines
+
+
 def make_mismatch(run: Run, cfg: dict) -> list[str]:
     body = []
     for row in cfg["rows"]:
@@ -397,7 +455,8 @@ def main(argv: list[str]) -> int:
     p = argparse.ArgumentParser(prog=SCRIPT, description="The datasheet's and README's tables from one run.")
     p.add_argument("--name", required=True, help="the run's name, written above each table")
     p.add_argument("--run", default="build/signoff/faithfuldelay")
-    p.add_argument("--cells", nargs="*", default=["build/signoff/fd_spdt_sw", "build/signoff/fd_dpdt_sw"])
+    p.add_argument("--cells", nargs="*", default=["build/signoff/fd_spdt_sw", "build/signoff/fd_dpdt_sw",
+                                                          "build/signoff/fd_atten_sw"])
     p.add_argument("--datasheet", default="docs/datasheet.md")
     p.add_argument("--readme", default="README.md")
     a = p.parse_args(argv)
@@ -409,7 +468,8 @@ def main(argv: list[str]) -> int:
         sheet = splice(ROOT / a.datasheet, {
             "spec": make_spec(run, cfg), "corners": make_corners(run), "mismatch": make_mismatch(run, cfg),
             "project": make_project(run, cfg), "model": make_model(run), "logic": make_logic(run),
-            "area": make_area([ROOT / c for c in a.cells])}, header)
+            "area": make_area([ROOT / c for c in a.cells]), "atten": make_atten(run),
+            "trim": make_trim(run)}, header)
         readme = splice(ROOT / a.readme, {"results": make_readme(run, cfg)}, header)
     except InputError as exc:
         print(f"{SCRIPT}: {exc}", file=sys.stderr)

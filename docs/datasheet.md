@@ -121,6 +121,49 @@ are sized for it: every series NMOS (sg13_lv, L = 0.13 um, body floated in an is
 switch threshold at each corner are in the corner table below (bench `vt`). Compression is
 worst fast and hot, where the threshold is lowest.
 
+## Amplitude trim
+
+An attenuator of three bits, 0.5, 1 and 2 dB (trim code T[2:0], 0.5 dB a code, 0 to 3.5 dB), sits
+inside the macro between the output SPDT and RFB. Its reference state (T = 0) is in the path in
+every delay state: the specification's rows above are untrimmed, measured at T = 0 with the
+block in the path. Trimming a delay state by the loss it has more or less than the others
+takes out most of the states' amplitude spread; what is left is each state's slope over the
+band.
+
+```
+... SPDT out ─ 75 pH ─┤1 dB bridged T├─ 170 pH ─┤0.5 dB shunt, 2 dB bridged T├─ 75 pH ─ RFB
+                         T1                         T0            T2
+```
+
+The cell (`ip/fd_atten_sw.spice`, drawn) holds two bridged-T bits, each a 120 um bypass in
+the path with its bridge and arms of rppd and a shunt arm switched by an NMOS, and a switched
+0.5 dB shunt; the reference path crosses two series devices. The block (`ip/fd_atten.spice`)
+adds three lumped coils, so that each bridged T sits between two half-sections of a 50 ohm
+lumped line and its delay does not follow its state. Every RF device is in its own isolbox,
+driven through fd_gate_bias as in the switch cells.
+
+**Calibration rule** (rf/trim.py; the trim bench applies it at each corner). Measure each
+delay state k at T = 0 from 5 to 18 GHz and take its mean loss L_k, the mean of
+-20 log10 |S21| over the band's points in dB. Its trim code is
+
+    T_k = min(7, max(0, round((max_j L_j - L_k) / 0.5 dB)))
+
+that is, every state is brought toward the lossiest one in 0.5 dB steps. Load each state with
+its own T_k in the frame (Serial interface). A channel calibrated once at 27 C may keep its
+table over temperature: the row `tt_table_amplitude_error` applies the tt table at every
+corner.
+
+<!-- generated: atten (benches/datasheet_tables.py) -->
+<!-- end generated: atten -->
+
+Untrimmed (T = 0, the specification's rows) and trimmed (each state at its own corner's trim
+code; bench `trim`), each extracted:
+
+<!-- generated: trim (benches/datasheet_tables.py) -->
+<!-- end generated: trim -->
+
+![S21 of the 32 states, untrimmed and trimmed](datasheet/trim.png)
+
 ## Specification rows
 
 Typical is the tt corner; worst is the corner whose figure lies nearest the limit, with the code

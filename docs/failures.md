@@ -574,3 +574,19 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
 - **Fix:** ngspice runs in the run folder and d_cosim loads `fd_ctrl.vvp` by its bare name, as
   benches/switching.sp does; the log check also fails on "unable to open" and "mismatched".
   benches/dcosim/build.sh still writes an absolute path (not changed; noted).
+
+## 38. The attenuator's first cut changed its group delay by 0.93 ps over the trim codes
+- **Seen:** the first schematic cut of fd_atten_sw (1 and 2 dB bridged T between p and q with
+  the 0.5 dB shunt at their common node, each shunt device at the vss end of its resistor, two
+  150 pH coils) gave 0.93 ps of group-delay spread over the 8 codes at tt (budget 0.3 ps), every
+  attenuating bit lowering the delay (hand runs of benches/atten_block.sp, 2026-12-24).
+- **Cause:** the block's delay follows its node capacitance (50 ohm x 1 fF / 2 = 0.025 ps a fF),
+  and that capacitance changed with the state: an off shunt device's capacitance was seen through
+  its resistor and vanished when the device turned on (the 0.5 dB shunt's node lost 10 fF), and
+  a bypass that turns off loses about 4.6 fF on each side. A 2 GHz probe of the cell's node
+  capacitances gave 146 fF in all at code 0 and 110 fF at code 7.
+- **Fix:** the shunt devices moved to the RF side of their resistors (0.37 ps); each bridged T
+  between two half-sections of a lumped line (coils 75, 170, 75 pH; the cell gets the ports pm
+  and qm), so that it sees a real image impedance; a MIM capacitor across each bridged T's
+  shunt resistor (2 x 2 and 3 x 3 um) that joins the node only in the attenuating state. Spread
+  0.16 ps at tt on the schematic, 0.17 ps at ss_hot, 0.20 ps at ff_hot (hand runs).
