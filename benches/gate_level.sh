@@ -38,8 +38,8 @@
 #   cell stops the bench until that cell's delays are reviewed;
 # - the kit's models keep 10 ps of time precision, so every delay is rounded to 10 ps (most
 #   wire delays, a few ps, become 0).
-# The bench checks L and X 2 ns after LE rises (tLX) and lets them move until then (T_MOVE);
-# each run prints the longest LE-to-L/X delay it saw, and a run that saw none (no delay
+# The bench checks L, X and t 2 ns after LE rises (tLX) and lets them move until then (T_MOVE);
+# each run prints the longest LE-to-L/X/t delay it saw, and a run that saw none (no delay
 # annotated) stops the bench.
 #
 # Prints "netlist: PATH (N kit cells)", each run's lines prefixed by its corner, then
@@ -76,7 +76,7 @@ reviewed_ifnone="sg13g2_xor2_1"
 
 # The netlist has no timescale of its own: give it the bench's.
 printf '`timescale 1ns/1ps\n' >"$out/timescale.v"
-# Annotation of both channels, and the longest LE-to-L/X delay seen (with rst_n high).
+# Annotation of both channels, and the longest LE-to-L/X/t delay seen (with rst_n high).
 cat >"$out/fd_ctrl_sdf.sv" <<'EOV'
 `timescale 1ns/1ps
 module fd_ctrl_sdf;
@@ -88,7 +88,8 @@ module fd_ctrl_sdf;
     $sdf_annotate(sdf, fd_ctrl_tb.ch2);
   end
   always @(posedge fd_ctrl_tb.le) t_le = $realtime;
-  always @(fd_ctrl_tb.l1 or fd_ctrl_tb.x1 or fd_ctrl_tb.l2 or fd_ctrl_tb.x2)
+  always @(fd_ctrl_tb.l1 or fd_ctrl_tb.x1 or fd_ctrl_tb.t1 or
+           fd_ctrl_tb.l2 or fd_ctrl_tb.x2 or fd_ctrl_tb.t2)
     if (fd_ctrl_tb.rst_n === 1'b1 && t_le >= 0.0 && $realtime - t_le > worst)
       worst = $realtime - t_le;
   final $display("le_to_lx_worst_ns %0.3f", worst);
@@ -185,7 +186,7 @@ for corner in slow fast; do
     cases_seen=$n_case
     worst=$(sed -nE 's/^le_to_lx_worst_ns ([0-9.]+)$/\1/p' "$run/sim.log")
     if [ -z "$worst" ] || ! awk -v w="$worst" 'BEGIN { exit !(w > 0) }'; then
-        echo "gate_level.sh: no LE-to-L/X delay seen ($corner): the SDF was not applied" >&2
+        echo "gate_level.sh: no LE-to-L/X/t delay seen ($corner): the SDF was not applied" >&2
         exit 1
     fi
     total_failures=$((total_failures + n_fail))

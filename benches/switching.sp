@@ -1,8 +1,10 @@
 FaithfulDelay switching time: latch strobe to S21 phase at 5 GHz within 3 degrees of final
 * fd_ctrl runs in d_cosim (Icarus, "ivlng"): PWL SCLK, SDI, LE and RST_N pass adc_bridges into it,
-* and its L[4:0], X[3:0] drive fd_core through dac_bridges at 0 and vdd. SCLK is 50 MHz, the
-* datasheet's maximum. Eleven frames are loaded, one every 140 ns; the ten listed code changes
-* (design review DR1) are measured, and one set-up load reaches the start code 15:
+* and its L[4:0], X[3:0] drive fd_core through dac_bridges at 0 and vdd (its t[2:0] through
+* dac_bridges onto nodes t2 t1 t0, read back as trim 0). SCLK is 50 MHz, the datasheet's
+* maximum. Eleven 8-bit frames (trim 0, then the code) are loaded, one every 190 ns; the ten
+* listed code changes (design review DR1) are measured, and one set-up load reaches the start
+* code 15:
 *   0->21, 21->0          every crossing toggles (X 0000 <-> 1111)
 *   0->1, 1->0            one crossing, one lane (X0)
 *   0->31, 31->10, 10->31, 31->0   lanes swap, crossings stay (0<->31), every crossing toggles (10<->31)
@@ -43,17 +45,18 @@ Vss vss 0 0
 XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vdd vss fd_core
 
 * tone: gated sine, 50 ohm source and load
-Venv env 0 pwl(0 0 115n 0 115.5n 1 139.5n 1 140n 0) td=20n r=0
+Venv env 0 pwl(0 0 165n 0 165.5n 1 189.5n 1 190n 0) td=20n r=0
 Bsrc src 0 v = {vemf}*v(env)*sin(2*pi*{ftone}*time)
 Rsrc src rfa 50
 Rload rfb 0 50
 
 * Logic stimulus, 50 ps edges. RST_N falls at 2 ns and rises at 10 ns (it must fall after
 * time 0: a level held low from the start gives d_cosim no edge, and the registers stay X).
-* Frame k starts at 20 + 140k ns: SDI holds bit b (MSB first) over [20b, 20b + 20] ns of the
-* frame, SCLK rises 5 ns into each bit and falls 10 ns later; LE rises at 120 ns, 25 ns after
-* the last SCLK edge, and falls at 130 ns; the next SCLK rise comes 25 ns after LE.
-* LE k is at 140 + 140k ns. (The LE pin's node is le_pin: `le` alone is an operator in
+* Frame k starts at 20 + 190k ns: eight bits T2 T1 T0 D4 ... D0 (the trim's three zeros
+* first); SDI holds bit b (MSB first) over [20b, 20b + 20] ns of the frame, SCLK rises 5 ns
+* into each bit and falls 10 ns later; LE rises at 170 ns, 25 ns after the last SCLK edge,
+* and falls at 180 ns; the next SCLK rise comes 25 ns after LE.
+* LE k is at 190 + 190k ns. (The LE pin's node is le_pin: `le` alone is an operator in
 * ngspice's expressions.)
 Vrst rst_n 0 pwl(0 {vdd} 1.975n {vdd} 2.025n 0 9.975n 0 10.025n {vdd})
 Vsclk sclk 0 pwl(0 0
@@ -61,45 +64,49 @@ Vsclk sclk 0 pwl(0 0
 + 24.975n 0 25.025n {vdd} 34.975n {vdd} 35.025n 0
 + 44.975n 0 45.025n {vdd} 54.975n {vdd} 55.025n 0
 + 64.975n 0 65.025n {vdd} 74.975n {vdd} 75.025n 0
-+ 84.975n 0 85.025n {vdd} 94.975n {vdd} 95.025n 0 140n 0) td=20n r=0
-Vle le_pin 0 pwl(0 0 119.975n 0 120.025n {vdd} 129.975n {vdd} 130.025n 0 140n 0) td=20n r=0
++ 84.975n 0 85.025n {vdd} 94.975n {vdd} 95.025n 0
++ 104.975n 0 105.025n {vdd} 114.975n {vdd} 115.025n 0
++ 124.975n 0 125.025n {vdd} 134.975n {vdd} 135.025n 0
++ 144.975n 0 145.025n {vdd} 154.975n {vdd} 155.025n 0 190n 0) td=20n r=0
+Vle le_pin 0 pwl(0 0 169.975n 0 170.025n {vdd} 179.975n {vdd} 180.025n 0 190n 0) td=20n r=0
 Vsdi sdi 0 pwl(0 0
-* load 0: code 21 (10101)
-+ 19.975n 0 20.025n {vdd}  39.975n {vdd} 40.025n 0  59.975n 0 60.025n {vdd}
-+ 79.975n {vdd} 80.025n 0  99.975n 0 100.025n {vdd}  119.975n {vdd} 120.025n 0
-* load 1: code 0 (00000)
-* load 2: code 1 (00001)
-+ 379.975n 0 380.025n {vdd}  399.975n {vdd} 400.025n 0
-* load 3: code 0 (00000)
-* load 4: code 31 (11111)
-+ 579.975n 0 580.025n {vdd}  679.975n {vdd} 680.025n 0
-* load 5: code 10 (01010)
-+ 739.975n 0 740.025n {vdd}  759.975n {vdd} 760.025n 0
-+ 779.975n 0 780.025n {vdd}  799.975n {vdd} 800.025n 0
-* load 6: code 31 (11111)
-+ 859.975n 0 860.025n {vdd}  959.975n {vdd} 960.025n 0
-* load 7: code 0 (00000)
-* load 8: code 15 (01111), set-up
-+ 1159.975n 0 1160.025n {vdd}  1239.975n {vdd} 1240.025n 0
-* load 9: code 16 (10000)
-+ 1279.975n 0 1280.025n {vdd}  1299.975n {vdd} 1300.025n 0
-* load 10: code 15 (01111)
-+ 1439.975n 0 1440.025n {vdd}  1519.975n {vdd} 1520.025n 0)
+* load 0: trim 0, code 21 (000 10101)
++ 79.975n 0 80.025n {vdd}  99.975n {vdd} 100.025n 0
++ 119.975n 0 120.025n {vdd}  139.975n {vdd} 140.025n 0
++ 159.975n 0 160.025n {vdd}  179.975n {vdd} 180.025n 0
+* load 1: trim 0, code 0 (000 00000)
+* load 2: trim 0, code 1 (000 00001)
++ 539.975n 0 540.025n {vdd}  559.975n {vdd} 560.025n 0
+* load 3: trim 0, code 0 (000 00000)
+* load 4: trim 0, code 31 (000 11111)
++ 839.975n 0 840.025n {vdd}  939.975n {vdd} 940.025n 0
+* load 5: trim 0, code 10 (000 01010)
++ 1049.975n 0 1050.025n {vdd}  1069.975n {vdd} 1070.025n 0
++ 1089.975n 0 1090.025n {vdd}  1109.975n {vdd} 1110.025n 0
+* load 6: trim 0, code 31 (000 11111)
++ 1219.975n 0 1220.025n {vdd}  1319.975n {vdd} 1320.025n 0
+* load 7: trim 0, code 0 (000 00000)
+* load 8: trim 0, code 15 (000 01111), set-up
++ 1619.975n 0 1620.025n {vdd}  1699.975n {vdd} 1700.025n 0
+* load 9: trim 0, code 16 (000 10000)
++ 1789.975n 0 1790.025n {vdd}  1809.975n {vdd} 1810.025n 0
+* load 10: trim 0, code 15 (000 01111)
++ 1999.975n 0 2000.025n {vdd}  2079.975n {vdd} 2080.025n 0)
 
 * Analog to digital at mid-supply, 50 ps bridge delays (XSPICE default 1 ns).
 ain [sclk sdi le_pin rst_n] [d_sclk d_sdi d_le d_rst_n] fd_in
 .model fd_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 * The logic: inputs, then outputs, vectors MSB first (benches/dcosim/build.sh).
 afd [d_sclk d_sdi d_le d_rst_n]
-+   [d_sdo d_l4 d_l3 d_l2 d_l1 d_l0 d_x3 d_x2 d_x1 d_x0] fd_ctrl_cosim
++   [d_sdo d_l4 d_l3 d_l2 d_l1 d_l0 d_x3 d_x2 d_x1 d_x0 d_t2 d_t1 d_t0] fd_ctrl_cosim
 * The RTL has no delay of its own: d_cosim's output delay stands for the logic's LE-to-L/X
 * time. It is set to 1 ns (the same as d_cosim's default, which the deck used unset before):
 * the routed fd_ctrl takes 1.02 ns at the slow stdcell corner and 0.44 ns at the fast one
 * (gate-level bench with the routed design's delays), within the datasheet's tLX of 2 ns.
 .model fd_ctrl_cosim d_cosim simulation="ivlng" sim_args=["fd_ctrl.vvp"] delay=1n
 * Digital to analog at 0 V and vdd, 50 ps edges (XSPICE default 1 ns).
-aout [d_sdo d_l4 d_l3 d_l2 d_l1 d_l0 d_x3 d_x2 d_x1 d_x0]
-+    [sdo l4 l3 l2 l1 l0 x3 x2 x1 x0] fd_out
+aout [d_sdo d_l4 d_l3 d_l2 d_l1 d_l0 d_x3 d_x2 d_x1 d_x0 d_t2 d_t1 d_t0]
++    [sdo l4 l3 l2 l1 l0 x3 x2 x1 x0 t2 t1 t0] fd_out
 .model fd_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 
 .control
@@ -111,11 +118,11 @@ shell test ! -s fd_ctrl.vvp || touch fd_ctrl.ok
 source fd_ctrl.ok
 echo "fd_ctrl compiled into the run folder"
 
-save v(rfb) v(src) v(le_pin) v(vdd) v(l4) v(l3) v(l2) v(l1) v(l0) v(x3) v(x2) v(x1) v(x0)
-tran 1p 1560n 0 1n
+save v(rfb) v(src) v(le_pin) v(vdd) v(l4) v(l3) v(l2) v(l1) v(l0) v(x3) v(x2) v(x1) v(x0) v(t2) v(t1) v(t0)
+tran 1p 2110n 0 1n
 
 * The logic first: 2 ns after each LE, L and X must hold the code just loaded (L = D,
-* X_i = D_i ^ D_(i+1)); a wrong load stops the run. L and X are flat there, so the first
+* X_i = D_i ^ D_(i+1)) and t the trim 0; a wrong load stops the run. L and X are flat there, so the first
 * time point after that instant serves.
 compose seq values 21 0 1 0 31 10 31 0 15 16 15
 let vh = 0.5*v(vdd)[0]
@@ -123,23 +130,28 @@ let jt = vector(length(time))
 let k = 0
 while k < length(seq)
   let c = seq[k]
-  let tq = 140n + k*140n + 2n
+  let tq = 190n + k*190n + 2n
   let iq = vecmin(jt + 1e12*(time lt tq))
   let lgot = 16*(v(l4)[iq] gt vh) + 8*(v(l3)[iq] gt vh) + 4*(v(l2)[iq] gt vh) + 2*(v(l1)[iq] gt vh) + (v(l0)[iq] gt vh)
   let xgot = 8*(v(x3)[iq] gt vh) + 4*(v(x2)[iq] gt vh) + 2*(v(x1)[iq] gt vh) + (v(x0)[iq] gt vh)
+  let tgot = 4*(v(t2)[iq] gt vh) + 2*(v(t1)[iq] gt vh) + (v(t0)[iq] gt vh)
   let d0 = floor(c/1) - 2*floor(c/2)
   let d1 = floor(c/2) - 2*floor(c/4)
   let d2 = floor(c/4) - 2*floor(c/8)
   let d3 = floor(c/8) - 2*floor(c/16)
   let d4 = floor(c/16) - 2*floor(c/32)
   let xwant = (d0+d1-2*d0*d1) + 2*(d1+d2-2*d1*d2) + 4*(d2+d3-2*d2*d3) + 8*(d3+d4-2*d3*d4)
-  echo "load $&k: code $&c, read back L $&lgot X $&xgot, expected X $&xwant"
+  echo "load $&k: code $&c, read back L $&lgot X $&xgot T $&tgot, expected X $&xwant T 0"
   if lgot ne c
     echo "switching: load $&k did not set L to code $&c"
     quit 1
   end
   if xgot ne xwant
     echo "switching: load $&k did not set X to $&xwant"
+    quit 1
+  end
+  if tgot ne 0
+    echo "switching: load $&k did not set T to 0"
     quit 1
   end
   let k = k + 1
@@ -163,7 +175,7 @@ let k = 0
 while k < nload
   let b = seq[k]
   * LE's rising edge at the pin: the first grid point above vdd/2 near its nominal time
-  let i0 = floor((140n + k*140n)/dt + 0.5)
+  let i0 = floor((190n + k*190n)/dt + 0.5)
   let s1 = i0 - 1000
   let s2 = i0 + 1000
   let seg = v(le_pin)[s1,s2]

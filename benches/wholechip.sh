@@ -2,17 +2,19 @@
 # Whole-circuit bench (command): a 5 GHz tone from a 50 ohm source passes through fd_core while
 # fd_ctrl, in d_cosim, loads codes 0, 1, 16 and 31 in turn; each phase-delay change (codes 1,
 # 16, 31 against code 0) is compared with the same change from .ac at 5 GHz.
-#   (a) wholechip_tran.sp: SCLK 50 MHz, LE after each frame (LE k at 125 + 130k ns, k = 0..3).
+#   (a) wholechip_tran.sp: SCLK 50 MHz, 8-bit frames (trim 0, then the code), LE after each
+#       frame (LE k at 175 + 180k ns, k = 0..3).
 #       The tone is gated around each LE: it ramps on over LE - 6 ... LE - 5 ns (raised cosine),
 #       holds from LE - 5 ns (25 periods before LE) to LE + 45 ns and ramps off over LE + 45 ...
-#       LE + 46 ns; between these spans it is off. The transient ends at 560 ns, the end of the
+#       LE + 46 ns; between these spans it is off. The transient ends at 760 ns, the end of the
 #       last window (its tone does not ramp off): 207 ns of tone in all. Each code's phase is
 #       taken by a DFT over 100 whole cycles (20 ns, 1 ps grid) of v(rfb) from LE + 25 ns to
 #       LE + 45 ns, against the same DFT of the source's EMF; it must drift by less than 1
 #       degree between the window's halves. Each window holds the next frame's SCLK rise at
 #       LE + 35 ns and its falls at LE + 25 and LE + 45 ns (the 50 ps edges straddle the
-#       window's ends), and window 1 its SDI fall at LE + 30 ns, so the tone passes while the
-#       logic shifts; LE (high from LE to LE + 10 ns) falls inside the tone too. The same DFT
+#       window's ends), so the tone passes while the logic shifts; LE (high from LE to LE + 10 ns)
+#       falls inside the tone too. SDI does not move in a window: the first three bits of every
+#       frame are the trim's zeros (over LE + 10 ... LE + 70 ns). The same DFT
 #       over the 20 periods before LE (LE - 4 ns ... LE) is printed against the window of the
 #       code held then (for LE 0 the reset code 0, against window 0), to show the tone settled
 #       before LE (printed, not a gate). The coils are the same fixed elements as in (b), so
@@ -27,8 +29,8 @@
 # phase_delay_error_ps = the largest |gap|. Runs in $SIGNOFF_DIR; both decks include
 # $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above the leaves.
 # Exits non-zero when the RTL does not build, ngspice fails or reports an error (d_cosim not
-# finding fd_ctrl.vvp or its ports among them), the logic loads a wrong code, the output is
-# not steady in a DFT window, or a figure is missing.
+# finding fd_ctrl.vvp or its ports among them), the logic loads a wrong code or a trim other
+# than 0, the output is not steady in a DFT window, or a figure is missing.
 set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
@@ -52,10 +54,11 @@ iverilog -g2012 -Wall -o "$dir/fd_ctrl.vvp" "$root/rtl/fd_ctrl.sv"
 . "$root/benches/core_levels.sh"
 includes=$(core_includes "$net" "$hdr")
 
-# (a) Frame k (codes 0, 1, 16, 31) starts at 5 + 130k ns: SDI holds bit b (MSB first) over
-# [20b, 20b + 20] ns of the frame, SCLK rises 5 ns into each bit and falls 10 ns later, LE
-# rises at 120 ns (25 ns after the last SCLK edge) and falls at 130 ns; the next SCLK rise
-# comes 15 ns after LE. LE k is at 125 + 130k ns. RST_N falls at 1 ns and rises at 3 ns (a
+# (a) Frame k (trim 0 and codes 0, 1, 16, 31: eight bits T2 T1 T0 D4 ... D0, the trim's three
+# zeros first) starts at 5 + 180k ns: SDI holds bit b (MSB first) over [20b, 20b + 20] ns of
+# the frame, SCLK rises 5 ns into each bit and falls 10 ns later, LE rises at 170 ns (25 ns
+# after the last SCLK edge) and falls at 180 ns; the next SCLK rise comes 15 ns after LE.
+# LE k is at 175 + 180k ns. RST_N falls at 1 ns and rises at 3 ns (a
 # level held low from time 0 gives d_cosim no edge). The tone's envelope env (0 to 1) is a
 # PWL whose corners are breakpoints; the source takes (1 - cos(pi env))/2 of it, a ramp with
 # no kink at either end. The time step is set by the truncation error while the tone runs;
@@ -73,10 +76,10 @@ XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vdd vss fd_core
 * steady tone before LE is enough: the phase over LE - 4 ns ... LE was within 0.002 degrees of
 * the held code's window at tt and ss_hot (signoff sim, 2026-12-23).
 Venv env 0 pwl(0 0
-+ 119n 0 120n 1 170n 1 171n 0
-+ 249n 0 250n 1 300n 1 301n 0
-+ 379n 0 380n 1 430n 1 431n 0
-+ 509n 0 510n 1 560n 1)
++ 169n 0 170n 1 220n 1 221n 0
++ 349n 0 350n 1 400n 1 401n 0
++ 529n 0 530n 1 580n 1 581n 0
++ 709n 0 710n 1 760n 1)
 Bsrc src 0 v = 0.2*0.5*(1 - cos(pi*v(env)))*sin(2*pi*5e9*time)
 Rsrc src rfa 50
 Rload rfb 0 50
@@ -87,52 +90,60 @@ Vsclk sclk 0 pwl(0 0
 + 24.975n 0 25.025n {vdd} 34.975n {vdd} 35.025n 0
 + 44.975n 0 45.025n {vdd} 54.975n {vdd} 55.025n 0
 + 64.975n 0 65.025n {vdd} 74.975n {vdd} 75.025n 0
-+ 84.975n 0 85.025n {vdd} 94.975n {vdd} 95.025n 0 130n 0) td=5n r=0
-Vle le_pin 0 pwl(0 0 119.975n 0 120.025n {vdd} 129.975n {vdd} 130n 0) td=5n r=0
-* code 0 (00000) from 5 ns, code 1 (00001) from 135 ns, code 16 (10000) from 265 ns,
-* code 31 (11111) from 395 ns
++ 84.975n 0 85.025n {vdd} 94.975n {vdd} 95.025n 0
++ 104.975n 0 105.025n {vdd} 114.975n {vdd} 115.025n 0
++ 124.975n 0 125.025n {vdd} 134.975n {vdd} 135.025n 0
++ 144.975n 0 145.025n {vdd} 154.975n {vdd} 155.025n 0 180n 0) td=5n r=0
+Vle le_pin 0 pwl(0 0 169.975n 0 170.025n {vdd} 179.975n {vdd} 180n 0) td=5n r=0
+* trim 0 with code 0 (000 00000) from 5 ns, code 1 (000 00001) from 185 ns, code 16
+* (000 10000) from 365 ns, code 31 (000 11111) from 545 ns
 Vsdi sdi 0 pwl(0 0
-+ 214.975n 0 215.025n {vdd} 234.975n {vdd} 235.025n 0
-+ 264.975n 0 265.025n {vdd} 284.975n {vdd} 285.025n 0
-+ 394.975n 0 395.025n {vdd} 494.975n {vdd} 495.025n 0)
++ 324.975n 0 325.025n {vdd} 344.975n {vdd} 345.025n 0
++ 424.975n 0 425.025n {vdd} 444.975n {vdd} 445.025n 0
++ 604.975n 0 605.025n {vdd} 704.975n {vdd} 705.025n 0)
 
 ain [sclk sdi le_pin rst_n] [d_sclk d_sdi d_le d_rst_n] fd_in
 .model fd_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p
 afd [d_sclk d_sdi d_le d_rst_n]
-+   [d_sdo d_l4 d_l3 d_l2 d_l1 d_l0 d_x3 d_x2 d_x1 d_x0] fd_ctrl_cosim
++   [d_sdo d_l4 d_l3 d_l2 d_l1 d_l0 d_x3 d_x2 d_x1 d_x0 d_t2 d_t1 d_t0] fd_ctrl_cosim
 * fd_ctrl.vvp by its bare name, in ngspice's working folder: ngspice lowercases this line, so
 * a full path with a capital letter in it would not be found
 .model fd_ctrl_cosim d_cosim simulation="ivlng" sim_args=["fd_ctrl.vvp"]
-aout [d_sdo d_l4 d_l3 d_l2 d_l1 d_l0 d_x3 d_x2 d_x1 d_x0]
-+    [sdo l4 l3 l2 l1 l0 x3 x2 x1 x0] fd_out
+aout [d_sdo d_l4 d_l3 d_l2 d_l1 d_l0 d_x3 d_x2 d_x1 d_x0 d_t2 d_t1 d_t0]
++    [sdo l4 l3 l2 l1 l0 x3 x2 x1 x0 t2 t1 t0] fd_out
 .model fd_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=50p t_fall=50p
 
 .control
-save v(rfb) v(src) v(vdd) v(l4) v(l3) v(l2) v(l1) v(l0) v(x3) v(x2) v(x1) v(x0)
-tran 1p 560n 0 1n
+save v(rfb) v(src) v(vdd) v(l4) v(l3) v(l2) v(l1) v(l0) v(x3) v(x2) v(x1) v(x0) v(t2) v(t1) v(t0)
+tran 1p 760n 0 1n
 compose seq values 0 1 16 31
 let vh = 0.5*v(vdd)[0]
 let jt = vector(length(time))
 let k = 0
 while k < 4
   let c = seq[k]
-  let tq = 125n + k*130n + 2n
+  let tq = 175n + k*180n + 2n
   let iq = vecmin(jt + 1e12*(time lt tq))
   let lgot = 16*(v(l4)[iq] gt vh) + 8*(v(l3)[iq] gt vh) + 4*(v(l2)[iq] gt vh) + 2*(v(l1)[iq] gt vh) + (v(l0)[iq] gt vh)
   let xgot = 8*(v(x3)[iq] gt vh) + 4*(v(x2)[iq] gt vh) + 2*(v(x1)[iq] gt vh) + (v(x0)[iq] gt vh)
+  let tgot = 4*(v(t2)[iq] gt vh) + 2*(v(t1)[iq] gt vh) + (v(t0)[iq] gt vh)
   let d0 = floor(c/1) - 2*floor(c/2)
   let d1 = floor(c/2) - 2*floor(c/4)
   let d2 = floor(c/4) - 2*floor(c/8)
   let d3 = floor(c/8) - 2*floor(c/16)
   let d4 = floor(c/16) - 2*floor(c/32)
   let xwant = (d0+d1-2*d0*d1) + 2*(d1+d2-2*d1*d2) + 4*(d2+d3-2*d2*d3) + 8*(d3+d4-2*d3*d4)
-  echo "load \$&k: code \$&c, read back L \$&lgot X \$&xgot, expected X \$&xwant"
+  echo "load \$&k: code \$&c, read back L \$&lgot X \$&xgot T \$&tgot, expected X \$&xwant T 0"
   if lgot ne c
     echo "wholechip: load \$&k did not set L to code \$&c"
     quit 1
   end
   if xgot ne xwant
     echo "wholechip: load \$&k did not set X to \$&xwant"
+    quit 1
+  end
+  if tgot ne 0
+    echo "wholechip: load \$&k did not set T to 0"
     quit 1
   end
   let k = k + 1
@@ -146,7 +157,7 @@ let k = 0
 while k < 4
   let c = seq[k]
   * 100 whole cycles from LE + 25 ns, in two halves of 50 to show that the output is steady
-  let i1 = floor((125n + k*130n + 25n)/1p + 0.5)
+  let i1 = floor((175n + k*180n + 25n)/1p + 0.5)
   let i2 = i1 + 19999
   let im = i1 + 9999
   let im1 = im + 1
@@ -172,7 +183,7 @@ while k < 4
   echo "tran_phase_\$&c: \$&ph_deg deg, S21 \$&gain_db dB, drift between the window's halves \$&drift_deg deg"
   * the 20 periods before LE (the tone steady from LE - 5 ns), against the window of the code
   * held then: window k - 1, or for LE 0 (reset code 0 held, code 0 loaded) window 0
-  let ip1 = floor((125n + k*130n - 4n)/1p + 0.5)
+  let ip1 = floor((175n + k*180n - 4n)/1p + 0.5)
   let ip2 = ip1 + 3999
   let tp = time[ip1,ip2]
   let vp = v(rfb)[ip1,ip2]

@@ -26,7 +26,7 @@ export FAST_LIB_FILES  = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN  = 0.2
 
-# Floorplan: 15 registers, a few gates and the port and output buffers take under 1,000 um2;
+# Floorplan: 21 registers, a few gates and the port and output buffers take under 1,000 um2;
 # the core is sized for the platform's power grid instead. At 30% utilisation the core was
 # 50.88 um wide and pdngen stopped (PDN-0185: its TopMetal1 straps need 40 um after a
 # 13.6 um offset); 75 um here, inside the 17.5 um margin of the power rings.

@@ -60,6 +60,11 @@ set_load 0.3597 [get_ports {l[0]}]
 set_load 0.3628 [get_ports {l[1] l[2] l[3]}]
 set_load 0.3505 [get_ports {l[4]}]
 set_load 0.3271 [get_ports {x[*]}]
+# T0 to T2 drive the amplitude-trim attenuator between the output SPDT and RFB, whose cell is
+# not extracted yet. Until it is, each t pin takes the load of the pins above that drive an
+# SPDT select (L0 359.7 fF, L4 350.5 fF: the select, a DPDT lane pin and the spine-long wire),
+# the larger of the two: 0.3597 pF stands for the attenuator's pin until its extraction.
+set_load 0.3597 [get_ports {t[*]}]
 # SDO drives the next channel's SDI: one input pin (about 3 fF, a kit buffer's input) at the
 # end of a wire as long as the spine (260 fF).
 set_load 0.263 [get_ports sdo]
@@ -94,11 +99,11 @@ set_input_delay -clock sclk -min 2.0 [get_ports rst_n]
 set_output_delay -clock sclk -max 6.0  [get_ports sdo]
 set_output_delay -clock sclk -min -3.0 [get_ports sdo]
 
-# L and X: every switch control settles within 2 ns after LE rises, pin to pin, into its load
-# above: a share of the 10 ns switching-time limit (strobe to phase within 3 degrees) set here
-# for the logic, ahead of the switches' gate time constant. A zero output delay against LE
-# makes the outputs endpoints; the max delay is the check. Its hold side (-min 0) asks only
-# that they move after LE's edge, not before.
-set_output_delay -clock le 0.0 [get_ports {l[*] x[*]}]
+# L, X and t: every switch and trim control settles within 2 ns after LE rises, pin to pin,
+# into its load above: a share of the 10 ns switching-time limit (strobe to phase within 3
+# degrees) set here for the logic, ahead of the switches' gate time constant. A zero output
+# delay against LE makes the outputs endpoints; the max delay is the check. Its hold side
+# (-min 0) asks only that they move after LE's edge, not before.
+set_output_delay -clock le 0.0 [get_ports {l[*] x[*] t[*]}]
 # Exception: LE-to-output paths are held to 2 ns, LE pin to output pin, in place of a period.
-set_max_delay 2.0 -from [get_clocks le] -to [get_ports {l[*] x[*]}]
+set_max_delay 2.0 -from [get_clocks le] -to [get_ports {l[*] x[*] t[*]}]

@@ -48,12 +48,12 @@ report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -dig
 
 # The serial interface's checks one by one (the datasheet's timing): SDI to SCLK, SDO after
 # falling SCLK, the shift register into the holding register (LE against SCLK, R2-1), LE to
-# L and X, and RST_N's release.
+# L, X and t, and RST_N's release.
 puts "fd_interface begin"
 report_checks -path_delay min_max -from [get_ports sdi] -digits 3
 report_checks -path_delay min_max -to [get_ports sdo] -digits 3
 report_checks -path_delay min_max -from [all_registers -clock sclk] -to [all_registers -clock le] -digits 3
-report_checks -path_delay min_max -to [get_ports {l[*] x[*]}] -digits 3
+report_checks -path_delay min_max -to [get_ports {l[*] x[*] t[*]}] -digits 3
 report_checks -path_delay min_max -from [get_ports rst_n] -digits 3
 puts "fd_interface end"
 

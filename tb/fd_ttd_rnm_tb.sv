@@ -1,8 +1,9 @@
 // fd_ttd_rnm_tb: drives the real-number model through its serial interface, as an array's
 // controller drives the macro, and writes what the model gives.
 //
-// 1. Each code 0..31 is loaded (five bits MSB first on rising SCLK at 50 MHz, LE one period
-//    after the last edge, no SCLK edge within 10 ns after LE). For each the model's held code
+// 1. Each code 0..31 is loaded (an 8-bit frame MSB first on rising SCLK at 50 MHz, trim 0 then
+//    the code: T2 T1 T0 D4 ... D0; LE one period after the last edge, no SCLK edge within
+//    10 ns after LE). For each the model's held code
 //    is checked, and a line per table frequency f = 5.0 ... 18.0 GHz (every 100 MHz) goes to
 //    the file given by +out=FILE (default model_states.txt):
 //      code f_ghz gd_ps s21_db s21_deg s11_db s22_db
@@ -34,12 +35,15 @@ module fd_ttd_rnm_tb;
                   .ready(ready), .gd_ps(gd_ps), .s21_db(s21_db), .s21_deg(s21_deg),
                   .settle_ns(settle_ns));
 
-  // one frame: bit b of the code on SDI over [20b, 20b + 20] ns, SCLK rising 5 ns into it;
-  // LE rises 25 ns after the last rising edge and falls 10 ns later; the next frame starts
-  // 15 ns after that (so no SCLK rise within 10 ns after LE rises)
+  // one frame, the word W = {T, D} with trim T = 0 and D the code: bit b of W (7 down to 0) on
+  // SDI over 20 ns, SCLK rising 5 ns into it; LE rises 25 ns after the last rising edge and
+  // falls 10 ns later; the next frame starts 15 ns after that (so no SCLK rise within 10 ns
+  // after LE rises)
   task automatic load(input logic [4:0] c);
-    for (int b = 4; b >= 0; b--) begin
-      sdi = c[b];
+    logic [7:0] w;
+    w = {3'b000, c};
+    for (int b = 7; b >= 0; b--) begin
+      sdi = w[b];
       #5  sclk = 1'b1;
       #10 sclk = 1'b0;
       #5;

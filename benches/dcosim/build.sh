@@ -7,7 +7,7 @@
 # A deck reads it with `.include $FD_COSIM_DIR/fd_ctrl_cosim.inc` and is run
 # with FD_COSIM_DIR=OUTDIR in its environment (ngspice expands the variable).
 # d_cosim port order (inputs, then outputs, vectors MSB first):
-#   [sclk sdi le rst_n] [sdo l4 l3 l2 l1 l0 x3 x2 x1 x0]
+#   [sclk sdi le rst_n] [sdo l4 l3 l2 l1 l0 x3 x2 x1 x0 t2 t1 t0]
 set -euo pipefail
 
 if [ $# -ne 1 ]; then
@@ -28,7 +28,7 @@ iverilog -g2012 -Wall -o "$out/fd_ctrl.vvp" "$root/rtl/fd_ctrl.sv"
 
 cat >"$out/fd_ctrl_cosim.inc" <<EOI
 * fd_ctrl for d_cosim, written by benches/dcosim/build.sh
-* ports: [sclk sdi le rst_n] [sdo l4 l3 l2 l1 l0 x3 x2 x1 x0]
+* ports: [sclk sdi le rst_n] [sdo l4 l3 l2 l1 l0 x3 x2 x1 x0 t2 t1 t0]
 .model fd_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$out/fd_ctrl.vvp"]
 EOI
 echo "build.sh: wrote $out/fd_ctrl.vvp and $out/fd_ctrl_cosim.inc"
