@@ -34,6 +34,7 @@ FaithfulDelay switching time: latch strobe to S21 phase at 5 GHz within 3 degree
 .include ../ip/fd_lines.spice
 .include ../ip/fd_spdt.spice
 .include ../ip/fd_dpdt.spice
+.include ../ip/fd_atten.spice
 .include ../ip/fd_wire.spice
 .include ../ip/fd_core.spice
 
@@ -42,7 +43,7 @@ FaithfulDelay switching time: latch strobe to S21 phase at 5 GHz within 3 degree
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vdd vss fd_core
+XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 t0 t1 t2 vdd vss fd_core
 
 * tone: gated sine, 50 ohm source and load
 Venv env 0 pwl(0 0 165n 0 165.5n 1 189.5n 1 190n 0) td=20n r=0

@@ -71,7 +71,7 @@ $includes
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vdd vss fd_core
+XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 t0 t1 t2 vdd vss fd_core
 * tone on LE - 6 ... LE + 46 ns for LE 0, 1, 2; on from LE - 6 ns to the end for LE 3. 5 ns of
 * steady tone before LE is enough: the phase over LE - 4 ns ... LE was within 0.002 degrees of
 * the held code's window at tt and ss_hot (signoff sim, 2026-12-23).
