@@ -6,15 +6,17 @@ delay, 50 ohm ports, 1.08-1.32 V, -40 to 125 C, no bias current (what flows is l
 gate current, below). A lane-swapping
 series-shunt chain: an input SPDT picks one of two lanes, four DPDT switches cross or pass the
 lanes between five binary delay sections of 1, 2, 4, 8 and 16 CLC units, and an output SPDT
-takes the final lane. Every path crosses six series switches; the path is bidirectional.
-A serial register (fd_ctrl) sets all nine switch controls at once on a latch strobe.
+takes the final lane; a 3-bit amplitude-trim attenuator (0.5, 1 and 2 dB) follows it before
+RFB. Every path crosses six series switches of the delay chain and two of the attenuator; the
+path is bidirectional. A serial register (fd_ctrl) takes an 8-bit frame (trim and delay code)
+and sets all twelve controls at once on a latch strobe.
 
 ```
                  lane 1 ┌ 1u ┐        ┌ 2u ┐        ┌ 4u ┐        ┌ 8u ┐        ┌ 16u ┐
-RFA ─┤SPDT in├──────────┤    ├┤DPDT0├┤    ├┤DPDT1├┤    ├┤DPDT2├┤    ├┤DPDT3├┤     ├─────────┤SPDT out├─ RFB
+RFA ─┤SPDT in├──────────┤    ├┤DPDT0├┤    ├┤DPDT1├┤    ├┤DPDT2├┤    ├┤DPDT3├┤     ├─────────┤SPDT out├─┤atten├─ RFB
                  lane 0 └ref ┘        └ref ┘        └ref ┘        └ref ┘        └ ref ┘
-      sel=L0          cross X0=L0^L1  X1=L1^L2      X2=L2^L3      X3=L3^L4            sel=L4
-SCLK SDI LE RST_N ─┤fd_ctrl: 5-bit shift register, 9-bit holding register on LE├─ SDO, L[4:0], X[3:0]
+      sel=L0          cross X0=L0^L1  X1=L1^L2      X2=L2^L3      X3=L3^L4            sel=L4     T[2:0]
+SCLK SDI LE RST_N ─┤fd_ctrl: 8-bit shift register, 12-bit holding register on LE├─ SDO, L[4:0], X[3:0], T[2:0]
 ```
 
 ## Results
@@ -176,13 +178,14 @@ each cell, 2,905.9 and 7,597.1 um2, the drawn cells' configurations in the full 
   Bidirectional; RFA is the input in receive use.
 - The switches are driven from the 1.2 V supply: 1.2 V gate drive raises the on-resistance and
   lowers compression against a higher drive, so the series devices are 120 um wide.
-- Control: five bits enter MSB first on rising SCLK (at most 50 MHz). LE rises at least one
-  SCLK period after the last SCLK edge of a frame, and no SCLK rising edge may come within
-  10 ns after LE rises (else L and X can latch from different codes). SDI: 3 ns setup and 3 ns
+- Control: eight bits a frame enter on rising SCLK (at most 50 MHz), T2 T1 T0 D4 D3 D2 D1 D0:
+  the trim code, then the delay code, each MSB first; send three zeros first to leave the trim at
+  0. LE rises at least one SCLK period after the last SCLK edge of a frame, and no SCLK rising
+  edge may come within 10 ns after LE rises (else L, X and T can latch from different frames). SDI: 3 ns setup and 3 ns
   hold to rising SCLK. SDO changes on falling SCLK and is valid within 4 ns (flow/fd_ctrl.sdc),
   so daisy-chained channels tolerate 3 ns of SCLK skew between them. The datasheet
   (docs/datasheet.md) has the timing diagram.
-- Reset: RST_N falls at any time (asynchronous: both registers to code 0, SDO low). It rises at least
+- Reset: RST_N falls at any time (asynchronous: both registers to code 0 and trim 0, SDO low). It rises at least
   2 ns after a rising SCLK edge and at least 2 ns before the falling SCLK edge and the LE rise
   that follow: 2 to 8 ns after rising SCLK at 50 MHz, the window that flow/fd_ctrl.sdc gives
   the recovery and removal checks of every register (it places LE's rise 10 ns after rising

@@ -21,16 +21,18 @@ extracted cells at the same corner.
 
 A lane-swapping series-shunt chain: an input SPDT picks one of two lanes, four DPDT switches
 cross or pass the lanes between five binary delay sections of 1, 2, 4, 8 and 16 CLC units, and
-an output SPDT takes the final lane. Every path crosses six series switches whatever the code;
-the path is bidirectional (RFA is the input in receive use). A serial register, fd_ctrl, takes
-a 5-bit code and sets all nine switch controls at once on the rising edge of LE.
+an output SPDT takes the final lane; an amplitude-trim attenuator (0.5, 1 and 2 dB) follows it
+before RFB. Every path crosses six series switches of the delay chain whatever the code and two
+of the attenuator; the path is bidirectional (RFA is the input in receive use). A serial
+register, fd_ctrl, takes an 8-bit frame (the 3-bit trim code and the 5-bit delay code) and sets
+all twelve controls at once on the rising edge of LE.
 
 ```
                  lane 1 ┌ 1u ┐        ┌ 2u ┐        ┌ 4u ┐        ┌ 8u ┐        ┌ 16u ┐
-RFA ─┤SPDT in├──────────┤    ├┤DPDT0├┤    ├┤DPDT1├┤    ├┤DPDT2├┤    ├┤DPDT3├┤     ├─────────┤SPDT out├─ RFB
+RFA ─┤SPDT in├──────────┤    ├┤DPDT0├┤    ├┤DPDT1├┤    ├┤DPDT2├┤    ├┤DPDT3├┤     ├─────────┤SPDT out├─┤atten├─ RFB
                  lane 0 └ref ┘        └ref ┘        └ref ┘        └ref ┘        └ ref ┘
-      sel=L0          cross X0=L0^L1  X1=L1^L2      X2=L2^L3      X3=L3^L4            sel=L4
-SCLK SDI LE RST_N ─┤fd_ctrl: 5-bit shift register, 9-bit holding register on LE├─ SDO, L[4:0], X[3:0]
+      sel=L0          cross X0=L0^L1  X1=L1^L2      X2=L2^L3      X3=L3^L4            sel=L4     T[2:0]
+SCLK SDI LE RST_N ─┤fd_ctrl: 8-bit shift register, 12-bit holding register on LE├─ SDO, L[4:0], X[3:0], T[2:0]
 ```
 
 Code D[4:0] selects lane L_i = D_i in section i (1: the delay lane of 2^i units, 0: the
@@ -49,16 +51,17 @@ logic), `rf/ttd.py` (the figures' definitions).
 | RFA | RF, both ways | 50 ohm, 0 V DC | RF port; the input in receive use. Each lane has a DC path to VSS: apply no DC (AC-couple a neighbour with a DC level) |
 | RFB | RF, both ways | 50 ohm, 0 V DC | RF port; the output in receive use. As RFA |
 | SCLK | input | CMOS, 0 / VDD | serial clock, at most 50 MHz; SDI is sampled on its rising edge |
-| SDI | input | CMOS, 0 / VDD | serial data, five bits a frame, D4 (MSB) first |
-| LE | input | CMOS, 0 / VDD | latch enable: its rising edge loads L = D and X (all nine switch controls at once) |
-| RST_N | input | CMOS, 0 / VDD, active low | asynchronous reset: shift and holding registers to 0, so code 0 (every section on its reference lane), SDO low |
+| SDI | input | CMOS, 0 / VDD | serial data, eight bits a frame: T2 T1 T0 D4 D3 D2 D1 D0, T2 first (Serial interface) |
+| LE | input | CMOS, 0 / VDD | latch enable: its rising edge loads L = D, X and T (all twelve controls at once) |
+| RST_N | input | CMOS, 0 / VDD, active low | asynchronous reset: shift and holding registers to 0, so code 0 (every section on its reference lane) and trim 0, SDO low |
 | SDO | output | CMOS, 0 / VDD | last stage of the shift register, re-timed on falling SCLK: daisy chain into the next channel's SDI |
 | VDD | supply | 1.08-1.32 V | the logic and the switch cells' gate drivers (one supply) |
 | VSS | ground | 0 V | RF and logic ground; the RF ports' reference |
 
-Inside the macro, fd_ctrl drives fd_core through L[4:0] (lane of each section, 1 = delay lane)
-and X[3:0] (DPDT i crossed when 1), CMOS at VDD; a user of fd_core alone drives these nine
-controls directly and must move them together.
+Inside the macro, fd_ctrl drives fd_core through L[4:0] (lane of each section, 1 = delay lane),
+X[3:0] (DPDT i crossed when 1) and T[2:0] (attenuator bit on when 1: T0 0.5 dB, T1 1 dB, T2
+2 dB), CMOS at VDD; a user of fd_core alone drives these twelve controls directly and must move
+them together.
 
 ## Operating conditions
 
@@ -73,43 +76,46 @@ controls directly and must move them together.
 
 ## Serial interface
 
-Five bits enter D4 (MSB) first on rising SCLK. After the fifth bit, LE's rising edge loads the
-holding register: L = D, X_i = D_i xor D_(i+1), decoded before the register, so the nine switch
-controls move on one edge with no decode glitch. RST_N low clears both registers at any time.
+Eight bits enter on rising SCLK, T2 first: the trim code T[2:0] (T2 its MSB), then the delay
+code D[4:0] (D4 its MSB), that is the word {T, D} from its bit 7 to its bit 0. A controller that
+does not trim sends three zeros first. After the eighth bit, LE's rising edge loads the holding
+register: L = D, X_i = D_i xor D_(i+1), decoded before the register, and T, so the twelve
+controls (a delay and its trim) move on one edge with no decode glitch. RST_N low clears both
+registers at any time (code 0, trim 0).
 
 ```
-           D4 (MSB)      D3            D2            D1            D0 (LSB)
-             ______        ______        ______        ______        ______                                   ______
-SCLK  ______|      |______|      |______|      |______|      |______|      |_________________________________|      |_______
-      __ _____________ _____________ _____________ _____________ _____________ _____________________________________________
-SDI   __X_____D4______X_____D3______X_____D2______X_____D1______X_____D0______X_____________________________________________
+           T2 (MSB)      T1            T0            D4            D3            D2            D1            D0 (LSB)
+             ______        ______        ______        ______        ______        ______        ______        ______                                   ______
+SCLK  ______|      |______|      |______|      |______|      |______|      |______|      |______|      |______|      |_________________________________|      |_______
+      __ _____________ _____________ _____________ _____________ _____________ _____________ _____________ _____________ _____________________________________________
+SDI   __X_____T2______X_____T1______X_____T0______X_____D4______X_____D3______X_____D2______X_____D1______X_____D0______X_____________________________________________
             ^ SDI sampled (tSU before, tH after)
-                                                                                             ______
-LE    ______________________________________________________________________________________|      |________________________
-                                                                           |----- tLS ------|----- tLH ------|
-      _____________ _____________ _____________ _____________ _____________ ________________________________________________
-SDO   _____q4______X_____q3______X_____q2______X_____q1______X_____q0______X______________________D4________________________
+                                                                                                                                       ______
+LE    ________________________________________________________________________________________________________________________________|      |________________________
+                                                                                                                     |----- tLS ------|----- tLH ------|
+      _____________ _____________ _____________ _____________ _____________ _____________ _____________ _____________ ________________________________________________
+SDO   _____q7______X_____q6______X_____q5______X_____q4______X_____q3______X_____q2______X_____q1______X_____q0______X_______________________T2_______________________
 ```
 
 One frame at 50 MHz, drawn to scale (14 characters a 20 ns SCLK period), as the switching
 bench runs it: SDI changes 5 ns before rising SCLK, LE rises 25 ns after the last SCLK edge
-and the next rising SCLK comes 25 ns after LE. q4 ... q0 is the code this channel's shift register held
-before the frame, which SDO passes to the next channel (each bit on falling SCLK, sampled
-there on rising SCLK); after the fifth falling edge SDO holds this frame's D4.
+and the next rising SCLK comes 25 ns after LE. q7 ... q0 is the word this channel's shift
+register held before the frame, which SDO passes to the next channel (each bit on falling SCLK,
+sampled there on rising SCLK); after the eighth falling edge SDO holds this frame's T2.
 
 | symbol | rule | value | basis |
 |---|---|---|---|
 | fSCLK | SCLK frequency | at most 50 MHz (tSCLK at least 20 ns) | architecture; the logic and switching benches run at 50 MHz |
 | tSU, tH | SDI setup before and hold after rising SCLK, at the pins | at least 3 ns each | the constraint of flow/fd_ctrl.sdc; every setup and hold check of the routed fd_ctrl with OpenRCX parasitics (extracted) met at the slow and fast Liberty corners (bench `flow`; its slacks in the control-logic table below). The RTL benches change SDI 5 ns before rising SCLK and hold it 15 ns after |
-| tLS | last SCLK edge (falling edge of the fifth bit) to LE rising | at least one SCLK period | rtl/fd_ctrl.sv header; the benches use 25 ns |
-| tLH | LE rising to the next rising SCLK | at least 10 ns; else L and X can latch from different codes (review finding R2-1) | rtl/fd_ctrl.sv header; constrained in flow/fd_ctrl.sdc (LE modelled as a clock 10 ns after SCLK, so this rule is the holding register's hold check) |
+| tLS | last SCLK edge (falling edge of the eighth bit) to LE rising | at least one SCLK period | rtl/fd_ctrl.sv header; the benches use 25 ns |
+| tLH | LE rising to the next rising SCLK | at least 10 ns; else L, X and T can latch from different frames (review finding R2-1) | rtl/fd_ctrl.sv header; constrained in flow/fd_ctrl.sdc (LE modelled as a clock 10 ns after SCLK, so this rule is the holding register's hold check) |
 | tRST | RST_N release | RST_N falls at any time (asynchronous: both registers to code 0, SDO low). It rises at least 2 ns after a rising SCLK edge and at least 2 ns before the falling SCLK edge and the LE rise that follow: 2 to 8 ns after rising SCLK at 50 MHz, the window that flow/fd_ctrl.sdc gives the recovery and removal checks of every register (it places LE's rise 10 ns after rising SCLK) and that the routed fd_ctrl meets at both stdcell corners. A release with SCLK stopped, or within 12 ns after an LE rise, is not timed. | flow/fd_ctrl.sdc (recovery and removal checks of the routed fd_ctrl at the slow and fast stdcell corners, bench `flow`) |
-| tLX | LE rising to L and X settled at the switch cells' control pins | at most 2 ns, into the control wires' load (0.33 to 0.36 pF, flow/fd_ctrl.sdc) | flow/fd_ctrl.sdc (a share of the 10 ns switching limit) |
+| tLX | LE rising to L, X and T settled at the switch cells' control pins | at most 2 ns, into the control wires' load (0.33 to 0.36 pF, flow/fd_ctrl.sdc) | flow/fd_ctrl.sdc (a share of the 10 ns switching limit) |
 | SDO | changes on falling SCLK, valid at most 4 ns after it, into about 0.26 pF | the next channel keeps 3 ns of setup with 3 ns to spare for SCLK skew between channels | flow/fd_ctrl.sdc; logic bench on the RTL (the logic's schematic view): two-channel chain with SCLK skew of -2 to +2 ns between channels (row `logic_failures`, control-logic table below) |
-| reset | RST_N low, asynchronous | code 0 (all reference lanes), SDO low; LE ignored while RST_N is low | logic bench on the RTL (reset at power-up, during a frame, while LE is high) |
+| reset | RST_N low, asynchronous | code 0 (all reference lanes), trim 0, SDO low; LE ignored while RST_N is low | logic bench on the RTL (reset at power-up, during a frame, while LE is high) |
 | tSW | LE rising to S21 phase at 5 GHz within 3 degrees of final | at most 10 ns (row `switching_time`: each corner's worst change in the corner table below), extracted | specification rows below |
 
-Daisy chain: SDO into the next channel's SDI, five bits a channel, the last channel's code
+Daisy chain: SDO into the next channel's SDI, eight bits a channel, the last channel's word
 sent first, one LE for all channels.
 
 ## Port note
