@@ -75,15 +75,18 @@ project needs and does not contain. Python packages: `python3 -m pip install -r 
   S-parameter bench at typical (32 codes, 4.95-18.05 GHz) on them, its figures, the state table
   `docs/sim/state_table.md` and the plot `docs/sim/group_delay.png`. The 32 Touchstone files
   land in `build/sim/spec/sparams/tt/`.
-- `make test` — the tests: `make layout` (GDS, klayout-pex netlists, LVS of both cells on the
-  kit's deck) beside `make flow_build` (fd_ctrl built once) and `make model_build`, then side
+- `make test` — the tests: `make layout` (GDS, klayout-pex netlists, LVS of the three cells on
+  the kit's deck) beside `make flow_build` (fd_ctrl built once) and `make model_build`, then side
   by side: pytest (the extraction module, the model on ideal blocks, the
-  plot script), `signoff run` of `signoff/fd_spdt_sw.toml` and `signoff/fd_dpdt_sw.toml` (each
-  drawn cell alone: DRC, LVS, extraction, its block's return loss at five corners), and
+  plot script), `signoff run` of `signoff/fd_spdt_sw.toml`, `signoff/fd_dpdt_sw.toml` and
+  `signoff/fd_atten_sw.toml` (each drawn cell alone: DRC, LVS, extraction, its block's return loss at five corners), and
   `signoff run` of `signoff/faithfuldelay.toml` (every bench at the five corners and 30
   mismatch samples on the extracted cells, the model, flow and gate-level benches, the planted
   faults); each one's output is printed whole when it ends. The sign-off runs keep one run a
   core going (`nproc`; `SIGNOFF_JOBS=N` sets another count).
+- `make trim_table` — the trim bench at tt through signoff, whose table of 32 trim codes becomes
+  `benches/trim_table_tt.txt` (generated), the table that the trim bench applies at every
+  corner (row `tt_table_amplitude_error`; row `tt_table_current` fails at tt when it is stale).
 - `make model_build` — the real-number model with its bench, built once with Verilator into
   `build/model_vl` (model/build.sh), which bench `model_switching` runs for the model's 992 code
   changes; bench `model` compiles the model itself in Icarus Verilog.
@@ -111,14 +114,14 @@ means every failure is on the list of open items, `signoff/pending`, which CI pr
 
 | where | what |
 |---|---|
-| `ip/` | one block a file: fd_coil (lumped coil, Q = 10), fd_clc (CLC unit), fd_lines, fd_wire (a lane wire of the floorplan), fd_gate_bias, the drawn leaves fd_spdt_sw and fd_dpdt_sw, the blocks fd_spdt and fd_dpdt (cells with their matching coils), fd_core (the chain) |
+| `ip/` | one block a file: fd_coil (lumped coil, Q = 10), fd_clc (CLC unit), fd_lines, fd_wire (a lane wire of the floorplan), fd_gate_bias, the drawn leaves fd_spdt_sw, fd_dpdt_sw and fd_atten_sw (the amplitude-trim attenuator), the blocks fd_spdt, fd_dpdt and fd_atten (cells with their matching coils), fd_core (the chain) |
 | `layout/` | switch_cells.py (KLayout script: the two drawn cells from the kit's PCells, and their PNGs), extract.sh (klayout-pex extraction), lvs.sh with kit_lvs_isolbox_tie.patch (LVS on the kit's deck), net_caps.py (each net's wiring capacitance in an extracted netlist; tests/test_layout_symmetry.py holds the DPDT's gates and ports within 5%) |
 | `rtl/fd_ctrl.sv`, `tb/` | the control logic and its self-checking bench; the model's bench (tb/fd_ttd_rnm_tb.sv) |
 | `model/` | fd_ttd_rnm.sv, the real-number SystemVerilog model: fd_ctrl itself for control, the chain as a cascade of block scattering matrices from block runs at a corner, its switching from block transients; build.sh, its Verilator build |
 | `flow/` | fd_ctrl through the OpenROAD flow scripts: config.mk (ihp-sg13g2, slow and fast corners), fd_ctrl.sdc (serial-interface timing and the switch controls' loads), run.sh (the flow into a work folder), build.sh (fd_ctrl built once: the flow to its routed layout, GDS and DRC, its netlist checked against the DEF), built.sh (read by the flow, gate-level and leakage benches: names the build's files and stops on a missing or stale build), sta.tcl and checks.tcl (one-corner timing, antennas and cells of the final layout) |
 | `benches/` | ngspice decks and command benches, one a figure group; `dcosim/` builds fd_ctrl for d_cosim; gate_step_dpdt.sp, a hand deck that times the DPDT's series gates apart from blocks_tran (R4-1) |
-| `rf/ttd.py`, `tests/` | group delay, residual, loss, match and amplitude from Touchstone files (scikit-rf), and its tests |
-| `signoff/` | the locked limits (copied unchanged), the three configurations, the open items |
+| `rf/ttd.py`, `rf/trim.py`, `rf/atten_study.py`, `tests/` | group delay, residual, loss, match and amplitude from Touchstone files (scikit-rf); the trim's calibration rule and tables; the attenuator's cascade study (the chain's Touchstone files with a candidate or simulated block); their tests |
+| `signoff/` | the locked limits (copied unchanged), the four configurations (the chain and the three drawn cells), the open items |
 | `docs/` | review table, design failures, the main job's state table and plot, layout pictures; the datasheet (docs/datasheet.md) with its tables (made by benches/datasheet_tables.py) and plots (docs/datasheet/, made by benches/datasheet_plots.py) |
 
 ## Floorplan
