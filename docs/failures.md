@@ -590,3 +590,23 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   and qm), so that it sees a real image impedance; a MIM capacitor across each bridged T's
   shunt resistor (2 x 2 and 3 x 3 um) that joins the node only in the attenuating state. Spread
   0.16 ps at tt on the schematic, 0.17 ps at ss_hot, 0.20 ps at ff_hot (hand runs).
+
+## 39. The attenuator's steps leave 5% at the process corners
+- **Seen:** the block's steps at 10 GHz, schematic cell, hand runs of benches/atten_block.sp at
+  the five corners (2026-12-24): the 0.5 dB step 0.499 dB at tt, 0.450 at ss_hot, 0.459 at
+  ss_cold, 0.548 at ff_cold, 0.538 at ff_hot; the 1 dB step 0.994, 0.902, 0.956, 1.049, 0.987;
+  the 2 dB step 2.033, 1.888, 1.980, 2.114, 2.009. Worst 10.6% (ss_hot) against the 5% budget.
+- **Cause:** two spreads that the topology cannot cancel. (a) The 0.5 dB bit is a switched shunt:
+  its step is its conductance against 50 ohm, so it follows the rppd corner (234 and 286
+  ohm/sq against 260, +-10%) to first order; a matched 0.5 dB section would need a series
+  resistance in its attenuating state, so a third series device in the reference path, which
+  the budget forbids (review T-3). (b) Each bridged T's step is its matched loss less the loss
+  its bypass adds in code 0 (R1 || 2 Ra || Ron): the bypass's on-resistance moves by about
+  +-50% over the corners (5.5 ohm at tt, 8.2 at ss_hot) and the shunt arm's with it, 0.06 to
+  0.1 dB of each step. A larger bypass lowers that change little (R1 || 2 Ra bounds it: 0.69
+  against 0.84 ohm of change for twice the width) and adds node capacitance, which the block's
+  delay spread follows (38).
+- **Fix:** none yet; the row `atten_step_accuracy` stays open in signoff/pending with its figure.
+  The trim bench calibrates at each corner, so the trimmed rows do not rest on the steps'
+  accuracy. The two-bit fallback of 1 and 2 dB steps would not close the row either: its 1 dB
+  bit spreads -9.8% to +4.9% over the corners above.
