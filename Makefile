@@ -28,7 +28,7 @@ SIGNOFF ?= signoff
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 CONFIG  := signoff/faithfuldelay.toml
-CELLS   := signoff/fd_spdt_sw.toml signoff/fd_dpdt_sw.toml
+CELLS   := signoff/fd_spdt_sw.toml signoff/fd_dpdt_sw.toml signoff/fd_atten_sw.toml
 # Parallelism from the machine: the main sign-off run keeps one run a core going (each run is
 # one ngspice thread); the drawn cells' runs, small, take one core between them beside it.
 # docs/failures.md 27 has the earlier tries with a fixed count.
@@ -52,8 +52,9 @@ pytest:
 
 layout:
 	KLAYOUT_PATH=$${KLAYOUT_PATH:-$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout} $(PYTHON_EXE) layout/switch_cells.py
-	bash layout/extract.sh fd_spdt_sw fd_dpdt_sw
-	bash layout/lvs.sh fd_spdt_sw fd_dpdt_sw
+	KLAYOUT_PATH=$${KLAYOUT_PATH:-$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout} $(PYTHON_EXE) layout/atten_cell.py
+	bash layout/extract.sh fd_spdt_sw fd_dpdt_sw fd_atten_sw
+	bash layout/lvs.sh fd_spdt_sw fd_dpdt_sw fd_atten_sw
 
 # Every configuration runs, and the target fails if any of them does.
 signoff: signoff-cells signoff-main

@@ -58,8 +58,8 @@ XMH0 qm gh0 h0 bh0 sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd
 * floated bodies: an isolbox for each device (review T-5)
 XIS1 bs1 nws1 vss isolbox l=7u w=33u
 XIS2 bs2 nws2 vss isolbox l=7u w=33u
-XIH0 bh0 nwh0 vss isolbox l=7u w=9.5u
-XIH1 bh1 nwh1 vss isolbox l=7u w=9.5u
+XIH0 bh0 nwh0 vss isolbox l=7u w=10u
+XIH1 bh1 nwh1 vss isolbox l=7u w=10u
 XIH2 bh2 nwh2 vss isolbox l=7u w=14u
 XRBS1 bs1 vss vss rppd w=0.5u l=19u b=0    ; 10 kohm: the body floats at RF and sits at 0 V DC
 XRBS2 bs2 vss vss rppd w=0.5u l=19u b=0

@@ -7,6 +7,8 @@
 #   in:  build/gds/CELL.gds (layout/switch_cells.py), ip/CELL.spice + ip/fd_gate_bias.spice
 #   out: build/extracted/CELL.pex.spice (generated: do not edit), build/kpex/CELL/ (kpex's run)
 #
+# MIM capacitors (cap_cmim) stay kit devices with their model (kpex --blackbox true: their plates'
+# capacitance is the model's, not counted again as wiring), as in the schematic.
 # kpex needs Python 3.12 or later; it is installed from layout/requirements-kpex.txt into
 # build/venv-kpex on the first run only. One thread a run (kpex --threads 1).
 set -euo pipefail
@@ -56,7 +58,7 @@ for cell in "$@"; do
     rm -rf "$out"
     start=$(date +%s)
     if ! "$VENV/bin/kpex" extract --pdk ihp_sg13g2 --2.5D --gds "$gds" --cell "$cell" \
-            --schematic "$schematic" --out-dir "$out" --threads 1 > "$out.log" 2>&1; then
+            --schematic "$schematic" --out-dir "$out" --threads 1 --blackbox true > "$out.log" 2>&1; then
         echo "extract.sh: kpex failed on $cell; see $out.log" >&2
         tail -n 20 "$out.log" >&2
         exit 1
@@ -98,6 +100,7 @@ from importlib.metadata import version
 source, schematic, cell, target, gds, lvsdb = sys.argv[1:]
 SUBSTRATE = ("sub!", "vsubs")
 TIES = ("ptap1", "ntap1")
+MIM = ("cap_cmim",)
 
 
 def cards(text):
@@ -152,7 +155,11 @@ for line in extracted:
     head = words[0]
     if head.startswith("."):
         continue
-    if head[0] in "Cc":
+    if head[0] in "Cc" and len(words) > 4 and words[3].lower() in MIM:   # a kit MIM capacitor
+        params = [word for word in words[4:] if word.split("=")[0].lower() in ("w", "l")]
+        params += [word for word in words[4:] if word.lower().startswith("m=") and word.lower() != "m=1"]
+        devices.append(("X" + head[1:], words[1:3], words[3], params))
+    elif head[0] in "Cc":
         farads = words[3].lower()
         scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}.get(farads[-1], 1)
         capacitors.append((words[1], words[2], float(farads.rstrip("fapn")) * scale))
@@ -266,7 +273,7 @@ def merged(devices):
 
 fingers = len(devices)
 devices = merged(devices)
-letters = {"sg13": "M", "rppd": "R", "rhigh": "R", "rsil": "R", "isolbox": "I"}
+letters = {"sg13": "M", "rppd": "R", "rhigh": "R", "rsil": "R", "isolbox": "I", "cap_cmim": "C"}
 lines = []
 for n, (head, nodes, model, params) in enumerate(devices, 1):
     letter = next((value for key, value in letters.items() if model.lower().startswith(key)), "D")

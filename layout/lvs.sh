@@ -23,12 +23,13 @@ for cell in "$@"; do
     gds=build/gds/$cell.gds
     [ -f "$gds" ] || { echo "lvs.sh: $gds not found (make layout draws it)" >&2; exit 1; }
     # The deck's reader takes every X line as a subcircuit call: give kit devices their SPICE
-    # letters (M, R, D) and drop the inline comments.
+    # letters (M, R, D, C) and drop the inline comments.
     cat "ip/fd_gate_bias.spice" "ip/$cell.spice" | sed -E \
         -e 's/;.*$//' \
         -e 's/^X(\S+)(\s.*\s(sg13_lv_nmos|sg13_lv_pmos)\s)/M\1\2/' \
         -e 's/^X(\S+)(\s.*\s(rppd|rhigh)\s)/R\1\2/' \
-        -e 's/^X(\S+)(\s.*\sisolbox\s)/D\1\2/' > "build/lvs/$cell.cir"
+        -e 's/^X(\S+)(\s.*\sisolbox\s)/D\1\2/' \
+        -e 's/^X(\S+)(\s.*\scap_cmim\s)/C\1\2/' > "build/lvs/$cell.cir"
     run=build/lvs/$cell
     rm -rf "$run"
     python3 "$deck/run_lvs.py" --layout="$gds" --netlist="build/lvs/$cell.cir" --topcell="$cell" \

@@ -449,4 +449,5 @@ def main():
         print('%s: %.2f x %.2f um' % (name, b.width(), b.height()))
 
 
-main()
+if __name__ == '__main__':      # layout/atten_cell.py imports the helpers above
+    main()
