@@ -6,8 +6,10 @@ FaithfulDelay attenuator block alone between 50 ohm planes, the 8 trim codes
 * prints the block budgets. A transient after the loop prints
 *   atten_p1db_dbm  input 1 dB compression at 10 GHz, the lower of code 0 and code 7, each block
 *     from a 50 ohm source into a 65 ohm load (1.3:1 VSWR, the budget's condition of the switch
-*     blocks); method as blocks_tran.sp: a staircase of available powers, 4 ns a level,
-*     fundamental by DFT over the last 1 ns (10 cycles) of each level
+*     blocks); method as blocks_tran.sp: a staircase of available powers, 4 ns a level, -10 dBm
+*     then 4 to 16 dBm (the block's budget is +10 dBm; its first extracted cut stopped at ss_hot
+*     with "timestep too small" on the 18 dBm level, forward-biased junctions), fundamental by
+*     DFT over the last 1 ns (10 cycles) of each level
 *   atten_gate_tau_ns  the slowest of the cell's five gates on both edges: from the trim pins'
 *     mid-swing (all three step together, 100 ps edges, at 2 ns and back at 14 ns) to the gate's
 *     63% point, as blocks_tran.sp takes gate_tau_ns
@@ -26,7 +28,7 @@ V1 p 0 dc 0 ac 1 portnum 1 z0 50
 V2 q 0 dc 0 ac 0 portnum 2 z0 50
 * compression: code 0 and code 7, one source through two 50 ohm resistors
 .param ftone=10e9 tstep=4n
-.param p0=-10 p1=4 p2=6 p3=8 p4=9 p5=10 p6=11 p7=12 p8=13 p9=14 p10=15 p11=16 p12=17 p13=18
+.param p0=-10 p1=4 p2=6 p3=8 p4=9 p5=10 p6=11 p7=12 p8=13 p9=14 p10=15 p11=16
 .func vemf(p) {sqrt(400*pwr(10, p/10 - 3))}
 Venv env 0 pwl(0 {vemf(p0)}
 + {1*tstep} {vemf(p0)} {1*tstep+1p} {vemf(p1)}   {2*tstep} {vemf(p1)} {2*tstep+1p} {vemf(p2)}
@@ -34,8 +36,7 @@ Venv env 0 pwl(0 {vemf(p0)}
 + {5*tstep} {vemf(p4)} {5*tstep+1p} {vemf(p5)}   {6*tstep} {vemf(p5)} {6*tstep+1p} {vemf(p6)}
 + {7*tstep} {vemf(p6)} {7*tstep+1p} {vemf(p7)}   {8*tstep} {vemf(p7)} {8*tstep+1p} {vemf(p8)}
 + {9*tstep} {vemf(p8)} {9*tstep+1p} {vemf(p9)}   {10*tstep} {vemf(p9)} {10*tstep+1p} {vemf(p10)}
-+ {11*tstep} {vemf(p10)} {11*tstep+1p} {vemf(p11)} {12*tstep} {vemf(p11)} {12*tstep+1p} {vemf(p12)}
-+ {13*tstep} {vemf(p12)} {13*tstep+1p} {vemf(p13)})
++ {11*tstep} {vemf(p10)} {11*tstep+1p} {vemf(p11)})
 Bsrc src 0 v = v(env)*sin(2*pi*ftone*time)
 Vlo lo 0 0
 Vhi hi 0 {vdd}
@@ -76,7 +77,7 @@ echo "codes_run = $&k"
 * ---- transient: compression and gate timing
 option method=gear reltol=1e-4
 save v(c0q) v(c7q) v(env) gt hi xg.gs1 xg.gs2 xg.gh0 xg.gh1 xg.gh2
-tran 1p 56n 0 2p
+tran 1p 48n 0 2p
 * A meas that finds no crossing keeps its old value, so each time is preset to 1 s: a gate that
 * never crosses prints a time far over the budget instead of a stale one.
 let th = 0.5*v(hi)[0]
@@ -107,10 +108,10 @@ end
 let atten_gate_tau_ns = 1e9*tau
 echo "atten_gate_tau_ns = $&atten_gate_tau_ns"
 linearize v(c0q) v(c7q) v(env)
-let n = 14
-let pin = vector(14)
-let g0 = vector(14)
-let g7 = vector(14)
+let n = 12
+let pin = vector(12)
+let g0 = vector(12)
+let g7 = vector(12)
 let k = 0
 while k < n
   let i2 = floor((k + 1)*4n/1p) - 1
