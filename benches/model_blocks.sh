@@ -7,9 +7,10 @@
 #                          steps (263 points)
 #       model_dpdt.sp      fd_dpdt, ports a0 a1 b0 b1, (la, lb) = 00 01 10 11 with x = la ^ lb, .sp
 #       model_sectionI.sp  fd_sectionI (I = 0..4), ports ra da rb db: both lanes of section I, .sp
+#       model_atten.sp     fd_atten, ports p q, trim code T = 0 ... 7 (t0 t1 t2 its bits), .sp
 #                  then benches/model_tables.py turns what they write into the model's
-#                  scattering tables (blocks/). The SPDT and DPDT decks write body_dev_mv, the
-#                  largest |body voltage| (mV) at their operating points (R3-3).
+#                  scattering tables (blocks/). The SPDT, DPDT and attenuator decks write
+#                  body_dev_mv, the largest |body voltage| (mV) at their operating points (R3-3).
 #   model_paths    (bench model_switching only) each switch block through every change of its
 #                  state with a 5 GHz tone in quadrature (model_paths_spdt.sp, model_paths_dpdt.sp,
 #                  below), turned into blocks/switch.tab by benches/model_tables.py --paths: the
@@ -30,7 +31,7 @@ net=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 hdr=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 [ -r "$root/model/fd_ttd_rnm.sv" ] || { echo "$bench: run from the project root" >&2; exit 1; }
 mkdir -p "$dir"
-python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw
+python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw fd_atten_sw
 
 . "$root/benches/core_levels.sh"
 includes=$(core_includes "$net" "$hdr")
@@ -62,7 +63,9 @@ svec() {    # svec N: the names S_i_j of an N-port, row by row
 # n-wells near +8 V and its bodies near -0.9 V (docs/failures.md 20; on the redrawn cells the
 # same happens at ff_cold), so the block decks give Newton a start, deep n-wells at vdd and
 # bodies at 0 V (.nodeset: a first guess, not a constraint), and every deck with switch cells
-# writes the largest |body voltage| (mV) at each state's operating point as body_dev_mv.
+# writes the largest |body voltage| (mV) at each state's operating point as body_dev_mv. The
+# attenuator cell's five devices have their own names (bs1 bs2 bh0 bh1 bh2, deep n-wells nws1
+# ... nwh2: attennodeset, attenbodies).
 nodeset() {  # nodeset INSTANCE NBODY BODYNAME: .nodeset of one cell's deep n-wells and bodies
   local x=$1 n=$2 b=$3 k out=".nodeset"
   for ((k = 0; k < n; k++)); do out+=" v($x.nw$k)={vdd} v($x.$b$k)=0"; done
@@ -80,11 +83,22 @@ cellbodies() {  # cellbodies INSTANCE NBODY BODYNAME: the node names of one cell
   for ((k = 0; k < n; k++)); do out+=" $x.$b$k"; done
   echo "$out"
 }
-chainbodies() {  # chainbodies PREFIX: the 40 body nodes of one fd_core instance (PREFIX: its path)
+attennodeset() {  # attennodeset INSTANCE: .nodeset of the attenuator cell's deep n-wells and bodies
+  local x=$1 d out=".nodeset"
+  for d in s1 s2 h0 h1 h2; do out+=" v($x.nw$d)={vdd} v($x.b$d)=0"; done
+  echo "$out"
+}
+attenbodies() {  # attenbodies INSTANCE: the node names of the attenuator cell's five bodies
+  local x=$1 d out=""
+  for d in s1 s2 h0 h1 h2; do out+=" $x.b$d"; done
+  echo "$out"
+}
+chainbodies() {  # chainbodies PREFIX: the 45 body nodes of one fd_core instance (PREFIX: its path)
   local p=$1 i
   cellbodies "$p.xsin.xsw" 4 b
   cellbodies "$p.xsout.xsw" 4 b
   for i in 0 1 2 3; do cellbodies "$p.xp$i.xsw" 8 bb; done
+  attenbodies "$p.xat.xsw"
 }
 
 model_blocks() {
@@ -172,6 +186,40 @@ wrdata section$i.dat $(svec 4)
 EOD
     spice "model_section$i.sp"
   done
+
+  cat >"$dir/model_atten.sp" <<EOD
+FaithfulDelay model blocks: the attenuator block (ports p q) in its 8 trim codes
+$includes
+.param trim=0
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+VT0 t0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}
+VT1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+VT2 t2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+XB p q t0 t1 t2 vdd vss fd_atten
+V1 p 0 dc 0 ac 1 portnum 1 z0 50
+V2 q 0 dc 0 ac 0 portnum 2 z0 50
+$(attennodeset xb.xsw)
+.control
+set wr_singlescale
+set wr_vecnames
+let bdev = 0
+let k = 0
+while k < 8
+  alterparam trim = \$&k
+  reset
+$(bodies $(attenbodies xb.xsw))
+  $sweep
+  set name = atten_t\$&k
+  wrdata {\$name}.dat $(svec 2)
+  let k = k + 1
+end
+echo "atten_codes_run = \$&k"
+echo "body_dev_mv = \$&bdev"
+.endc
+.end
+EOD
+  spice model_atten.sp
 
   python3 "$root/benches/model_tables.py" "$dir"
 }

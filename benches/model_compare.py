@@ -1,28 +1,39 @@
 #!/usr/bin/env python3
-"""Bench model's figures: the model against the whole chain, group delay in the 32 states.
+"""Bench model's figures: the model against the whole chain, group delay in the 32 states at
+trim 0, and group delay and S21 in a few trimmed states.
 
-Usage: python3 benches/model_compare.py RUN_DIR
+Usage: python3 benches/model_compare.py RUN_DIR CODE:TRIM [CODE:TRIM ...]
 
-Reads, in RUN_DIR:
-  chain_code00.dat ... chain_code31.dat   S_2_1 of fd_core at 9.95, 10.0, 10.05 GHz (model_chain.sp)
-  chain_code00_offgrid.dat ...            S_2_1 of fd_core at 5.025 ... 18.025 GHz, 50 MHz apart
-                                          (261 points, each midway between two table points)
+The CODE:TRIM pairs are the trimmed states that benches/model.sh simulated (its trim_pairs);
+the model's run must hold the same, in the same order. Reads, in RUN_DIR:
+  chain_code00.dat ... chain_code31.dat   S_2_1 of fd_core (attenuator at trim 0) at 9.95, 10.0,
+                                          10.05 GHz (model_chain.sp)
+  chain_code00_offgrid.dat ...            S_2_1 of fd_core at trim 0 at 5.025 ... 18.025 GHz, 50 MHz
+                                          apart (261 points, each midway between two table points)
+  chain_trim_C_T.dat                      S_2_1 of fd_core in code C at trim T at 9.95, 10.0,
+                                          10.05 GHz (model_chain_trim.sp)
   model_offgrid.txt                       the model's group delay there (code f_ghz gd_ps)
   model_sim.log                           the model's run (tb/fd_ttd_rnm_tb.sv, +only=states):
-                                          model_gd_ps C and model_done
-  model_spdt.log, model_dpdt.log, model_chain.log
+                                          model_gd_ps C, model_trim_s21_db C T,
+                                          model_trim_s21_deg C T, model_trim_gd_ps C T, model_done
+  model_spdt.log, model_dpdt.log, model_atten.log, model_chain.log, model_chain_trim.log
                                           each deck's body_dev_mv (largest |body voltage|, mV)
 Group delay on both sides: -arg(S21(f + 50 MHz) / S21(f - 50 MHz)) / (2 pi 100 MHz) (DR8).
-Prints each code's pair on a line without " = ", then
-  gd_error_ps        largest |model - chain| at 10 GHz over the 32 codes
+Prints each code's pair and each trimmed state's on a line without " = ", then
+  gd_error_ps        largest |model - chain| at 10 GHz over the 32 codes (trim 0)
   gd_error_code      the code where it is
   gd_offgrid_error_ps  largest |model - chain| over the 32 codes at the 259 inner off-grid
                      points (5.075 ... 17.975 GHz), with gd_offgrid_code and gd_offgrid_ghz
   chain_rel_delay_ps, model_rel_delay_ps   code 31 against code 0
-  body_dev_mv        largest |body voltage| at the operating points of the SPDT and DPDT block
-                     decks and of the chain in all 32 codes (R3-3), with body_dev_deck
-A missing file, code, frequency or figure fails (exit 1). benches/model_switching.py uses its
-log_figures and body_dev_mv.
+  trim_gd_error_ps   largest |model - chain| group delay at 10 GHz over the trimmed states,
+                     with trim_gd_error_code and trim_gd_error_trim
+  trim_s21_error_db, trim_phase_error_deg
+                     largest |model - chain| |S21| (dB) and arg S21 (degrees) at 10 GHz there
+  body_dev_mv        largest |body voltage| at the operating points of the SPDT, DPDT and
+                     attenuator block decks and of the chain in all 32 codes and in the
+                     trimmed states (R3-3), with body_dev_deck
+A missing file, code, state, frequency or figure fails (exit 1). benches/model_switching.py
+uses its log_figures and body_dev_mv.
 """
 
 import math
@@ -38,7 +49,7 @@ def fail(msg: str) -> None:
     sys.exit(1)
 
 
-BODY_DECKS = ["model_spdt", "model_dpdt", "model_chain"]
+BODY_DECKS = ["model_spdt", "model_dpdt", "model_atten", "model_chain", "model_chain_trim"]
 F_OFF = 5.025e9 + 50e6 * np.arange(261)
 
 
@@ -63,6 +74,39 @@ def chain_gd_ps(path: Path) -> float:
     "sp lin 3"; the middle point is not used), by the +-50 MHz difference (DR8)."""
     s21 = read_s21(path, np.array([9.95e9, 10.0e9, 10.05e9]))
     return -np.angle(s21[2] / s21[0]) / (2 * math.pi * 100e6) * 1e12
+
+
+def trim_errors(run: Path, log_text: str, pairs: list[tuple[int, int]]) -> None:
+    """The model against the chain in the trimmed states at 10 GHz: prints a line a state, then
+    the worst group delay (with its state), |S21| and arg S21 errors."""
+    model = {}
+    for what in ("s21_db", "s21_deg", "gd_ps"):
+        for c, t, v in re.findall(rf"^model_trim_{what} (\d+) (\d+) = ([-+0-9.eE]+)$", log_text, re.M):
+            model.setdefault((int(c), int(t)), {})[what] = float(v)
+    if list(model) != pairs or any(len(v) != 3 for v in model.values()):
+        fail(f"the model's trimmed states {list(model)} are not the bench's {pairs}, each with three figures")
+    worst_gd, worst_db, worst_deg = (-1.0, None), -1.0, -1.0
+    for c, t in pairs:
+        s21 = read_s21(run / f"chain_trim_{c}_{t}.dat", np.array([9.95e9, 10.0e9, 10.05e9]))
+        gd = -np.angle(s21[2] / s21[0]) / (2 * math.pi * 100e6) * 1e12
+        mag_db = 20 * math.log10(abs(s21[1]))
+        ph_deg = math.degrees(np.angle(s21[1]))
+        m = model[(c, t)]
+        e_gd, e_db = m["gd_ps"] - gd, m["s21_db"] - mag_db
+        e_deg = (m["s21_deg"] - ph_deg + 180.0) % 360.0 - 180.0
+        if not all(math.isfinite(v) for v in (e_gd, e_db, e_deg)):
+            fail(f"code {c} trim {t}: a figure is not finite")
+        print(f"code {c:2d} trim {t}: model {m['gd_ps']:9.4f} ps {m['s21_db']:8.4f} dB {m['s21_deg']:9.3f} deg, "
+              f"chain {gd:9.4f} ps {mag_db:8.4f} dB {ph_deg:9.3f} deg, model - chain {e_gd:+.6f} ps "
+              f"{e_db:+.6f} dB {e_deg:+.5f} deg")
+        if abs(e_gd) > worst_gd[0]:
+            worst_gd = (abs(e_gd), (c, t))
+        worst_db, worst_deg = max(worst_db, abs(e_db)), max(worst_deg, abs(e_deg))
+    print(f"trim_gd_error_ps = {worst_gd[0]:.6f}")
+    print(f"trim_gd_error_code = {worst_gd[1][0]}")
+    print(f"trim_gd_error_trim = {worst_gd[1][1]}")
+    print(f"trim_s21_error_db = {worst_db:.6f}")
+    print(f"trim_phase_error_deg = {worst_deg:.5f}")
 
 
 def offgrid_error(run: Path) -> tuple[float, int, float]:
@@ -125,9 +169,18 @@ def log_figures(log: Path, need: list[str]) -> dict[str, float]:
 
 
 def main() -> None:
-    if len(sys.argv) != 2:
-        fail("usage: model_compare.py RUN_DIR")
+    if len(sys.argv) < 3:
+        fail("usage: model_compare.py RUN_DIR CODE:TRIM [CODE:TRIM ...]")
     run = Path(sys.argv[1])
+    pairs = []
+    for arg in sys.argv[2:]:
+        try:
+            c, t = (int(x) for x in arg.split(":"))
+        except ValueError:
+            fail(f"bad trimmed state {arg!r}")
+        if not (0 <= c < 32 and 1 <= t < 8):
+            fail(f"trimmed state {arg!r} is not a code 0-31 at a trim 1-7")
+        pairs.append((c, t))
     log = run / "model_sim.log"
     log_figures(log, [])
     model = {int(c): float(v) for c, v in re.findall(r"^model_gd_ps (\d+) = ([-+0-9.eE]+)$",
@@ -148,6 +201,7 @@ def main() -> None:
     print(f"gd_offgrid_error_ps = {off:.6f}")
     print(f"gd_offgrid_code = {off_code}")
     print(f"gd_offgrid_ghz = {off_ghz:.3f}")
+    trim_errors(run, log.read_text(), pairs)
     dev, deck = body_dev_mv(run, BODY_DECKS)
     print(f"body_dev_mv = {dev:.6g}")
     print(f"body_dev_deck: {deck}")

@@ -12,7 +12,7 @@ Reads, in RUN_DIR:
                      the switching bench's ten changes, model_worst_from, model_worst_to,
                      model_worst_settle_ns, model_worst_step_deg and model_worst_ties (of the
                      992), its ten slowest changes ("model rank R: ..."), model_done
-  model_spdt.log, model_dpdt.log, model_paths_spdt.log, model_paths_dpdt.log,
+  model_spdt.log, model_dpdt.log, model_atten.log, model_paths_spdt.log, model_paths_dpdt.log,
   model_switch_A_B.log
                      each deck's body_dev_mv (largest |body voltage| at its operating point, mV)
 The changes given must be the ten of bench `switching`, then the model's worst change when it
@@ -168,7 +168,7 @@ def main() -> None:
     if len(ranks) != 10:
         fail("model_sim.log: the model's ten slowest changes are missing")
     print("\n".join(ranks))
-    decks = (["model_spdt", "model_dpdt", "model_paths_spdt", "model_paths_dpdt"]
+    decks = (["model_spdt", "model_dpdt", "model_atten", "model_paths_spdt", "model_paths_dpdt"]
              + [f"model_switch_{a}_{b}" for a, b in changes])
     dev, deck = body_dev_mv(run, decks)
     print(f"body_dev_mv = {dev:.6g}")

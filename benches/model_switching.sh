@@ -2,10 +2,10 @@
 # Model switching bench (command): the real-number model model/fd_ttd_rnm.sv's settling time
 # against the transistors, the whole chain switching (review findings R4-2, R5-2, R5-3).
 #   (a) Block runs at the corner (benches/model_blocks.sh, shared with bench model; benches share
-#       no results, so this bench runs them in its own folder): the SPDT, DPDT and five section
-#       blocks' S (model_blocks), and each switch block through every change of its state with a
-#       5 GHz tone in quadrature (model_paths), turned into the model's tables (blocks/, with
-#       switch.tab) by benches/model_tables.py.
+#       no results, so this bench runs them in its own folder): the SPDT, DPDT, five section and
+#       attenuator blocks' S (model_blocks), and each switch block through every change of its
+#       state with a 5 GHz tone in quadrature (model_paths), turned into the model's tables
+#       (blocks/, with switch.tab) by benches/model_tables.py.
 #   (b) The model (tb/fd_ttd_rnm_tb.sv, +only=changes), its Verilator build from model/build.sh
 #       (make model_build; checked against the sources, a stale build stops the bench): all 992
 #       code changes, each loaded through fd_ctrl's serial interface after its start code, ranked by the
@@ -15,23 +15,25 @@
 #       bench `switching` (0-21, 21-0, 0-1, 1-0, 0-31, 31-10, 10-31, 31-0, 15-16, 16-15; that
 #       bench reaches 15 by a set-up load, here each change starts from the operating point of
 #       its start code), and the model's worst change of (b) as an eleventh deck when it is not
-#       one of the ten. A 5 GHz tone of 0.2 V EMF from 50 ohm (ramped on over 0.5 ns) drives RFA,
-#       50 ohm loads RFB; LE is at 5 ns; L and X are sources that step at LE + 1.05 ns with 50 ps
-#       edges, as the switching bench's logic moves them: adc_bridge 50 ps, d_cosim's output delay
-#       (delay=1n, set in benches/switching.sp; fd_ctrl itself is zero-delay RTL there) and
-#       dac_bridge's 50 ps edge. benches/model_switching.py reads S21 phase at 5 GHz as that bench
-#       does (sliding one-period DFT of v(rfb) against the source's EMF on a 1 ps grid, final
-#       phase the mean over LE + 15 ... 19 ns, settle time from LE to the last sample more than
-#       3 degrees from final); the waveforms are removed once read. Only the choice of the
-#       eleventh change comes from (b): no table or figure of the model enters these decks.
+#       one of the ten. The attenuator is held at trim 0 throughout (the model takes it as a
+#       static block at trim 0). A 5 GHz tone of 0.2 V EMF from 50 ohm (ramped on over 0.5 ns)
+#       drives RFA, 50 ohm loads RFB; LE is at 5 ns; L and X are sources that step at
+#       LE + 1.05 ns with 50 ps edges, as the switching bench's logic moves them: adc_bridge
+#       50 ps, d_cosim's output delay (delay=1n, set in benches/switching.sp; fd_ctrl itself is
+#       zero-delay RTL there) and dac_bridge's 50 ps edge. benches/model_switching.py reads S21
+#       phase at 5 GHz as that bench does (sliding one-period DFT of v(rfb) against the source's
+#       EMF on a 1 ps grid, final phase the mean over LE + 15 ... 19 ns, settle time from LE to
+#       the last sample more than 3 degrees from final); the waveforms are removed once read.
+#       Only the choice of the eleventh change comes from (b): no table or figure of the model
+#       enters these decks.
 # Prints (benches/model_switching.py) each change's transistor and model settling times
 # (chain_settle_A_B_ns, model_settle_A_B_ns) and phase step; model_switching_error_ns, the largest
 # |model - transistors| over the ten changes and the model's worst change, with that change
 # (row model_switching_error); the worst change's two figures (model_worst_from, model_worst_to,
 # model_worst_settle_ns, model_worst_step_deg, chain_worst_settle_ns, worst_in_switching_bench,
 # model_worst_ties); the model's ten slowest changes; and body_dev_mv, the largest |body voltage|
-# at the operating points of this bench's decks: the SPDT and DPDT block decks, the two paths
-# decks and every switching deck's start code (R3-3; row model_switching_body_voltage). Runs in
+# at the operating points of this bench's decks: the SPDT, DPDT and attenuator block decks, the
+# two paths decks and every switching deck's start code (R3-3; row model_switching_body_voltage). Runs in
 # $SIGNOFF_DIR; every deck includes $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the
 # levels above the leaves. Exits non-zero when ngspice fails or reports an error, the model does
 # not build or run, or a figure or table is missing.
@@ -81,7 +83,11 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 $(for i in 0 1 2 3 4; do echo "VL$i l$i 0 pwl(0 {vdd*a$i} {t1} {vdd*a$i} {t2} {vdd*b$i})"; done)
 $(for i in 0 1 2 3; do j=$((i + 1)); echo "VX$i x$i 0 pwl(0 {vdd*(a$i+a$j-2*a$i*a$j)} {t1} {vdd*(a$i+a$j-2*a$i*a$j)} {t2} {vdd*(b$i+b$j-2*b$i*b$j)})"; done)
-XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 vdd vss fd_core
+* the attenuator held at trim 0 (t0 t1 t2 at 0 V) while the delay changes
+VT0 t0 0 0
+VT1 t1 0 0
+VT2 t2 0 0
+XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 t0 t1 t2 vdd vss fd_core
 * tone: 0.2 V EMF (-10 dBm available, as bench switching), on over 0.5 ns from 0, 50 ohm each side
 Venv env 0 pwl(0 0 0.5n 1)
 Bsrc src 0 v = 0.2*v(env)*sin(2*pi*5e9*time)

@@ -8,6 +8,7 @@ Reads, in RUN_DIR, what benches/model_blocks.sh's decks wrote:
   spdt_s0.dat spdt_s1.dat                     3-port S of fd_spdt (c t0 t1), sel = 0, 1
   dpdt_a0b0.dat ... dpdt_a1b1.dat             4-port S of fd_dpdt (a0 a1 b0 b1), la, lb
   section0.dat ... section4.dat               4-port S of fd_sectionI (ra da rb db)
+  atten_t0.dat ... atten_t7.dat               2-port S of fd_atten (p q), trim code T = 0 ... 7
 and writes RUN_DIR/blocks/NAME.tab, one per block and state:
   line 1:  NPORTS NFREQ
   then a line per frequency: f_hz, then S[i][j] as "re im" for i (out), j (in) = 0..N-1, row by row
@@ -46,7 +47,8 @@ F_START_HZ, F_STEP_HZ, N_POINTS = 4.95e9, 50e6, 263
 
 BLOCKS = ([(f"spdt_s{s}", 3) for s in (0, 1)]
           + [(f"dpdt_a{a}b{b}", 4) for a in (0, 1) for b in (0, 1)]
-          + [(f"section{i}", 4) for i in range(5)])
+          + [(f"section{i}", 4) for i in range(5)]
+          + [(f"atten_t{t}", 2) for t in range(8)])
 
 
 def fail(msg: str) -> None:

@@ -1,17 +1,23 @@
-// fd_ttd_rnm: real-number model of FaithfulDelay (5-bit true-time delay, 3.125 ps steps).
+// fd_ttd_rnm: real-number model of FaithfulDelay (5-bit true-time delay, 3.125 ps steps, and
+// its 3-bit amplitude trim, 0.5 dB steps).
 //
-// Control: fd_ctrl itself (SCLK, SDI, LE, RST_N; L = D, X_i = D_i ^ D_(i+1)), so the model
-// loads codes exactly as the macro does and changes state on LE's rising edge only.
+// Control: fd_ctrl itself (SCLK, SDI, LE, RST_N; the 8-bit frame T2 T1 T0 D4 ... D0, MSB first;
+// L = D, X_i = D_i ^ D_(i+1), t = T), so the model loads codes and trims exactly as the macro
+// does and changes state on LE's rising edge only. Reset gives code 0, trim 0.
 //
-// RF path: the chain of eleven blocks, each a scattering matrix at the frequencies of a table
+// RF path: the chain of twelve blocks, each a scattering matrix at the frequencies of a table
 // that block runs at one corner measured (benches/model.sh, from the extracted cells):
 //
-//   SPDT(L0) * S0 * DPDT(L0,L1) * S1 * DPDT(L1,L2) * S2 * DPDT(L2,L3) * S3 * DPDT(L3,L4) * S4 * SPDT(L4)
+//   SPDT(L0) * S0 * DPDT(L0,L1) * S1 * DPDT(L1,L2) * S2 * DPDT(L2,L3) * S3 * DPDT(L3,L4) * S4
+//     * SPDT(L4) * ATT(T)
 //
-// Si is section i with both its lanes; DPDT(La,Lb) is the DPDT block with la, lb and x = la ^ lb.
+// Si is section i with both its lanes; DPDT(La,Lb) is the DPDT block with la, lb and x = la ^ lb;
+// ATT(T) is the attenuator block (fd_atten, p facing the output SPDT, q at RFB) at trim code
+// T = 4 t2 + 2 t1 + t0. At T = 0 the chain is the transistor chain fd_core as it is built.
 // Every block is a two-port whose ports are pairs: two on the left, two on the right (index 0 the
 // reference lane, 1 the delay lane). An SPDT's common port is index 0 on its outer side, whose
-// index 1 is a matched dummy. With the blocks' quadrants A_LL, A_LR, A_RL, A_RR (2x2 complex),
+// index 1 is a matched dummy; the attenuator's p and q are index 0 of its pairs, both index 1
+// matched dummies. With the blocks' quadrants A_LL, A_LR, A_RL, A_RR (2x2 complex),
 // two blocks A then B join by the Redheffer star product
 //
 //   Z_LL = A_LL + A_LR (I - B_LL A_RR)^-1 B_LL A_RL        Z_LR = A_LR (I - B_LL A_RR)^-1 B_LR
@@ -21,7 +27,10 @@
 // so that no block's transmission quadrant is inverted: T needs (B_RL)^-1, and a DPDT whose
 // on path joins two shunted ports makes B_RL nearly singular. Reflections between blocks and
 // the idle lanes' paths are in the model, not fitted per state. Chain: S21 = Z_RL[0][0],
-// S11 = Z_LL[0][0], S22 = Z_RR[0][0]. Complex numbers are pairs of reals.
+// S11 = Z_LL[0][0], S22 = Z_RR[0][0]. Complex numbers are pairs of reals. The 32 codes at T = 0
+// are formed at every table point (cascade_all); a state at another trim is joined when it is
+// held (chain_at), the code's chain and ATT(T), and its outputs (s21_db, s21_deg, gd_ps) are
+// that state's.
 //
 // Group delay at a table frequency f, from its neighbours f - 50 MHz and f + 50 MHz (DR8: the
 // extraction's definition, never phase over omega):
@@ -30,9 +39,9 @@
 // Off the tables' grid, at f_k < f < f_k+1 (states_at): each block's S is taken linearly between
 // its two points,
 //   S(f) = S(f_k) + (S(f_k+1) - S(f_k)) (f - f_k) / (f_k+1 - f_k)
-// and the blocks are joined as above. The longest lane (16 units and its wire, about 51 ps) turns
-// by 2 pi 51 ps 50 MHz = 0.016 rad from one point to the next, so the chord is short of the arc
-// by 0.016^2 / 8 = 3e-5 in magnitude and errs far less in phase.
+// and the blocks are joined as above (the 32 codes at T = 0). The longest lane (16 units and its
+// wire, about 51 ps) turns by 2 pi 51 ps 50 MHz = 0.016 rad from one point to the next, so the
+// chord is short of the arc by 0.016^2 / 8 = 3e-5 in magnitude and errs far less in phase.
 //
 // Switching (review findings R4-2, R5-3). The logic moves L and X t_lx after LE (to the
 // controls' mid-swing). A change moves the switch blocks M whose state changes: SPDT in if L0
@@ -61,6 +70,13 @@
 // their new ones, the tables joined at 5 GHz (all 1,024 combinations of the six switch blocks'
 // states, computed once): a mixed state is another code's path, or one that ends in an idle,
 // shunted lane.
+// The attenuator sits at T = 0 while the delay changes (bench model_switching's chain holds its
+// trim pins at 0): a static block after the SPDT out, joined in every one of the 1,024
+// combinations at 5 GHz, so its S21 is in every mix, and its delay in every block's delay to
+// RFB (d_b is taken on the chain that ends in ATT(0); the SPDT out's d_b is the attenuator's
+// delay in the chain). The attenuator's own switching is not measured: at a delay change with
+// another held trim the settling time is that of T = 0, and a frame that changes T gives no
+// settling time (settle_ns is NaN).
 // The switching bench reads the phase with a one-period DFT of the real output against the
 // source's EMF, E sin(w u) from u = 0, so with the output E Im(S21(u) e^(jwu)) it reads, for the
 // period T = 1 / 5 GHz that ends at u,
@@ -90,11 +106,12 @@
 //
 // Tables (plusarg +blocks=DIR, default "blocks"): spdt_s0, spdt_s1 (3-port c t0 t1),
 // dpdt_a0b0 ... dpdt_a1b1 (4-port a0 a1 b0 b1), section0 ... section4 (4-port ra da rb db),
-// each DIR/NAME.tab: "NPORTS NFREQ", then per frequency f_hz and S[i][j] as "re im" row by
-// row (i the output port); every table on the same grid, which must hold 5.0 and 10.0 GHz
-// with their 50 MHz neighbours. DIR/switch.tab (switching only): "t_lx_ns T", "grid TAU0 DT N"
-// (ns; DT = 10 ps), then for each change "spdt F T" or "dpdt F T" (sel, or 2 la + lb) and N lines
-// "e_re e_im n_re n_im", in the order spdt 0 1, spdt 1 0, dpdt 0 1, 0 2, 0 3, 1 0, 1 2, ..., 3 2.
+// atten_t0 ... atten_t7 (2-port p q, trim code T), each DIR/NAME.tab: "NPORTS NFREQ", then per
+// frequency f_hz and S[i][j] as "re im" row by row (i the output port); every table on the same
+// grid, which must hold 5.0 and 10.0 GHz with their 50 MHz neighbours. DIR/switch.tab
+// (switching only): "t_lx_ns T", "grid TAU0 DT N" (ns; DT = 10 ps), then for each change
+// "spdt F T" or "dpdt F T" (sel, or 2 la + lb) and N lines "e_re e_im n_re n_im", in the order
+// spdt 0 1, spdt 1 0, dpdt 0 1, 0 2, 0 3, 1 0, 1 2, ..., 3 2.
 // A missing, short or disordered table stops the run ($fatal); without switch.tab the model
 // gives no settling time (settle_ns is NaN).
 
@@ -107,10 +124,11 @@ module fd_ttd_rnm (
     input  logic       rst_n,
     output logic       sdo,
     output logic [4:0] code,       // the held code (L)
+    output logic [2:0] trim,       // the held trim code (T)
     output logic       ready,      // the tables are read and the 32 states computed
-    output real        gd_ps,      // held state: group delay at 10 GHz, ps
-    output real        s21_db,     // held state: |S21| at 10 GHz, dB
-    output real        s21_deg,    // held state: arg S21 at 10 GHz, degrees
+    output real        gd_ps,      // held state (code and trim): group delay at 10 GHz, ps
+    output real        s21_db,     // held state (code and trim): |S21| at 10 GHz, dB
+    output real        s21_deg,    // held state (code and trim): arg S21 at 10 GHz, degrees
     output real        settle_ns   // last LE: S21 phase at 5 GHz within 3 degrees after this time
 );
 
@@ -126,7 +144,8 @@ module fd_ttd_rnm (
   // ---------------------------------------------------------------- control: fd_ctrl itself
   logic [4:0] l;
   logic [3:0] x;
-  fd_ctrl ctrl (.sclk(sclk), .sdi(sdi), .le(le), .rst_n(rst_n), .sdo(sdo), .l(l), .x(x));
+  logic [2:0] t;
+  fd_ctrl ctrl (.sclk(sclk), .sdi(sdi), .le(le), .rst_n(rst_n), .sdo(sdo), .l(l), .x(x), .t(t));
 
   // ---------------------------------------------------------------- matrix store
   // M[h] is a 2x2 complex matrix (mr real part, mi imaginary part). A block at table point k is
@@ -135,7 +154,8 @@ module fd_ttd_rnm (
   localparam int SPDT_OUT = 2;    // + sel: common port on the right (chain output)
   localparam int DPDT     = 4;    // + 2 la + lb
   localparam int SECTION  = 8;    // + i
-  localparam int NBLK     = 13;
+  localparam int ATTEN    = 13;   // + T: p on the left, q (RFB) on the right
+  localparam int NBLK     = 21;
   localparam int LL = 0, LR = 1, RL = 2, RR = 3;
   localparam int SCR  = NBLK * NFMAX * 4;   // scratch matrices
   localparam int ACC  = SCR;                // one code's whole chain (4 matrices)
@@ -253,7 +273,7 @@ module fd_ttd_rnm (
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "fd_ttd_rnm: cannot read %s", path);
     n = $fscanf(fd, "%d %d", np, nfr);
-    if (n != 2 || (np != 3 && np != 4) || nfr < 3 || nfr > NFMAX - 1)
+    if (n != 2 || np < 2 || np > 4 || nfr < 3 || nfr > NFMAX - 1)
       $fatal(1, "fd_ttd_rnm: %s: bad header", path);
     if (nf == 0) nf = nfr;
     else if (nfr != nf) $fatal(1, "fd_ttd_rnm: %s has %0d points, not %0d", path, nfr, nf);
@@ -289,17 +309,17 @@ module fd_ttd_rnm (
     return -1;
   endfunction
 
-  // ---------------------------------------------------------------- the 32 states
+  // ---------------------------------------------------------------- the 32 states (T = 0)
   real s21r [0:31][0:NFMAX-1], s21i [0:31][0:NFMAX-1];
   real s11r [0:31][0:NFMAX-1], s11i [0:31][0:NFMAX-1];
   real s22r [0:31][0:NFMAX-1], s22i [0:31][0:NFMAX-1];
 
-  // The chain in every code at table point k. The chain up to section i depends on bits
-  // D0 ... Di only, so it is formed once for each of their 2^(i+1) values (PRE, 62 block
+  // The chain in every code at trim 0 at table point k. The chain up to section i depends on
+  // bits D0 ... Di only, so it is formed once for each of their 2^(i+1) values (PRE, 62 block
   // sets) and each code's chain ends on its own prefix:
   //   P_0(D0)        = SPDT(D0) * S0
   //   P_i(D0 ... Di) = P_(i-1)(D0 ... D(i-1)) * DPDT(D(i-1), Di) * Si
-  //   chain(code)    = P_4(D0 ... D4) * SPDT(D4)
+  //   chain(code)    = P_4(D0 ... D4) * SPDT(D4) * ATT(0)
   localparam int PRE = SCR + 15;            // prefix i, bits v: PRE + 4 (2^(i+1) - 2 + v)
   task automatic cascade_all(input int k);
     int h, g, d_last, d_new;
@@ -318,9 +338,33 @@ module fd_ttd_rnm (
       end
     for (int c = 0; c < 32; c++) begin
       star(ACC, PRE + 4 * (30 + c), blk(SPDT_OUT + ((c >> 4) & 1), k));
+      star(ACC, ACC, blk(ATTEN, k));
       s21r[c][k] = mr[ACC + RL][0][0];  s21i[c][k] = mi[ACC + RL][0][0];
       s11r[c][k] = mr[ACC + LL][0][0];  s11i[c][k] = mi[ACC + LL][0][0];
       s22r[c][k] = mr[ACC + RR][0][0];  s22i[c][k] = mi[ACC + RR][0][0];
+    end
+  endtask
+
+  // The chain of code c at trim t at table point k, block by block as the header writes it,
+  // into ACC (S21 = Z_RL[0][0]): the same star products, in the same order, as cascade_all's, so
+  // at t = 0 it gives s21r[c][k], s21i[c][k] to the last digit.
+  task automatic chain_at(input int c, input int t, input int k);
+    for (int h = 0; h < 4; h++) m_copy(ACC + h, blk(SPDT_IN + (c & 1), k) + h);
+    for (int i = 0; i < 5; i++) begin
+      star(ACC, ACC, blk(SECTION + i, k));
+      if (i < 4) star(ACC, ACC, blk(DPDT + 2 * ((c >> i) & 1) + ((c >> (i + 1)) & 1), k));
+    end
+    star(ACC, ACC, blk(SPDT_OUT + ((c >> 4) & 1), k));
+    star(ACC, ACC, blk(ATTEN + t, k));
+  endtask
+
+  // S21 of code c at trim t at table point k: the 32 codes' tables at t = 0, else joined here
+  task automatic s21_of(input int c, input int t, input int k, output real re, output real im);
+    if (t == 0) begin
+      re = s21r[c][k]; im = s21i[c][k];
+    end else begin
+      chain_at(c, t, k);
+      re = mr[ACC + RL][0][0]; im = mi[ACC + RL][0][0];
     end
   endtask
 
@@ -342,13 +386,23 @@ module fd_ttd_rnm (
     return -$atan2(ai * br - ar * bi, ar * br + ai * bi) / (2.0 * PI * (freq[k+1] - freq[k-1])) * 1e12;
   endfunction
 
-  function automatic real gd_10g_ps(input int c);
-    return gd_at(c, k_gd);
-  endfunction
+  // code c at trim t at 10 GHz: group delay (ps; DR8's difference, as gd_at), |S21| (dB) and
+  // arg S21 (degrees)
+  task automatic figures_10g(input int c, input int t, output real gd, output real mag_db,
+                             output real ph_deg);
+    real ar, ai, br, bi;
+    s21_of(c, t, k_gd + 1, ar, ai);
+    s21_of(c, t, k_gd - 1, br, bi);
+    gd = -$atan2(ai * br - ar * bi, ar * br + ai * bi) / (2.0 * PI * (freq[k_gd+1] - freq[k_gd-1])) * 1e12;
+    s21_of(c, t, k_gd, ar, ai);
+    mag_db = db(ar, ai);
+    ph_deg = deg(ar, ai);
+  endtask
 
   // ---------------------------------------------------------------- off the grid
-  // The 32 codes at a frequency f between two table points: every block taken linearly between
-  // its two points into table point KX, then joined (cascade_all); S21 in s21r[c][KX], s21i[c][KX].
+  // The 32 codes at trim 0 at a frequency f between two table points: every block taken linearly
+  // between its two points into table point KX, then joined (cascade_all); S21 in s21r[c][KX],
+  // s21i[c][KX].
   task automatic states_at(input real f);
     int k;
     real u;
@@ -368,7 +422,8 @@ module fd_ttd_rnm (
   endtask
 
   // ---------------------------------------------------------------- switching
-  // S21 at 5 GHz of every combination of the six switch blocks' states, index
+  // S21 at 5 GHz of every combination of the six switch blocks' states, the attenuator at trim 0
+  // after them, index
   //   v = sel_in + 2 st_0 + 8 st_1 + 32 st_2 + 128 st_3 + 512 sel_out,  st_i = 2 la + lb of DPDT i
   // (a code c is v = D0 + 2 (2 D0 + D1) + ... + 512 D4). Prefixes as in cascade_all: the chain up
   // to section i for each value of its low 1 + 2i bits (2, 8, 32, 128, 512 of them, from CMB).
@@ -396,6 +451,7 @@ module fd_ttd_rnm (
       end
     for (int v = 0; v < 1024; v++) begin
       star(ACC, base[4] + 4 * (v & 511), blk(SPDT_OUT + (v >> 9), k_sw));
+      star(ACC, ACC, blk(ATTEN, k_sw));
       comb_r[v] = mr[ACC + RL][0][0];
       comb_i[v] = mi[ACC + RL][0][0];
     end
@@ -446,8 +502,9 @@ module fd_ttd_rnm (
   endtask
 
   // Delay at 5 GHz from the output of switch block b (as field_of) to RFB in code c, ns: the
-  // chain's group delay less that of the chain from RFA through block b, each from its through
-  // entry at 5 GHz +- 50 MHz (DR8's difference). A block's change reaches RFB that much later.
+  // chain's group delay (at trim 0, the attenuator in it) less that of the chain from RFA
+  // through block b, each from its through entry at 5 GHz +- 50 MHz (DR8's difference); for the
+  // SPDT out, the attenuator's delay in the chain. A block's change reaches RFB that much later.
   real down_ns [0:31][0:5];
   task automatic downstream_all();
     real pr0, pi0, pr1, pi1;
@@ -463,14 +520,21 @@ module fd_ttd_rnm (
             star(ACC, ACC, blk(DPDT + 2 * ((c >> i) & 1) + ((c >> (i + 1)) & 1), j));
             lane = (c >> (i + 1)) & 1;
           end
+          if (b == 5) begin                                   // through section 4 and the SPDT out
+            star(ACC, ACC, blk(SECTION + 4, j));
+            star(ACC, ACC, blk(SPDT_OUT + ((c >> 4) & 1), j));
+            lane = 0;
+          end
           if (q == 0) begin pr0 = mr[ACC + RL][lane][0]; pi0 = mi[ACC + RL][lane][0]; end
           else begin pr1 = mr[ACC + RL][lane][0]; pi1 = mi[ACC + RL][lane][0]; end
         end
-        if (b == 5) down_ns[c][b] = 0.0;
-        else down_ns[c][b] = gd_at(c, k_sw) * 1e-3
+        down_ns[c][b] = gd_at(c, k_sw) * 1e-3
           + $atan2(pi1 * pr0 - pr1 * pi0, pr1 * pr0 + pi1 * pi0)
             / (2.0 * PI * (freq[k_sw + 1] - freq[k_sw - 1])) * 1e9;
-        if (down_ns[c][b] < 0.0) $fatal(1, "fd_ttd_rnm: code %0d, block %0d: a delay to RFB under 0", c, b);
+        // under 0 by more than round-off (1e-9 ns) stops; round-off (a through block of no
+        // delay) is 0
+        if (down_ns[c][b] < -1e-9) $fatal(1, "fd_ttd_rnm: code %0d, block %0d: a delay to RFB under 0", c, b);
+        if (down_ns[c][b] < 0.0) down_ns[c][b] = 0.0;
       end
   endtask
 
@@ -629,6 +693,7 @@ module fd_ttd_rnm (
     read_block(dir, "dpdt_a1b0", DPDT + 2, 0, 1, 2, 3);
     read_block(dir, "dpdt_a1b1", DPDT + 3, 0, 1, 2, 3);
     for (int i = 0; i < 5; i++) read_block(dir, $sformatf("section%0d", i), SECTION + i, 0, 1, 2, 3);
+    for (int i = 0; i < 8; i++) read_block(dir, $sformatf("atten_t%0d", i), ATTEN + i, 0, -1, 1, -1);
     read_switch(dir);
     k_gd = point_at(F_GD);
     k_sw = point_at(F_SW);
@@ -639,22 +704,24 @@ module fd_ttd_rnm (
   end
 
   // ---------------------------------------------------------------- outputs, on LE
-  // The holding register moves L and X on the one LE edge; the state is read once both have
-  // moved (#0). The DPDT tables exist for x = la ^ lb, the only states fd_ctrl makes.
-  int held = 0;
-  always @(l or x) begin
+  // The holding register moves L, X and t on the one LE edge; the state is read once all have
+  // moved (#0). The DPDT tables exist for x = la ^ lb, the only states fd_ctrl makes. The
+  // settling time is that of the delay change with the attenuator static at trim 0 (header); a
+  // change of T gives none (NaN).
+  int held = 0, held_t = 0;
+  always @(l or x or t) begin
     #0;
-    if (x !== (l[3:0] ^ l[4:1])) begin
-      $error("fd_ttd_rnm: L = %b with X = %b is no state of the tables", l, x);
+    if (x !== (l[3:0] ^ l[4:1]) || $isunknown(t)) begin
+      $error("fd_ttd_rnm: L = %b with X = %b and t = %b is no state of the tables", l, x, t);
       gd_ps = 0.0 / 0.0; s21_db = 0.0 / 0.0; s21_deg = 0.0 / 0.0; settle_ns = 0.0 / 0.0;
     end else begin
       wait (ready);
-      settle_ns = settle_of(held, l);
+      settle_ns = (t == held_t) ? settle_of(held, l) : 0.0 / 0.0;
       held      = l;
+      held_t    = t;
       code      = l;
-      gd_ps     = gd_10g_ps(l);
-      s21_db    = db(s21r[l][k_gd], s21i[l][k_gd]);
-      s21_deg   = deg(s21r[l][k_gd], s21i[l][k_gd]);
+      trim      = t;
+      figures_10g(l, t, gd_ps, s21_db, s21_deg);
     end
   end
 

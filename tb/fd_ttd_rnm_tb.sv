@@ -1,12 +1,18 @@
 // fd_ttd_rnm_tb: drives the real-number model through its serial interface, as an array's
 // controller drives the macro, and writes what the model gives.
 //
-// 1. Each code 0..31 is loaded (five bits MSB first on rising SCLK at 50 MHz, LE one period
-//    after the last edge, no SCLK edge within 10 ns after LE). For each the model's held code
-//    is checked, and a line per table frequency f = 5.0 ... 18.0 GHz (every 100 MHz) goes to
-//    the file given by +out=FILE (default model_states.txt):
+// Every load is an 8-bit frame, T2 T1 T0 D4 ... D0 MSB first on rising SCLK at 50 MHz, LE one
+// period after the last edge, no SCLK edge within 10 ns after LE; the model's held code and
+// trim are checked after each.
+// 1. Each code 0..31 is loaded at trim 0. For each, a line per table frequency f = 5.0 ...
+//    18.0 GHz (every 100 MHz) goes to the file given by +out=FILE (default model_states.txt):
 //      code f_ghz gd_ps s21_db s21_deg s11_db s22_db
 //    Group delay is the model's, from f - 50 MHz and f + 50 MHz (DR8).
+//    Then the trimmed states TRIM_CODES, TRIM_TRIMS (code, trim; each trim bit set in some,
+//    codes with the output SPDT in both states), each loaded, and its outputs at 10 GHz printed:
+//      model_trim_s21_db C T = ..., model_trim_s21_deg C T = ..., model_trim_gd_ps C T = ...
+//    (bench model compares them with the chain fd_core_at code=C trim=T: benches/model.sh lists
+//    the same pairs).
 // 2. Off the tables' grid: the 32 codes at the 261 points 5.025, 5.075 ... 18.025 GHz (each midway
 //    between two table points, the blocks interpolated there: the model's states_at); group
 //    delay at the 259 inner points from their neighbours 50 MHz either side, a line each to the
@@ -15,11 +21,13 @@
 //    settling time after that LE is read; the worst change is printed with its phase step (the
 //    first change in the order a = 0..31, b = 0..31 among those of the longest time).
 // +only=states runs 1 and 2 (bench model), +only=changes runs 3 (bench model_switching); without
-// it, all three. Prints "model_gd_ps C = G" for each code at 10 GHz (1); the changes of the
+// it, all three. Prints "model_gd_ps C = G" for each code at 10 GHz and the trimmed states'
+// lines (1); the changes of the
 // switching bench (0-21, 21-0, 10-31, 31-10, 0-1, 1-0, 0-31, 31-0, 15-16, 16-15), the ten slowest
 // changes (lines "model rank R: ..."), the worst change and how many changes share its time
-// (model_worst_ties, within 1 fs) (3); and "model_done" last. A held code that differs from the
-// loaded one, or a change without a settling time, stops the run.
+// (model_worst_ties, within 1 fs) (3), every change at trim 0; and "model_done" last. A held
+// code or trim that differs from the loaded one, or a change without a settling time, stops
+// the run.
 
 `timescale 1ns/1ps
 
@@ -28,18 +36,21 @@ module fd_ttd_rnm_tb;
   logic sclk = 1'b0, sdi = 1'b0, le = 1'b0, rst_n = 1'b1;
   logic sdo, ready;
   logic [4:0] code;
+  logic [2:0] trim;
   real gd_ps, s21_db, s21_deg, settle_ns;
 
   fd_ttd_rnm dut (.sclk(sclk), .sdi(sdi), .le(le), .rst_n(rst_n), .sdo(sdo), .code(code),
-                  .ready(ready), .gd_ps(gd_ps), .s21_db(s21_db), .s21_deg(s21_deg),
-                  .settle_ns(settle_ns));
+                  .trim(trim), .ready(ready), .gd_ps(gd_ps), .s21_db(s21_db),
+                  .s21_deg(s21_deg), .settle_ns(settle_ns));
 
-  // one frame: bit b of the code on SDI over [20b, 20b + 20] ns, SCLK rising 5 ns into it;
-  // LE rises 25 ns after the last rising edge and falls 10 ns later; the next frame starts
-  // 15 ns after that (so no SCLK rise within 10 ns after LE rises)
-  task automatic load(input logic [4:0] c);
-    for (int b = 4; b >= 0; b--) begin
-      sdi = c[b];
+  // one frame, the word {t, c}: its bit b on SDI over [20 (7 - b), 20 (7 - b) + 20] ns, SCLK
+  // rising 5 ns into it; LE rises 25 ns after the last rising edge and falls 10 ns later; the
+  // next frame starts 15 ns after that (so no SCLK rise within 10 ns after LE rises)
+  task automatic load(input logic [4:0] c, input logic [2:0] t = 3'd0);
+    logic [7:0] w;
+    w = {t, c};
+    for (int b = 7; b >= 0; b--) begin
+      sdi = w[b];
       #5  sclk = 1'b1;
       #10 sclk = 1'b0;
       #5;
@@ -47,8 +58,20 @@ module fd_ttd_rnm_tb;
     #20 le = 1'b1;
     #10 le = 1'b0;
     #15;
-    if (code !== c) $fatal(1, "fd_ttd_rnm_tb: loaded %0d, the model holds %0d", c, code);
+    if (code !== c || trim !== t)
+      $fatal(1, "fd_ttd_rnm_tb: loaded code %0d trim %0d, the model holds code %0d trim %0d", c, t, code, trim);
   endtask
+
+  // the trimmed states of part 1 (code, trim): benches/model.sh's trim_pairs, in this order
+  localparam int NTRIM = 8;
+  localparam logic [63:0] TRIM_CODES = {8'd0, 8'd31, 8'd21, 8'd10, 8'd15, 8'd16, 8'd0, 8'd31};
+  localparam logic [63:0] TRIM_TRIMS = {8'd1, 8'd2,  8'd3,  8'd4,  8'd5,  8'd6,  8'd7, 8'd7};
+  function automatic int trim_code(input int j);
+    return TRIM_CODES[8 * (NTRIM - 1 - j) +: 8];
+  endfunction
+  function automatic int trim_t(input int j);
+    return TRIM_TRIMS[8 * (NTRIM - 1 - j) +: 8];
+  endfunction
 
   localparam int  NOFF   = 261;              // off-grid points
   localparam real F_OFF0  = 5.025e9;          // the first of them
@@ -90,6 +113,12 @@ module fd_ttd_rnm_tb;
                     dut.db(dut.s11r[c][k], dut.s11i[c][k]), dut.db(dut.s22r[c][k], dut.s22i[c][k]));
     end
     $fclose(fd);
+    for (int j = 0; j < NTRIM; j++) begin
+      load(trim_code(j), trim_t(j));
+      $display("model_trim_s21_db %0d %0d = %.6f", trim_code(j), trim_t(j), s21_db);
+      $display("model_trim_s21_deg %0d %0d = %.5f", trim_code(j), trim_t(j), s21_deg);
+      $display("model_trim_gd_ps %0d %0d = %.5f", trim_code(j), trim_t(j), gd_ps);
+    end
 
     // 2. off the grid
     if (!$value$plusargs("offgrid=%s", offgrid)) offgrid = "model_offgrid.txt";

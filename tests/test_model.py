@@ -1,22 +1,28 @@
 """Tests of the real-number model, model/fd_ttd_rnm.sv, on ideal blocks (DR8, R5-3).
 
 The model is fed tables of ideal blocks (switches that are lossless through-connections on
-their on paths, sections that are ideal matched lines) and run in Icarus Verilog with its
-bench tb/fd_ttd_rnm_tb.sv, as benches/model.sh and benches/model_switching.sh run it:
+their on paths, sections that are ideal matched lines, an attenuator that is an ideal matched
+line with 0.5 dB a trim code, by default of no length and no loss at trim 0) and run in Icarus
+Verilog with its bench tb/fd_ttd_rnm_tb.sv, as benches/model.sh and benches/model_switching.sh
+run it:
 - every section's two lanes an ideal 5 ps line: a 25 ps line in every code, and the model gives
   25 ps (group delay, so a phase taken modulo 2 pi or phase over omega would show);
 - delay lanes of 5 ps + 2^i x 3.125 ps: code c gives 25 + 3.125 c ps;
 - off the tables' grid (the blocks interpolated midway between table points) it gives the
   same group delays;
+- the attenuator is cascaded at the held trim code after the output SPDT: with an attenuator of
+  2 ps + 0.25 ps a trim code, code c at trim 0 gives 27 + 3.125 c ps, and each trimmed state
+  the bench loads gives its own delay, |S21| = -0.5 T dB and the phase of its whole length;
 - its settling time (R5-3), with switch.tab's weights given: with no phase step between codes
   and each block's old and new weights trading places at one instant, S21 never moves, so every
   change settles at 0 and all 992 tie; with binary lanes and weights that step (the DPDT's
   crossings later than its shunt-only changes and the SPDTs) or that leave a dark gap, each
   change's time and the ranking of the 992 (the worst change, its time and how many tie with
   it) are those of this file's own reading of the header's equations (settle below): each
-  block's weights seen at RFB after the ideal chain's delay from the block, S21 the
-  multilinear mix, read as the switching bench reads it (the period's mean less its image at
-  2w) on the 10 ps grid, the last 3-degree crossing;
+  block's weights seen at RFB after the ideal chain's delay from the block (the attenuator's
+  at trim 0 in it: with one of 4 ps, every block's delay to RFB grows by 4 ps, the SPDT out's
+  is 4 ps), S21 the multilinear mix, read as the switching bench reads it (the period's mean
+  less its image at 2w) on the 10 ps grid, the last 3-degree crossing;
 - a table missing, short or out of order stops it; without switch.tab the switching part stops.
 """
 
@@ -75,7 +81,10 @@ def uniform(tau_e: float, tau_n: float, dpdt_x: tuple[float, float] | None = Non
     return w
 
 
-def ideal_blocks(folder: Path, ref_ps, del_ps, weights: dict | None = None) -> Path:
+def ideal_blocks(folder: Path, ref_ps, del_ps, weights: dict | None = None,
+                 att_ps=(0.0, 0.0)) -> Path:
+    """Ideal tables; the attenuator at trim T a matched line of att_ps[0] + T att_ps[1] ps with
+    a loss of 0.5 T dB."""
     folder.mkdir(parents=True, exist_ok=True)
     for sel in (0, 1):                     # SPDT c t0 t1: c joined to t_sel
         s = np.zeros((F.size, 3, 3), complex)
@@ -94,6 +103,10 @@ def ideal_blocks(folder: Path, ref_ps, del_ps, weights: dict | None = None) -> P
         s[:, 0, 2] = s[:, 2, 0] = line(ref_ps[i] * 1e-12)
         s[:, 1, 3] = s[:, 3, 1] = line(del_ps[i] * 1e-12)
         write_table(folder / f"section{i}.tab", s)
+    for t in range(8):                     # attenuator p q: a matched line, 0.5 dB a trim code
+        s = np.zeros((F.size, 2, 2), complex)
+        s[:, 0, 1] = s[:, 1, 0] = 10 ** (-0.5 * t / 20) * line((att_ps[0] + t * att_ps[1]) * 1e-12)
+        write_table(folder / f"atten_t{t}.tab", s)
     switch_tab(folder / "switch.tab", weights or uniform(0.5, 0.5))
     return folder
 
@@ -147,9 +160,10 @@ def states(c: int) -> list[int]:
     return [d[0]] + [2 * d[i] + d[i + 1] for i in range(4)] + [d[4]]
 
 
-def chain(st: list[int], ref_ps, del_ps) -> tuple[complex, list[float]]:
-    """The ideal chain with its blocks in states st: S21 at 5 GHz (0 if no path reaches RFB)
-    and, for each block, the delay (ns) from its output to RFB along the path."""
+def chain(st: list[int], ref_ps, del_ps, att_ps: float = 0.0) -> tuple[complex, list[float]]:
+    """The ideal chain with its blocks in states st and the attenuator at trim 0 (a line of
+    att_ps) after the SPDT out: S21 at 5 GHz (0 if no path reaches RFB) and, for each switch
+    block, the delay (ns) from its output to RFB along the path."""
     lane, delays = st[0], []
     for i in range(5):
         delays.append(del_ps[i] if lane else ref_ps[i])
@@ -157,19 +171,19 @@ def chain(st: list[int], ref_ps, del_ps) -> tuple[complex, list[float]]:
             lane ^= (st[i + 1] >> 1) ^ (st[i + 1] & 1)        # the ideal DPDT crosses when x = la ^ lb
     if lane != st[5]:
         return 0j, []
-    total = sum(delays)
-    down = [total - sum(delays[:b]) for b in range(5)] + [0.0]
+    total = sum(delays) + att_ps
+    down = [total - sum(delays[:b]) for b in range(5)] + [att_ps]
     return np.exp(-2j * np.pi * 5e9 * total * 1e-12), [d * 1e-3 for d in down]
 
 
-def settle(a: int, b: int, weights: dict, ref_ps, del_ps) -> float:
+def settle(a: int, b: int, weights: dict, ref_ps, del_ps, att_ps: float = 0.0) -> float:
     """The header's settling time of change a -> b on ideal blocks, computed here."""
     sa, sb = states(a), states(b)
     moving = [k for k in range(6) if sa[k] != sb[k]]
     if not moving:
         return 0.0
-    s_new, down_new = chain(sb, ref_ps, del_ps)
-    _, down_old = chain(sa, ref_ps, del_ps)
+    s_new, down_new = chain(sb, ref_ps, del_ps, att_ps)
+    _, down_old = chain(sa, ref_ps, del_ps, att_ps)
     kind = lambda k: "spdt" if k in (0, 5) else "dpdt"
     nwin, dmax = 20, max(max(down_old[k], down_new[k]) for k in moving)
     ntot = NTAU + nwin + int(dmax / DTAU + 1e-9) + 1
@@ -190,8 +204,8 @@ def settle(a: int, b: int, weights: dict, ref_ps, del_ps) -> float:
                 st[m], f = sa[m], f * we[j]
             else:
                 f = f * wn[j]
-        s21 += f * chain(st, ref_ps, del_ps)[0]
-    s_old = chain(sa, ref_ps, del_ps)[0]
+        s21 += f * chain(st, ref_ps, del_ps, att_ps)[0]
+    s_old = chain(sa, ref_ps, del_ps, att_ps)[0]
     s_all = np.concatenate([np.full(nwin, s_old), s21])    # steps 1 - nwin ... ntot
     rot = np.exp(-4j * np.pi * 5.0 * (5.0 + T_LX + TAU0 + DTAU * np.arange(10)))
     img = np.conj(s_all) * rot[(np.arange(1 - nwin, ntot + 1) - 1) % 10]
@@ -219,14 +233,43 @@ def test_binary_lanes_give_code_steps(model_vvp, tmp_path):
     assert "model_changes" not in figs and "model rank" not in res.stdout
 
 
+# the trimmed states that the bench loads (tb/fd_ttd_rnm_tb.sv, benches/model.sh's trim_pairs)
+TRIM_PAIRS = [(0, 1), (31, 2), (21, 3), (10, 4), (15, 5), (16, 6), (0, 7), (31, 7)]
+
+
+def test_attenuator_is_cascaded_at_the_held_trim(model_vvp, tmp_path):
+    # binary lanes and an attenuator of 2 ps + 0.25 ps a trim code, 0.5 dB a trim code: the
+    # 32 codes at trim 0 (the states table and off the grid) carry its 2 ps, and each trimmed
+    # state gives its own delay, loss and phase at 10 GHz
+    att = (2.0, 0.25)
+    res, figs = run_model(model_vvp, ideal_blocks(tmp_path / "blocks", *BINARY, att_ps=att), only="states")
+    assert res.returncode == 0 and "model_done" in res.stdout, res.stdout + res.stderr
+    for c in range(32):
+        assert figs[f"model_gd_ps {c}"] == pytest.approx(27.0 + 3.125 * c, abs=1e-3)
+    table = np.loadtxt(tmp_path / "blocks/states.txt")
+    assert np.allclose(table[:, 2], 27.0 + 3.125 * table[:, 0], atol=1e-3)
+    assert np.allclose(table[:, 3], 0.0, atol=1e-6)          # no loss at trim 0
+    off = np.loadtxt(tmp_path / "blocks/offgrid.txt")
+    assert np.allclose(off[:, 2], 27.0 + 3.125 * off[:, 0], atol=1e-3)
+    pairs = [(int(c), int(t)) for c, t in re.findall(r"^model_trim_gd_ps (\d+) (\d+) = ", res.stdout, re.M)]
+    assert pairs == TRIM_PAIRS
+    for c, t in TRIM_PAIRS:
+        total_ps = 25.0 + 3.125 * c + att[0] + att[1] * t
+        assert figs[f"model_trim_gd_ps {c} {t}"] == pytest.approx(total_ps, abs=1e-3), (c, t)
+        assert figs[f"model_trim_s21_db {c} {t}"] == pytest.approx(-0.5 * t, abs=1e-5), (c, t)
+        want_deg = (-360.0 * 10e9 * total_ps * 1e-12 + 180.0) % 360.0 - 180.0
+        got = figs[f"model_trim_s21_deg {c} {t}"]
+        assert (got - want_deg + 180.0) % 360.0 - 180.0 == pytest.approx(0.0, abs=1e-3), (c, t)
+
+
 def rank(weights: dict, ref_ps, del_ps) -> list[tuple[float, int, int]]:
     return sorted(((settle(a, b, weights, ref_ps, del_ps), a, b) for a in range(32) for b in range(32)
                    if a != b), key=lambda r: (-r[0], r[1], r[2]))
 
 
-def assert_ranking(stdout: str, figs: dict, weights: dict, ref_ps, del_ps) -> None:
+def assert_ranking(stdout: str, figs: dict, weights: dict, ref_ps, del_ps, att_ps: float = 0.0) -> None:
     """The model's worst change, its ties and its ten slowest, against this file's ranking."""
-    times = {(a, b): settle(a, b, weights, ref_ps, del_ps) for a in range(32) for b in range(32) if a != b}
+    times = {(a, b): settle(a, b, weights, ref_ps, del_ps, att_ps) for a in range(32) for b in range(32) if a != b}
     worst = max(times.values())
     assert figs["model_worst_settle_ns"] == pytest.approx(worst, abs=1e-3)
     assert times[(int(figs["model_worst_from"]), int(figs["model_worst_to"]))] == pytest.approx(worst, abs=1e-6)
@@ -244,14 +287,17 @@ def test_switching_ranks_the_992_changes_by_the_3_degree_test(model_vvp, tmp_pat
     # crossings_late: every change trades its weights at 0.4 ns, but a DPDT whose x toggles at
     # 0.9 ns, so a change that toggles a crossing waits for it; dark_gap: the old state's weight
     # falls at 0.3 ns and the new one's rises at 0.6 ns (the DPDT's crossings 0.5 and 1.0 ns),
-    # S21 is 0 in between
+    # S21 is 0 in between, and the attenuator is a line of 4 ps at trim 0 (1 ps more a trim
+    # code, which the changes, all at trim 0, must not see)
     weights = uniform(0.4, 0.4, (0.9, 0.9)) if case == "crossings_late" else uniform(0.3, 0.6, (0.5, 1.0))
-    res, figs = run_model(model_vvp, ideal_blocks(tmp_path / "blocks", *BINARY, weights=weights), only="changes")
+    att = (4.0, 1.0) if case == "dark_gap" else (0.0, 0.0)
+    res, figs = run_model(model_vvp, ideal_blocks(tmp_path / "blocks", *BINARY, weights=weights, att_ps=att),
+                          only="changes")
     assert res.returncode == 0 and "model_done" in res.stdout, res.stdout + res.stderr
     assert figs["model_changes"] == 992
     for a, b in SWITCHING_CHANGES:
-        assert figs[f"model_settle_{a}_{b}_ns"] == pytest.approx(settle(a, b, weights, *BINARY), abs=1e-3), (a, b)
-    assert_ranking(res.stdout, figs, weights, *BINARY)
+        assert figs[f"model_settle_{a}_{b}_ns"] == pytest.approx(settle(a, b, weights, *BINARY, att[0]), abs=1e-3), (a, b)
+    assert_ranking(res.stdout, figs, weights, *BINARY, att[0])
 
 
 def test_missing_short_or_disordered_table_stops_the_model(model_vvp, tmp_path):
@@ -276,6 +322,12 @@ def test_missing_short_or_disordered_table_stops_the_model(model_vvp, tmp_path):
     res, _ = run_model(model_vvp, blocks)
     assert res.returncode != 0 or "model_done" not in res.stdout
     assert "switch.tab" in res.stdout + res.stderr
+
+    blocks = ideal_blocks(tmp_path / "e", [5.0] * 5, [5.0] * 5)
+    (blocks / "atten_t5.tab").unlink()                      # one trim code's attenuator
+    res, _ = run_model(model_vvp, blocks)
+    assert res.returncode != 0 or "model_done" not in res.stdout
+    assert "atten_t5.tab" in res.stdout + res.stderr
 
     blocks = ideal_blocks(tmp_path / "d", [5.0] * 5, [5.0] * 5)
     (blocks / "switch.tab").unlink()                        # the 32 states run; the changes stop
