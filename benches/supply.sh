@@ -21,7 +21,7 @@
 set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-python3 "$root/benches/cell_source.py" "$SIGNOFF_NETLIST" fd_spdt_sw fd_dpdt_sw
+python3 "$root/benches/cell_source.py" "$SIGNOFF_NETLIST" fd_spdt_sw fd_dpdt_sw fd_atten_sw
 . "$root/benches/core_levels.sh"
 
 cat >"$dir/supply.sp" <<EOD

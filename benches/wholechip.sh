@@ -43,7 +43,7 @@ dir=$(cd "$dir" && pwd)
 net=$(realpath -e "$net")
 hdr=$(realpath -e "$hdr")
 
-python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw
+python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw fd_atten_sw
 
 # fd_ctrl for d_cosim, compiled into the run folder (benches/dcosim/build.sh keeps its output
 # outside the source tree, and $SIGNOFF_DIR is inside it).
