@@ -9,17 +9,29 @@
 # with the contacted ring tied to its rhigh, sources and drains as Metal2 strips stacked into
 # Metal5 bands, gate, body and deep n-well leaving the box on Metal2.
 #
-# Floorplan (um; y = 0 at the series rows' hole bottom). RF flows left to right in one row of
-# elements between two bands of Metal5-TopMetal1: the upper band (y 5.95-8.95, the cell's top
-# edge) carries pm and qm, the lower band (y -4.05 to -1.05) p and q:
-#   p (left edge) | R1 78.7 um | XMS1 | RA1 under RB1 | XMH0 | RB2 under RA2 | XMS2 | R1 38.3 um | q
-# Each bridge R1 lies along its bypass between the same two bands, its heads stacked straight up
-# into the bands (no Metal2 plate), so each bridged T is the two bands and what lies between
-# them. The two arm resistors of a T stand one above the other (lower band, arm, middle node,
-# arm, upper band); the middle node m1 (m2) drops on Metal2 beside them to its shunt device in a
-# second tier below the lower band: XMH1 and XMH2 with R2, the MIM capacitor and the vss pieces
-# (Metal5 bands, no TopMetal1 but the MIM's top plate link). XMH0, the 0.5 dB shunt, sits between
-# the two Ts with its drain in the qm band; pm and qm meet the top edge 1.7 um apart.
+# Sizes from the schematic: the w and l of every rppd and cap_cmim of the RF path (R1, the arms,
+# the shunt resistors, the shunt capacitors) are read from ip/fd_atten_sw.spice by instance name,
+# so that a new size there is drawn by rerunning this script. Each has a slot: the script stops
+# with a message naming the device and its bounds if a size no longer fits. The isolbox sizes and
+# the RF devices' fingers are read too and must be those that the rows draw (33 x 7 um for 48
+# fingers, 10 x 7 um for 8, 14 x 7 um for 16): a change there needs a new floorplan.
+#
+# Floorplan (um; y = 0 at the series rows' hole bottom). RF flows left to right:
+#   p (left edge) | R1 | XMS1 | RA1 under RB1 | XMH0 | RB2 under RA2 | XMS2 | R1 | q (right edge)
+# Over each series device the strips' via stacks rise into 3 um Metal5-TopMetal1 bands, p and q
+# below (y -4.05 to -1.05), pm and qm above (5.95 to 8.95, the cell's top edge); elsewhere a node
+# runs on 2 um of TopMetal1 (its 20 mA peak at +10 dBm is far under TopMetal1's limit), with
+# Metal5 only over the heads that it meets. Each R1 (0.5 um long) lies beside its device's exits,
+# across the gap between the two bands: its lower head under the p (q) band's edge, its upper
+# head under a 2 um Metal5-TopMetal1 piece of pm (qm) that a 2 um TopMetal1 strap joins to the
+# upper band. No metal lies over a resistor body: the p and pm pieces stop at the heads, so what
+# faces across R1 is p against pm, which R1 (7.4 or 15 ohm) and the bypass join anyway. The arms
+# stand in the gap beside their device, the outer heads under the bands' edges, the middle node
+# on Metal2 (1 um: an arm carries up to about 10 mA peak) to a drop outside the bands, down to
+# its shunt device in a second tier below: XMH1 and XMH2 with R2, the MIM capacitor and the vss
+# pieces (Metal5, no TopMetal1 but the MIM's top plate link). XMH0, the 0.5 dB shunt, sits
+# between the two Ts with its drain in the qm band, its sources on a Metal5 piece h0 down to R05
+# and C05; pm and qm meet the top edge 1.7 um apart.
 # The gate drives (fd_gate_bias rows, turned by 90 degrees so that their rails run along the
 # cell) hang below, each under the three Metal3 lines that drop from its device's exits; the
 # three local inverters (3/6 um) sit at the left under R1. vss, vdd and the six control lines
@@ -33,7 +45,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from switch_cells import (Cell, HOLE_H, PITCH, RING, XD, YB, YG, YN,  # noqa: E402
+from switch_cells import (Cell, HOLE_H, L, LIB, PITCH, RING, XD, YB, YG, YN,  # noqa: E402
                           _local_inverter_ties, plot, write, ROOT)
 
 ID = pya.DCplxTrans()
@@ -52,10 +64,14 @@ def turned(x, y):      # bias row frame (u, v) -> (x + v, y - u): resistors run 
 
 
 # levels (global y)
-Z1 = (5.95, 8.95)            # upper RF band: pm, qm
-Z2 = (-4.05, -1.05)          # lower RF band: p, q (h0 piece between)
+Z1 = (5.95, 8.95)            # upper RF band over the strips: pm, qm
+Z2 = (-4.05, -1.05)          # lower RF band over the strips: p, q
+T1 = (5.95, 7.95)            # upper node elsewhere: 2 um of TopMetal1 along the band's lower edge
+T2 = (-3.05, -1.05)          # lower node elsewhere: 2 um along the band's upper edge
 Z3 = (-8.85, -5.85)          # shunt tier, upper band: m1, m2, vss pieces, h0
-Z4 = (-18.85, -15.85)        # shunt tier, lower band: h1, h2, vss piece
+Z4 = (-18.85, -15.85)        # shunt tier, lower band: h1, h2, vss pieces
+YLO = -0.62                  # lower resistor row (R1, RA1, RB2): its lower head fills -1.05..-0.75
+YHI = 6.25                   # upper arm row (RB1, RA2): its upper head's top
 YSH = -9.9                   # shunt rows' hole top (rows flipped in y)
 YBIAS = -21.0                # gate drives: row u = 0 (resistor heads) at this y
 # bias row frame (u): rails and control lines, as in fd_dpdt_sw's bias column
@@ -63,17 +79,103 @@ UR = dict(vss=21.1, vdd=22.5)
 for _k, _n in enumerate(('t0', 't1', 't2', 't0b', 't1b', 't2b')):
     UR[_n] = 23.6 + 0.7 * _k
 UI = 23.6 + 0.7 * 6 + 0.6    # row inverters
-X_RAIL = (5.0, 205.0)        # rails' extent
+X_RAIL = (48.0, 205.0)       # rails' extent
+SCHEMATIC = os.path.join(ROOT, 'ip', 'fd_atten_sw.spice')
+GRID = 0.005                 # the kit's drawing grid (um)
+
+# Slots: (w range, l range) in um that the floorplan holds for each resistor and capacitor.
+SLOTS = {
+    'XR11': ((1.0, 60.0), (0.5, 2.0)),     # R1 of the 1 dB T: grows to the left
+    'XR12': ((1.0, 60.0), (0.5, 2.0)),     # R1 of the 2 dB T: grows to the right
+    'XRA1': ((0.5, 9.5), (0.5, 1.5)), 'XRB1': ((0.5, 9.5), (0.5, 1.5)),   # arms: beside XMS1
+    'XRA2': ((0.5, 9.5), (0.5, 1.5)), 'XRB2': ((0.5, 9.5), (0.5, 1.5)),   # and beside XMS2
+    'XR21': ((0.5, 2.6), (0.5, 4.0)),      # shunt tier, between the bands Z3 and Z4
+    'XR22': ((0.5, 4.0), (0.5, 4.0)),
+    'XR05': ((0.5, 1.4), (0.5, 4.0)),
+    'XC21': ((1.0, 4.0), None), 'XC22': ((1.0, 4.0), None), 'XC05': ((1.0, 2.6), None),
+}
+# What the rows draw: RF devices' fingers and isolboxes (l, w), not read into the floorplan.
+ROWS = {'XMS1': 48, 'XMS2': 48, 'XMH0': 8, 'XMH1': 8, 'XMH2': 16}
+BOXES = {'XIS1': (7.0, 33.0), 'XIS2': (7.0, 33.0), 'XIH0': (7.0, 10.0), 'XIH1': (7.0, 10.0),
+         'XIH2': (7.0, 14.0)}
+
+
+def um(word):
+    """'27.1u' -> 27.1 (um)."""
+    scale = {'u': 1.0, 'n': 1e-3, 'm': 1e3}
+    word = word.lower()
+    return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word) * 1e6
+
+
+def schematic_sizes(path=SCHEMATIC):
+    """{instance: {param: value}} for every line of the cell's subcircuit; w and l in um."""
+    sizes = {}
+    for line in open(path):
+        line = line.split(';')[0].strip()
+        if not line or line[0] not in 'Xx':
+            continue
+        words = line.split()
+        params = dict(w.split('=', 1) for w in words[1:] if '=' in w)
+        sizes[words[0].upper()] = {k.lower(): (um(v) if k.lower() in ('w', 'l') else v)
+                                   for k, v in params.items()}
+    return sizes
+
+
+def sizes_checked():
+    """The RF path's sizes from the schematic, each checked against its slot."""
+    sizes = schematic_sizes()
+    errors = []
+    for name, (wr, lr) in SLOTS.items():
+        if name not in sizes or 'w' not in sizes[name] or 'l' not in sizes[name]:
+            errors.append('%s: no w and l in %s' % (name, SCHEMATIC))
+            continue
+        w, l = sizes[name]['w'], sizes[name]['l']
+        if not wr[0] <= w <= wr[1]:
+            errors.append('%s: w = %g um is outside its slot, %g to %g um' % (name, w, *wr))
+        if lr and not lr[0] <= l <= lr[1]:
+            errors.append('%s: l = %g um is outside its slot, %g to %g um' % (name, l, *lr))
+        if lr is None and abs(w - l) > 1e-6:
+            errors.append('%s: w = %g and l = %g um; its slot holds a square MIM' % (name, w, l))
+    for name, ng in ROWS.items():
+        if int(sizes.get(name, {}).get('ng', 0)) != ng:
+            errors.append('%s: ng = %s in the schematic, the row draws %d fingers'
+                          % (name, sizes.get(name, {}).get('ng'), ng))
+    for name, (l, w) in BOXES.items():
+        got = sizes.get(name, {})
+        if abs(got.get('l', 0) - l) > 1e-6 or abs(got.get('w', 0) - w) > 1e-6:
+            errors.append('%s: isolbox l = %s w = %s um in the schematic, the row draws l = %g w = %g'
+                          % (name, got.get('l'), got.get('w'), l, w))
+    if errors:
+        sys.exit('atten_cell.py: the schematic no longer fits the floorplan:\n  ' + '\n  '.join(errors))
+    drawn = {}
+    for name in SLOTS:                       # the kit's drawing grid is 5 nm
+        w, l = (round(sizes[name][k] / GRID) * GRID for k in ('w', 'l'))
+        for k, v in (('w', w), ('l', l)):
+            if abs(v - sizes[name][k]) > 1e-6:
+                print('atten_cell.py: %s %s = %g um drawn as %.3f um (5 nm grid)' % (name, k, sizes[name][k], v))
+        drawn[name] = (round(w, 3), round(l, 3))
+    return drawn
 
 
 class AttenCell(Cell):
+    def vias(self, lay, x1, y1, x2, y2, t, size, space):
+        """Cell.vias with the array's corner on the 5 nm grid (a head of a width off the 10 nm
+        grid would centre it between two grid points)."""
+        def places(a, b):
+            n = max(1, int((b - a + space) // (size + space)))
+            a0 = round((a + b - n * size - (n - 1) * space) / 2 / GRID) * GRID
+            return [a0 + i * (size + space) for i in range(n)]
+        for x in places(x1, x2):
+            for y in places(y1, y2):
+                self.box(lay, x, y, x + size, y + size, t)
+
     def vias_row(self, lay, x1, x2, y1, y2, size=0.19, space=0.32):
         self.vias(lay, x1, y1, x2, y2, ID, size, space)
 
-    def head_up(self, x1, y1, x2, y2):
-        """Via stack from a resistor head's Metal1 (x1..x2, y1..y2) straight up to the band's
-        Metal5 above it: Metal2-Metal4 over the head, one row of vias a level."""
-        for v, m in (('v1', 'm2'), ('v2', 'm3'), ('v3', 'm4'), ('v4', None)):
+    def head_up(self, x1, y1, x2, y2, top=4):
+        """Via stack from a resistor head's Metal1 (x1..x2, y1..y2) straight up: Metal2 up to
+        Metal'top' over the head, one row of vias a level; top = 4 ends in a Via4 to Metal5."""
+        for v, m in (('v1', 'm2'), ('v2', 'm3'), ('v3', 'm4'), ('v4', None))[:top]:
             self.vias_row(v, x1 + 0.12, x2 - 0.12, y1 + 0.055, y2 - 0.055)
             if m:
                 self.box(m, x1, y1, x2, y2, ID)
@@ -96,12 +198,77 @@ class AttenCell(Cell):
             if tm1:
                 self.box('tm1', x1, y1, x2, y2, ID)
         for x1, y1, x2, y2 in tv1:
-            self.vias('tv1', x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42, ID, 0.42, 0.54)
+            self.tv1(x1, y1, x2, y2)
 
-    def rppd(self, x, y, w):
-        """rppd 2 um long, body x..x+w, y..y+2; returns its heads' Metal1 (lower, upper)."""
-        self.pcell('rppd', x, y, ID, w='%gu' % w, l='2u', b=0)
-        return (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13), (x + 0.02, y + 2.13, x + w - 0.02, y + 2.43)
+    def tv1(self, x1, y1, x2, y2):
+        self.vias('tv1', x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42, ID, 0.42, 0.54)
+
+    def rppd(self, x, y, w, l):
+        """rppd w x l um, body x..x+w, y..y+l (current along y); returns its heads' Metal1
+        (lower, upper)."""
+        self.pcell('rppd', x, y, ID, w='%gu' % w, l='%gu' % l, b=0)
+        return (x + 0.02, y - 0.43, x + w - 0.02, y - 0.13), (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43)
+
+    def node_piece(self, x1, x2, band):
+        """A node's 2 um TopMetal1 run with Metal5 under it and TopVia1 (over a head)."""
+        self.band([(x1, band[0], x2, band[1])], tv1=[(x1, band[0], x2, band[1])])
+
+    def bridge(self, x, w, l, strap_x):
+        """R1 across the gap between the bands: lower head under the lower node's Metal5 (which
+        stops at the head), upper head under a 2 um Metal5-TopMetal1 piece of the upper node,
+        joined to the upper band by a TopMetal1 strap at strap_x (2 um wide)."""
+        lo, hi = self.rppd(x, YLO, w, l)
+        self.head_up(*lo)
+        self.head_up(*hi)
+        self.box('m5', x, T2[0], x + w, lo[3], ID)             # lower node: to the head's top
+        self.box('tm1', x, T2[0], x + w, T2[1], ID)
+        self.tv1(x, T2[0], x + w, T2[1])
+        y0 = hi[1]                                             # upper node: from the head's bottom
+        yt = max(T2[1] + 1.65, y0)                             # TopMetal1 1.65 um from the lower node's
+        top = max(yt + 2.0, hi[3] + 0.5)
+        self.box('m5', x, y0, x + w, top, ID)
+        self.box('tm1', x, yt, x + w, top, ID)
+        self.tv1(x, yt, x + w, top)
+        self.box('tm1', strap_x, top - 1.0, strap_x + 2.0, T1[1], ID)
+        return lo, hi
+
+    def arms(self, x, wa, la, wb, lb, xd):
+        """Two arms at x: the lower (lower head to the lower node) and the upper (upper head to the
+        upper node), their inner heads joined on 1 um of Metal2 to a drop at xd..xd+1 that runs
+        down to the shunt tier's band Z3. The lower node's Metal5 reaches over the lower head;
+        the upper band's Metal5 (drawn by the caller) covers the upper head."""
+        lo, mid_a = self.rppd(x, YLO, wa, la)
+        mid_b, up = self.rppd(x, YHI - 0.43 - lb, wb, lb)
+        self.head_up(*lo)
+        self.head_up(*up)
+        self.box('m5', x, T2[0], x + wa, lo[3], ID)
+        for h, grow in ((mid_a, 1), (mid_b, -1)):            # the link grows away from the body
+            x1, y1, x2, y2 = h
+            self.vias_row('v1', x1 + 0.12, x2 - 0.12, y1 + 0.055, y2 - 0.055)
+            ya, yb = (y1, y1 + 1.0) if grow > 0 else (y2 - 1.0, y2)
+            self.box('m2', x1, ya, xd + 1.0, yb, ID)
+        self.box('m2', xd, Z3[0] + 0.25, xd + 1.0, mid_b[3], ID)
+        for v in ('v2', 'v3', 'v4'):
+            self.vias(v, xd + 0.1, Z3[0] + 0.35, xd + 0.9, Z3[1] - 0.35, ID, 0.19, 0.32)
+        for m in ('m3', 'm4'):
+            self.box(m, xd, Z3[0] + 0.25, xd + 1.0, Z3[1] - 0.25, ID)
+
+    def mim(self, x, y, s, to_y, z):
+        """MIM capacitor s x s at (x, y), bottom plate on the vss Metal5 under it; its top plate
+        on a TopMetal1 link over the PCell's own TopMetal1 (which alone is narrower than TM1.a
+        allows) to the band z (y range) on the to_y side, with TopVia1 on the band only (never
+        over the capacitor)."""
+        params = dict(w='%gu' % s, l='%gu' % s)
+        self.pcell('cmim', x, y, ID, **params)
+        var = self.ly.cell(self.ly.add_pcell_variant(LIB, LIB.layout().pcell_id('cmim'), params))
+        plate = var.dbbox_per_layer(self.ly.layer(*L['tm1']))   # the PCell's TopMetal1, in its frame
+        tw = max(1.64, 2 * round((s - 0.48) / 2, 2))
+        xm = x + s / 2
+        if to_y < y:
+            self.box('tm1', xm - tw / 2, z[0], xm + tw / 2, y + plate.top, ID)
+        else:
+            self.box('tm1', xm - tw / 2, y + plate.bottom, xm + tw / 2, z[1], ID)
+        self.tv1(xm - tw / 2, z[0], xm + tw / 2, z[1])
 
     def drops(self, xb, ys):
         """Gate, body and deep n-well exits (Metal2 at ys, ending at xend) down to the heads of the
@@ -116,7 +283,15 @@ class AttenCell(Cell):
             self.vline('m2', x, YBIAS + 0.75, YBIAS - 0.3, ID)
 
 
+def strips(x0, ng, sense, parity):
+    """x range (lo, hi) of a row's source (parity 0) or drain (1) strips, with 0.3 um margin;
+    the row frame's u maps to x0 + sense * u."""
+    xs = [x0 + sense * (XD + 0.15 + k * PITCH) for k in range(ng + 1) if k % 2 == parity]
+    return min(xs) - 0.3, max(xs) + 0.3
+
+
 def atten(ly):
+    size = sizes_checked()
     c = AttenCell(ly, 'fd_atten_sw')
     ser, shu = 33.0, 10.0
     # ------------------------------------------------------------------ RF rows
@@ -136,44 +311,51 @@ def atten(ly):
         c.bias(turned(xb, YBIAS), 0.0, UR['vss'], UR['vdd'], UR[inp], UI)
         for n, dv, y in (('g', YG, ys[0]), ('b', YB, ys[1]), ('nw', YN, ys[2])):
             c.label('m3', n + name, xb + dv, y - 0.6)
-    # ------------------------------------------------------------------ resistors (tier A)
-    r1a, r1b = c.rppd(0.6, 1.45, 78.7)           # R1 of the 1 dB T: p (lower head) to pm
-    r2a, r2b = c.rppd(203.5, 1.45, 38.3)         # R1 of the 2 dB T: q (lower head) to qm
-    for h in (r1a, r1b, r2a, r2b):
-        c.head_up(*h)
-    xs1, xs2 = 119.8, 150.3                      # arm stacks, 11.8 um wide
-    a1, m1a = c.rppd(xs1, -0.3, 11.8)            # RA1: p to m1
-    m1b, b1 = c.rppd(xs1, 2.9, 11.8)             # RB1: m1 to pm
-    b2, m2a = c.rppd(xs2, -0.3, 11.8)            # RB2: q to m2
-    m2b, a2 = c.rppd(xs2, 2.9, 11.8)             # RA2: m2 to qm
-    for h in (a1, b1, b2, a2):
-        c.head_up(*h)
-    # middle nodes: the two heads joined on Metal1, to Metal2, down beside the stack to tier B
-    for (lo, hi), xl in (((m1a, m1b), 132.4), ((m2a, m2b), 162.9)):
-        x1, x2 = lo[0], lo[2]
-        c.box('m1', x1, lo[1], x2, hi[3], ID)
-        c.vias('v1', x1 + 0.12, lo[1] + 0.1, x2 - 0.12, hi[3] - 0.1, ID, 0.19, 0.22)
-        c.box('m2', x1, lo[1], xl + 0.8, hi[3], ID)
-        c.box('m2', xl, Z3[0] + 0.25, xl + 0.8, hi[3], ID)
-        for v in ('v2', 'v3', 'v4'):
-            c.vias(v, xl + 0.1, Z3[0] + 0.35, xl + 0.7, Z3[1] - 0.35, ID, 0.19, 0.32)
-        for m in ('m3', 'm4'):
-            c.box(m, xl, Z3[0] + 0.25, xl + 0.8, Z3[1] - 0.25, ID)
-    c.label('m2', 'm1', 132.8, 0.5)
-    c.label('m2', 'm2', 163.3, 0.5)
-    # ------------------------------------------------------------------ RF bands
-    c.band([(0.0, -2.45, 79.3, 1.42), (78.0, Z2[0], 131.6, Z2[1]), (xs1, Z2[1], 131.6, -0.33)],
-           tv1=[(0.0, -2.45, 79.3, 1.42), (79.3, Z2[0], 131.6, Z2[1])])                 # p
-    c.band([(0.6, 3.48, 79.3, 7.35), (78.0, Z1[0], 131.6, Z1[1]), (xs1, 4.93, 131.6, Z1[0])],
-           tv1=[(0.6, 3.48, 79.3, 7.35), (79.3, Z1[0], 131.6, Z1[1])])                  # pm
-    c.band([(133.3, Z1[0], 204.8, Z1[1]), (203.5, 3.48, 241.8, 7.35), (xs2, 4.93, 162.1, Z1[0])],
-           tv1=[(133.3, Z1[0], 203.5, Z1[1]), (203.5, 3.48, 241.8, 7.35)])              # qm
-    c.band([(150.3, Z2[0], 204.8, Z2[1]), (203.5, -2.45, 242.5, 1.42), (xs2, Z2[1], 162.1, -0.33)],
-           tv1=[(150.3, Z2[0], 203.5, Z2[1]), (203.5, -2.45, 242.5, 1.42)])             # q
-    c.label('tm1', 'p', 1.0, -0.5)
-    c.label('tm1', 'q', 241.5, -0.5)
-    c.label('tm1', 'pm', 130.6, 7.45)
-    c.label('tm1', 'qm', 134.3, 7.45)
+    # strips' extent over each device: drains (odd) and sources (even)
+    s1_dn = strips(X1, 48, -1, 1)              # XMS1 drains: p, down
+    s1_up = strips(X1, 48, -1, 0)              # XMS1 sources: pm, up
+    h0_up = strips(X0, 8, 1, 1)                # XMH0 drains: qm, up
+    s2_up = strips(X2, 48, 1, 1)               # XMS2 drains: qm, up
+    s2_dn = strips(X2, 48, 1, 0)               # XMS2 sources: q, down
+    # ------------------------------------------------------------------ 1 dB T: p to pm
+    w, l = size['XR11']
+    x_r1 = 79.1 - w                            # R1 ends 1.5 um before XMS1's exit drops (80.6)
+    c.bridge(x_r1, w, l, 77.1)
+    xa1 = 119.8                                # arms 1.3 um right of XMS1's box
+    wa = max(size['XRA1'][0], size['XRB1'][0])
+    xd1 = 129.0                                # m1 drop: right of XMH1's drain stacks (to 127.8)
+    c.arms(xa1, *size['XRA1'], *size['XRB1'], xd1)
+    c.band([(s1_dn[0], Z2[0], s1_dn[1], Z2[1])], tv1=[(s1_dn[0], Z2[0], s1_dn[1], Z2[1])])    # p over XMS1
+    c.box('tm1', x_r1, T2[0], xa1 + wa, T2[1], ID)                                          # p run
+    c.tv1(xa1, T2[0], xa1 + wa, T2[1])
+    c.band([(s1_up[0], Z1[0], s1_up[1], Z1[1])], tv1=[(s1_up[0], Z1[0], s1_up[1], Z1[1])])    # pm over XMS1
+    c.box('tm1', 77.1, T1[0], 131.6, T1[1], ID)                                             # pm run
+    c.box('m5', xa1, T1[0], xa1 + wa, T1[1], ID)                                            # over RB1's head
+    c.tv1(xa1, T1[0], xa1 + wa, T1[1])
+    c.box('tm1', 128.6, Z1[0], 131.6, Z1[1], ID)                                            # pm at the top edge
+    c.label('tm1', 'p', x_r1 + 1.0, -2.0)
+    c.label('tm1', 'pm', 130.6, 8.45)
+    c.label('m2', 'm1', xd1 + 0.5, 0.5)
+    # ------------------------------------------------------------------ 2 dB T: qm to q
+    w, l = size['XR12']
+    x_r2 = 205.6                               # R1 starts 3 um past XMS2's exit drops (202.55)
+    c.bridge(x_r2, w, l, x_r2)
+    wa = max(size['XRA2'][0], size['XRB2'][0])
+    xd2 = 163.0                                # m2 drop: left of XMS2's box (164.5)
+    xa2 = xd2 - 0.6 - wa                       # arms left of the drop
+    c.arms(xa2, *size['XRB2'], *size['XRA2'], xd2)
+    c.band([(s2_dn[0], Z2[0], s2_dn[1], Z2[1])], tv1=[(s2_dn[0], Z2[0], s2_dn[1], Z2[1])])    # q over XMS2
+    c.box('tm1', xa2, T2[0], x_r2 + w, T2[1], ID)                                           # q run
+    c.tv1(xa2, T2[0], xa2 + wa, T2[1])
+    c.band([(h0_up[0], Z1[0], h0_up[1], Z1[1]), (s2_up[0], Z1[0], s2_up[1], Z1[1])],
+           tv1=[(h0_up[0], Z1[0], h0_up[1], Z1[1]), (s2_up[0], Z1[0], s2_up[1], Z1[1])])  # qm over XMH0, XMS2
+    c.box('tm1', 133.3, Z1[0], h0_up[0], Z1[1], ID)                                         # qm at the top edge
+    c.box('tm1', 133.3, T1[0], x_r2 + 2.0, T1[1], ID)                                       # qm run
+    c.box('m5', xa2, T1[0], xa2 + wa, T1[1], ID)                                            # over RA2's head
+    c.tv1(xa2, T1[0], xa2 + wa, T1[1])
+    c.label('tm1', 'q', x_r2 + w - 1.0, -2.0)
+    c.label('tm1', 'qm', 134.3, 8.45)
+    c.label('m2', 'm2', xd2 + 0.5, 0.5)
     # ------------------------------------------------------------------ shunt tier
     c.band([(136.0, Z3[0], 142.7, Z2[1])], tm1=False)          # h0, from XMH0's sources down
     c.band([(123.5, Z3[0], 133.2, Z3[1])], tm1=False)          # m1
@@ -181,20 +363,24 @@ def atten(ly):
     c.band([(110.8, Z3[0], 120.4, Z3[1])], tm1=False)          # vss (R21, C21)
     c.band([(150.5, Z3[0], 162.1, Z3[1])], tm1=False)          # vss (R22, C22)
     c.band([(111.0, Z4[0], 129.0, Z4[1])], tm1=False)          # h1
-    c.band([(137.5, Z4[0], 142.5, Z4[1])], tm1=False)          # vss (R05)
+    c.band([(136.0, Z4[0], 142.5, Z4[1])], tm1=False)          # vss (R05, C05)
     c.band([(152.0, Z4[0], 176.0, Z4[1])], tm1=False)          # h2
-    for x, w, top, bottom in ((118.0, 1.97, 'vss', 'h1'), (139.0, 1.31, 'h0', 'vss'), (158.0, 4.04, 'vss', 'h2')):
-        lo, hi = c.rppd(x, -11.85, w)
+    # R2s and R05: the head on the shunt device's side 0.6 um from its band, the vss head linked
+    for name, x, top, bottom in (('XR21', 118.0, 'vss', 'h1'), ('XR05', 139.8, 'h0', 'vss'), ('XR22', 158.0, 'vss', 'h2')):
+        w, l = size[name]
+        y = Z4[1] + 0.6 + 0.43 if bottom != 'vss' else Z3[0] - 0.6 - 0.43 - l
+        lo, hi = c.rppd(x, y, w, l)
         c.head_link(*hi, *Z3)
         c.head_link(*lo, *Z4)
-        c.label('m2', bottom if bottom != 'vss' else top, x + w / 2, -14.5 if bottom != 'vss' else -7.0)
-    # MIM capacitors on the vss pieces, top plates to h1 and h2 on TopMetal1
-    for x, y, s, inset in ((112.0, -8.35, 2.0, 0.37), (153.0, -8.85, 3.0, 0.24)):   # inset: the PCell's TopMetal1
-        c.pcell('cmim', x, y, ID, w='%gu' % s, l='%gu' % s)
-        tw = max(1.64, s - 0.48)
-        xm = x + s / 2
-        c.box('tm1', xm - tw / 2, Z4[0], xm + tw / 2, y + s - inset, ID)
-        c.vias('tv1', xm - tw / 2 + 0.42, Z4[0] + 0.42, xm + tw / 2 - 0.42, Z4[1] - 0.42, ID, 0.42, 0.54)
+        c.label('m2', bottom if bottom != 'vss' else top, x + w / 2, lo[1] if bottom != 'vss' else hi[3])
+    # MIM capacitors, top plate first: C21 (h1) and C22 (h2) on the vss pieces of Z3, links down
+    # to Z4; C05 (h0) on the vss piece of Z4, link up to the h0 piece on Z3
+    s = size['XC21'][0]
+    c.mim(112.0, Z3[1] - 0.6 - s, s, Z4[1], Z4)
+    s = size['XC22'][0]
+    c.mim(153.0, Z3[1] - 0.6 - s, s, Z4[1], Z4)
+    s = size['XC05'][0]
+    c.mim(136.6, Z4[0] + 0.6, s, Z3[0], (Z3[0], Z3[0] + 2.0))
     # vss pieces down to the vss rail on Metal4 straps
     yv = YBIAS - UR['vss']
     for x, z in ((116.0, Z3), (141.4, Z4), (150.6, Z3)):
@@ -202,7 +388,7 @@ def atten(ly):
         c.box('m4', x, yv - 0.5, x + 1.0, z[1] - 0.25, ID)
         c.vias('v3', x + 0.1, yv - 0.4, x + 0.9, yv + 0.4, ID, 0.19, 0.32)
     # ------------------------------------------------------------------ local inverters, rails
-    for xb, a, z in ((10.0, 't0', 't0b'), (20.0, 't1', 't1b'), (30.0, 't2', 't2b')):
+    for xb, a, z in ((50.0, 't0', 't0b'), (60.0, 't1', 't1b'), (70.0, 't2', 't2b')):
         t = turned(xb, YBIAS)
         p = c.inverter(UI + 3.0, t, wp=6.0)      # 3/6 um, as in the switch cells (R5-5)
         _local_inverter_ties(c, p, 0.0, dict(vss=UR['vss'], vdd=UR['vdd'], inp=UR[a], drv=UR[z]), t)
