@@ -8,8 +8,8 @@
 * return loss -24.9 dB at p, -24.5 dB at q with 75 and 170 pH (hand runs of the block bench).
 * Needs fd_coil (fd_coil.spice); the cell fd_atten_sw comes from the sign-off netlist.
 .subckt fd_atten p q t0 t1 t2 vdd vss
-XLP p pi fd_coil l=75p                      ; p's half-section
-XLM pm qm fd_coil l=170p                    ; the two half-sections between the bridged T
-XLQ q qi fd_coil l=75p                      ; q's half-section
+XLP p pi fd_coil l=100p                     ; p's half-section
+XLM pm qm fd_coil l=220p                    ; the two half-sections between the bridged T
+XLQ q qi fd_coil l=110p                     ; q's half-section
 XSW pi pm qm qi t0 t1 t2 vdd vss fd_atten_sw
 .ends fd_atten
