@@ -60,11 +60,13 @@ set_load 0.3597 [get_ports {l[0]}]
 set_load 0.3628 [get_ports {l[1] l[2] l[3]}]
 set_load 0.3505 [get_ports {l[4]}]
 set_load 0.3271 [get_ports {x[*]}]
-# T0 to T2 drive the amplitude-trim attenuator between the output SPDT and RFB, whose cell is
-# not extracted yet. Until it is, each t pin takes the load of the pins above that drive an
-# SPDT select (L0 359.7 fF, L4 350.5 fF: the select, a DPDT lane pin and the spine-long wire),
-# the larger of the two: 0.3597 pF stands for the attenuator's pin until its extraction.
-set_load 0.3597 [get_ports {t[*]}]
+# T0 to T2 drive the amplitude-trim attenuator between the output SPDT and RFB (fd_atten_sw):
+# t0 its 0.5 dB bit's local inverter (3 + 6 um), t1 and t2 each a local inverter and a gate drive
+# (3 + 6 + 3 + 3 um). Pin capacitance of the extracted cell with its wiring, a 100 MHz probe at tt
+# with the pin at 0 V (the larger of 0 V and 1.2 V; hand run, 2026-12-24): t0 31.7 fF, t1 41.4 fF,
+# t2 41.3 fF. With the spine-long wire above (260 fF): t0 291.7 fF, t1 and t2 301.4 fF.
+set_load 0.2917 [get_ports {t[0]}]
+set_load 0.3014 [get_ports {t[1] t[2]}]
 # SDO drives the next channel's SDI: one input pin (about 3 fF, a kit buffer's input) at the
 # end of a wire as long as the spine (260 fF).
 set_load 0.263 [get_ports sdo]

@@ -606,7 +606,29 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   0.1 dB of each step. A larger bypass lowers that change little (R1 || 2 Ra bounds it: 0.69
   against 0.84 ohm of change for twice the width) and adds node capacitance, which the block's
   delay spread follows (38).
-- **Fix:** none yet; the row `atten_step_accuracy` stays open in signoff/pending with its figure.
-  The trim bench calibrates at each corner, so the trimmed rows do not rest on the steps'
-  accuracy. The two-bit fallback of 1 and 2 dB steps would not close the row either: its 1 dB
-  bit spreads -9.8% to +4.9% over the corners above.
+- **Attempts:** (1) the first cut above, centred at tt: 10.6% (schematic), 11.7% at ss_hot on the
+  extracted cell. (2) Every resistor 0.5 um long, so that a third of each is head resistance,
+  which does not follow the rppd sheet corner (its own temperature coefficient is -950 ppm/K),
+  and each bit centred between its corner extremes: extracted cell, hand runs at the five corners
+  (2026-12-24), 0.5 dB step 0.467 (ss_hot) to 0.540 dB (ff_hot), 1 dB step 0.931 (ss_hot) to
+  1.072 dB (ff_cold), 2 dB step 1.889 to 2.107 dB: worst 7.97% (ff_hot).
+- **State:** the row `atten_step_accuracy` stays open in signoff/pending with its figure. The trim
+  bench calibrates at each corner, so the trimmed rows do not rest on the steps' accuracy. The
+  two-bit fallback of 1 and 2 dB steps would not close the row either: its 1 dB bit alone spreads
+  -6.9% to +7.2% over the corners above.
+
+## 40. The attenuator's first drawn cell carried 2.5 times its schematic's node capacitance
+- **Seen:** the first layout of fd_atten_sw, extracted at tt: p 86.6 fF against 32.9 fF on the
+  schematic (pm 87.3, qm 83.4, q 68.3 fF); the block then reached -8.7 dB return loss (budget
+  -22), 2.15 dB of loss at 18 GHz (budget 1.5) and 0.49 ps of delay spread (budget 0.3).
+- **Cause:** the 1 dB bridge resistor R1 was rppd 2 um long and 78.7 um wide, laid along the
+  node's Metal5-TopMetal1 band: 34 fF of p's 46.7 fF of wiring was that band over the resistor,
+  and kpex put the resistor heads' capacitance in the wiring while the kit's model (postsim=0)
+  counted it again.
+- **Fix:** every resistor 0.5 um long (R1 25.95 and 13 um wide), drawn across the gap between
+  its two nodes' bands with no metal over its body; the extracted rppd take the kit's postsim=1
+  (no head capacitance in the model) with rzspec raised by the rqrc that postsim removes (the
+  extraction carries no resistance; layout/extract.sh). Redrawn cell at tt: p 41.5, pm 43.3,
+  qm 57.0, q 41.0 fF; coils and capacitors retuned on it (ip/fd_atten.spice): return loss at
+  worst -22.35 dB at p and -22.08 dB at q (ss_hot), loss at 18 GHz 1.47 dB (ss_hot), delay
+  spread 0.18-0.26 ps (hand runs at the five corners).
