@@ -60,7 +60,7 @@ XMH2 m2 gh2 h2 bh2 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u p
 * 0.5 dB switched shunt at qm
 XR05 h0 vss vss rppd w=0.5u l=0.605u b=0    ; 484 ohm less the device's 33: 0.5 dB at qm between the coils (421 ohm between bare 50 ohm planes), centred over the corners
 XMH0 qm gh0 h0 bh0 sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; as XMH1
-XC05 h0 vss cap_cmim w=1.14u l=1.14u        ; joins qm when the shunt is on (the kit's smallest)
+XC05 h0 vss cap_cmim w=1.15u l=1.15u        ; joins qm when the shunt is on (about the smallest the kit draws: 1.3 um2)
 * floated bodies: an isolbox for each device (review T-5)
 XIS1 bs1 nws1 vss isolbox l=7u w=33u
 XIS2 bs2 nws2 vss isolbox l=7u w=33u
