@@ -1,12 +1,13 @@
 # FaithfulDelay: the main job and the tests.
 #   make sim    S-parameter bench at typical: 32 Touchstone files, figures, state table and
 #               group-delay plot (docs/sim/state_table.md, docs/sim/group_delay.png)
-#   make test   the drawn switch cells (make layout), fd_ctrl's one build (make flow_build) and
+#   make test   the drawn cells (make layout), fd_ctrl's one build (make flow_build) and
 #               the model's Verilator build (make model_build) side by side, then side by
-#               side: the tests (pytest), the sign-off runs of the two drawn cells and the
+#               side: the tests (pytest), the sign-off runs of the three drawn cells and the
 #               sign-off run of every bench and corner; each one's output is printed whole
 #               when it ends
-#   make layout the switch cells' GDS (layout/switch_cells.py, with the kit's PCells from
+#   make layout the drawn cells' GDS (layout/switch_cells.py for the two switch cells,
+#               layout/atten_cell.py for the attenuator, with the kit's PCells from
 #               KLAYOUT_PATH, by default the kit's), their klayout-pex netlists
 #               (layout/extract.sh: build/extracted/CELL.pex.spice) and their LVS against the
 #               schematics with the kit's deck (layout/lvs.sh)

@@ -330,10 +330,13 @@ CELLS_EXTRACTED = ("* The cells of bench {bench}\n"
                    "* fd_spdt_sw, extracted by the project\n* fd_spdt_sw\n"
                    ".subckt fd_spdt_sw c t0 t1 sel vdd vss\n.ends fd_spdt_sw\n"
                    "* fd_dpdt_sw, extracted by the project\n* fd_dpdt_sw\n"
-                   ".subckt fd_dpdt_sw a0 a1 b0 b1 x la lb vdd vss\n.ends fd_dpdt_sw\n")
+                   ".subckt fd_dpdt_sw a0 a1 b0 b1 x la lb vdd vss\n.ends fd_dpdt_sw\n"
+                   "* fd_atten_sw, extracted by the project\n* fd_atten_sw\n"
+                   ".subckt fd_atten_sw p pm qm q t0 t1 t2 vdd vss\n.ends fd_atten_sw\n")
 CELLS_SCHEMATIC = ("* The cells of bench {bench}\n* fd_spdt_sw: schematic\n"
                    ".subckt fd_spdt_sw c t0 t1 sel vdd vss\n.ends fd_spdt_sw\n"
-                   ".subckt fd_dpdt_sw a0 a1 b0 b1 x la lb vdd vss\n.ends fd_dpdt_sw\n")
+                   ".subckt fd_dpdt_sw a0 a1 b0 b1 x la lb vdd vss\n.ends fd_dpdt_sw\n"
+                   ".subckt fd_atten_sw p pm qm q t0 t1 t2 vdd vss\n.ends fd_atten_sw\n")
 RUN_AT = {"tt": "* run at tt, 1.2 V, 27 C\n",
           "ff_hot": "* run at ff, 1.32 V, 125 C, res bcs, cap bcs, hbt bcs\n"}
 
@@ -359,6 +362,11 @@ def synthetic_spec(spec: Path, corners=("tt", "ff_hot"), cells: str = CELLS_EXTR
                       for k, (p, g) in enumerate(zip(levels, gain)))
         run_folder(spec, "compression", corner, cells).joinpath("run.log").write_text(
             "Circuit: compression\n" + log + f"gss_db = {gain[0]:.6g}\np1db_in_dbm = 12.1\n")
+    folder = run_folder(spec, "trim", "tt", cells)                     # untrimmed and trimmed states
+    for k in range(32):
+        write(line(3.125 * k, loss_db=8.0 + 0.1 * k), folder, f"code{k:02d}")
+        write(line(3.125 * k, loss_db=8.0 + 0.1 * k + 0.5 * round(0.2 * (31 - k))), folder,
+              f"trimmed_code{k:02d}")
     t = np.round(np.arange(-3.0, 19.0 + 1e-9, 0.01), 6)             # ns after LE
     final = -120.5
     phase = np.where(t < 0.2, 10.0, 10.0 + (final - 10.0) * (1 - np.exp(-(t - 0.2) / 0.6)))
@@ -376,7 +384,7 @@ def synthetic_spec(spec: Path, corners=("tt", "ff_hot"), cells: str = CELLS_EXTR
         "worst change 10 to 31: S21 phase against time after LE in switching_worst.txt\n")
 
 
-PLOTS = ("group_delay", "residual", "s21", "match", "compression", "switching")
+PLOTS = ("group_delay", "residual", "s21", "match", "compression", "switching", "trim")
 
 
 def png_facts(path: Path) -> tuple[int, int, str]:

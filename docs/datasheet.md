@@ -316,9 +316,10 @@ is missed is open in `signoff/pending` with its figure and attempts.
 
 `model/fd_ttd_rnm.sv` (with `rtl/fd_ctrl.sv`) is a SystemVerilog model for array-level
 simulation: the same pins as the macro's control (SCLK, SDI, LE, RST_N, SDO), fd_ctrl itself
-inside, and for the held code: `gd_ps` (group delay at 10 GHz), `s21_db` and `s21_deg` (S21 at
-10 GHz) and `settle_ns` (after the last LE, the time for S21's phase at 5 GHz to come within 3
-degrees of final). Its functions give every state's S21, S11 and S22 at each table frequency
+inside, and for the held code and trim (`code`, `trim`): `gd_ps` (group delay at 10 GHz),
+`s21_db` and `s21_deg` (S21 at 10 GHz) and `settle_ns` (after the last LE, the time for S21's
+phase at 5 GHz to come within 3 degrees of final; NaN after a frame that changes the trim, whose
+switching the model does not hold). Its functions give every state's S21, S11 and S22 at each table frequency
 and its group delay at each 100 MHz point from 5.0 to 18.0 GHz.
 
 - **Blocks.** It reads scattering tables (plusarg `+blocks=DIR`) of the SPDT block (both
@@ -328,7 +329,13 @@ and its group delay at each 100 MHz point from 5.0 to 18.0 GHz.
   `model_switching`). `make model` writes the tables at tt to
   `build/model/spec/model/tt/blocks/`, with the model's 32 states in `model_states.txt` (code,
   frequency, group delay, |S21|, arg S21, |S11|, |S22|).
-- **Cascade.** The eleven blocks of a state are joined as two-ports whose ports are lane pairs
+- **Attenuator.** The attenuator block's table in each of its 8 trim codes (bench `model`, the
+  extracted cell between its coils) is joined after the output SPDT at the held trim; the 32
+  states are formed at trim 0, as the specification's rows are measured, and a trimmed state
+  when it is held. Bench `model` also simulates eight trimmed states of the chain and prints the
+  model's largest group-delay, |S21| and phase errors on them (`trim_gd_error_ps`,
+  `trim_s21_error_db`, `trim_phase_error_deg`; printed, no row).
+- **Cascade.** The twelve blocks of a state are joined as two-ports whose ports are lane pairs
   (Redheffer star product, equivalent to the product of transfer matrices without inverting a
   nearly singular DPDT transmission), so the reflections between blocks and the idle lanes'
   paths are in the model; nothing is fitted per state. Group delay is -d(phase)/d(omega) from
