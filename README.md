@@ -204,19 +204,36 @@ run that the results table names.
   docs/failures.md 18), its body floated in an isolbox and tied to vss through 10 kohm rppd, the
   isolbox's deep n-well tied to vdd through 59 kohm rhigh (so the body floats at RF too, R3-1),
   its gate fed through a 4 kohm rppd from a 3/3 um CMOS inverter (fd_gate_bias; review R4-1), the
-  cells' local inverters 3 um N and 6 um P (review R5-5). Series devices
+  cells' local inverters 3 um N and 6 um P (review R5-5). Switch-cell series devices
   are 120 um (48 fingers of 2.5 um): Ron 5.46 ohm at tt and 8.23 ohm at ss_hot (full run, bench
   `vt`, series_ron_ohm). Shunts are 40 um: an idle port sees 16.4 ohm to ground at tt (same,
-  shunt_ron_ohm). No series device is stacked; a path crosses six.
+  shunt_ron_ohm). No series device is stacked; a path crosses six in the delay chain and the
+  attenuator's two bypasses (120 um each).
 - **Vt at ff_hot (DR2).** Constant-current Vt (100 nA x W/L at Vds = 50 mV) of the switch
   NMOS: 0.309 V at ff_hot (full run, bench `vt`). An off device with floated gate and body
   conducts once the peak swing passes about 2 Vt, which is why compression is worst at
-  ff_hot: the chain's input P1dB is +6.94 dBm there (full run, limit +5 dBm).
+  ff_hot: the chain's input P1dB is +6.89 dBm there (full run, limit +5 dBm).
 - **Matching.** Coils tuned on the extracted cells (docs/failures.md 14): 150 pH at the SPDT
   ends (57 fF a node; block return loss -25.5 dB tt, -22.4 dB ss_hot), 340 pH at the DPDT ends
   (102-104 fF a node on the redrawn cell; -18.52 dB tt, -18.02 dB ss_hot, against a -22 dB budget, full run). On the schematic the
   nodes are 41.8 and 70.7 fF and 105/190 pH coils meet the budget (docs/failures.md 12). The
-  chain's S11 and S22 meet -10 dB at every corner extracted (worst -13.24 dB, full run).
+  chain's S11 and S22 meet -10 dB at every corner extracted with the attenuator in the path
+  (worst -12.60 dB, ss_hot, full run).
+- **Amplitude trim.** fd_atten (ip/fd_atten.spice) between the output SPDT and RFB: a 1 dB and
+  a 2 dB bridged T (a 120 um bypass across R1 || two 50 ohm arms, a switched shunt arm) and a
+  0.5 dB switched shunt, two series devices in the path (review T-3), an isolbox a device
+  (T-5), each bridged T between two half-sections of a lumped line (coils 100, 220 and 110 pH)
+  so that its delay does not follow its state. Block alone, full run: return loss -22.35 dB at
+  p and -22.08 dB at q at worst (ss_hot, budget -22), 1.47 dB of loss at 18 GHz (ss_hot, budget
+  1.5), 0.26 ps of delay spread over the codes (ss_cold, budget 0.3), steps rising 0.004 to
+  0.024 dB from 5 to 18 GHz, P1dB at least +16 dBm. The steps are within 2.3% at tt and 7.98%
+  at worst (ff_hot) against a 5% budget: the 0.5 dB shunt follows the rppd corner and each
+  bridged T its bypass's on-resistance (docs/failures.md 39; open in signoff/pending). With
+  each state at the trim code of the calibration rule (datasheet, Amplitude trim), the RMS
+  amplitude error falls from 1.53 to 0.59 dB at tt and from 1.62 to 0.68 dB at ss_hot; with the
+  tt table at every corner it is 0.74 dB at worst (ss_hot; bench `trim`, full run). The
+  attenuator at trim 0 adds 1.3 to 1.5 dB to the chain's loss (14.75 dB at tt, 16.70 dB at
+  ss_hot, limit 18).
 - **Delay unit.** One CLC pi unit is 158 pH between two 31.6 fF cap_cmim (4.54 um square), 1.1%
   longer than 3.125 ps by design (DR6, docs/failures.md 17): 3.143 ps at tt (full run, bench
   `clc_unit`). Sections hold 1, 2, 4, 8 and 16 units, with no shaping against dispersion.
@@ -233,15 +250,17 @@ run that the results table names.
   that bench's block decks start Newton at the true point (.nodeset) and its row
   `model_body_voltage` judges the result (docs/failures.md 20, with a planted fault).
 - **Phase and group delay.** The whole-circuit transient and .ac agree on the phase-delay
-  change within 0.057 ps at tt (full run; 0.069 ps at the worst corner, ss_hot). Phase delay at
+  change within 0.061 ps at tt (full run; 0.074 ps at the worst corner, ss_hot). Phase delay at
   5 GHz and group delay at 10 GHz differ, so the two are never compared with each other.
-- **Switching.** Strobe to within 3 degrees of final phase at 5 GHz: 2.233 ns at tt, worst
-  2.467 ns at ss_cold over the ten code changes of DR1 (full run, bench `switching`; d_cosim's
-  output delay of 1 ns stands for the logic's LE-to-L/X, 0.93 ns routed at the slow corner and
-  0.40 ns at the fast one: bench `gate_level`, full run).
-  Every gate of both cells, both edges: slowest 0.878 ns at tt and 0.953 ns at ss_hot (budget
-  1.2 ns; full run, row `gate_time_constant`); the model predicts the ten changes and its own
-  worst change within 0.247 ns (row `model_switching_error`).
+- **Switching.** Strobe to within 3 degrees of final phase at 5 GHz: 2.242 ns at tt, worst
+  2.48 ns at ss_cold over the ten code changes of DR1 (full run, bench `switching`; d_cosim's
+  output delay of 1 ns stands for the logic's LE-to-L/X/T, 1.049 ns routed at the slow corner
+  and 0.440 ns at the fast one: bench `gate_level`, full run; the 0.049 ns by which the slow
+  corner exceeds it is not in the switching figures).
+  Every gate of both switch cells, both edges: slowest 0.876 ns at tt and 0.952 ns at ss_hot
+  (budget 1.2 ns; full run, row `gate_time_constant`); the attenuator's gates 0.851 ns at worst
+  (ss_hot, row `atten_gate_time_constant`); the model predicts the ten changes and its own
+  worst change within 0.252 ns (ss_cold, row `model_switching_error`).
 - **Built once.** `make test` builds three products before the sign-off runs, side by side: the
   switch cells' extraction (`make layout`), fd_ctrl's routed layout (`make flow_build`, read by
   the flow, gate-level and supply benches) and the model's Verilator build (`make
@@ -256,16 +275,18 @@ run that the results table names.
   is pessimistic (not checked).
 - **Real-number model.** `model/fd_ttd_rnm.sv` joins the block runs' scattering tables (both
   SPDT states, the four DPDT states, each section's two lanes) as lane-pair two-ports by the
-  Redheffer star product; against the chain simulated in all 32 codes it agrees to 8.8e-5 ps
-  at worst (bench `model`), and to 2.7e-4 ps off the tables' grid (row `model_gd_offgrid`),
+  Redheffer star product, with the attenuator's table at the held trim after the output SPDT;
+  against the chain simulated in all 32 codes it agrees to 9.9e-5 ps at worst (bench `model`),
+  and to 3.0e-4 ps off the tables' grid (row `model_gd_offgrid`),
   the tables' round-off: the blocks are the chain's own, so reflections and idle-lane paths are
   in the model. Dropping the reflections between blocks costs 0.885 ps at ss_hot (planted fault
   tests/faults/model_no_reflections.patch). Its switching mixes each moving block's old and new
   states with weights measured in a block transient at the corner, each seen at RFB after the
   chain's delay from the block, and reads S21 at 5 GHz as bench `switching` reads it; against
   the chain on the transistors for the ten changes of that bench and the model's worst change
-  it is within 0.247 ns at worst (ss_cold) (row `model_switching_error`, bench `model_switching`;
-  docs/failures.md 35).
+  it is within 0.252 ns at worst (ss_cold) (row `model_switching_error`, bench `model_switching`;
+  docs/failures.md 35). It does not hold the attenuator's own switching: after a frame that
+  changes the trim its settle_ns is NaN.
 - **Logic layout.** The flow's `make lvs` compares nothing as installed (the platform leaves
   KLAYOUT_LVS_FILE unset; pointed at its lvs/sg13g2.lvs, KLayout stops at "'source': No layout
   loaded"); the gate-level bench (fd_ctrl's own bench on the flow's netlist) stands in. signoff
