@@ -89,7 +89,7 @@ plots:
 
 RUN_NAME ?= the last make test in this tree
 tables:
-	$(PYTHON) benches/datasheet_tables.py --name "$(RUN_NAME)" --run build/signoff/faithfuldelay
+	$(PYTHON) benches/datasheet_tables.py --name '$(RUN_NAME)' --run build/signoff/faithfuldelay
 
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model

@@ -134,6 +134,21 @@ class Run:
         return f"{self.corner} ({self.vdd:g} V, {self.temp:g} C), {self.view}"
 
 
+class CommandRun(Run):
+    """A command bench's folder (no run.sp): its header.spice names the corner ("* CORNER"), and
+    the supply and temperature are those of `like`, a deck bench's run at the same corner."""
+
+    def __init__(self, spec_dir: Path, bench: str, like: Run):
+        self.folder = spec_dir / bench / like.corner
+        if not self.folder.is_dir():
+            raise InputError(f"{rel(self.folder)}: no such run folder (bench {bench}, corner {like.corner})")
+        first = read_text(self.folder / "header.spice").splitlines()[:1]
+        if first != [f"* {like.corner}"]:
+            raise InputError(f"{rel(self.folder / 'header.spice')}: first line is not '* {like.corner}'")
+        self.corner, self.vdd, self.temp = like.corner, like.vdd, like.temp
+        self.view = self._view(read_text(self.folder / "cells.spice"))
+
+
 def load_states(run: Run) -> dict:
     try:
         return ttd.load_run(run.folder)
@@ -314,7 +329,7 @@ def plot_trim(run: Run, untrimmed, trimmed, out: Path) -> Path:
         err = ttd.amplitude_error(states)
         ax.set_xlim(*MAG_XLIM_GHZ)
         style(ax, "frequency (GHz)", "S21 (dB)" if ax is axes[0] else "")
-        ax.set_title(f"{name}: RMS error {err.value:.2f} dB at {err.freq_hz / 1e9:.1f} GHz", fontsize=8)
+        ax.set_title(f"{name}: RMS error {err.value:.2f} dB at {err.freq_hz / 1e9:.2f} GHz", fontsize=8)
     path = out / "trim.png"
     save(fig, path, f"S21 of the 32 states, untrimmed and trimmed\n{run.label()}", [run.folder])
     return path
@@ -430,7 +445,7 @@ def main(argv: list[str]) -> int:
         curves = {run.corner: compression_curve(run) for run in comp_runs}
         sw_run = Run(spec["switching"], "switching", args.corner)
         worst = switching_worst(sw_run)
-        trim_run = Run(spec["trim"], "trim", args.corner)
+        trim_run = CommandRun(spec["trim"], "trim", sp_runs[args.corner])
         try:
             untrimmed = ttd.load_run(trim_run.folder)
             trimmed = ttd.load_states({k: trim_run.folder / f"trimmed_code{k:02d}.s2p"

@@ -297,10 +297,11 @@ def make_atten(run: Run) -> list[str]:
         ["step at 10 GHz, code 7 (dB)"] + at("atten_step_t7_db"),
         ["worst step error at 10 GHz, codes 1-7 (%)"] + at("atten_step_err_pct"),
         ["step rise 5 to 18 GHz, least / most (dB)"] + [
-            f"{num(run.figure('atten_block', c, 'atten_rise_min_db'))} / "
-            f"{num(run.figure('atten_block', c, 'atten_rise_max_db'))}" for c in CORNERS],
+            f"{run.figure('atten_block', c, 'atten_rise_min_db'):.3f} / "
+            f"{run.figure('atten_block', c, 'atten_rise_max_db'):.3f}" for c in CORNERS],
         ["group-delay spread over the codes (ps)"] + at("atten_gd_spread_ps"),
-        ["input P1dB at 10 GHz, lower of codes 0 and 7 (dBm)"] + at("atten_p1db_dbm"),
+        ["input P1dB at 10 GHz, lower of codes 0 and 7 (dBm; 16 is the staircase's last level, a lower bound)"]
+        + at("atten_p1db_dbm"),
         ["slowest gate (ns)"] + at("atten_gate_tau_ns"),
     ]
     return table(["attenuator block alone, extracted"] + list(CORNERS), body)

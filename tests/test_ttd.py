@@ -362,7 +362,10 @@ def synthetic_spec(spec: Path, corners=("tt", "ff_hot"), cells: str = CELLS_EXTR
                       for k, (p, g) in enumerate(zip(levels, gain)))
         run_folder(spec, "compression", corner, cells).joinpath("run.log").write_text(
             "Circuit: compression\n" + log + f"gss_db = {gain[0]:.6g}\np1db_in_dbm = 12.1\n")
-    folder = run_folder(spec, "trim", "tt", cells)                     # untrimmed and trimmed states
+    folder = spec / "trim" / "tt"                                     # a command bench: header.spice
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text("* tt\n")
+    (folder / "cells.spice").write_text(cells.format(bench="trim"))
     for k in range(32):
         write(line(3.125 * k, loss_db=8.0 + 0.1 * k), folder, f"code{k:02d}")
         write(line(3.125 * k, loss_db=8.0 + 0.1 * k + 0.5 * round(0.2 * (31 - k))), folder,

@@ -632,3 +632,22 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   qm 57.0, q 41.0 fF; coils and capacitors retuned on it (ip/fd_atten.spice): return loss at
   worst -22.35 dB at p and -22.08 dB at q (ss_hot), loss at 18 GHz 1.47 dB (ss_hot), delay
   spread 0.18-0.26 ps (hand runs at the five corners).
+
+## 41. The attenuator and the 8-bit frame took the sign-off run from 36 to 57 minutes
+- **Seen:** the clean-clone `.ci/run` of commit 13dd230 (2026-12-24, empty HOME, 8 cores) was
+  green in 57 min 12 s with 324 CPU-minutes (user 19,206 s, system 235 s): main rows 2,226 s,
+  planted faults 1,033 s, against 1,556 s and 427 s for commit 99101a7 (35 min 42 s, 217
+  CPU-minutes).
+- **Cause, by the run folders' first and last file times (wall seconds summed over the five
+  corners, eight runs sharing the cores):** switching 4,830, wholechip 3,557, sparams 2,483 (35
+  runs), model_switching 1,975, model 910, compression 893, blocks_tran 882, the new bench trim
+  757 and atten_block 274, supply 270. The new benches are about 17 CPU-minutes of one-core runs
+  (trim 105 s a corner at tt, atten_block about 60 s); the frames of the switching and
+  whole-circuit decks are 8 bits long, so their transients are longer (2,110 and 760 ns against
+  about 1,500 and 560), though the tone still plays only around each LE; bench `model`, which
+  the two planted model faults rerun at every corner, now also runs the attenuator's block deck
+  and eight trimmed chain states; and every chain deck has five more RF devices and their
+  drivers. The one-core costs of the changed benches were not measured apart.
+- **Fix:** none yet; `ci_time` stays open in signoff/pending with these figures. Cuts not yet
+  tried: the whole-circuit and switching decks' idle spans between frames; the trim bench's
+  tt-table pass at tt, which repeats its trimmed pass when the table is current.
