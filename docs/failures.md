@@ -644,7 +644,7 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   757 and atten_block 274, supply 270. The new benches are about 17 CPU-minutes of one-core runs
   (trim 105 s a corner at tt, atten_block about 60 s); the frames of the switching and
   whole-circuit decks are 8 bits long, so their transients are longer (2,110 and 760 ns against
-  about 1,500 and 560), though the tone still plays only around each LE; bench `model`, which
+  1,560 and 560), though the tone still plays only around each LE; bench `model`, which
   the two planted model faults rerun at every corner, now also runs the attenuator's block deck
   and eight trimmed chain states; and every chain deck has five more RF devices and their
   drivers. The one-core costs of the changed benches were not measured apart.
