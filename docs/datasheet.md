@@ -523,6 +523,9 @@ degree step), and its offset from the final phase (a sliding one-period DFT: eac
 its 200 ps window), extracted, fd_ctrl in d_cosim (full run, bench `switching`, which writes
 the worst change's waveform to switching_worst.txt).
 
+The amplitude trim's plot (|S21| of the 32 states at trim 0 and each at its trim code, tt,
+extracted; full run, bench `trim`) is in the section Amplitude trim above.
+
 ## Regenerating
 
 - The 32 Touchstone files at tt: `make sim` (draws and extracts the switch cells, then
