@@ -518,7 +518,7 @@ each level).
 
 ![switching waveform](datasheet/switching.png)
 
-S21 phase at 5 GHz after LE for the worst of the ten code changes at tt (10 to 31, a -120.7
+S21 phase at 5 GHz after LE for the worst of the ten code changes at tt (10 to 31, a -120.8
 degree step), and its offset from the final phase (a sliding one-period DFT: each point ends
 its 200 ps window), extracted, fd_ctrl in d_cosim (full run, bench `switching`, which writes
 the worst change's waveform to switching_worst.txt).
