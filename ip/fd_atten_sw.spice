@@ -42,13 +42,13 @@ XBH0 t0b gh0 vdd vss fd_gate_bias          ; 0.5 dB shunt on when t0 = 1
 XBH1 t1b gh1 vdd vss fd_gate_bias          ; 1 dB shunt arm on when t1 = 1
 XBH2 t2b gh2 vdd vss fd_gate_bias          ; 2 dB shunt arm on when t2 = 1
 * 1 dB bridged T, p to pm
-XMS1 p gs1 pm bs1 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u ; bypass: 5.5 ohm at tt, 8.2 at ss_hot, across R1 || 2 Ra
+XMS1 p gs1 pm bs1 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u ; bypass, the switch cells' series device: 5.5 ohm at tt, 8.2 at ss_hot (bench vt), across R1 || 2 Ra
 XR11 p pm vss rppd w=25.95u l=0.5u b=0      ; R1 = 7.71 ohm (K = 1.154)
 XRA1 p m1 vss rppd w=4u l=0.5u b=0          ; Ra = 50 ohm
 XRB1 pm m1 vss rppd w=4u l=0.5u b=0         ; Ra
 XR21 h1 vss vss rppd w=0.685u l=0.5u b=0    ; R2 = 324 ohm less the shunt device's 33 ohm
 XC21 h1 vss cap_cmim w=1.8u l=1.8u          ; joins m1 when the arm is on (see above)
-XMH1 m1 gh1 h1 bh1 sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; 33 ohm at tt: 8% of R2, so its corner spread (+-50%) moves the step by about 2%
+XMH1 m1 gh1 h1 bh1 sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; 33 ohm at tt (655 ohm.um / 20 um, as bench vt's series device scales): 10% of R2, so its corner spread (+-50%) moves the step by about 2.5% (a bridged T's loss moves half as much as R2 alone, by hand calculation)
 * 2 dB bridged T, qm to q
 XMS2 qm gs2 q bs2 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u ; bypass, as XMS1
 XR12 qm q vss rppd w=13u l=0.5u b=0         ; R1 = 15.4 ohm (K = 1.308)
@@ -56,10 +56,10 @@ XRA2 qm m2 vss rppd w=4u l=0.5u b=0         ; Ra
 XRB2 q m2 vss rppd w=4u l=0.5u b=0          ; Ra
 XR22 h2 vss vss rppd w=1.365u l=0.5u b=0    ; R2 = 162 ohm less the shunt device's 16 ohm
 XC22 h2 vss cap_cmim w=3.4u l=3.4u          ; joins m2 when the arm is on
-XMH2 m2 gh2 h2 bh2 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; 16 ohm at tt: 8% of R2, as XMH1
+XMH2 m2 gh2 h2 bh2 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; 16 ohm at tt: 10% of R2, as XMH1
 * 0.5 dB switched shunt at qm
 XR05 h0 vss vss rppd w=0.5u l=0.605u b=0    ; 484 ohm less the device's 33: 0.5 dB at qm between the coils (421 ohm between bare 50 ohm planes), centred over the corners
-XMH0 qm gh0 h0 bh0 sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; as XMH1
+XMH0 qm gh0 h0 bh0 sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; 33 ohm at tt: 7% of the shunt's 484 ohm
 XC05 h0 vss cap_cmim w=1.15u l=1.15u        ; joins qm when the shunt is on (about the smallest the kit draws: 1.3 um2)
 * floated bodies: an isolbox for each device (review T-5)
 XIS1 bs1 nws1 vss isolbox l=7u w=33u
