@@ -103,8 +103,8 @@ project needs and does not contain. Python packages: `python3 -m pip install -r 
 `.ci/run` (this command, on a clean clone with an empty HOME) was green in 57 min 12 s on
 commit 13dd230 with 324 CPU-minutes (user 19,206 s plus system 235 s, `/usr/bin/time -v`; all
 four `signoff run`s SIGNOFF OPEN, faults 6 of 6, pytest 44 passed; its run made the tables),
-and in 1 h 8 min 29 s with 414 CPU-minutes on commit 6dbe027 (the same design, every corner
-figure the same; its pytest took 496 s against 379 s, so the machine ran slower), on 8 cores:
+and in 1 h 8 min 29 s with 414 CPU-minutes on commit 6dbe027 (the same design; every corner
+figure the same but input P1dB at ss_cold, 12.0981 against 12.098 dBm; its pytest took 496 s against 379 s, so the machine ran slower), on 8 cores:
 over the specification's 30-minute aim and the 200 CPU-minutes that a 2-core machine needs to
 finish inside CI's 120 minutes. Before the attenuator and the 8-bit frame, commit 99101a7 took
 35 min 42 s and 217 CPU-minutes. Open as `ci_time` in `signoff/pending` (docs/failures.md 27,

@@ -648,8 +648,8 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   the two planted model faults rerun at every corner, now also runs the attenuator's block deck
   and eight trimmed chain states; and every chain deck has five more RF devices and their
   drivers. The one-core costs of the changed benches were not measured apart.
-- **Again:** the clean-clone `.ci/run` of commit 6dbe027 (the same design and every corner figure
-  the same; comments and docs since) took 1 h 8 min 29 s and 414 CPU-minutes (main rows 2,895 s,
+- **Again:** the clean-clone `.ci/run` of commit 6dbe027 (the same design, every corner figure the
+  same but input P1dB at ss_cold, 12.0981 against 12.098 dBm; comments and docs since) took 1 h 8 min 29 s and 414 CPU-minutes (main rows 2,895 s,
   faults 926 s); its pytest alone took 496 s against 379 s, so the machine ran slower then.
 - **Fix:** none yet; `ci_time` stays open in signoff/pending with these figures. Cuts not yet
   tried: the whole-circuit and switching decks' idle spans between frames; the trim bench's
