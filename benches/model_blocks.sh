@@ -44,15 +44,6 @@ lx_start=1.05n
 lx_edge=50p
 t_lx_ns=1.075
 
-spice() {   # spice DECK: run one deck in the run folder, fail on any error
-  local deck=$1 log=${1%.sp}.log
-  (cd "$dir" && ngspice -b "$deck" >"$log" 2>&1) || {
-    tail -20 "$dir/$log" >&2; echo "$bench: ngspice failed on $deck" >&2; exit 1; }
-  if grep -qiE '^(error|.*fatal)|timestep too small|singular matrix' "$dir/$log"; then
-    grep -iE '^(error|.*fatal)|timestep too small|singular matrix' "$dir/$log" | head -5 >&2
-    echo "$bench: ngspice reported an error in $deck" >&2; exit 1
-  fi
-}
 svec() {    # svec N: the names S_i_j of an N-port, row by row
   local n=$1 i j out=""
   for ((i = 1; i <= n; i++)); do for ((j = 1; j <= n; j++)); do out+=" S_${i}_${j}"; done; done

@@ -21,22 +21,20 @@ FaithfulDelay S-parameters in all 32 codes, 4.95-18.05 GHz
 * The coils are fixed elements (ip/fd_coil.spice, DR7), so ngspice solves the operating point
 * once a code, not at each frequency, by its default path: Newton, gmin stepping if that
 * fails. No convergence option and no .nodeset is set (docs/failures.md 11 and 12).
+.include fd_decode.spice
 .param code=0
-.param d0={floor(code/1)-2*floor(code/2)}  d1={floor(code/2)-2*floor(code/4)}
-.param d2={floor(code/4)-2*floor(code/8)}  d3={floor(code/8)-2*floor(code/16)}
-.param d4={floor(code/16)-2*floor(code/32)}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-VL0 l0 0 {vdd*d0}
-VL1 l1 0 {vdd*d1}
-VL2 l2 0 {vdd*d2}
-VL3 l3 0 {vdd*d3}
-VL4 l4 0 {vdd*d4}
-VX0 x0 0 {vdd*(d0+d1-2*d0*d1)}
-VX1 x1 0 {vdd*(d1+d2-2*d1*d2)}
-VX2 x2 0 {vdd*(d2+d3-2*d2*d3)}
-VX3 x3 0 {vdd*(d3+d4-2*d3*d4)}
+VL0 l0 0 {vdd*dbit(code, 0)}
+VL1 l1 0 {vdd*dbit(code, 1)}
+VL2 l2 0 {vdd*dbit(code, 2)}
+VL3 l3 0 {vdd*dbit(code, 3)}
+VL4 l4 0 {vdd*dbit(code, 4)}
+VX0 x0 0 {vdd*xbit(code, 0)}
+VX1 x1 0 {vdd*xbit(code, 1)}
+VX2 x2 0 {vdd*xbit(code, 2)}
+VX3 x3 0 {vdd*xbit(code, 3)}
 Vtrim ttrim 0 0                           ; trim 0: the specification's rows are untrimmed
 XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 ttrim ttrim ttrim vdd vss fd_core
 V1 rfa 0 dc 0 ac 1 portnum 1 z0 50

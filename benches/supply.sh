@@ -20,13 +20,19 @@
 # when that build is missing or stale.
 set -euo pipefail
 root=$(pwd)
+bench=supply.sh
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-python3 "$root/benches/cell_source.py" "$SIGNOFF_NETLIST" fd_spdt_sw fd_dpdt_sw fd_atten_sw
+mkdir -p "$dir"
+# ngspice runs in $dir (spice, benches/core_levels.sh), so every path it reads is made absolute
+dir=$(cd "$dir" && pwd)
+net=$(realpath -e "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}")
+hdr=$(realpath -e "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}")
+python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw fd_atten_sw
 . "$root/benches/core_levels.sh"
 
 cat >"$dir/supply.sp" <<EOD
 FaithfulDelay idle supply current of the RF core
-$(core_includes "$SIGNOFF_NETLIST" "$SIGNOFF_HEADER")
+$(core_includes "$net" "$hdr")
 .option method=gear
 .include $root/benches/fd_core_at.spice
 .subckt core_at vcc vss code=0
@@ -63,10 +69,11 @@ echo "core_idd_codes_na: code 0 \$&a0, code 31 \$&a31, code 21 \$&a21, code 10 \
 .endc
 .end
 EOD
-ngspice -b "$dir/supply.sp" >"$dir/supply.log" 2>&1 || { tail -20 "$dir/supply.log" >&2; echo "supply.sh: ngspice failed" >&2; exit 1; }
-if grep -qiE '^(error|.*fatal)|timestep too small|failed' "$dir/supply.log"; then
-  grep -iE '^(error|.*fatal)|timestep too small|failed' "$dir/supply.log" | head -5 >&2
-  echo "supply.sh: ngspice reported an error" >&2; exit 1
+spice supply.sp
+# and no step of the operating point failed (a failed .op leaves latches metastable)
+if grep -qi 'failed' "$dir/supply.log"; then
+  grep -i 'failed' "$dir/supply.log" | head -5 >&2
+  echo "supply.sh: ngspice reported a failure in supply.log" >&2; exit 1
 fi
 core=$(sed -n 's/^core_idd_na = \([-0-9.eE+]*\)$/\1/p' "$dir/supply.log")
 [ -n "$core" ] || { echo "supply.sh: no core current in supply.log" >&2; exit 1; }

@@ -34,15 +34,6 @@ python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw fd_atten_sw
 . "$root/benches/core_levels.sh"
 includes=$(core_includes "$net" "$hdr")
 
-spice() {   # spice DECK: run one deck in the run folder, fail on any error
-  local deck=$1 log=${1%.sp}.log
-  (cd "$dir" && ngspice -b "$deck" >"$log" 2>&1) || {
-    tail -20 "$dir/$log" >&2; echo "$bench: ngspice failed on $deck" >&2; exit 1; }
-  if grep -qiE '^(error|.*fatal)|timestep too small|singular matrix' "$dir/$log"; then
-    grep -iE '^(error|.*fatal)|timestep too small|singular matrix' "$dir/$log" | head -5 >&2
-    echo "$bench: ngspice reported an error in $deck" >&2; exit 1
-  fi
-}
 
 pass() {    # pass N PREFIX TABLE: the 32 states at the trims of TABLE (a file, or "zero")
   local n=$1 prefix=$2 table=$3 trims k
