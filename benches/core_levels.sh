@@ -8,6 +8,8 @@
 #   spice DECK                     runs DECK (a file in $dir) in $dir, its log DECK less .sp plus
 #                                  .log; fails (exit 1) when ngspice fails or its log reports an
 #                                  error, a time step too small or a singular matrix
+#   nodeset, bodies, cellbodies, attennodeset, attenbodies, chainbodies: the body reads (R3-3),
+#                                  below
 core_includes() {
     local f
     printf '.include %s\n' "$1" "$2"
@@ -24,4 +26,46 @@ spice() {
         grep -iE '^(error|.*fatal)|timestep too small|singular matrix|simulation\(s\) aborted|no such vector|unable to open' "$dir/$log" | head -5 >&2
         echo "$bench: ngspice reported an error in $deck" >&2; exit 1
     fi
+}
+
+# Bodies (R3-3). Alone, a DPDT block at ss_cold settled on a false operating point with its deep
+# n-wells near +8 V and its bodies near -0.9 V (docs/failures.md 20; on the redrawn cells the
+# same happens at ff_cold), so the block decks give Newton a start, deep n-wells at vdd and
+# bodies at 0 V (.nodeset: a first guess, not a constraint), and every deck with switch cells
+# writes the largest |body voltage| (mV) at each state's operating point as body_dev_mv. The
+# attenuator cell's five devices have their own names (bs1 bs2 bh0 bh1 bh2, deep n-wells nws1
+# ... nwh2: attennodeset, attenbodies).
+nodeset() {  # nodeset INSTANCE NBODY BODYNAME: .nodeset of one cell's deep n-wells and bodies
+  local x=$1 n=$2 b=$3 k out=".nodeset"
+  for ((k = 0; k < n; k++)); do out+=" v($x.nw$k)={vdd} v($x.$b$k)=0"; done
+  echo "$out"
+}
+bodies() {  # bodies NODE...: control lines raising bdev to the largest |v| (mV) of the nodes
+  echo "op"
+  echo "foreach node $*"
+  echo '  let vb = abs(1e3*v($node))'
+  echo '  let bdev = (bdev + vb + abs(bdev - vb))/2'
+  echo "end"
+}
+cellbodies() {  # cellbodies INSTANCE NBODY BODYNAME: the node names of one cell's bodies
+  local x=$1 n=$2 b=$3 k out=""
+  for ((k = 0; k < n; k++)); do out+=" $x.$b$k"; done
+  echo "$out"
+}
+attennodeset() {  # attennodeset INSTANCE: .nodeset of the attenuator cell's deep n-wells and bodies
+  local x=$1 d out=".nodeset"
+  for d in s1 s2 h0 h1 h2; do out+=" v($x.nw$d)={vdd} v($x.b$d)=0"; done
+  echo "$out"
+}
+attenbodies() {  # attenbodies INSTANCE: the node names of the attenuator cell's five bodies
+  local x=$1 d out=""
+  for d in s1 s2 h0 h1 h2; do out+=" $x.b$d"; done
+  echo "$out"
+}
+chainbodies() {  # chainbodies PREFIX: the 45 body nodes of one fd_core instance (PREFIX: its path)
+  local p=$1 i
+  cellbodies "$p.xsin.xsw" 4 b
+  cellbodies "$p.xsout.xsw" 4 b
+  for i in 0 1 2 3; do cellbodies "$p.xp$i.xsw" 8 bb; done
+  attenbodies "$p.xat.xsw"
 }

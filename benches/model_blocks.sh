@@ -50,48 +50,6 @@ svec() {    # svec N: the names S_i_j of an N-port, row by row
   echo "$out"
 }
 
-# Bodies (R3-3). Alone, a DPDT block at ss_cold settled on a false operating point with its deep
-# n-wells near +8 V and its bodies near -0.9 V (docs/failures.md 20; on the redrawn cells the
-# same happens at ff_cold), so the block decks give Newton a start, deep n-wells at vdd and
-# bodies at 0 V (.nodeset: a first guess, not a constraint), and every deck with switch cells
-# writes the largest |body voltage| (mV) at each state's operating point as body_dev_mv. The
-# attenuator cell's five devices have their own names (bs1 bs2 bh0 bh1 bh2, deep n-wells nws1
-# ... nwh2: attennodeset, attenbodies).
-nodeset() {  # nodeset INSTANCE NBODY BODYNAME: .nodeset of one cell's deep n-wells and bodies
-  local x=$1 n=$2 b=$3 k out=".nodeset"
-  for ((k = 0; k < n; k++)); do out+=" v($x.nw$k)={vdd} v($x.$b$k)=0"; done
-  echo "$out"
-}
-bodies() {  # bodies NODE...: control lines raising bdev to the largest |v| (mV) of the nodes
-  echo "op"
-  echo "foreach node $*"
-  echo '  let vb = abs(1e3*v($node))'
-  echo '  let bdev = (bdev + vb + abs(bdev - vb))/2'
-  echo "end"
-}
-cellbodies() {  # cellbodies INSTANCE NBODY BODYNAME: the node names of one cell's bodies
-  local x=$1 n=$2 b=$3 k out=""
-  for ((k = 0; k < n; k++)); do out+=" $x.$b$k"; done
-  echo "$out"
-}
-attennodeset() {  # attennodeset INSTANCE: .nodeset of the attenuator cell's deep n-wells and bodies
-  local x=$1 d out=".nodeset"
-  for d in s1 s2 h0 h1 h2; do out+=" v($x.nw$d)={vdd} v($x.b$d)=0"; done
-  echo "$out"
-}
-attenbodies() {  # attenbodies INSTANCE: the node names of the attenuator cell's five bodies
-  local x=$1 d out=""
-  for d in s1 s2 h0 h1 h2; do out+=" $x.b$d"; done
-  echo "$out"
-}
-chainbodies() {  # chainbodies PREFIX: the 45 body nodes of one fd_core instance (PREFIX: its path)
-  local p=$1 i
-  cellbodies "$p.xsin.xsw" 4 b
-  cellbodies "$p.xsout.xsw" 4 b
-  for i in 0 1 2 3; do cellbodies "$p.xp$i.xsw" 8 bb; done
-  attenbodies "$p.xat.xsw"
-}
-
 model_blocks() {
   cat >"$dir/model_spdt.sp" <<EOD
 FaithfulDelay model blocks: the SPDT block (ports c t0 t1) with sel = 0 and 1
