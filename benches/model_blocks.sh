@@ -185,9 +185,23 @@ EOD
 # order 00 01 00 10 00 11 01 10 01 11 10 11 00; one change every 6 ns, the first at 2 ns (the tone
 # ramps on over 0.5 ns from 0). benches/model_tables.py turns the waves into switch.tab. Both decks
 # start Newton at the true point (.nodeset, as the block decks) and write body_dev_mv.
+# tour NAME N: sets the array NAME to an Eulerian circuit of the N (N - 1) ordered changes among
+# the states 0 ... N - 1, from 0 back to 0: 0 1 0 2 ... 0 N-1, then 1 2 1 3 ... 1 N-1, ...,
+# N-2 N-1, 0 (each change i -> j and j -> i of i < j within i's run, N-1 -> i between runs)
+tour() {
+  local -n out=$1
+  local n=$2 i j
+  out=()
+  for ((i = 0; i < n - 1; i++)); do
+    for ((j = i + 1; j < n; j++)); do out+=("$i" "$j"); done
+  done
+  out+=(0)
+}
+
 model_paths() {
   local period=6 k
-  local states=(0 1 0 2 0 3 1 2 1 3 2 3 0)     # 2 la + lb, the DPDT's Eulerian tour of its changes
+  local states=() i j
+  tour states 4                                 # 2 la + lb, the DPDT's Eulerian circuit of its changes
   local sel_pwl="pwl(0 0 2n 0 2.05n {vdd} 8n {vdd} 8.05n 0)" la_pwl="pwl(0 0" lb_pwl="pwl(0 0" x_pwl="pwl(0 0"
   for ((k = 1; k < ${#states[@]}; k++)); do
     local t=$((2 + period * (k - 1))) o=${states[k-1]} n=${states[k]}
@@ -267,14 +281,52 @@ wrdata paths_dpdt.dat $(for c in $copies; do echo -n " v(b0$c) v(b1$c)"; done)
 EOD
   spice model_paths_dpdt.sp
 
+
+  local trims=() t_pwl=("pwl(0 0" "pwl(0 0" "pwl(0 0") b
+  tour trims 8                                  # T = 4 t2 + 2 t1 + t0: its 56 changes
+  for ((k = 1; k < ${#trims[@]}; k++)); do
+    local t=$((2 + period * (k - 1))) o=${trims[k-1]} n=${trims[k]}
+    for b in 0 1 2; do t_pwl[b]+=" ${t}n {vdd*$(((o >> b) & 1))} ${t}.05n {vdd*$(((n >> b) & 1))}"; done
+  done
+  cat >"$dir/model_paths_atten.sp" <<EOD
+FaithfulDelay model switching blocks: the attenuator's path at 5 GHz through its 56 trim changes, tone in quadrature
+$includes
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+$tone
+$(for b in 0 1 2; do echo "VT$b t$b 0 ${t_pwl[b]})"; done)
+$(for c in cos sin none; do
+  src=$([ $c = none ] && echo 0 || echo e$c)
+  echo "XA$c p$c q$c t0 t1 t2 vdd vss fd_atten"
+  echo "Rp$c $src p$c 50"
+  echo "Rq$c q$c 0 50"
+  attennodeset xa$c.xsw
+done)
+.option method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+let bdev = 0
+$(bodies $(for c in cos sin none; do attenbodies xa$c.xsw; done))
+echo "body_dev_mv = \$&bdev"
+save $(for c in cos sin none; do echo -n " v(q$c)"; done)
+tran 1p $((2 + period * 56))n 0 1n
+linearize $(for c in cos sin none; do echo -n " v(q$c)"; done)
+wrdata paths_atten.dat $(for c in cos sin none; do echo -n " v(q$c)"; done)
+.endc
+.end
+EOD
+  spice model_paths_atten.sp
+
   python3 "$root/benches/model_tables.py" "$dir" --paths "$t_lx_ns"
 }
 
-model_run() {   # model_run PART [BINARY]: the model on blocks/, +only=PART; in Icarus Verilog,
-                # compiled here from the sources, or the Verilator BINARY of model/build.sh
+model_run() {   # model_run PART [BINARY [PLUSARG ...]]: the model on blocks/, +only=PART; in Icarus
+                # Verilog, compiled here from the sources, or the Verilator BINARY of model/build.sh
+                # with the PLUSARGs (+trims=FILE, +list=FILE: tb/fd_ttd_rnm_tb.sv)
   if [ $# -ge 2 ]; then
     cp "$2" "$dir/fd_ttd_rnm_tb.bin"
-    (cd "$dir" && ./fd_ttd_rnm_tb.bin +blocks=blocks +only="$1" +out=model_states.txt >model_sim.log 2>&1) || {
+    (cd "$dir" && ./fd_ttd_rnm_tb.bin +blocks=blocks +only="$1" +out=model_states.txt "${@:3}" >model_sim.log 2>&1) || {
       tail -20 "$dir/model_sim.log" >&2; echo "$bench: the model's run failed" >&2; exit 1; }
   else
     iverilog -g2012 -Wall -o "$dir/fd_ttd_rnm_tb.vvp" \

@@ -151,6 +151,42 @@ def weights(t: np.ndarray, h: np.ndarray, t_edge: float, label: str) -> np.ndarr
     return np.stack([e, n])
 
 
+def atten_weights(t: np.ndarray, h: np.ndarray, t_edge: float, label: str) -> np.ndarray:
+    """(e, n) on the tau grid for one trim change of the attenuator, whose one path is never cut:
+    its transfer goes from H_old to H_new, H = (1 - a) H_old + a H_new with a complex a, so
+    e = 1 - a and n = a (one path gives one complex unknown; the steps' |H_new - H_old| is at
+    least 6% of |H|, so a is well posed)."""
+    tc = t_edge + T_MID
+    def mean(win):
+        m = (t >= tc + win[0] - DT / 2) & (t <= tc + win[1] + DT / 2)
+        if not np.any(m):
+            fail(f"{label}: the waves do not hold tau {win[0] * 1e9:.1f} ... {win[1] * 1e9:.1f} ns")
+        return h[m].mean()
+    h_old, h_new = mean(OLD_WIN), mean(NEW_WIN)
+    idx = np.rint((tc + TAU0 + DTAU * np.arange(NTAU) - t[0]) / DT).astype(int)
+    if idx[0] < 0 or idx[-1] >= t.size:
+        fail(f"{label}: the waves do not hold tau {TAU0 * 1e9:.1f} ... 5.0 ns")
+    a = (h[idx] - h_old) / (h_new - h_old)
+    e, n = 1 - a, a
+    if not (abs(a[0]) < 0.02 and abs(a[-1] - 1) < 0.02):
+        fail(f"{label}: not settled in its 6 ns (a {a[0]:.3f} -> {a[-1]:.3f})")
+    tau = TAU0 + DTAU * np.arange(NTAU)
+    t_new = tau[np.flatnonzero(np.abs(a - 1) > 0.1)[-1]] * 1e9 if np.any(np.abs(a - 1) > 0.1) else TAU0 * 1e9
+    print(f"{label}: new state's weight off by over 0.1 until {t_new:.3f} ns after the control, "
+          f"|H_new / H_old| {20 * np.log10(abs(h_new / h_old)):+.3f} dB")
+    return np.stack([e, n])
+
+
+def tour(n: int) -> list[int]:
+    """An Eulerian circuit of the n (n - 1) ordered changes among states 0 ... n - 1, as
+    benches/model_blocks.sh's tour: i j i for each i < j in turn, then back to 0."""
+    out = []
+    for i in range(n - 1):
+        for j in range(i + 1, n):
+            out += [i, j]
+    return out + [0]
+
+
 def switch_table(run: Path, t_lx_ns: float) -> None:
     out = [f"t_lx_ns {t_lx_ns:.6f}", f"grid {TAU0 * 1e9:.3f} {DTAU * 1e9:.3f} {NTAU}"]
 
@@ -182,6 +218,19 @@ def switch_table(run: Path, t_lx_ns: float) -> None:
         for to in range(4):
             if to != f:
                 block("dpdt", f, to, dpdt[(f, to)])
+    t, col = read_waves(run / "paths_atten.dat", ["v(qcos)", "v(qsin)", "v(qnone)"])
+    h = transfer(t, col, "v(qcos)", "v(qsin)", "v(qnone)")
+    trims = tour(8)
+    atten = {}
+    for k in range(len(trims) - 1):
+        f, to = trims[k], trims[k + 1]
+        atten[(f, to)] = atten_weights(t, h, T_EDGE0 + PERIOD * k, f"atten trim {f} -> {to}")
+    if len(atten) != 56:
+        fail("the attenuator's tour does not hold its 56 changes")
+    for f in range(8):
+        for to in range(8):
+            if to != f:
+                block("atten", f, to, atten[(f, to)])
     (run / "blocks").mkdir(exist_ok=True)
     (run / "blocks" / "switch.tab").write_text("\n".join(out) + "\n")
 

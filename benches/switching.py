@@ -22,20 +22,24 @@ from the state before it:
 Frame k starts at 20 + 190 k ns: SDI holds bit b over [20 b, 20 b + 20] ns of the frame, SCLK
 rises 5 ns into each bit and falls 10 ns later, LE rises at 170 ns (LE k at 190 + 190 k ns) and
 falls at 180 ns, 50 ps edges; RST_N falls at 2 ns and rises at 10 ns. The tone's envelope ramps
-on over LE - 5 ... LE - 4.5 ns (the source's phase is 0 there: every LE is a whole number of
-periods from it, as in the model's reading) and off over LE + 19.5 ... LE + 20 ns of every load.
+on over LE - 4 ... LE - 3.5 ns (the source's phase is 0 there: every LE is a whole number of
+periods from it, as in the model's reading) and off over LE + 10.5 ... LE + 11 ns of every load.
+The phase after LE + 8 ns was within 0.003 degrees of its value at LE + 15 ... 19 ns in the
+slowest change of the former three-bench arrangement (21 to 0 at ss_cold, 2.48 ns), so the final
+span moved from LE + 15 ... 19 ns to LE + 8 ... 10 ns and the tone runs 15 ns a change, not 25.
 The expected state (code + 32 trim) is a level `want` that steps at each frame's start, so that
 the deck's B-sources decode it with benches/fd_decode.spice, the decode of every deck.
 
 S21 phase at 5 GHz (the reading of the switching rows, on the 1 ps grid of the deck's slices):
   - a sliding one-period DFT (200 samples) of v(rfb) against the same DFT of the source's EMF,
-    each value at the end of its window, from 3 ns before LE to LE + 19 ns;
-  - final phase: the mean of the unit phasors over LE + 15 ... LE + 19 ns; the phase before LE:
+    each value at the end of its window, from 3 ns before LE to LE + 10 ns;
+  - final phase: the mean of the unit phasors over LE + 8 ... LE + 10 ns; the phase before LE:
     the same over the windows ending up to 100 ps before LE;
   - settle time: from LE's rising edge at the pin (the first sample above vdd/2) to the last
-    sample more than 3 degrees from final (0 if none).
+    sample more than 3 degrees from final (0 if none); a change still off after LE + 8 ns fails
+    the bench (its time could not be read).
 Whole circuit: the phase of each of codes 0, 1, 16 and 31 at trim 0 (their loads in the trim-0
-part) by one DFT over LE + 15 ... LE + 19 ns (20 periods) of v(rfb) against the EMF, steady
+part) by one DFT over LE + 8 ... LE + 10 ns (10 periods) of v(rfb) against the EMF, steady
 within 1 degree between the window's halves; each change against code 0 less the same change
 from the .ac at 5 GHz, wrapped to +-180 degrees, is a gap (ps).
 A missing file, change or figure, a grid that is not the expected one, a value that is not
@@ -61,7 +65,8 @@ DT = 1e-12                # the slices' grid (tran step, linearize)
 N_WIN = 200               # one period of 5 GHz on that grid
 F_TONE = 5e9
 LIMIT_DEG = 3.0
-SLICE_BEFORE, SLICE_AFTER = 3500, 19400   # samples of a slice before and after the nominal LE
+SLICE_BEFORE, SLICE_AFTER = 3500, 10300   # samples of a slice before and after the nominal LE
+FINAL_NS, END_NS = 8, 10                  # the final phase's span after LE
 TRIM0_CODES = [21, 0, 1, 0, 31, 10, 31, 0, 15, 16, 15]
 DR1 = [(0, 21), (21, 0), (0, 1), (1, 0), (0, 31), (31, 10), (10, 31), (31, 0), (15, 16), (16, 15)]
 TONE_CODES = (0, 1, 16, 31)
@@ -155,7 +160,6 @@ def deck(tab: dict[int, int], log: Path, out_inc: Path, out_list: Path) -> None:
     a, b, _ = model_worst(log)
     loads = all_loads(tab, (a, b))
     n = len(loads)
-    t_end = le_ns(n - 1) + 20      # the transient's end (benches/switching.sh)
     # SCLK, SDI, LE, the tone's envelope and the expected state
     sclk, sdi, le, env, want = [(0.0, "0")], [(0.0, "0")], [(0.0, "0")], [(0.0, "0")], [(0.0, "0")]
     bit_prev = 0
@@ -173,11 +177,9 @@ def deck(tab: dict[int, int], log: Path, out_inc: Path, out_list: Path) -> None:
             sclk += [(t - 0.025, "0"), (t + 0.025, "{vdd}"), (t + 9.975, "{vdd}"), (t + 10.025, "0")]
         t = le_ns(k)
         le += [(t - 0.025, "0"), (t + 0.025, "{vdd}"), (t + 9.975, "{vdd}"), (t + 10.025, "0")]
-        env += [(t - 5, "0"), (t - 4.5, "1"), (t + 19.5, "1"), (t + 20, "0")]
+        env += [(t - 4, "0"), (t - 3.5, "1"), (t + 10.5, "1"), (t + 11, "0")]
         want += [(f0, str(want_prev)), (f0 + 0.001, str(word))]
         want_prev = word
-    if bit_prev:
-        sdi += [(t_end - 0.025, "{vdd}"), (t_end + 0.025, "0")]
     lines = [
         f"* {n} loads (benches/switching.py): " + " ".join(name(s) for s, _ in loads),
         "Vrst rst_n 0 pwl(0 {vdd} 1.975n {vdd} 2.025n 0 9.975n 0 10.025n {vdd})",
@@ -223,10 +225,10 @@ def settle(t: np.ndarray, w: dict[str, np.ndarray], vh: float):
     if above.size == 0:
         fail("LE does not rise in a slice")
     ile = int(above[0])
-    ia, ib = ile - 3000, ile + 19000
+    ia, ib = ile - 3000, ile + END_NS * 1000
     a0 = ia - N_WIN
     if a0 < 0 or ib >= t.size:
-        fail("a slice does not hold LE - 3.2 ns ... LE + 19 ns")
+        fail(f"a slice does not hold LE - 3.2 ns ... LE + {END_NS} ns")
     tt, o, s = t[a0:ib + 1], w["vo"][a0:ib + 1], w["vs"][a0:ib + 1]
     om = 2 * math.pi * F_TONE
 
@@ -238,7 +240,7 @@ def settle(t: np.ndarray, w: dict[str, np.ndarray], vh: float):
     zr = window(o) / window(s)
     tz = tt[N_WIN:]
     kle = ile - ia
-    kf1 = kle + 15000
+    kf1 = kle + FINAL_NS * 1000
     zf = np.mean(zr[kf1:] / np.abs(zr[kf1:]))
     zp = np.mean(zr[:kle - 100 + 1] / np.abs(zr[:kle - 100 + 1]))
     step = math.degrees(np.angle(zf / zp))
@@ -252,13 +254,13 @@ def settle(t: np.ndarray, w: dict[str, np.ndarray], vh: float):
 
 
 def tone_phase(t: np.ndarray, w: dict[str, np.ndarray], k: int) -> tuple[float, float, float]:
-    """(phase in degrees, |S21| in dB, drift between the halves) over LE + 15 ... LE + 19 ns."""
-    i1 = SLICE_BEFORE + 15000
-    i2 = i1 + 4000
-    im = i1 + 2000
+    """(phase in degrees, |S21| in dB, drift between the halves) over LE + 8 ... LE + 10 ns."""
+    i1 = SLICE_BEFORE + FINAL_NS * 1000
+    i2 = SLICE_BEFORE + END_NS * 1000
+    im = (i1 + i2) // 2
     tt, o, s = t[i1:i2], w["vo"][i1:i2], w["vs"][i1:i2]
-    if abs(tt[0] - (le_ns(k) + 15) * 1e-9) > 0.5e-12:
-        fail(f"load {k}: the whole-circuit window does not start at LE + 15 ns")
+    if abs(tt[0] - (le_ns(k) + FINAL_NS) * 1e-9) > 0.5e-12:
+        fail(f"load {k}: the whole-circuit window does not start at LE + {FINAL_NS} ns")
     z = phasor(o, tt) / phasor(s, tt)
     za = phasor(o[:im - i1], tt[:im - i1]) / phasor(s[:im - i1], tt[:im - i1])
     zb = phasor(o[im - i1:], tt[im - i1:]) / phasor(s[im - i1:], tt[im - i1:])
@@ -297,8 +299,8 @@ def figures(run: Path, tab: dict[int, int]) -> None:
         print(f"step_{key(p, s)}_deg = {step:.3f}")
         print(f"model_settle_{key(p, s)}_ns = {ms:.4f}")
         if late:
-            print(f"note: change {name(p)} to {name(s)} is still more than 3 degrees off after LE + 15 ns; "
-                  "its settle time is a lower bound")
+            fail(f"change {name(p)} to {name(s)} is still more than 3 degrees off after LE + {FINAL_NS} ns: "
+                 "this bench cannot time it")
         if worst is None or ts * 1e9 > chain[worst]:
             worst, curve_w = k, curve
         if s[1] == 0 and role.startswith(("DR1, trim 0", "trim 0")) and s[0] in TONE_CODES and s[0] not in phases:
@@ -307,7 +309,7 @@ def figures(run: Path, tab: dict[int, int]) -> None:
     print(f"settle_ns = {chain[worst]:.4f}")
     print(f"worst change {name(p)} to {name(s)}: S21 phase against time after LE in switching_worst.txt")
     t_ns, ph, dev = curve_w
-    keep = (t_ns >= -3.0) & (t_ns <= 19.0)
+    keep = (t_ns >= -3.0) & (t_ns <= END_NS)
     with open(run / "switching_worst.txt", "w") as fh:
         fh.write(" t_after_le_ns s21_phase_deg from_final_deg\n")
         for row in zip(t_ns[keep], ph[keep], dev[keep]):

@@ -14,7 +14,7 @@
 #       d_cosim loading the states of benches/switching.py, one frame every 190 ns: the ten DR1
 #       changes at trim 0, the same in the calibrated mode, a trim-only change at code 15 and
 #       the model's worst change of either mode; a 5 GHz tone of 0.2 V EMF from 50 ohm into RFA,
-#       gated around each LE (LE - 5 ... LE + 20 ns), 50 ohm at RFB. After each LE, L, X and T
+#       gated around each LE (LE - 4 ... LE + 11 ns), 50 ohm at RFB. After each LE, L, X and T
 #       are read back against the decode of the state loaded (benches/fd_decode.spice); before
 #       each tone, with the chain at rest in its start state, the 45 bodies are read. The run
 #       writes v(rfb), v(src) and v(le_pin) around each LE on the 1 ps grid (slice_NN.dat).
@@ -59,7 +59,7 @@ model_run changes "$model_bin" +trims="$table" +list="$dir/changes.txt"
 mv "$dir/model_sim.log" "$dir/model_list.log"
 nload=$(wc -l <"$dir/changes.txt")
 loads=$(awk '{ printf " %d", $3 + 32 * $4 }' "$dir/changes.txt")
-t_end=$((20 + 190 * (nload - 1) + 170 + 20))   # the last LE + 20 ns, where its tone ends
+t_end=$((20 + 190 * (nload - 1) + 170 + 11))   # the last LE + 11 ns, where its tone ends
 
 # ---- (c) the transient
 cat >"$dir/switching_tran.sp" <<EOD
@@ -127,8 +127,8 @@ while k < nload
   let wc = w - 32*floor(w/32)
   let wt = floor(w/32)
   echo "load \$&k: state \$&wc/\$&wt read back"
-  * the start state at rest, 5.5 ns before LE (before the tone ramps on): its 45 bodies
-  let ib = vecmin(jt + 1e12*(time lt (tle - 5.5n)))
+  * the start state at rest, 4.5 ns before LE (before the tone ramps on): its 45 bodies
+  let ib = vecmin(jt + 1e12*(time lt (tle - 4.5n)))
   foreach node $(chainbodies xdut)
     let vb = abs(1e3*v(\$node)[ib])
     let bdev = (bdev + vb + abs(bdev - vb))/2
@@ -140,11 +140,13 @@ echo "body_dev_mv = \$&bdev"
 * the RF on the 1 ps grid, a slice around each LE
 linearize v(rfb) v(src) v(le_pin)
 set lp = \$curplot
+compose want values $loads
+let nload = length(want)
 let k = 0
 while k < nload
   let i0 = floor(($((20 + 170))n + k*190n)/1p + 0.5)
   let ia = i0 - 3500
-  let ib = i0 + 19400
+  let ib = i0 + 10300
   let s_t = time[ia,ib]
   let s_o = v(rfb)[ia,ib]
   let s_s = v(src)[ia,ib]
@@ -197,4 +199,4 @@ spice switching_ac.sp
 
 # ---- (e) the figures
 python3 "$root/benches/switching.py" figures "$dir" "$table"
-rm -f "$dir"/slice_*.dat   # about 1.4 MB of waveform a change: read, no longer needed
+rm -f "$dir"/slice_*.dat   # about 0.9 MB of waveform a change: read, no longer needed

@@ -162,7 +162,8 @@ module fd_ttd_rnm (
   localparam int NEW  = SCR + 4;            // a star product's result (4 matrices)
   localparam int T0   = SCR + 8;            // the star product's temporaries T0 ... T0 + 5
   localparam int CMB  = SCR + 15 + 4 * 62;  // after the 62 chain prefixes from SCR + 15 (PRE):
-  localparam int NM   = CMB + 4 * 682;      // the 682 prefixes of the block-state combinations
+  localparam int CHN  = CMB + 4 * 682;      // the 682 prefixes of the block-state combinations;
+  localparam int NM   = CHN + 4;            // the chain to RFB before the attenuator (combine_all)
   localparam int KX   = NFMAX - 1;          // table point kept free for a frequency off the grid
 
   // |x| of a real: $abs is an Icarus extension, so the model carries its own for other simulators
@@ -251,7 +252,7 @@ module fd_ttd_rnm (
   int  nf = 0;                 // table points
   real freq [0:NFMAX-1];
   // switching (switch.tab): each change of a switch block's state, its old and new weights
-  localparam int NTR  = 14;            // spdt 0 1, spdt 1 0, then the DPDT's 12 changes
+  localparam int NTR  = 70;            // spdt 0 1, spdt 1 0, the DPDT's 12 changes, the attenuator's 56
   localparam int NTAU = 1024;          // points of a change, at most
   real t_lx_ns, tau0_ns;
   int  ntau = 0;                       // 0: no switch.tab, no settling time
@@ -427,11 +428,14 @@ module fd_ttd_rnm (
   //   v = sel_in + 2 st_0 + 8 st_1 + 32 st_2 + 128 st_3 + 512 sel_out,  st_i = 2 la + lb of DPDT i
   // (a code c is v = D0 + 2 (2 D0 + D1) + ... + 512 D4). Prefixes as in cascade_all: the chain up
   // to section i for each value of its low 1 + 2i bits (2, 8, 32, 128, 512 of them, from CMB).
-  real comb_r [0:1023], comb_i [0:1023];
+  // With the attenuator at trim T after them, the index is v + 1024 T. A state s is a code and
+  // its trim, s = c + 32 T.
+  real comb_r [0:8191], comb_i [0:8191];
 
-  function automatic int comb_of(input int c);
-    int v;
-    v = (c & 1) + 512 * ((c >> 4) & 1);
+  function automatic int comb_of(input int s);
+    int v, c;
+    c = s & 31;
+    v = (c & 1) + 512 * ((c >> 4) & 1) + 1024 * ((s >> 5) & 7);
     for (int i = 0; i < 4; i++) v += (2 << (2 * i)) * (2 * ((c >> i) & 1) + ((c >> (i + 1)) & 1));
     return v;
   endfunction
@@ -449,34 +453,39 @@ module fd_ttd_rnm (
         star(h, g, blk(DPDT + (v >> (1 + 2 * (i - 1))), k_sw));     // DPDT i - 1 in its state
         star(h, h, blk(SECTION + i, k_sw));
       end
-    for (int v = 0; v < 1024; v++) begin
-      star(ACC, base[4] + 4 * (v & 511), blk(SPDT_OUT + (v >> 9), k_sw));
-      star(ACC, ACC, blk(ATTEN, k_sw));
-      comb_r[v] = mr[ACC + RL][0][0];
-      comb_i[v] = mi[ACC + RL][0][0];
-    end
+    for (int v = 0; v < 1024; v++)
+      for (int tr = 0; tr < 8; tr++) begin
+        if (tr == 0) star(CHN, base[4] + 4 * (v & 511), blk(SPDT_OUT + (v >> 9), k_sw));
+        star(ACC, CHN, blk(ATTEN + tr, k_sw));
+        comb_r[v + 1024 * tr] = mr[ACC + RL][0][0];
+        comb_i[v + 1024 * tr] = mi[ACC + RL][0][0];
+      end
     for (int c = 0; c < 32; c++)                                    // the codes, as cascade_all has them
       if (fabs(comb_r[comb_of(c)] - s21r[c][k_sw]) + fabs(comb_i[comb_of(c)] - s21i[c][k_sw]) > 1e-9)
         $fatal(1, "fd_ttd_rnm: block combinations disagree with code %0d", c);
   endtask
 
-  // Block b (0 SPDT in, 1..4 DPDT 0..3, 5 SPDT out) of code c: its field in comb_of's index
-  function automatic int field_of(input int c, input int b);
-    if (b == 0) return c & 1;
-    if (b == 5) return 512 * ((c >> 4) & 1);
-    return (2 << (2 * (b - 1))) * (2 * ((c >> (b - 1)) & 1) + ((c >> b) & 1));
+  // Block b (0 SPDT in, 1..4 DPDT 0..3, 5 SPDT out, 6 the attenuator) of state s: its field in
+  // comb_of's index
+  function automatic int field_of(input int s, input int b);
+    if (b == 0) return s & 1;
+    if (b == 5) return 512 * ((s >> 4) & 1);
+    if (b == 6) return 1024 * ((s >> 5) & 7);
+    return (2 << (2 * (b - 1))) * (2 * ((s >> (b - 1)) & 1) + ((s >> b) & 1));
   endfunction
 
-  // the state of block b (as field_of) in code c: sel of an SPDT, 2 la + lb of a DPDT
-  function automatic int state_of(input int c, input int b);
-    if (b == 0) return c & 1;
-    if (b == 5) return (c >> 4) & 1;
-    return 2 * ((c >> (b - 1)) & 1) + ((c >> b) & 1);
+  // the state of block b (as field_of) in state s: sel of an SPDT, 2 la + lb of a DPDT, T
+  function automatic int state_of(input int s, input int b);
+    if (b == 0) return s & 1;
+    if (b == 5) return (s >> 4) & 1;
+    if (b == 6) return (s >> 5) & 7;
+    return 2 * ((s >> (b - 1)) & 1) + ((s >> b) & 1);
   endfunction
 
   // switch.tab's change of block b from state f to state t (f != t)
   function automatic int change_of(input int b, input int f, input int t);
     if (b == 0 || b == 5) return f;
+    if (b == 6) return 14 + 7 * f + (t > f ? t - 1 : t);
     return 2 + 3 * f + (t > f ? t - 1 : t);
   endfunction
 
@@ -538,31 +547,31 @@ module fd_ttd_rnm (
       end
   endtask
 
-  // t_settle of a change (equations in the header), ns after LE; 0 for no change, NaN without
-  // switch.tab
+  // t_settle of a change of state (s = c + 32 T; equations in the header), ns after LE; 0 for no
+  // change, NaN without switch.tab
   function automatic real settle_of(input int from, input int to);
     int  m, nmix, v_new, v, ring_k, ntot, k_last, idx;
-    int  mv [0:5], tr [0:5], ce [0:5], cn [0:5];
-    real ue [0:5], un [0:5], dmax, d;
-    real er [0:5], ei [0:5], nr_ [0:5], ni_ [0:5];
-    real wr [0:63], wi [0:63];                  // S21 of the mixes; reduced block by block
-    real mixr [0:63], mixi [0:63];
+    int  mv [0:6], tr [0:6], ce [0:6], cn [0:6];
+    real ue [0:6], un [0:6], dmax, d;
+    real er [0:6], ei [0:6], nr_ [0:6], ni_ [0:6];
+    real wr [0:127], wi [0:127];                // S21 of the mixes; reduced block by block
+    real mixr [0:127], mixi [0:127];
     real ringr [0:NWIN-1], ringi [0:NWIN-1];     // S21 over the last period
     real imgr [0:NWIN-1], imgi [0:NWIN-1];       // conj(S21) e^(-2jwu) over the last period
     real rot_c [0:9], rot_s [0:9];               // e^(-2jwu) on the grid: 10 ps turns it by 36 degrees
     real t, ph, sr_, si_, gr, gi, zr, zi, nr, ni, ar, ai, br, bi, dev, dev_last, dev_next, t_last;
     if (ntau == 0) return 0.0 / 0.0;
     m = 0; dmax = 0.0;
-    for (int b = 0; b < 6; b++)
+    for (int b = 0; b < 7; b++)
       if (field_of(from, b) != field_of(to, b)) begin
         mv[m] = b;
         tr[m] = change_of(b, state_of(from, b), state_of(to, b));
         // each weight reaches RFB after the block's delay to it: the old state's on the old path,
         // the new state's on the new one. At grid step k (t = t_lx + tau0 + (k - 1) DT) the table
         // is read at k - 1 - d / DT = (k - 1 - c) + u, c = ceil(d / DT), u = c - d / DT.
-        d = down_ns[from][b] / DT_SW;
+        d = (b == 6) ? 0.0 : down_ns[from & 31][b] / DT_SW;
         ce[m] = $rtoi(d); if (ce[m] < d) ce[m]++; ue[m] = ce[m] - d;
-        d = down_ns[to][b] / DT_SW;
+        d = (b == 6) ? 0.0 : down_ns[to & 31][b] / DT_SW;
         cn[m] = $rtoi(d); if (cn[m] < d) cn[m]++; un[m] = cn[m] - d;
         if (ce[m] > dmax) dmax = ce[m];
         if (cn[m] > dmax) dmax = cn[m];
@@ -642,11 +651,11 @@ module fd_ttd_rnm (
     return t_last + DT_SW * dev_last / (dev_last - dev_next);
   endfunction
 
-  // the phase step at 5 GHz from one code to another, degrees in (-180, 180]
+  // the phase step at 5 GHz from one state (c + 32 T) to another, degrees in (-180, 180]
   function automatic real step_deg(input int from, input int to);
     real ar, ai, br, bi;
-    ar = s21r[to][k_sw];   ai = s21i[to][k_sw];
-    br = s21r[from][k_sw]; bi = s21i[from][k_sw];
+    ar = comb_r[comb_of(to)];   ai = comb_i[comb_of(to)];
+    br = comb_r[comb_of(from)]; bi = comb_i[comb_of(from)];
     return $atan2(ai * br - ar * bi, ar * br + ai * bi) * 180.0 / PI;
   endfunction
 
@@ -667,7 +676,8 @@ module fd_ttd_rnm (
              dt, np, DT_SW, NWIN, NTAU);
     for (int c = 0; c < NTR; c++) begin
       if (c < 2) begin want = "spdt"; f = c; t = 1 - c; end
-      else begin want = "dpdt"; f = (c - 2) / 3; t = (c - 2) % 3; if (t >= f) t++; end
+      else if (c < 14) begin want = "dpdt"; f = (c - 2) / 3; t = (c - 2) % 3; if (t >= f) t++; end
+      else begin want = "atten"; f = (c - 14) / 7; t = (c - 14) % 7; if (t >= f) t++; end
       if ($fscanf(fd, "%s %d %d", kind, rf, rt) != 3 || kind != want || rf != f || rt != t)
         $fatal(1, "fd_ttd_rnm: switch.tab: change %0d is not %s %0d %0d", c, want, f, t);
       for (int k = 0; k < np; k++) begin
@@ -716,7 +726,7 @@ module fd_ttd_rnm (
       gd_ps = 0.0 / 0.0; s21_db = 0.0 / 0.0; s21_deg = 0.0 / 0.0; settle_ns = 0.0 / 0.0;
     end else begin
       wait (ready);
-      settle_ns = (t == held_t) ? settle_of(held, l) : 0.0 / 0.0;
+      settle_ns = settle_of(held + 32 * held_t, l + 32 * t);
       held      = l;
       held_t    = t;
       code      = l;

@@ -82,8 +82,34 @@ module fd_ttd_rnm_tb;
   int fd;
   bit run_states, run_changes;
   real worst_t = -1.0;
-  int worst_from = -1, worst_to = -1, changes = 0, ties = 0;
-  real settle_all [0:31][0:31];
+  int worst_from = -1, worst_to = -1, worst_mode = 0, changes = 0, ties = 0, nmodes, wf, wt;
+  real settle_all [0:1][0:31][0:31];
+  string listf, line;
+  int nlist, la, lta, lb, ltb;
+
+  // the trim table of the calibrated mode (+trims=FILE: '#' comments, then "code trim" for each of
+  // the 32 codes, benches/trim_table_tt.txt); returns the number of modes to rank, 2 with a table
+  // and 1 (trim 0 alone) without
+  logic [2:0] tab [0:31];
+  function automatic int read_trims();
+    string f, ln;
+    int fdt, c, t, n;
+    bit seen [0:31];
+    if (!$value$plusargs("trims=%s", f)) return 1;
+    fdt = $fopen(f, "r");
+    if (fdt == 0) $fatal(1, "fd_ttd_rnm_tb: cannot read %s", f);
+    n = 0;
+    for (int k = 0; k < 32; k++) seen[k] = 1'b0;
+    while ($fgets(ln, fdt)) begin
+      if (ln.len() == 0 || ln[0] == "#" || ln == "\n") continue;
+      if ($sscanf(ln, "%d %d", c, t) != 2 || c < 0 || c > 31 || t < 0 || t > 7 || seen[c])
+        $fatal(1, "fd_ttd_rnm_tb: %s: line '%s' is not 'code trim' of a new code", f, ln);
+      tab[c] = t; seen[c] = 1'b1; n++;
+    end
+    $fclose(fdt);
+    if (n != 32) $fatal(1, "fd_ttd_rnm_tb: %s holds %0d codes, not 32", f, n);
+    return 2;
+  endfunction
   real last_t, best;                          // the ranking's print
   int  last_a, last_b, ba, bb;
 
@@ -143,49 +169,76 @@ module fd_ttd_rnm_tb;
     end
 
     if (run_changes) begin
-      // 3. all 992 changes, each through the serial interface
-      for (int a = 0; a < 32; a++)
-        for (int b = 0; b < 32; b++)
-          if (a != b) begin
-            load(a);
-            load(b);
-            changes++;
-            if (settle_ns != settle_ns)
-              $fatal(1, "fd_ttd_rnm_tb: no settling time for %0d to %0d (no switch.tab?)", a, b);
-            settle_all[a][b] = settle_ns;
-            if (settle_ns > worst_t) begin
-              worst_t = settle_ns; worst_from = a; worst_to = b;
-            end
-            if ((a == 0 && b == 21) || (a == 21 && b == 0) || (a == 10 && b == 31) ||
-                (a == 31 && b == 10) || (a == 0 && b == 1) || (a == 1 && b == 0) ||
-                (a == 0 && b == 31) || (a == 31 && b == 0) || (a == 15 && b == 16) ||
-                (a == 16 && b == 15))
-              $display("model_settle_%0d_%0d_ns = %.4f", a, b, settle_ns);
-          end
-      for (int a = 0; a < 32; a++)
-        for (int b = 0; b < 32; b++)
-          if (a != b && settle_all[a][b] > worst_t - 1e-6) ties++;
-      // the ten slowest, on lines that are no figures
-      last_t = 1.0e9; last_a = -1; last_b = -1;
-      for (int r = 1; r <= 10; r++) begin
-        best = -1.0; ba = -1; bb = -1;
+      // 3. the code changes of each mode, each through the serial interface: mode 0 at trim 0,
+      // mode 1 (with +trims) each code at its trim from the table
+      nmodes = read_trims();
+      for (int md = 0; md < nmodes; md++)
         for (int a = 0; a < 32; a++)
           for (int b = 0; b < 32; b++)
-            if (a != b && (settle_all[a][b] < last_t ||
-                           (settle_all[a][b] == last_t && 32 * a + b > 32 * last_a + last_b)) &&
-                settle_all[a][b] > best) begin
-              best = settle_all[a][b]; ba = a; bb = b;
+            if (a != b) begin
+              load(a, md ? tab[a] : 3'd0);
+              load(b, md ? tab[b] : 3'd0);
+              changes++;
+              if (settle_ns != settle_ns)
+                $fatal(1, "fd_ttd_rnm_tb: no settling time for %0d to %0d (no switch.tab?)", a, b);
+              settle_all[md][a][b] = settle_ns;
+              if (settle_ns > worst_t) begin
+                worst_t = settle_ns; worst_mode = md; worst_from = a; worst_to = b;
+              end
             end
-        $display("model rank %0d: %0d to %0d, %.4f ns, step %.3f degrees", r, ba, bb, best,
-                 dut.step_deg(ba, bb));
-        last_t = best; last_a = ba; last_b = bb;
+      for (int md = 0; md < nmodes; md++)
+        for (int a = 0; a < 32; a++)
+          for (int b = 0; b < 32; b++)
+            if (a != b && settle_all[md][a][b] > worst_t - 1e-6) ties++;
+      // the ten slowest of each mode, on lines that are no figures
+      for (int md = 0; md < nmodes; md++) begin
+        last_t = 1.0e9; last_a = -1; last_b = -1;
+        for (int r = 1; r <= 10; r++) begin
+          best = -1.0; ba = -1; bb = -1;
+          for (int a = 0; a < 32; a++)
+            for (int b = 0; b < 32; b++)
+              if (a != b && (settle_all[md][a][b] < last_t ||
+                             (settle_all[md][a][b] == last_t && 32 * a + b > 32 * last_a + last_b)) &&
+                  settle_all[md][a][b] > best) begin
+                best = settle_all[md][a][b]; ba = a; bb = b;
+              end
+          $display("model rank %0d, %s: %0d/%0d to %0d/%0d, %.4f ns, step %.3f degrees", r,
+                   md ? "calibrated" : "trim 0", ba, md ? tab[ba] : 0, bb, md ? tab[bb] : 0, best,
+                   dut.step_deg(ba + 32 * (md ? tab[ba] : 0), bb + 32 * (md ? tab[bb] : 0)));
+          last_t = best; last_a = ba; last_b = bb;
+        end
       end
+      wf = worst_mode ? tab[worst_from] : 0;
+      wt = worst_mode ? tab[worst_to] : 0;
+      $display("model_modes = %0d", nmodes);
       $display("model_changes = %0d", changes);
+      $display("model_worst_mode = %0d", worst_mode);
       $display("model_worst_from = %0d", worst_from);
+      $display("model_worst_from_trim = %0d", wf);
       $display("model_worst_to = %0d", worst_to);
-      $display("model_worst_step_deg = %.3f", dut.step_deg(worst_from, worst_to));
+      $display("model_worst_to_trim = %0d", wt);
+      $display("model_worst_step_deg = %.3f", dut.step_deg(worst_from + 32 * wf, worst_to + 32 * wt));
       $display("model_worst_settle_ns = %.4f", worst_t);
       $display("model_worst_ties = %0d", ties);
+      // 4. the listed changes (+list=FILE, lines "A TA B TB"), each from the steady state A/TA
+      if ($value$plusargs("list=%s", listf)) begin
+        fd = $fopen(listf, "r");
+        if (fd == 0) $fatal(1, "fd_ttd_rnm_tb: cannot read %s", listf);
+        nlist = 0;
+        while ($fgets(line, fd)) begin
+          if ($sscanf(line, "%d %d %d %d", la, lta, lb, ltb) != 4 || la < 0 || la > 31 || lb < 0 ||
+              lb > 31 || lta < 0 || lta > 7 || ltb < 0 || ltb > 7)
+            $fatal(1, "fd_ttd_rnm_tb: %s: line '%s' is not 'A TA B TB'", listf, line);
+          load(la, lta);
+          load(lb, ltb);
+          if (settle_ns != settle_ns)
+            $fatal(1, "fd_ttd_rnm_tb: no settling time for %0d/%0d to %0d/%0d", la, lta, lb, ltb);
+          $display("model_settle_%0d_%0d_%0d_%0d_ns = %.4f", la, lta, lb, ltb, settle_ns);
+          nlist++;
+        end
+        $fclose(fd);
+        $display("model_listed = %0d", nlist);
+      end
     end
     $display("model_done");
     $finish;
