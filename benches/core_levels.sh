@@ -8,8 +8,8 @@
 #   spice DECK                     runs DECK (a file in $dir) in $dir, its log DECK less .sp plus
 #                                  .log; fails (exit 1) when ngspice fails or its log reports an
 #                                  error, a time step too small or a singular matrix
-#   nodeset, bodies, cellbodies, attennodeset, attenbodies, chainbodies: the body reads (R3-3),
-#                                  below
+#   nodeset, bodies, bodymax, cellbodies, attennodeset, attenbodies, chainbodies: the body
+#                                  reads (R3-3), below
 core_includes() {
     local f
     printf '.include %s\n' "$1" "$2"
@@ -40,8 +40,12 @@ nodeset() {  # nodeset INSTANCE NBODY BODYNAME: .nodeset of one cell's deep n-we
   for ((k = 0; k < n; k++)); do out+=" v($x.nw$k)={vdd} v($x.$b$k)=0"; done
   echo "$out"
 }
-bodies() {  # bodies NODE...: control lines raising bdev to the largest |v| (mV) of the nodes
+bodies() {  # bodies NODE...: control lines, an op, then bodymax NODE...
   echo "op"
+  bodymax "$@"
+}
+bodymax() {  # bodymax NODE...: control lines raising bdev to the largest |v| (mV) of the nodes in
+             # the current plot (an op's, or with .options keepopinfo the op plot of an .ac or .sp)
   echo "foreach node $*"
   echo '  let vb = abs(1e3*v($node))'
   echo '  let bdev = (bdev + vb + abs(bdev - vb))/2'

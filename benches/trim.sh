@@ -9,11 +9,19 @@
 #   (d) trim_pass2.sp: the 32 states at the codes of the tt table, benches/trim_table_tt.txt (the
 #       table a channel calibrated once at 27 C keeps over temperature; written by this bench at
 #       tt with `make trim_table`), tt_table_code00.s2p ...
+#   In each of the 96 states the 45 switch bodies (chainbodies of the fd_core in fd_core_at,
+#   benches/core_levels.sh) are read at the .sp's own operating point (.options keepopinfo keeps
+#   it as a plot beside the .sp's), so that a false operating point (R3-3, docs/failures.md 20)
+#   cannot pass into the trimmed figures unseen; each pass writes the largest |body voltage|
+#   (mV) and its state to its log.
 # Prints (benches/trim_post.py): trimmed_amplitude_error_db, trimmed_residual_ps,
 # trimmed_loss_db, trimmed_s11_db, trimmed_s22_db (the specification's definitions, rf/ttd.py, on
-# the trimmed states), tt_table_amplitude_error_db, untrimmed_amplitude_error_db (pass a), and
-# tt_table_differences, the number of codes whose trim at this corner differs from the tt
-# table's (0 at tt unless the committed table is stale), then the corner's table.
+# the trimmed states), tt_table_amplitude_error_db, tt_table_residual_ps (pass d),
+# untrimmed_amplitude_error_db (pass a), tt_table_differences, the number of codes whose trim at
+# this corner differs from the tt table's (0 at tt unless the committed table is stale),
+# trim_body_dev_mv, the largest |body voltage| over the 96 states, with the state where it is
+# largest (trim_body_dev_pass 0, 1 or 2 for a, c or d; trim_body_dev_code, trim_body_dev_trim),
+# then the corner's table.
 # Runs in $SIGNOFF_DIR. Exits non-zero when ngspice fails or reports an error, a file is
 # missing, or a figure cannot be taken.
 set -euo pipefail
@@ -54,8 +62,12 @@ Vss vss 0 0
 XDUT rfa rfb vdd vss fd_core_at code={code} trim={trim}
 V1 rfa 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfb 0 dc 0 ac 0 portnum 2 z0 50
+.options keepopinfo
 .control
 compose trims values $trims
+let bmax = -1
+let bcode = -1
+let btrim = -1
 let k = 0
 while k < 32
   let t = trims[k]
@@ -70,9 +82,21 @@ while k < 32
   sp lin 132 4.95e9 18.05e9 0
   let Rbase = 50
   wrs2p {\$name}.s2p
+  setplot previous
+  if length(v(xdut.x1.xsin.xsw.b0)) <> 1
+    echo "error: pass $n, code \$&k: the plot before the .sp's is not its operating point"
+  end
+  let bdev = 0
+$(bodymax $(chainbodies xdut.x1))
+  if bdev > bmax
+    let bmax = bdev
+    let bcode = k
+    let btrim = t
+  end
   let k = k + 1
 end
 echo "pass $n: codes_run = \$&k"
+echo "pass $n: body_dev_mv = \$&bmax code = \$&bcode trim = \$&btrim"
 .endc
 .end
 EOD

@@ -5,12 +5,15 @@
                                      by the calibration rule of rf/trim.py, written to OUT
     trim_post.py figures DIR TT      the figures of the trimmed states (DIR/trimmed_codeNN.s2p),
                                      of the states at the tt table TT (DIR/tt_table_codeNN.s2p)
-                                     and of the untrimmed ones; then the corner's table
+                                     and of the untrimmed ones; the largest |body voltage| of
+                                     the 96 states from the passes' logs (DIR/trim_passN.log);
+                                     then the corner's table
 
 Prints one `name = number` line a figure (rf/ttd.py's definitions). Exits 1 with a message on
 stderr if a file is missing or malformed.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -21,6 +24,26 @@ from rf import trim, ttd  # noqa: E402
 
 def states(run: Path, prefix: str) -> dict:
     return ttd.load_states({k: run / f"{prefix}code{k:02d}.s2p" for k in range(ttd.N_CODES)})
+
+
+BODY_LINE = re.compile(r"^pass (\d): body_dev_mv = (\S+) code = (\S+) trim = (\S+)\s*$", re.M)
+
+
+def body_read(run: Path) -> tuple:
+    """The largest |body voltage| (mV) over the three passes and its state (pass, code, trim),
+    from the line each pass deck echoes; ValueError when a pass's line is missing or unread."""
+    worst = None
+    for n in range(3):
+        log = run / f"trim_pass{n}.log"
+        found = [m for m in BODY_LINE.finditer(log.read_text()) if int(m.group(1)) == n]
+        if len(found) != 1:
+            raise ValueError(f"{log}: no single 'pass {n}: body_dev_mv = ...' line")
+        mv, code, trim_code = (float(g) for g in found[0].group(2, 3, 4))
+        if not 0 <= mv < float("inf") or not 0 <= code < ttd.N_CODES or not 0 <= trim_code <= 7:
+            raise ValueError(f"{log}: body read {found[0].group(0)!r} out of range")
+        if worst is None or mv > worst[0]:
+            worst = (mv, n, int(code), int(trim_code))
+    return worst
 
 
 def main(argv: list[str]) -> int:
@@ -39,6 +62,7 @@ def main(argv: list[str]) -> int:
         at_tt = states(run, "tt_table_")
         own = trim.read_table(run / "trim_table.txt")
         tt = trim.read_table(argv[3])
+        body_mv, body_pass, body_code, body_trim = body_read(run)
     except (OSError, ValueError) as err:
         print(f"trim_post.py: {err}", file=sys.stderr)
         return 1
@@ -55,6 +79,10 @@ def main(argv: list[str]) -> int:
     ]
     for name, value, digits in out:
         print(f"{name} = {value:.{digits}f}")
+    print(f"trim_body_dev_mv = {body_mv:.3g}")
+    print(f"trim_body_dev_pass = {body_pass}")
+    print(f"trim_body_dev_code = {body_code}")
+    print(f"trim_body_dev_trim = {body_trim}")
     print("trim table of this corner (code: trim):")
     for row in range(4):
         print("  " + "  ".join(f"{k:2d}: {own[k]}" for k in range(8 * row, 8 * row + 8)))

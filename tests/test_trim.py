@@ -41,3 +41,36 @@ def test_bad_table_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         trim.read_table(path)
+
+
+def _trim_post():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import trim_post
+    return trim_post
+
+
+def _write_pass_logs(folder, reads):
+    for n, read in enumerate(reads):
+        text = "No. of Data Rows : 132\npass %d: codes_run = 32\n" % n
+        if read is not None:
+            text += "pass %d: body_dev_mv = %s code = %d trim = %d\n" % (n, *read)
+        (folder / f"trim_pass{n}.log").write_text(text)
+
+
+def test_body_read_takes_the_largest_state_of_the_three_passes(tmp_path):
+    """R6-2: the largest |body voltage| over the 96 states, with its pass, code and trim."""
+    _write_pass_logs(tmp_path, [("7.0482E-05", 27, 0), ("7.9e+03", 21, 2), ("7.0482E-05", 31, 0)])
+    assert _trim_post().body_read(tmp_path) == (7900.0, 1, 21, 2)
+
+
+def test_body_read_fails_when_a_pass_did_not_read_its_bodies(tmp_path):
+    _write_pass_logs(tmp_path, [("7.0482E-05", 27, 0), None, ("7.0482E-05", 31, 0)])
+    with pytest.raises(ValueError, match="trim_pass1.log"):
+        _trim_post().body_read(tmp_path)
+
+
+def test_body_read_fails_on_a_state_that_was_never_read(tmp_path):
+    # bmax starts at -1 and the code at -1: a pass whose loop read no body keeps them
+    _write_pass_logs(tmp_path, [("7.0482E-05", 27, 0), ("-1", -1, -1), ("7.0482E-05", 31, 0)])
+    with pytest.raises(ValueError, match="out of range"):
+        _trim_post().body_read(tmp_path)
