@@ -7,23 +7,14 @@
 * R2 from the middle to vss) is matched in both states: bypass on and shunt arm off, or bypass off
 * and shunt arm on. Its loss is set by R1/Ra and R2/Ra, so the rppd corner (+-10%) moves all its
 * resistors alike and its step only to second order; the switched shunt's step is set by its
-* resistance against 50 ohm and moves with the rppd corner to first order (docs/failures.md).
-* Each bridged T is sized for its step plus its own reference loss (R1 || 2 Ra || bypass), which
-* its bypass adds in code 0, and centred between the corners' steps (docs/failures.md 39):
-* 1.246 dB and 2.332 dB matched attenuators for the 1 and 2 dB steps.
-* Every resistor is rppd 0.5 um long (0.605 um for XR05, which is at the kit's 0.5 um width), so
-* that each carries the same share of head resistance (about 35%) and the ratios hold over the
-* corners; R = 200 ohm.um / w at tt (hand runs of the kit's rppd). The first cut's 2 um resistors
-* (R1 78.7 um wide) put 87 fF on p when drawn (docs/failures.md 40).
-* Each node's capacitance is kept nearly the same in both states of a bit, since the block's group
-* delay follows it (50 ohm x 1 fF / 2 = 0.025 ps): the shunt devices sit on the RF side of their
-* resistors, so that an off device's capacitance is not seen through the resistor, and a MIM
-* capacitor across each shunt resistor joins the node only in the attenuating state, making up
-* for the capacitance that a bypass loses when off and for the resistive loading, which also
-* lowers the delay (docs/failures.md 38). The three capacitors were swept on the extracted cell
-* at tt (1 to 1.6, 1.6 to 2, 3.3 to 3.6 um): the sizes below hold the spread at 0.18-0.26 ps and
-* every step rising 0.004-0.024 dB from 5 to 18 GHz at the five corners (hand runs of
-* benches/atten_block.sp on build/extracted/fd_atten_sw.pex.spice, 2026-12-24).
+* resistance against 50 ohm and moves with the rppd corner to first order (docs/failures.md 39).
+* Every resistor is rppd 0.5 um long, so that each carries the same share of head resistance
+* (about 35%) and the ratios hold over the corners (docs/failures.md 39, 40); R = 200 ohm.um / w
+* at tt (hand runs of the kit's rppd).
+* Each node keeps nearly the same capacitance in both states of its bit, since the block's group
+* delay follows it (50 ohm x 1 fF / 2 = 0.025 ps): shunt devices on the RF side of their
+* resistors, and a MIM capacitor across each shunt resistor that joins the node only in the
+* attenuating state (docs/failures.md 38, 40).
 * Every RF NMOS is sg13_lv at 0.13 um, body floated in its own isolbox (review T-5), tied to
 * vss through a 10 kohm rppd, deep n-well to vdd through 59 kohm rhigh, gate driven through
 * fd_gate_bias, as in the switch cells; RF nodes sit at 0 V DC.
@@ -43,22 +34,22 @@ XBH1 t1b gh1 vdd vss fd_gate_bias          ; 1 dB shunt arm on when t1 = 1
 XBH2 t2b gh2 vdd vss fd_gate_bias          ; 2 dB shunt arm on when t2 = 1
 * 1 dB bridged T, p to pm
 XMS1 p gs1 pm bs1 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u ; bypass, the switch cells' series device: 5.5 ohm at tt, 8.2 at ss_hot (bench vt), across R1 || 2 Ra
-XR11 p pm vss rppd w=25.95u l=0.5u b=0      ; R1 = 7.71 ohm (K = 1.154)
+XR11 p pm vss rppd w=25.95u l=0.5u b=0      ; R1 = 7.71 ohm (K = 1.154): a 1.246 dB matched T, the 1 dB step plus the loss its bypass adds in code 0 (R1 || 2 Ra || bypass), centred over the corners (docs/failures.md 39)
 XRA1 p m1 vss rppd w=4u l=0.5u b=0          ; Ra = 50 ohm
 XRB1 pm m1 vss rppd w=4u l=0.5u b=0         ; Ra
 XR21 h1 vss vss rppd w=0.685u l=0.5u b=0    ; R2 = 324 ohm less the shunt device's 33 ohm
-XC21 h1 vss cap_cmim w=1.8u l=1.8u          ; joins m1 when the arm is on (see above)
+XC21 h1 vss cap_cmim w=1.8u l=1.8u          ; joins m1 when the arm is on, for the capacitance the bypass loses when off; swept on the extracted cell (docs/failures.md 40)
 XMH1 m1 gh1 h1 bh1 sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; 33 ohm at tt (655 ohm.um / 20 um, as bench vt's series device scales): 10% of R2, so its corner spread (+-50%) moves the step by about 2.5% (a bridged T's loss moves half as much as R2 alone, by hand calculation)
 * 2 dB bridged T, qm to q
 XMS2 qm gs2 q bs2 sg13_lv_nmos w=120u l=0.13u ng=48 as=23.55p ad=22.8p ps=143.84u pd=138.24u ; bypass, as XMS1
-XR12 qm q vss rppd w=13u l=0.5u b=0         ; R1 = 15.4 ohm (K = 1.308)
+XR12 qm q vss rppd w=13u l=0.5u b=0         ; R1 = 15.4 ohm (K = 1.308): 2.332 dB matched, as XR11
 XRA2 qm m2 vss rppd w=4u l=0.5u b=0         ; Ra
 XRB2 q m2 vss rppd w=4u l=0.5u b=0          ; Ra
 XR22 h2 vss vss rppd w=1.365u l=0.5u b=0    ; R2 = 162 ohm less the shunt device's 16 ohm
-XC22 h2 vss cap_cmim w=3.4u l=3.4u          ; joins m2 when the arm is on
+XC22 h2 vss cap_cmim w=3.4u l=3.4u          ; joins m2 when the arm is on, as XC21
 XMH2 m2 gh2 h2 bh2 sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u ; 16 ohm at tt: 10% of R2, as XMH1
 * 0.5 dB switched shunt at qm
-XR05 h0 vss vss rppd w=0.5u l=0.605u b=0    ; 484 ohm less the device's 33: 0.5 dB at qm between the coils (421 ohm between bare 50 ohm planes), centred over the corners
+XR05 h0 vss vss rppd w=0.5u l=0.605u b=0    ; 484 ohm less the device's 33 (0.605 um long at the kit's 0.5 um width): 0.5 dB at qm between the coils (421 ohm between bare 50 ohm planes), centred over the corners
 XMH0 qm gh0 h0 bh0 sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u ; 33 ohm at tt: 7% of the shunt's 484 ohm
 XC05 h0 vss cap_cmim w=1.15u l=1.15u        ; joins qm when the shunt is on (about the smallest the kit draws: 1.3 um2)
 * floated bodies: an isolbox for each device (review T-5)

@@ -7,14 +7,10 @@
 *   Zs = j w L0 + Rdc + sum_k (R_k * j w L_k)/(R_k + j w L_k),   Z = Zs/(1 + j w C1 Zs),
 *   Q = Im Z/Re Z,  L = Im Z/w
 * Largest error over 4.9-18.1 GHz at q = 10: Q 0.90%, L 0.90%, the same for every l (each
-* impedance scales with l). No RL network alone holds both within 1% there (best 2.6%,
-* printed by the script): as a section's loss rises its inductance falls out, and C1 brings
-* it back up at the top of the band. q other than 10 scales the three sections by 10/q and
-* keeps L0 + the sections' inductance; not fitted (Q and L within 2.4% at q = 8 and 12).
+* impedance scales with l). q other than 10 scales the three sections by 10/q and keeps L0 +
+* the sections' inductance; not fitted (Q and L within 2.4% at q = 8 and 12).
 * Not fitted either: d(Im Z)/dw, which sets a delay line's group delay, is -2.7% to +11% off l
-* (8 and 18.1 GHz): the CLC unit's group delay at 10 GHz was 3.104 ps, against 3.139 ps with
-* the former R = rdc + 2 pi hertz l/q (`signoff sim signoff/faithfuldelay.toml blocks --corner
-* tt`, each model); fd_clc is lengthened 1.1% for it (DR6).
+* (8 and 18.1 GHz); fd_clc is 1.1% longer for it (DR6; docs/failures.md 10 and 17).
 * Values in comments are for the 156.25 pH unit coil.
 .subckt fd_coil p n l=156.25p q=10
 L0 p m1 {l*(1 - 10/q*0.1346)}     ; 135.2 pH; the sections and C1 make up l in the band
@@ -25,5 +21,5 @@ L2 m3 m4 {10/q*0.08579*l}         ; section 2, corner 10.3 GHz: the loss that ri
 R2 m3 m4 {10/q*5.551e+09*l}       ; the band (13.4 pH, 0.867 ohm)
 L3 m4 n {10/q*0.06829*l}          ; section 3, corner 21.9 GHz: the loss that rises at the
 R3 m4 n {10/q*9.407e+09*l}        ; top of the band (10.7 pH, 1.47 ohm)
-C1 p n {6.829e-24/l}              ; 43.7 fF across (resonance 61 GHz): holds L up at 18 GHz
+C1 p n {6.829e-24/l}              ; 43.7 fF across (resonance 61 GHz): holds L up at 18 GHz, which no RL network alone does within 1% (docs/failures.md 10)
 .ends fd_coil

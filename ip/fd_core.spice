@@ -67,7 +67,7 @@ XWB  dn db fd_wire len=20
 .ends fd_section4
 
 .subckt fd_core rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 t0 t1 t2 vdd vss
-XSIN  rfa s0r s0d l0 vdd vss fd_spdt                  ; t0 = reference lane, t1 = delay lane
+XSIN  rfa s0r s0d l0 vdd vss fd_spdt                  ; throw 0 (s0r) = reference lane, throw 1 (s0d) = delay lane
 XS0   s0r s0d s1r0 s1d0 fd_section0
 XP0   s1r0 s1d0 s1r s1d x0 l0 l1 vdd vss fd_dpdt      ; a0 = lane 0, a1 = lane 1 of section 0
 XS1   s1r s1d s2r0 s2d0 fd_section1

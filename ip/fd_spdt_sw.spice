@@ -12,15 +12,8 @@
 * (z1 = 0.34 um end, z2 = 0.38 um shared diffusion).
 .subckt fd_spdt_sw c t0 t1 sel vdd vss
 * local inverter: selb = NOT sel, so each gate bias (itself inverting) gets the right sense
-XMIN selb sel vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; as fd_gate_bias's: drives two 3/3 um drivers and their wiring (0.3/0.6 um: g1 1.35 ns at ss_hot, R4-1)
-XMIP selb sel vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; twice the NMOS (R5-5), see below
-* XMIP is twice XMIN from the kit's sg13_lv mobility ratio: uo 0.0172 against 0.0456 m2/Vs (2.6x at
-* low field); velocity saturation at 0.13 um leaves 1.9-2.0x in drive (3 um devices at
-* |vgs| = |vds| = vdd, an operating point of the kit's models run by hand: 1.97x tt, 1.88x ss_hot).
-* Extracted cell at ss_hot (`signoff sim signoff/faithfuldelay.toml blocks_tran --corner ss_hot`,
-* 2026-12-23): g1 0.876 ns rising, 0.899 ns falling (0.872 and 0.935 ns with a 3 um PMOS); the
-* local stage alone (sel mid-swing to selb mid-swing, a hand run in that run's folder) 0.060 ns on
-* its NMOS edge, 0.058 ns on its PMOS edge (0.057 and 0.081 ns with 3 um, same measure).
+XMIN selb sel vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; as fd_gate_bias's: drives two 3/3 um drivers and their wiring (docs/failures.md 28)
+XMIP selb sel vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; twice the NMOS: the kit's PMOS drives about half as hard at 0.13 um, so the edges match (docs/failures.md 34)
 * gate drives (g = NOT in)
 XB0 sel  g0 vdd vss fd_gate_bias           ; series c-t0 on when sel = 0
 XB1 selb g1 vdd vss fd_gate_bias           ; series c-t1 on when sel = 1

@@ -49,7 +49,8 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
 
 ## 5. Gate time constant over budget
 - **Seen:** `blocks_tran` at tt: gate_tau_ns = 1.63 with a 6.8 kohm gate resistor, 1.31 ns with
-  4 kohm (budget 1.2 ns at res wcs).
+  4 kohm (budget 1.2 ns at res wcs); 1.70 ns at ss_hot with 4 kohm, on the schematic, with the
+  first 0.3/0.6 um driver.
 - **Cause:** the 120 um series device's gate is about 300 fF in inversion, not the 105 fF first
   estimated from the off-state capacitance.
 - **Fix (partial):** 4 kohm; a lower value costs compression (SPDT 11.9 to 11.4 dBm, DPDT 10.8
@@ -370,7 +371,9 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
 - **Seen:** blocks_tran timed the SPDT's g1 on its rising edge only: 1.24 ns at ss_hot. Timing
   every gate of both cells on both edges (the bench since commit 3a880d9) gave 1.621 ns at
   ss_hot on the landed cells, the DPDT's g3 falling; g2 and g3, the crossed gates, took 1.50 to
-  1.62 ns (`signoff sim signoff/faithfuldelay.toml blocks_tran --corner ss_hot`, 2026-12-23).
+  1.62 ns and the SPDT's g1 1.35 ns, all behind the 0.3/0.6 um local inverters, while the
+  directly driven series gates took 0.92-1.05 ns behind their 1.0/2.0 um drivers (`signoff sim
+  signoff/faithfuldelay.toml blocks_tran --corner ss_hot`, 2026-12-23).
 - **Cause:** the row measured one gate, and the gates behind a local inverter are the slow
   ones: the 0.3/0.6 um local inverters drove two 1/2 um driver inputs and 20 to 38 fF of
   wiring across the cell, so the driver saw a slow edge.
@@ -486,7 +489,8 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   the DPDT's halves stay mirror images, cell outlines unchanged). Same runs on the new cells:
   the xb stage 0.103 ns PMOS edge and 0.106 ns NMOS edge, the selb stage 0.058 and 0.060 ns;
   slowest gate 0.953 ns at ss_hot (DPDT g2 falling; g2 and g3 0.936 ns rising) and 0.878 ns at
-  tt (was 0.929 ns); SPDT g1 falling 0.899 ns at ss_hot (was 0.935). P1dB unchanged (SPDT
+  tt (was 0.929 ns); SPDT g1 falling 0.899 ns at ss_hot (was 0.935), rising 0.876 ns (was
+  0.872); the directly driven series gates 0.82-0.84 ns. P1dB unchanged (SPDT
   12.33 dBm, DPDT 10.37 dBm at ss_hot; 12.26 and 10.51 dBm at tt). The cost is the PMOS's
   leakage: idle current a cell at tt 6.38 nA SPDT, 12.67 nA DPDT (was 6.33, 12.36; budget 20 nA),
   at ss_hot 8.18 and 18.63 nA (was 7.08, 15.33); bench supply 0.0808 uA at tt and 2.99 uA at
@@ -629,9 +633,13 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   its two nodes' bands with no metal over its body; the extracted rppd take the kit's postsim=1
   (no head capacitance in the model) with rzspec raised by the rqrc that postsim removes (the
   extraction carries no resistance; layout/extract.sh). Redrawn cell at tt: p 41.5, pm 43.3,
-  qm 57.0, q 41.0 fF; coils and capacitors retuned on it (ip/fd_atten.spice): return loss at
-  worst -22.35 dB at p and -22.08 dB at q (ss_hot), loss at 18 GHz 1.47 dB (ss_hot), delay
-  spread 0.18-0.26 ps (hand runs at the five corners).
+  qm 57.0, q 41.0 fF (code 0, a 2 GHz probe); coils and capacitors retuned on it: each coil from
+  its nodes (a half-section's coil is 50^2 x C: 104, 251 and 102 pH), then swept (75-110 pH at p
+  and q, 170-280 pH between) to 100, 220 and 110 pH (ip/fd_atten.spice); the three MIM
+  capacitors swept at tt (1 to 1.6, 1.6 to 2 and 3.3 to 3.6 um squares) to 1.15, 1.8 and 3.4 um.
+  Return loss at worst -22.35 dB at p and -22.08 dB at q (ss_hot), loss at 18 GHz 1.47 dB
+  (ss_hot), delay spread 0.18-0.26 ps, every step rising 0.004-0.024 dB from 5 to 18 GHz (hand
+  runs of benches/atten_block.sp at the five corners, 2026-12-24).
 
 ## 41. The attenuator and the 8-bit frame took the sign-off run from 36 to 57 minutes
 - **Seen:** the clean-clone `.ci/run` of commit 13dd230 (2026-12-24, empty HOME, 8 cores) was
