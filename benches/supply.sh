@@ -1,8 +1,11 @@
 #!/usr/bin/env bash
 # Supply bench (command): idle supply current of FaithfulDelay at the corner, in uA.
 #   idd_ua = the RF core's idle VDD current from a transient (transistors: the gate drivers,
-#            local inverters and isolbox junctions of all six switch cells; worst of four codes
-#            that set every control both ways; the corner's models, vdd and temperature)
+#            local inverters and isolbox junctions of the six switch cells and the attenuator
+#            cell; worst of four codes, 0, 31, 21 and 10, that set each of the nine delay
+#            controls L and X both ways, all at trim 0: the three trim controls T are low in
+#            every code, so the attenuator's drivers are measured in that state only; the
+#            corner's models, vdd and temperature)
 #          + the standard-cell leakage current of fd_ctrl's routed netlist: benches/leakage.sh
 #            on fd_ctrl's one build (flow/build.sh: the OpenROAD flow's final netlist, the
 #            gate-level bench's, with its clock, buffer and hold-repair cells; the fillers it drops have zero

@@ -78,9 +78,9 @@ set_input_delay -clock sclk -max 17.0 [get_ports sdi]
 set_input_delay -clock sclk -min 3.0  [get_ports sdi]
 
 # RST_N, the rule (README and datasheet carry the same text):
-#   RST_N falls at any time (asynchronous: both registers to code 0, SDO low). It rises at
-#   least 2 ns after a rising SCLK edge and at least 2 ns before the falling SCLK edge and
-#   the LE rise that follow: 2 to 8 ns after rising SCLK at 50 MHz, the window that
+#   RST_N falls at any time (asynchronous: both registers to code 0 and trim 0, SDO low). It
+#   rises at least 2 ns after a rising SCLK edge and at least 2 ns before the falling SCLK
+#   edge and the LE rise that follow: 2 to 8 ns after rising SCLK at 50 MHz, the window that
 #   flow/fd_ctrl.sdc gives the recovery and removal checks of every register (it places LE's
 #   rise 10 ns after rising SCLK) and that the routed fd_ctrl meets at both stdcell corners.
 #   A release with SCLK stopped, or within 12 ns after an LE rise, is not timed.

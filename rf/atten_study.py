@@ -1,9 +1,13 @@
 """Cascade study of the amplitude-trim attenuator behind the delay chain (the block's design aid).
 
-The chain's 32 Touchstone files (code00.s2p .. code31.s2p of bench sparams at one corner) are
-cascaded with an attenuator two-port, port 1 (p) facing the output SPDT and port 2 (q) at RFB,
-and the specification's figures are printed for the chain alone, the chain with the block at
-trim 0, and the chain with each state at its trim code.
+The 32 Touchstone files given with --chain (code00.s2p .. code31.s2p, one corner) are cascaded,
+as they are, with an attenuator two-port, port 1 (p) facing the output SPDT and port 2 (q) at
+RFB, and the specification's figures are printed for the files alone, the files with the block
+at trim 0, and the files with each state at its trim code. Give files of the delay chain
+without the attenuator: bench sparams of a commit before the block joined fd_core (99101a7).
+Bench sparams' files of this commit hold fd_core with its attenuator at trim 0 already; with
+them "chain alone" is the chain with the block, and each cascade puts a second attenuator
+behind it. Nothing here removes a block from the files.
 
 The attenuator is either
   --block DIR      the block's own Touchstone files atten_t0.s2p .. atten_t7.s2p on the chain's

@@ -4,8 +4,10 @@ Each delay state k is measured at trim 0; its mean loss over the band,
     L_k = mean over the sweep points of 4.95-18.05 GHz of -20 log10 |S21_k|   (dB),
 sets its trim code
     T_k = min(7, max(0, round((max_j L_j - L_k) / 0.5 dB)))
-so that every state is brought toward the lossiest one in the attenuator's 0.5 dB steps. The rule
-needs only each state's measured loss: a user applies it to a channel's own measurement.
+(round: the nearest integer, an exact half to the even one, as Python's round() does and the
+datasheet states) so that every state is brought toward the lossiest one in the attenuator's
+0.5 dB steps. The rule needs only each state's measured loss: a user applies it to a channel's
+own measurement.
 A table is one line "code trim" for each of the 32 delay codes.
 """
 

@@ -3,19 +3,19 @@
 5-bit passive true-time-delay macro for one receive channel of a 5-18 GHz phased array, IHP
 SG13G2. 32 states in steps of about 3.125 ps, 50 ohm ports, 1.08-1.32 V, -40 to 125 C. The
 switches draw no bias current: the idle supply current is the leakage and gate current of the
-switch cells' drivers and RF devices and of the logic's standard cells, and it grows with supply
-and temperature (the row `supply_current` at tt and the idle supply current at each corner in
+switch and attenuator cells' drivers and RF devices and of the logic's standard cells, and it
+grows with supply and temperature (the row `supply_current` at tt and the idle supply current at each corner in
 the corner table below; the specification states its 1 uA at tt).
 
-Every figure below is marked **extracted** (the two drawn switch cells extracted with
-klayout-pex, placed back between the lumped coils and lines), **model** (the real-number model
-against the extracted chain), or, for the logic, RTL or routed netlist, and names its run. The
-tables marked "generated" are written by `benches/datasheet_tables.py` from one sign-off run,
-named in each table's first line (`make tables`); the plots by `benches/datasheet_plots.py`
-from the same run (`make plots`). Wiring capacitance is extracted once, on the kit's typical
-stack (klayout-pex has no corner option): the cap corners scale only the kit's own devices.
-**Model** figures are the real-number model's (model/fd_ttd_rnm.sv) fed by block runs of the
-extracted cells at the same corner.
+Every figure below is marked **extracted** (the three drawn cells, the two switch cells and the
+attenuator cell, extracted with klayout-pex, placed back between the lumped coils and lines),
+**model** (the real-number model against the extracted chain), or, for the logic, RTL or routed
+netlist, and names its run. The tables marked "generated" are written by
+`benches/datasheet_tables.py` from one sign-off run, named in each table's first line (`make
+tables`); the plots by `benches/datasheet_plots.py` from the same run (`make plots`). Wiring
+capacitance is extracted once, on the kit's typical stack (klayout-pex has no corner option):
+the cap corners scale only the kit's own devices. **Model** figures are the real-number model's
+(model/fd_ttd_rnm.sv) fed by block runs of the extracted cells at the same corner.
 
 ## What it is
 
@@ -55,7 +55,7 @@ logic), `rf/ttd.py` (the figures' definitions).
 | LE | input | CMOS, 0 / VDD | latch enable: its rising edge loads L = D, X and T (all twelve controls at once) |
 | RST_N | input | CMOS, 0 / VDD, active low | asynchronous reset: shift and holding registers to 0, so code 0 (every section on its reference lane) and trim 0, SDO low |
 | SDO | output | CMOS, 0 / VDD | last stage of the shift register, re-timed on falling SCLK: daisy chain into the next channel's SDI |
-| VDD | supply | 1.08-1.32 V | the logic and the switch cells' gate drivers (one supply) |
+| VDD | supply | 1.08-1.32 V | the logic and the switch and attenuator cells' gate drivers (one supply) |
 | VSS | ground | 0 V | RF and logic ground; the RF ports' reference |
 
 Inside the macro, fd_ctrl drives fd_core through L[4:0] (lane of each section, 1 = delay lane),
@@ -109,8 +109,8 @@ sampled there on rising SCLK); after the eighth falling edge SDO holds this fram
 | tSU, tH | SDI setup before and hold after rising SCLK, at the pins | at least 3 ns each | the constraint of flow/fd_ctrl.sdc; every setup and hold check of the routed fd_ctrl with OpenRCX parasitics (extracted) met at the slow and fast Liberty corners (bench `flow`; its slacks in the control-logic table below). The RTL benches change SDI 5 ns before rising SCLK and hold it 15 ns after |
 | tLS | last SCLK edge (falling edge of the eighth bit) to LE rising | at least one SCLK period | rtl/fd_ctrl.sv header; the benches use 25 ns |
 | tLH | LE rising to the next rising SCLK | at least 10 ns; else L, X and T can latch from different frames (review finding R2-1) | rtl/fd_ctrl.sv header; constrained in flow/fd_ctrl.sdc (LE modelled as a clock 10 ns after SCLK, so this rule is the holding register's hold check) |
-| tRST | RST_N release | RST_N falls at any time (asynchronous: both registers to code 0, SDO low). It rises at least 2 ns after a rising SCLK edge and at least 2 ns before the falling SCLK edge and the LE rise that follow: 2 to 8 ns after rising SCLK at 50 MHz, the window that flow/fd_ctrl.sdc gives the recovery and removal checks of every register (it places LE's rise 10 ns after rising SCLK) and that the routed fd_ctrl meets at both stdcell corners. A release with SCLK stopped, or within 12 ns after an LE rise, is not timed. | flow/fd_ctrl.sdc (recovery and removal checks of the routed fd_ctrl at the slow and fast stdcell corners, bench `flow`) |
-| tLX | LE rising to L, X and T settled at the switch cells' control pins | at most 2 ns, into the control wires' load (0.33 to 0.36 pF, flow/fd_ctrl.sdc) | flow/fd_ctrl.sdc (a share of the 10 ns switching limit) |
+| tRST | RST_N release | RST_N falls at any time (asynchronous: both registers to code 0 and trim 0, SDO low). It rises at least 2 ns after a rising SCLK edge and at least 2 ns before the falling SCLK edge and the LE rise that follow: 2 to 8 ns after rising SCLK at 50 MHz, the window that flow/fd_ctrl.sdc gives the recovery and removal checks of every register (it places LE's rise 10 ns after rising SCLK) and that the routed fd_ctrl meets at both stdcell corners. A release with SCLK stopped, or within 12 ns after an LE rise, is not timed. | flow/fd_ctrl.sdc (recovery and removal checks of the routed fd_ctrl at the slow and fast stdcell corners, bench `flow`) |
+| tLX | LE rising to L, X and T settled at the switch and attenuator cells' control pins | at most 2 ns, into the control wires' load (0.29 to 0.36 pF over the twelve control pins: T 0.29-0.30, X 0.33, L 0.35-0.36 pF; flow/fd_ctrl.sdc) | flow/fd_ctrl.sdc (a share of the 10 ns switching limit) |
 | SDO | changes on falling SCLK, valid at most 4 ns after it, into about 0.26 pF | the next channel keeps 3 ns of setup with 3 ns to spare for SCLK skew between channels | flow/fd_ctrl.sdc; logic bench on the RTL (the logic's schematic view): two-channel chain with SCLK skew of -2 to +2 ns between channels (row `logic_failures`, control-logic table below) |
 | reset | RST_N low, asynchronous | code 0 (all reference lanes), trim 0, SDO low; LE ignored while RST_N is low | logic bench on the RTL (reset at power-up, during a frame, while LE is high) |
 | tSW | LE rising to S21 phase at 5 GHz within 3 degrees of final | at most 10 ns (row `switching_time`: each corner's worst change in the corner table below), extracted | specification rows below |
@@ -137,8 +137,8 @@ takes out most of the states' amplitude spread; what is left is each state's slo
 band.
 
 ```
-... SPDT out ─ 75 pH ─┤1 dB bridged T├─ 170 pH ─┤0.5 dB shunt, 2 dB bridged T├─ 75 pH ─ RFB
-                         T1                         T0            T2
+... SPDT out ─ 100 pH ─┤1 dB bridged T├─ 220 pH ─┤0.5 dB shunt, 2 dB bridged T├─ 110 pH ─ RFB
+                          T1                         T0            T2
 ```
 
 The cell (`ip/fd_atten_sw.spice`, drawn) holds two bridged-T bits, each a 120 um bypass in
@@ -154,7 +154,9 @@ delay state k at T = 0 from 5 to 18 GHz and take its mean loss L_k, the mean of
 
     T_k = min(7, max(0, round((max_j L_j - L_k) / 0.5 dB)))
 
-that is, every state is brought toward the lossiest one in 0.5 dB steps. Load each state with
+where round takes the nearest integer and an exact half the even one (round half to even, as
+Python's round() in rf/trim.py: 2.5 gives 2, 3.5 gives 4); that is, every state is brought
+toward the lossiest one in 0.5 dB steps. Load each state with
 its own T_k in the frame (Serial interface). A channel calibrated once at 27 C may keep its
 table over temperature: the row `tt_table_amplitude_error` applies the tt table at every
 corner.
@@ -460,16 +462,16 @@ caught by the RTL bench (row `logic_failures`).
 
 ## Area and layout
 
-The drawn core is the six switch cells with their drivers and gate resistors
-(`layout/switch_cells.py`, the kit's PCells); the coils (Q = 10), CLC units and lane wires
-are lumped models outside it, as the specification has them, so the macro's whole outline is
-not drawn (the README's floorplan places them). Each cell has its own sign-off run (kind
-analog: DRC, LVS, extraction and its block's return loss at five corners). Signoff's LVS stops
-at the isolbox, which its device table lacks: that item is open as a `tool:` row in
-`signoff/pending`, and layout/lvs.sh (the kit's KLayout deck with the isolbox tie) stands in and
-matches for both cells (`make layout`). The DPDT's block row (return loss) is open with its
-attempts. The six cells of the core, two SPDT and four DPDT, take the sum of two and four times
-the areas below.
+The drawn core is the six switch cells and the attenuator cell with their drivers and gate
+resistors (`layout/switch_cells.py` and `layout/atten_cell.py`, the kit's PCells); the coils (Q
+= 10), CLC units and lane wires are lumped models outside it, as the specification has them, so
+the macro's whole outline is not drawn (the README's floorplan places them). Each cell has its
+own sign-off run (kind analog: DRC, LVS, extraction and its block's return loss at five
+corners). Signoff's LVS stops at the isolbox, which its device table lacks: that item is open as
+a `tool:` row in `signoff/pending`, and layout/lvs.sh (the kit's KLayout deck with the isolbox
+tie) stands in and matches for all three cells (`make layout`). The DPDT's block row (return
+loss) is open with its attempts. The seven cells of the core, two SPDT, four DPDT and the
+attenuator, take two, four and one times the areas below: 46,957 um2.
 
 <!-- generated: area (benches/datasheet_tables.py) -->
 *Generated by `benches/datasheet_tables.py` from the clean-clone CI run of commit 13dd230 (2026-12-24, .ci/run with an empty HOME, 57 min 12 s; five corners, 30 mismatch samples, every drawn cell extracted) (`build/signoff/faithfuldelay`); do not edit by hand.*
@@ -484,6 +486,8 @@ the areas below.
 ![fd_spdt_sw layout](layout/fd_spdt_sw.png)
 
 ![fd_dpdt_sw layout](layout/fd_dpdt_sw.png)
+
+![fd_atten_sw layout](layout/fd_atten_sw.png)
 
 ## Plots
 
@@ -528,7 +532,7 @@ extracted; full run, bench `trim`) is in the section Amplitude trim above.
 
 ## Regenerating
 
-- The 32 Touchstone files at tt: `make sim` (draws and extracts the switch cells, then
+- The 32 Touchstone files at tt: `make sim` (draws and extracts the three drawn cells, then
   `signoff sim signoff/faithfuldelay.toml sparams --corner tt --samples 0 --out build/sim`);
   they land in `build/sim/spec/sparams/tt/code00.s2p` ... `code31.s2p` (`# Hz S RI R 50`,
   132 points from 4.95 to 18.05 GHz, 100 MHz apart), with the state table and group-delay plot

@@ -3,8 +3,9 @@
 Each finding of the design review of the plan (DR1-DR9), each case of the second review (R2-1
 and R2-2), each finding of the review of the first landing (R3-1 to R3-5), of the review of the
 drawn core, the model, the flow and the datasheet (R4-1 to R4-5) and of the review of the timed
-gates, the model's switching and the redrawn DPDT (R5-1 to R5-5), with the test or run that
-covers it and its state. "Bench" means a bench of
+gates, the model's switching and the redrawn DPDT (R5-1 to R5-5), finding R6-2 and the lesser
+texts of the review of the attenuator and the 8-bit frame, with the test or run that covers it
+and its state. "Bench" means a bench of
 `signoff/faithfuldelay.toml`, run by `signoff run` at every corner unless it says otherwise;
 figures quoted name their run. "Full run of 2026-12-23" is `make test` on this project's
 commit of that date: `signoff run` of the three configurations, every bench on the extracted
@@ -20,7 +21,7 @@ switch cells (the README's results). Earlier states, on the schematic, name thei
 | DR6 | relative-delay margin at cap bcs had no allowance | `relative_delay` at every corner and its mismatch row; stretch row `chain_delay_target` (>= 92 ps at the ff corners) | the fixed-element coil left 1.74 ps at ff_cold extracted, so the unit is 1.1% longer (docs/failures.md 17): 92.89 ps at ff_cold, 93.27 ps at ff_hot, mismatch 98.09-98.14 ps at tt (full run of 2026-12-23) |
 | DR7 | the coil model was a zero resistor at the operating point | ip/fd_coil.spice is now a fixed network (L0, Rdc = 1.04 mOhm, three parallel R-L sections and 43.7 fF across, fitted by benches/coil_fit.py): Q = 10 and L within 1% from 4.9 to 18.1 GHz, the same in .op, .ac, .sp and .tran, with no `hertz` and no fd_fq; `coil` bench prints Q and L at 5, 10, 18 GHz, R at the operating point and the loss in a 10 GHz transient against .ac; planted fault tests/faults/coil_ladder_section.patch (one section's R doubled) must fail `coil_q_10g` | met: Q 9.94/9.96/10.04, L 157.6/155.0/157.6 pH, 1.04 mOhm, transient 48.92 against 48.91 uW (`signoff sim ... coil --corner tt`); the fault is caught in the full run's `faults` check; the fit's cost on delay: docs/failures.md 10 and 17 |
 | DR8 | the model would compare phase delay with group delay | rf/ttd.py takes -dphi/domega by +-50 MHz central difference; tests/test_ttd.py (ideal 25 ps line); the model takes -arg(S21(f + 50 MHz)/S21(f - 50 MHz))/(2 pi 100 MHz) and the model bench takes the chain's the same way; tests/test_model.py feeds the model ideal lines (25 ps in every code; 25 + 3.125 c ps) | covered: tests pass; model_agreement met at all five corners (at most 8.6e-5 ps, ff_hot; the model bench, 2026-12-23) |
-| DR9 | command benches could simulate schematic leaves while reporting extracted | no file above the leaves includes a leaf; command decks include $SIGNOFF_NETLIST first; benches/cell_source.py prints, in every command bench's log, whether each listed cell ran from its schematic or extracted | the `supply`, `wholechip` and (since issue 7) `model` logs (command.log) of the full runs of 2026-12-23 say "cell fd_spdt_sw ran extracted" and "cell fd_dpdt_sw ran extracted" at every corner; signoff's values.csv marks every row's netlist "configured" (the project's extraction) |
+| DR9 | command benches could simulate schematic leaves while reporting extracted | no file above the leaves includes a leaf; command decks include $SIGNOFF_NETLIST first; benches/cell_source.py prints, in every command bench's log, whether each listed cell ran from its schematic or extracted | the `supply`, `wholechip` and (since the model bench was added) `model` logs (command.log) of the full runs of 2026-12-23 say "cell fd_spdt_sw ran extracted" and "cell fd_dpdt_sw ran extracted" at every corner; signoff's values.csv marks every row's netlist "configured" (the project's extraction) |
 | R2-1 | no hold time from LE to the next SCLK edge: L and X can latch from different codes | the rule in rtl/fd_ctrl.sv's header and the README; flow/fd_ctrl.sdc models LE as a clock rising 10 ns after SCLK, so the holding register's hold check is the rule at its limit and its setup check is 10 ns (tighter than one period); bench `flow` at the slow and fast stdcell corners on the routed layout | met: LE-to-SCLK hold slack 10.26 ns slow, 10.08 ns fast; setup 9.04 / 9.49 ns (`bash benches/flow.sh`, 2026-12-23, its sta_slow.log and sta_fast.log) |
 | R2-2 | SDO changes on the SCLK edge that the next channel samples | SDO re-timed by a flip-flop on falling SCLK (rtl/fd_ctrl.sv); `logic` bench: two-channel chain with channel 2's SCLK skewed -2..+2 ns; planted fault tests/faults/sdo_rising_edge.patch must make it fail; `gate_level` bench: the same chain cases on the flow's routed netlist with its delays (0 failures in 346; since R4-3), and the planted tests/faults/x_swap.patch must fail it | fixed; the fault is caught in the `faults` check |
 | R3-1 | the bodies do not float at RF: the deep n-well went straight to vdd | each isolbox's deep n-well to vdd through its own 59 kohm rhigh (ip/fd_spdt_sw.spice, ip/fd_dpdt_sw.spice); `spdt_block`/`dpdt_block` node capacitance, `blocks_tran`, `compression`; the compression levels doubled to 8 ns once | done: schematic node capacitance 55.6 to 41.8 fF (SPDT), 87.8 to 70.7 fF (DPDT) at tt; chain P1dB at ff_hot 6.67 to 7.40 dBm on the schematic, 7.398 dBm with 8 ns levels (0.001 dB apart); docs/failures.md 12 |
@@ -44,3 +45,5 @@ switch cells (the README's results). Earlier states, on the schematic, name thei
 | T-4 | the block budgets did not protect the 0.8 dB trimmed row: a drooping step adds to the states' slope | rows `atten_step_accuracy` (5%), `atten_step_rise_min` (0 dB) and `atten_step_rise_max` (+0.3 dB) on the extracted block at every corner; row `trimmed_amplitude_error` (0.8 dB) and `tt_table_amplitude_error` (1.0 dB, the tt table at every corner) from bench `trim` | partly met (clean-clone CI run of commit 13dd230): every step rises 0.004 to 0.024 dB from 5 to 18 GHz (no droop) at every corner; trimmed amplitude error 0.586 dB at tt, 0.680 at ss_hot (limit 0.8), with the tt table 0.744 at ss_hot (limit 1.0); step accuracy missed, 7.98% at ff_hot (budget 5%), open in signoff/pending (docs/failures.md 39) |
 | T-5 | one isolbox a section shared a p-well between bypass and shunts, whose junctions forward-bias at 125 C | one isolbox a device in fd_atten_sw, schematic and layout (layout/lvs.sh matches); rows `atten_p1db` (+10 dBm, codes 0 and 7, every corner) and `atten_body_voltage` (bench `atten_block`) | met (clean-clone CI run of commit 13dd230): block P1dB at least 16 dBm (the last level of the staircase) at every corner in codes 0 and 7; body voltage 0 mV (every corner) |
 | T, lesser | one logic case per trim bit, so that a planted trim-bit swap is caught; a row that applies the tt table at every corner | tb/fd_ctrl_tb.sv: one case per trim bit (T = 001, 010, 100) against the datasheet's bit order, all eight trim codes, random {T, D} words, reset to trim 0, a trim for each channel of the daisy chain; the planted tests/faults/trim_bit_swap.patch (t[0] and t[1] swapped) aimed at row `logic_failures`; row `tt_table_amplitude_error` (bench `trim`, benches/trim_table_tt.txt, row `tt_table_current` at tt) | done: the logic bench runs 613 cases with 0 failures; the planted trim-bit swap fails it (the faults check of the clean-clone CI run of commit 13dd230); tt_table_current 0 at tt |
+| R6-2 | the trimmed states' operating points were unchecked: bench `trim` ran 3 x 32 states with no body read | benches/trim.sh reads the 45 switch bodies (chainbodies, benches/core_levels.sh) at the operating point of each of its 96 states, the .sp's own (.options keepopinfo); benches/trim_post.py prints trim_body_dev_mv with the pass, code and trim where it is largest and fails when a pass's read is missing; row `trim_body_voltage` (at most 50 mV, every corner) | met: 7.05e-05 mV at tt (pass 0, code 27, trim 0) and 6.93e-05 mV at ff_cold (pass 0, code 21, trim 0), every other figure of the bench unchanged, the Touchstone files the same to the digit (`signoff sim signoff/faithfuldelay.toml trim --corner tt --samples 0 --out build/trim_tt`, and `--corner ff_cold`, 2026-12-24) |
+| R6, lesser | texts that the design no longer matches | the datasheet's trim diagram (coils 100/220/110 pH, as ip/fd_atten.spice); the three drawn cells (two switch cells and the attenuator cell) where "two cells", "six switch cells" or "both cells" stood, in the README and the datasheet, with the attenuator cell in the README's layout table, area and floorplan (25 matching coils); benches/supply.sh's header (nine delay controls both ways, trim 0 only); rf/atten_study.py's docstring (the files it cascades must be of the chain without the block); fd_core's SPDT throw comment; reset gives code 0 and trim 0 in every reset text; the tLX load range over the twelve control pins (0.29 to 0.36 pF, flow/fd_ctrl.sdc); the calibration rule's round() (half to even) stated in the datasheet and rf/trim.py; the history in ip/ comments moved to docs/failures.md (5, 28, 34, 40) with a label and a pointer beside each device | done: `bash layout/lvs.sh fd_spdt_sw fd_dpdt_sw fd_atten_sw` matches all three after the ip/ comment edits; `python3 -m pytest -q tests` (2026-12-24) |
