@@ -1,32 +1,23 @@
-FaithfulDelay attenuator block alone between 50 ohm planes, the 8 trim codes
-* fd_atten (the cell fd_atten_sw between its coils), p = port 1 (faces the output SPDT),
-* q = port 2 (RFB). One .sp a code, 4.95-18.05 GHz, 100 MHz apart (the chain's grid), written as
-* atten_t0.s2p ... atten_t7.s2p in the run folder; an .op before each code writes the bodies'
-* lowest and highest voltage (mV) to atten_bodies_tK.txt. The post script (atten_post.py)
-* prints the block budgets. A transient after the loop prints
-*   atten_p1db_dbm  input 1 dB compression at 10 GHz, the lower of code 0 and code 7, each block
-*     from a 50 ohm source into a 65 ohm load (1.3:1 VSWR, the budget's condition of the switch
-*     blocks); method as blocks_tran.sp: a staircase of available powers, 4 ns a level, -10 dBm
-*     then 4 to 16 dBm (the block's budget is +10 dBm; its first extracted cut stopped at ss_hot
-*     with "timestep too small" on the 18 dBm level, forward-biased junctions), fundamental by
-*     DFT over the last 1 ns (10 cycles) of each level
+FaithfulDelay attenuator block alone: compression in codes 0, 4 and 7, and gate timing
+* fd_atten (the cell fd_atten_sw between its coils), p faces the output SPDT, q is RFB. One
+* transient; the block's S-parameters, budgets and bodies are bench atten_ac (atten_ac.sp). Prints
+*   atten_p1db_dbm  input 1 dB compression at 10 GHz, the lowest of codes 0, 4 and 7 (code 4 puts
+*     the most swing across the 2 dB bypass, which is off; review R6-3), each code's figure
+*     printed as atten_p1db_codeK_dbm and its gain drop at the last level (16 dBm) against the
+*     -10 dBm level as atten_drop16_codeK_db; each block from a 50 ohm source into a 65 ohm
+*     load (1.3:1 VSWR, the budget's condition of the switch blocks); method as blocks_tran.sp: a staircase
+*     of available powers, 4 ns a level, -10 dBm then 4 to 16 dBm (the block's budget is +10 dBm;
+*     its first extracted cut stopped at ss_hot with "timestep too small" on the 18 dBm level,
+*     forward-biased junctions), fundamental by DFT over the last 1 ns (10 cycles) of each level
 *   atten_gate_tau_ns  the slowest of the cell's five gates on both edges: from the trim pins'
 *     mid-swing (all three step together, 100 ps edges, at 2 ns and back at 14 ns) to the gate's
 *     63% point, as blocks_tran.sp takes gate_tau_ns
 .include ../ip/fd_coil.spice
 .include ../ip/fd_atten.spice
 
-.param trim=0
-.param b0={floor(trim/1)-2*floor(trim/2)} b1={floor(trim/2)-2*floor(trim/4)} b2={floor(trim/4)-2*floor(trim/8)}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-VT0 t0 0 {vdd*b0}
-VT1 t1 0 {vdd*b1}
-VT2 t2 0 {vdd*b2}
-XDUT p q t0 t1 t2 vdd vss fd_atten
-V1 p 0 dc 0 ac 1 portnum 1 z0 50
-V2 q 0 dc 0 ac 0 portnum 2 z0 50
-* compression: code 0 and code 7, one source through two 50 ohm resistors
+* compression: codes 0, 4 and 7, one source through three 50 ohm resistors
 .param ftone=10e9 tstep=4n
 .param p0=-10 p1=4 p2=6 p3=8 p4=9 p5=10 p6=11 p7=12 p8=13 p9=14 p10=15 p11=16
 .func vemf(p) {sqrt(400*pwr(10, p/10 - 3))}
@@ -46,6 +37,9 @@ Rl0 c0q 0 65
 Rc7 src c7p 50
 XC7 c7p c7q hi hi hi vdd vss fd_atten
 Rl7 c7q 0 65
+Rc4 src c4p 50
+XC4 c4p c4q lo lo hi vdd vss fd_atten      ; code 4: the 2 dB bit only
+Rl4 c4q 0 65
 * gate timing: the three trim pins step together
 Vstep gt 0 pwl(0 0 2n 0 2.1n {vdd} 14n {vdd} 14.1n 0)
 XG gp gpm gqm gq gt gt gt vdd vss fd_atten_sw
@@ -54,29 +48,9 @@ Rgq gq 0 50
 Rgm gpm gqm 1
 
 .control
-let k = 0
-while k < 8
-  alterparam trim = $&k
-  reset
-  set name = t$&k
-  op
-  let bmin = 1e3*v(xdut.xsw.bs1)
-  let bmax = bmin
-  foreach node xdut.xsw.bs1 xdut.xsw.bs2 xdut.xsw.bh0 xdut.xsw.bh1 xdut.xsw.bh2
-    let vb = 1e3*v($node)
-    let bmin = (bmin + vb - abs(bmin - vb))/2
-    let bmax = (bmax + vb + abs(bmax - vb))/2
-  end
-  wrdata atten_bodies_{$name}.txt bmin bmax
-  sp lin 132 4.95e9 18.05e9 0
-  let Rbase = 50
-  wrs2p atten_{$name}.s2p
-  let k = k + 1
-end
-echo "codes_run = $&k"
 * ---- transient: compression and gate timing
 option method=gear reltol=1e-4
-save v(c0q) v(c7q) v(env) gt hi xg.gs1 xg.gs2 xg.gh0 xg.gh1 xg.gh2
+save v(c0q) v(c4q) v(c7q) v(env) gt hi xg.gs1 xg.gs2 xg.gh0 xg.gh1 xg.gh2
 tran 1p 48n 0 2p
 * A meas that finds no crossing keeps its old value, so each time is preset to 1 s: a gate that
 * never crosses prints a time far over the budget instead of a stale one.
@@ -107,58 +81,48 @@ foreach g xg.gh0 xg.gh1 xg.gh2
 end
 let atten_gate_tau_ns = 1e9*tau
 echo "atten_gate_tau_ns = $&atten_gate_tau_ns"
-linearize v(c0q) v(c7q) v(env)
+linearize v(c0q) v(c4q) v(c7q) v(env)
+* each code's gain at each level, then its P1dB: the first level whose gain is 1 dB under the
+* -10 dBm level's, interpolated in dB against the level before it
 let n = 12
 let pin = vector(12)
-let g0 = vector(12)
-let g7 = vector(12)
-let k = 0
-while k < n
-  let i2 = floor((k + 1)*4n/1p) - 1
-  let i1 = i2 - 999
-  let tt = time[i1,i2]
-  let va = v(c0q)[i1,i2]
-  let vb = v(c7q)[i1,i2]
-  let ra = 2*mean(va*cos(2*pi*1e10*tt))
-  let ia = 2*mean(va*sin(2*pi*1e10*tt))
-  let rb = 2*mean(vb*cos(2*pi*1e10*tt))
-  let ib = 2*mean(vb*sin(2*pi*1e10*tt))
-  let ve = v(env)[i2]
-  let pav = ve^2/(8*50)
-  let pin[k] = 10*log10(pav/1m)
-  let g0[k] = 10*log10((ra^2 + ia^2)/(2*65)/pav)
-  let g7[k] = 10*log10((rb^2 + ib^2)/(2*65)/pav)
-  let k = k + 1
-end
-let p1a = pin[n-1]
-let p1b = pin[n-1]
-let da = 0
-let db = 0
-let k = 1
-while k < n
-  if da eq 0
-    if g0[k] lt g0[0] - 1
-      let p1a = pin[k-1] + (g0[0] - 1 - g0[k-1])/(g0[k] - g0[k-1])*(pin[k] - pin[k-1])
-      let da = 1
-    end
+let gain = vector(12)
+let atten_p1db_dbm = 1e3
+foreach c 0 4 7
+  let k = 0
+  while k < n
+    let i2 = floor((k + 1)*4n/1p) - 1
+    let i1 = i2 - 999
+    let tt = time[i1,i2]
+    let va = v(c{$c}q)[i1,i2]
+    let ra = 2*mean(va*cos(2*pi*1e10*tt))
+    let ia = 2*mean(va*sin(2*pi*1e10*tt))
+    let ve = v(env)[i2]
+    let pav = ve^2/(8*50)
+    let pin[k] = 10*log10(pav/1m)
+    let gain[k] = 10*log10((ra^2 + ia^2)/(2*65)/pav)
+    let k = k + 1
   end
-  if db eq 0
-    if g7[k] lt g7[0] - 1
-      let p1b = pin[k-1] + (g7[0] - 1 - g7[k-1])/(g7[k] - g7[k-1])*(pin[k] - pin[k-1])
-      let db = 1
+  let p1 = pin[n-1]
+  let found = 0
+  let k = 1
+  while k < n
+    if found eq 0
+      if gain[k] lt gain[0] - 1
+        let p1 = pin[k-1] + (gain[0] - 1 - gain[k-1])/(gain[k] - gain[k-1])*(pin[k] - pin[k-1])
+        let found = 1
+      end
     end
+    let k = k + 1
   end
-  let k = k + 1
+  if found eq 0
+    echo "code $c: gain never fell 1 dB up to the last level; its P1dB is a lower bound"
+  end
+  let drop = gain[0] - gain[n-1]
+  echo "atten_drop16_code{$c}_db = $&drop"
+  echo "atten_p1db_code{$c}_dbm = $&p1"
+  let atten_p1db_dbm = (atten_p1db_dbm + p1 - abs(atten_p1db_dbm - p1))/2
 end
-if da eq 0
-  echo "code 0: gain never fell 1 dB up to the last level; its P1dB is a lower bound"
-end
-if db eq 0
-  echo "code 7: gain never fell 1 dB up to the last level; its P1dB is a lower bound"
-end
-echo "atten_p1db_code0_dbm = $&p1a"
-echo "atten_p1db_code7_dbm = $&p1b"
-let atten_p1db_dbm = (p1a + p1b - abs(p1a - p1b))/2
 echo "atten_p1db_dbm = $&atten_p1db_dbm"
 .endc
 .end

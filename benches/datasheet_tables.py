@@ -26,7 +26,7 @@ first line; nothing outside those lines is touched. Tables:
              model      the model's figures at each corner (benches model, model_switching)
              logic      fd_ctrl's flow and gate-level figures
              area       the drawn cells' size and area
-             atten      the attenuator block's figures at each corner (bench atten_block)
+             atten      the attenuator block's figures at each corner (benches atten_ac and atten_block)
              trim       untrimmed and trimmed figures side by side at each corner (benches
                         sparams and trim), and the tt trim table (the trim bench's at tt)
   README     results    the specification's rows, tt and worst, status
@@ -283,8 +283,8 @@ def make_corners(run: Run) -> list[str]:
 
 
 def make_atten(run: Run) -> list[str]:
-    def at(figure, fmt=num):
-        return [fmt(run.figure("atten_block", c, figure)) for c in CORNERS]
+    def at(figure, fmt=num, bench="atten_ac"):
+        return [fmt(run.figure(bench, c, figure)) for c in CORNERS]
 
     body = [
         ["worst return loss at p, every code (dB)"] + at("atten_rl_p_db"),
@@ -292,17 +292,17 @@ def make_atten(run: Run) -> list[str]:
         ["worst return loss at q, every code (dB)"] + at("atten_rl_q_db"),
         ["loss at 18 GHz, code 0 (dB)"] + at("atten_il18_db"),
         ["step at 10 GHz, code 1 / 2 / 4 (dB)"] + [
-            " / ".join(num(run.figure("atten_block", c, f"atten_step_t{k}_db")) for k in (1, 2, 4))
+            " / ".join(num(run.figure("atten_ac", c, f"atten_step_t{k}_db")) for k in (1, 2, 4))
             for c in CORNERS],
         ["step at 10 GHz, code 7 (dB)"] + at("atten_step_t7_db"),
         ["worst step error at 10 GHz, codes 1-7 (%)"] + at("atten_step_err_pct"),
-        ["step rise 5 to 18 GHz, least / most (dB)"] + [
-            f"{run.figure('atten_block', c, 'atten_rise_min_db'):.3f} / "
-            f"{run.figure('atten_block', c, 'atten_rise_max_db'):.3f}" for c in CORNERS],
+        ["step rise against 5 GHz over the band, codes 1-7, least / most (dB)"] + [
+            f"{run.figure('atten_ac', c, 'atten_rise_min_db'):.4f} / "
+            f"{run.figure('atten_ac', c, 'atten_rise_max_db'):.4f}" for c in CORNERS],
         ["group-delay spread over the codes (ps)"] + at("atten_gd_spread_ps"),
-        ["input P1dB at 10 GHz, lower of codes 0 and 7 (dBm; 16 is the staircase's last level, a lower bound)"]
-        + at("atten_p1db_dbm"),
-        ["slowest gate (ns)"] + at("atten_gate_tau_ns"),
+        ["input P1dB at 10 GHz, lowest of codes 0, 4 and 7 (dBm; 16 is the staircase's last level, a lower bound)"]
+        + at("atten_p1db_dbm", bench="atten_block"),
+        ["slowest gate (ns)"] + at("atten_gate_tau_ns", bench="atten_block"),
     ]
     return table(["attenuator block alone, extracted"] + list(CORNERS), body)
 

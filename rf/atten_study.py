@@ -7,7 +7,7 @@ trim 0, and the chain with each state at its trim code.
 
 The attenuator is either
   --block DIR      the block's own Touchstone files atten_t0.s2p .. atten_t7.s2p on the chain's
-                   grid (bench atten_block writes them), or
+                   grid (bench atten_ac writes them), or
   --synthetic      an ideal step of 0.5 dB a code with the reflections given (dB at p and at q,
                    at trim 0 and in the trim codes), whose phase is swept: the reflection of a
                    block a few ps long turns with frequency, so each case is a start phase phi0
