@@ -654,3 +654,24 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
 - **Fix:** none yet; `ci_time` stays open in signoff/pending with these figures. Cuts not yet
   tried: the whole-circuit and switching decks' idle spans between frames; the trim bench's
   tt-table pass at tt, which repeats its trimmed pass when the table is current.
+
+## 42. The attenuator's steps dip in mid-band, and its 0.5 dB step leaves 5% under mismatch
+- **Seen:** bench `atten_ac` (review R6-3: the block's S-parameter rows at every corner and at
+  30 mismatch samples at tt; the step's rise taken at every band point, 5.1-18.0 GHz, against 5
+  GHz, where it was taken at 18 GHz only), `signoff sim` at each corner and with `--samples 30`
+  (2026-12-24): the lowest rise is negative at every corner, -0.00243 dB at ss_cold (code 7,
+  9.9 GHz), -0.00155 dB at tt (code 5, 10.7 GHz), and in all 30 samples (worst -0.00286 dB);
+  the step error at 10 GHz passes 5% in 5 of 30 samples at tt (worst 6.92%, nominal 2.25%).
+  Every other row of the block holds in every sample (return loss at p -24.65 dB, at q -24.20
+  dB, loss at 18 GHz 1.324 dB, delay spread 0.258 ps at worst).
+- **Cause:** (a) the codes with the 2 dB bit (4-7) lose a little step from 5 GHz to about 10 GHz
+  before it rises (code 4 alone -0.46 mdB at 9 GHz, code 5 with the 0.5 dB shunt -1.55 mdB at tt,
+  then +0.012 to +0.024 dB at 18 GHz): the capacitors across the shunt resistors were swept for
+  the 5 and 18 GHz points only (ip/fd_atten_sw.spice). (b) The 0.5 dB step is a switched shunt on
+  the kit's narrowest rppd (0.5 um), whose mismatch moves the step by sigma 0.0147 dB (2.9%):
+  0.465 to 0.527 dB over the samples, on top of its corner spread (39).
+- **State:** no attempt yet; rows `atten_step_rise_min`, `atten_step_rise_min_mismatch` and
+  `atten_step_accuracy_mismatch` stay open in signoff/pending with these figures. The dip is a
+  few thousandths of a dB against the trimmed row's 0.8 dB; a retune of the capacitors on the
+  every-point rise, and a wider 0.5 dB shunt resistor (lower mismatch, more node capacitance:
+  38), are the attempts to make.
