@@ -202,9 +202,14 @@ module fd_ttd_rnm_tb;
                   settle_all[md][a][b] > best) begin
                 best = settle_all[md][a][b]; ba = a; bb = b;
               end
-          $display("model rank %0d, %s: %0d/%0d to %0d/%0d, %.4f ns, step %.3f degrees", r,
-                   md ? "calibrated" : "trim 0", ba, md ? tab[ba] : 0, bb, md ? tab[bb] : 0, best,
-                   dut.step_deg(ba + 32 * (md ? tab[ba] : 0), bb + 32 * (md ? tab[bb] : 0)));
+          wf = md ? tab[ba] : 0;
+          wt = md ? tab[bb] : 0;
+          if (md)
+            $display("model rank %0d, calibrated: %0d/%0d to %0d/%0d, %.4f ns, step %.3f degrees", r,
+                     ba, wf, bb, wt, best, dut.step_deg(ba + 32 * wf, bb + 32 * wt));
+          else
+            $display("model rank %0d, trim 0: %0d/%0d to %0d/%0d, %.4f ns, step %.3f degrees", r,
+                     ba, wf, bb, wt, best, dut.step_deg(ba + 32 * wf, bb + 32 * wt));
           last_t = best; last_a = ba; last_b = bb;
         end
       end

@@ -53,6 +53,7 @@ def write_table(path: Path, s: np.ndarray) -> None:
 TAU0, DTAU, NTAU = -0.3, 0.01, 150   # switch.tab's grid (ns): the bench's tau0 and step, a shorter span (1.19 ns)
 T_LX = 1.075
 DPDT_CHANGES = [(f, t) for f in range(4) for t in range(4) if t != f]
+ATTEN_CHANGES = [(f, t) for f in range(8) for t in range(8) if t != f]
 
 
 def steps(tau_e: float, tau_n: float) -> np.ndarray:
@@ -64,7 +65,8 @@ def steps(tau_e: float, tau_n: float) -> np.ndarray:
 def switch_tab(path: Path, weights: dict) -> None:
     """switch.tab: weights[(kind, from, to)] = 2 x NTAU complex (e, n)."""
     out = [f"t_lx_ns {T_LX}", f"grid {TAU0} {DTAU} {NTAU}"]
-    order = [("spdt", 0, 1), ("spdt", 1, 0)] + [("dpdt", f, t) for f, t in DPDT_CHANGES]
+    order = ([("spdt", 0, 1), ("spdt", 1, 0)] + [("dpdt", f, t) for f, t in DPDT_CHANGES]
+             + [("atten", f, t) for f, t in ATTEN_CHANGES])
     for key in order:
         out.append(" ".join(str(k) for k in key))
         e, n = weights[key]
@@ -72,9 +74,13 @@ def switch_tab(path: Path, weights: dict) -> None:
     path.write_text("\n".join(out) + "\n")
 
 
-def uniform(tau_e: float, tau_n: float, dpdt_x: tuple[float, float] | None = None) -> dict:
-    """Every change steps at (tau_e, tau_n); the DPDT's changes that toggle x at dpdt_x."""
+def uniform(tau_e: float, tau_n: float, dpdt_x: tuple[float, float] | None = None,
+            atten: tuple[float, float] = (0.5, 0.5)) -> dict:
+    """Every change steps at (tau_e, tau_n); the DPDT's changes that toggle x at dpdt_x; the
+    attenuator's trim changes at atten."""
     w = {("spdt", 0, 1): steps(tau_e, tau_n), ("spdt", 1, 0): steps(tau_e, tau_n)}
+    for f, t in ATTEN_CHANGES:
+        w[("atten", f, t)] = steps(*atten)
     for f, t in DPDT_CHANGES:
         x_moves = ((f >> 1) ^ (f & 1)) != ((t >> 1) ^ (t & 1))
         w[("dpdt", f, t)] = steps(*(dpdt_x if (x_moves and dpdt_x) else (tau_e, tau_n)))
@@ -122,9 +128,9 @@ def model_vvp(tmp_path_factory) -> Path:
     return out
 
 
-def run_model(vvp: Path, blocks: Path, only: str = "") -> tuple[subprocess.CompletedProcess, dict[str, float]]:
+def run_model(vvp: Path, blocks: Path, only: str = "", extra: tuple = ()) -> tuple[subprocess.CompletedProcess, dict[str, float]]:
     res = subprocess.run(["vvp", "-n", str(vvp), f"+blocks={blocks}", f"+out={blocks}/states.txt",
-                          f"+offgrid={blocks}/offgrid.txt"] + ([f"+only={only}"] if only else []),
+                          f"+offgrid={blocks}/offgrid.txt"] + ([f"+only={only}"] if only else []) + list(extra),
                          capture_output=True, text=True, cwd=blocks.parent, timeout=None)
     figs = {m[0]: float(m[1]) for m in re.findall(r"^(model_[\w ]+?) = ([-+0-9.eE]+)$", res.stdout, re.M)}
     return res, figs
@@ -160,10 +166,12 @@ def states(c: int) -> list[int]:
     return [d[0]] + [2 * d[i] + d[i + 1] for i in range(4)] + [d[4]]
 
 
-def chain(st: list[int], ref_ps, del_ps, att_ps: float = 0.0) -> tuple[complex, list[float]]:
-    """The ideal chain with its blocks in states st and the attenuator at trim 0 (a line of
-    att_ps) after the SPDT out: S21 at 5 GHz (0 if no path reaches RFB) and, for each switch
-    block, the delay (ns) from its output to RFB along the path."""
+def chain(st: list[int], ref_ps, del_ps, att_ps: float = 0.0, att: tuple = (0.0, 0.0)) -> tuple[complex, list[float]]:
+    """The ideal chain with its six switch blocks in states st[0:6] and the attenuator after the
+    SPDT out: at trim 0 a line of att_ps, or, where st has a seventh entry T, a line of
+    att[0] + T att[1] ps with 0.5 T dB of loss (ideal_blocks' attenuator): S21 at 5 GHz (0 if no
+    path reaches RFB) and, for each switch block, the delay (ns) from its output to RFB along the
+    path, at trim 0 (the model takes the delays at trim 0), and 0 for the attenuator."""
     lane, delays = st[0], []
     for i in range(5):
         delays.append(del_ps[i] if lane else ref_ps[i])
@@ -171,20 +179,31 @@ def chain(st: list[int], ref_ps, del_ps, att_ps: float = 0.0) -> tuple[complex, 
             lane ^= (st[i + 1] >> 1) ^ (st[i + 1] & 1)        # the ideal DPDT crosses when x = la ^ lb
     if lane != st[5]:
         return 0j, []
+    if len(st) > 6:
+        t = st[6]
+        att_ps, gain = att[0], 10 ** (-0.5 * t / 20)
+        s_att = gain * np.exp(-2j * np.pi * 5e9 * (att[0] + t * att[1]) * 1e-12)
+    else:
+        s_att = np.exp(-2j * np.pi * 5e9 * att_ps * 1e-12)
     total = sum(delays) + att_ps
-    down = [total - sum(delays[:b]) for b in range(5)] + [att_ps]
-    return np.exp(-2j * np.pi * 5e9 * total * 1e-12), [d * 1e-3 for d in down]
+    down = [total - sum(delays[:b]) for b in range(5)] + [att_ps, 0.0]
+    return np.exp(-2j * np.pi * 5e9 * sum(delays) * 1e-12) * s_att, [d * 1e-3 for d in down]
 
 
-def settle(a: int, b: int, weights: dict, ref_ps, del_ps, att_ps: float = 0.0) -> float:
-    """The header's settling time of change a -> b on ideal blocks, computed here."""
+def settle(a: int, b: int, weights: dict, ref_ps, del_ps, att_ps: float = 0.0,
+           ta: int | None = None, tb: int | None = None, att: tuple = (0.0, 0.0)) -> float:
+    """The header's settling time of change a -> b (at trims ta -> tb where given: the
+    attenuator a seventh block) on ideal blocks, computed here."""
     sa, sb = states(a), states(b)
-    moving = [k for k in range(6) if sa[k] != sb[k]]
+    if ta is not None:
+        sa, sb = sa + [ta], sb + [tb]
+    cargs = (ref_ps, del_ps, att_ps, att)
+    moving = [k for k in range(len(sa)) if sa[k] != sb[k]]
     if not moving:
         return 0.0
-    s_new, down_new = chain(sb, ref_ps, del_ps, att_ps)
-    _, down_old = chain(sa, ref_ps, del_ps, att_ps)
-    kind = lambda k: "spdt" if k in (0, 5) else "dpdt"
+    s_new, down_new = chain(sb, *cargs)
+    _, down_old = chain(sa, *cargs)
+    kind = lambda k: "spdt" if k in (0, 5) else ("atten" if k == 6 else "dpdt")
     nwin, dmax = 20, max(max(down_old[k], down_new[k]) for k in moving)
     ntot = NTAU + nwin + int(dmax / DTAU + 1e-9) + 1
     k = np.arange(1, ntot + 1)                              # grid steps; t = T_LX + TAU0 + (k - 1) DTAU
@@ -204,8 +223,8 @@ def settle(a: int, b: int, weights: dict, ref_ps, del_ps, att_ps: float = 0.0) -
                 st[m], f = sa[m], f * we[j]
             else:
                 f = f * wn[j]
-        s21 += f * chain(st, ref_ps, del_ps, att_ps)[0]
-    s_old = chain(sa, ref_ps, del_ps, att_ps)[0]
+        s21 += f * chain(st, *cargs)[0]
+    s_old = chain(sa, *cargs)[0]
     s_all = np.concatenate([np.full(nwin, s_old), s21])    # steps 1 - nwin ... ntot
     rot = np.exp(-4j * np.pi * 5.0 * (5.0 + T_LX + TAU0 + DTAU * np.arange(10)))
     img = np.conj(s_all) * rot[(np.arange(1 - nwin, ntot + 1) - 1) % 10]
@@ -274,7 +293,7 @@ def assert_ranking(stdout: str, figs: dict, weights: dict, ref_ps, del_ps, att_p
     assert figs["model_worst_settle_ns"] == pytest.approx(worst, abs=1e-3)
     assert times[(int(figs["model_worst_from"]), int(figs["model_worst_to"]))] == pytest.approx(worst, abs=1e-6)
     assert figs["model_worst_ties"] == sum(1 for t in times.values() if t > worst - 1e-6)
-    lines = re.findall(r"^model rank (\d+): (\d+) to (\d+), ([-+0-9.eE]+) ns", stdout, re.M)
+    lines = re.findall(r"^model rank (\d+), trim 0: (\d+)/0 to (\d+)/0, ([-+0-9.eE]+) ns", stdout, re.M)
     assert [int(r) for r, _, _, _ in lines] == list(range(1, 11))
     top = sorted(times.values(), reverse=True)[:10]
     for (_, a, b, t), want in zip(lines, top):
@@ -291,13 +310,49 @@ def test_switching_ranks_the_992_changes_by_the_3_degree_test(model_vvp, tmp_pat
     # code, which the changes, all at trim 0, must not see)
     weights = uniform(0.4, 0.4, (0.9, 0.9)) if case == "crossings_late" else uniform(0.3, 0.6, (0.5, 1.0))
     att = (4.0, 1.0) if case == "dark_gap" else (0.0, 0.0)
-    res, figs = run_model(model_vvp, ideal_blocks(tmp_path / "blocks", *BINARY, weights=weights, att_ps=att),
-                          only="changes")
+    blocks = ideal_blocks(tmp_path / "blocks", *BINARY, weights=weights, att_ps=att)
+    (tmp_path / "list.txt").write_text("".join(f"{a} 0 {b} 0\n" for a, b in SWITCHING_CHANGES))
+    res, figs = run_model(model_vvp, blocks, only="changes", extra=(f"+list={tmp_path / 'list.txt'}",))
     assert res.returncode == 0 and "model_done" in res.stdout, res.stdout + res.stderr
-    assert figs["model_changes"] == 992
+    assert figs["model_changes"] == 992 and figs["model_modes"] == 1 and figs["model_worst_mode"] == 0
+    assert figs["model_listed"] == len(SWITCHING_CHANGES)
     for a, b in SWITCHING_CHANGES:
-        assert figs[f"model_settle_{a}_{b}_ns"] == pytest.approx(settle(a, b, weights, *BINARY, att[0]), abs=1e-3), (a, b)
+        assert figs[f"model_settle_{a}_0_{b}_0_ns"] == pytest.approx(settle(a, b, weights, *BINARY, att[0]), abs=1e-3), (a, b)
     assert_ranking(res.stdout, figs, weights, *BINARY, att[0])
+
+
+def test_calibrated_mode_and_trim_only_changes(model_vvp, tmp_path):
+    # the attenuator a line of 4 ps + 1 ps a trim code, 0.5 dB a trim code, its trim changes
+    # trading weights at 0.7 ns: with a trim table, the model ranks both modes (1,984 changes),
+    # and a listed change that moves the attenuator, alone or with the delay blocks, has the
+    # settling time of the header's mix with the attenuator as a seventh block at RFB
+    weights = uniform(0.3, 0.6, (0.5, 1.0), atten=(0.7, 0.7))
+    att = (4.0, 1.0)
+    blocks = ideal_blocks(tmp_path / "blocks", *BINARY, weights=weights, att_ps=att)
+    tab = {c: 7 - c // 5 if c < 35 else 0 for c in range(32)}
+    (tmp_path / "trims.txt").write_text("# code trim\n" + "".join(f"{c} {tab[c]}\n" for c in range(32)))
+    listed = [(0, tab[0], 21, tab[21]), (15, 3, 15, 4), (15, 0, 15, 7), (10, 4, 31, 0), (31, 0, 10, 0)]
+    (tmp_path / "list.txt").write_text("".join(" ".join(map(str, x)) + "\n" for x in listed))
+    res, figs = run_model(model_vvp, blocks, only="changes",
+                          extra=(f"+trims={tmp_path / 'trims.txt'}", f"+list={tmp_path / 'list.txt'}"))
+    assert res.returncode == 0 and "model_done" in res.stdout, res.stdout + res.stderr
+    assert figs["model_changes"] == 1984 and figs["model_modes"] == 2
+    for a, ta, b, tb in listed:
+        want = settle(a, b, weights, *BINARY, att[0], ta, tb, att)
+        assert figs[f"model_settle_{a}_{ta}_{b}_{tb}_ns"] == pytest.approx(want, abs=1e-3), (a, ta, b, tb)
+    # the worst of either mode is the largest of the 1,984 times of this file's reading
+    times = {}
+    for md in (0, 1):
+        for a in range(32):
+            for b in range(32):
+                if a != b:
+                    ta, tb = (tab[a], tab[b]) if md else (0, 0)
+                    times[(md, a, b)] = settle(a, b, weights, *BINARY, att[0], ta, tb, att)
+    worst = max(times.values())
+    assert figs["model_worst_settle_ns"] == pytest.approx(worst, abs=1e-3)
+    md, a, b = int(figs["model_worst_mode"]), int(figs["model_worst_from"]), int(figs["model_worst_to"])
+    assert times[(md, a, b)] == pytest.approx(worst, abs=1e-6)
+    assert (figs["model_worst_from_trim"], figs["model_worst_to_trim"]) == ((tab[a], tab[b]) if md else (0, 0))
 
 
 def test_missing_short_or_disordered_table_stops_the_model(model_vvp, tmp_path):
