@@ -29,7 +29,7 @@ Written to OUT_DIR (default docs/datasheet), 640x400 px each:
                    trim code, --corner (trim/CORNER/code00.s2p .. and trimmed_code00.s2p ..)
 - switching.png    S21 phase at 5 GHz against time after LE for the worst code change, and its
                    offset from the final phase, --corner (switching/CORNER/switching_worst.txt
-                   and the settle times of run.log)
+                   and the settle times of command.log)
 
 Exits 1 with a message naming the file when an input is missing or cannot be parsed, and
 writes no plot then.
@@ -73,7 +73,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RUN_AT = re.compile(rf"^\* run at (\w+), ({NUMBER}) V, ({NUMBER}) C(?:, .*)?$")
 LEVEL = re.compile(rf"^level (\d+): available input ({NUMBER}) dBm, gain ({NUMBER}) dB\s*$", re.M)
 FIGURE = re.compile(rf"^(\w+) = ({NUMBER})\s*$", re.M)
-WORST_CHANGE = re.compile(r"^worst change (\d+) to (\d+): ", re.M)
+WORST_CHANGE = re.compile(r"^worst change (\d+)/(\d+) to (\d+)/(\d+): ", re.M)
 
 
 class InputError(Exception):
@@ -179,22 +179,24 @@ def compression_curve(run: Run) -> tuple[np.ndarray, np.ndarray, float]:
 
 
 def switching_worst(run: Run) -> dict:
-    """The worst change's phase against time (switching_worst.txt) and its figures (run.log).
+    """The worst change's phase against time (switching_worst.txt) and its figures (command.log,
+    the output of the command bench switching).
 
-    The log names the change ("worst change A to B: ..."); its settle_A_B_ns must be the
+    The log names the change ("worst change A/TA to B/TB: ...", code/trim); its
+    settle_A_TA_B_TB_ns must be the
     bench's settle_ns, and the settle time read back from the file (the last sample after LE
     more than 3 degrees from final, as the deck takes it) must agree with it within 2 ps.
     """
-    log = run.folder / "run.log"
+    log = run.folder / "command.log"
     text = read_text(log)
     fig = figures_of(text)
     m = WORST_CHANGE.search(text)
     if not m:
-        raise InputError(f"{rel(log)}: no line 'worst change A to B: ...' (a deck older than the "
+        raise InputError(f"{rel(log)}: no line 'worst change A/TA to B/TB: ...' (a bench older than the "
                          "one that writes switching_worst.txt?)")
-    a, b = int(m[1]), int(m[2])
-    name = f"settle_{a}_{b}_ns"
-    for key in (name, f"step_{a}_{b}_deg", "settle_ns"):
+    a, ta, b, tb = int(m[1]), int(m[2]), int(m[3]), int(m[4])
+    name = f"settle_{a}_{ta}_{b}_{tb}_ns"
+    for key in (name, f"step_{a}_{ta}_{b}_{tb}_deg", "settle_ns"):
         if key not in fig:
             raise InputError(f"{rel(log)}: no '{key} = X' line")
     if abs(fig[name] - fig["settle_ns"]) > 1e-9:
@@ -221,8 +223,8 @@ def switching_worst(run: Run) -> dict:
     if abs(settle - fig["settle_ns"]) > 2e-3:
         raise InputError(f"{rel(path)}: settles at {settle:.3f} ns, but {rel(log)} says "
                          f"{fig['settle_ns']:.3f} ns")
-    return {"a": a, "b": b, "t": t, "phase": np.degrees(np.unwrap(np.radians(phase))), "dev": dev,
-            "settle": fig["settle_ns"], "step": fig[f"step_{a}_{b}_deg"]}
+    return {"a": f"{a}/{ta}", "b": f"{b}/{tb}", "t": t, "phase": np.degrees(np.unwrap(np.radians(phase))), "dev": dev,
+            "settle": fig["settle_ns"], "step": fig[f"step_{a}_{ta}_{b}_{tb}_deg"]}
 
 
 # ---------------------------------------------------------------- plotting

@@ -23,7 +23,7 @@ first line; nothing outside those lines is touched. Tables:
              mismatch   the mismatch samples: least, greatest, mean, sample sigma
              project    every project row (block budgets, model, logic, stretch targets): tt,
                         worst, status
-             model      the model's figures at each corner (benches model, model_switching)
+             model      the model's figures at each corner (benches model, switching)
              logic      fd_ctrl's flow and gate-level figures
              area       the drawn cells' size and area
              atten      the attenuator block's figures at each corner (benches atten_ac and atten_block)
@@ -197,7 +197,7 @@ def table(head: list[str], body: list[list[str]]) -> list[str]:
 
 def view_of(row: dict) -> str:
     bench = row["figure"].split(".")[0]
-    if bench in ("model", "model_switching"):
+    if bench == "model" or row["name"].startswith("model_"):
         return "model against extracted"
     if bench == "logic":
         return "RTL"
@@ -251,12 +251,12 @@ def make_corners(run: Run) -> list[str]:
 
     def settle(c):
         f = run.figures("switching", c)
-        changes = {k: v for k, v in f.items() if re.fullmatch(r"settle_\d+_\d+_ns", k)}
+        changes = {k: v for k, v in f.items() if re.fullmatch(r"settle_\d+_\d+_\d+_\d+_ns", k)}
         if not changes:
-            raise InputError(f"{rel(run.spec / 'switching' / c)}: no settle_A_B_ns figure")
+            raise InputError(f"{rel(run.spec / 'switching' / c)}: no settle_A_TA_B_TB_ns figure")
         k = max(changes, key=changes.get)
-        a, b = k.split("_")[1:3]
-        return f"{num(changes[k])} ({a} to {b})"
+        a, ta, b, tb = k.split("_")[1:5]
+        return f"{num(changes[k])} ({a}/{ta} to {b}/{tb})"
 
     rel_delay = run.row("relative_delay")
     supply = []
@@ -369,12 +369,14 @@ def make_model(run: Run) -> list[str]:
          lambda e, c, g: f"{num(e)}, {int(c)}, {g:.3f} GHz"),
         ("largest body voltage of the model bench's operating points (mV)", "model",
          ("body_dev_mv",), num),
-        ("settling time, largest model-transistor difference (ns), change", "model_switching",
-         ("model_switching_error_ns", "model_switching_error_from", "model_switching_error_to"),
-         lambda e, a, b: f"{num(e)}, {int(a)} to {int(b)}"),
-        ("model's worst change of the 992", "model_switching",
-         ("model_worst_from", "model_worst_to"), lambda a, b: f"{int(a)} to {int(b)}"),
-        ("its settling time, model / transistors (ns)", "model_switching",
+        ("settling time, largest model-transistor difference (ns), change (code/trim)", "switching",
+         ("model_switching_error_ns", "model_switching_error_from", "model_switching_error_from_trim",
+          "model_switching_error_to", "model_switching_error_to_trim"),
+         lambda e, a, ta, b, tb: f"{num(e)}, {int(a)}/{int(ta)} to {int(b)}/{int(tb)}"),
+        ("model's worst change of the 1,984 (992 at trim 0, 992 calibrated)", "switching",
+         ("model_worst_from", "model_worst_from_trim", "model_worst_to", "model_worst_to_trim"),
+         lambda a, ta, b, tb: f"{int(a)}/{int(ta)} to {int(b)}/{int(tb)}"),
+        ("its settling time, model / transistors (ns)", "switching",
          ("model_worst_settle_ns", "chain_worst_settle_ns"), lambda m, c: f"{num(m)} / {num(c)}"),
     ]
     body = [[label] + [cell(bench, c, *names, fmt=fmt) for c in CORNERS] for label, bench, names, fmt in rows]

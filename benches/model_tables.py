@@ -168,8 +168,12 @@ def atten_weights(t: np.ndarray, h: np.ndarray, t_edge: float, label: str) -> np
         fail(f"{label}: the waves do not hold tau {TAU0 * 1e9:.1f} ... 5.0 ns")
     a = (h[idx] - h_old) / (h_new - h_old)
     e, n = 1 - a, a
-    if not (abs(a[0]) < 0.02 and abs(a[-1] - 1) < 0.02):
-        fail(f"{label}: not settled in its 6 ns (a {a[0]:.3f} -> {a[-1]:.3f})")
+    # settled: the transfer within 0.5% (0.04 dB, 0.3 degrees) of its old state at the grid's
+    # start and of its new state at its end (a small step makes a itself noisy: a 0.5 dB step
+    # is 6% of |H|)
+    rel = abs(h_new - h_old) / abs(h_old)
+    if not (abs(a[0]) * rel < 0.005 and abs(a[-1] - 1) * rel < 0.005):
+        fail(f"{label}: not settled in its 6 ns (a {a[0]:.3f} -> {a[-1]:.3f}, step {rel:.3f} of |H|)")
     tau = TAU0 + DTAU * np.arange(NTAU)
     t_new = tau[np.flatnonzero(np.abs(a - 1) > 0.1)[-1]] * 1e9 if np.any(np.abs(a - 1) > 0.1) else TAU0 * 1e9
     print(f"{label}: new state's weight off by over 0.1 until {t_new:.3f} ns after the control, "

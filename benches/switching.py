@@ -351,10 +351,14 @@ def figures(run: Path, tab: dict[int, int]) -> None:
     p, s, _ = changes[err]
     print(f"model_switching_error_ns = {abs(model[f'model_settle_{key(p, s)}_ns'] - chain[err]):.4f}")
     print(f"model_switching_error_change: {name(p)} to {name(s)}")
+    for nm, v in (("from", p[0]), ("from_trim", p[1]), ("to", s[0]), ("to_trim", s[1])):
+        print(f"model_switching_error_{nm} = {v}")
     kw = [k for k, c in enumerate(changes) if (c[0], c[1]) == (a, b)]
     if not kw:
         fail("the model's worst change is not among the loads")
     print(f"model_worst: {name(a)} to {name(b)}, mode {'calibrated' if mfig['model_worst_mode'] else 'trim 0'}")
+    for nm, v in (("from", a[0]), ("from_trim", a[1]), ("to", b[0]), ("to_trim", b[1])):
+        print(f"model_worst_{nm} = {v}")
     print(f"model_worst_settle_ns = {mfig['model_worst_settle_ns']:.4f}")
     print(f"chain_worst_settle_ns = {chain[kw[0]]:.4f}")
     print(f"model_worst_mode = {int(mfig['model_worst_mode'])}")

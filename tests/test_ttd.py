@@ -380,11 +380,11 @@ def synthetic_spec(spec: Path, corners=("tt", "ff_hot"), cells: str = CELLS_EXTR
     rows = "".join(f" {a:.8e} {a:.8e} {b:.8e} {c:.8e}\n" for a, b, c in zip(t, phase, dev))
     (folder / "switching_worst.txt").write_text(" t_after_le_ns t_after_le_ns s21_phase_deg from_final_deg\n"
                                                  + rows)
-    (folder / "run.log").write_text(
-        "change 0 to 21\nsettle_0_21_ns = 1.5\nstep_0_21_deg = -120.661\n"
-        f"change 10 to 31\nsettle_10_31_ns = {settle:g}\nstep_10_31_deg = {final - 10.0:g}\n"
+    (folder / "command.log").write_text(
+        "settle_0_0_21_0_ns = 1.5\nstep_0_0_21_0_deg = -120.661\n"
+        f"settle_10_4_31_0_ns = {settle:g}\nstep_10_4_31_0_deg = {final - 10.0:g}\n"
         f"settle_ns = {settle:g}\n"
-        "worst change 10 to 31: S21 phase against time after LE in switching_worst.txt\n")
+        "worst change 10/4 to 31/0: S21 phase against time after LE in switching_worst.txt\n")
 
 
 PLOTS = ("group_delay", "residual", "s21", "match", "compression", "switching", "trim")
@@ -422,7 +422,7 @@ def test_datasheet_plots_on_synthetic_run(tmp_path):
         assert "extracted" in text                                   # the title says the view
     for name in ("group_delay", "s21", "match", "switching"):       # one corner: named with its supply
         assert "tt (1.2 V, 27 C), extracted" in png_facts(tmp_path / "out" / f"{name}.png")[2]
-    assert "worst change 10 to 31" in png_facts(tmp_path / "out" / "switching.png")[2]
+    assert "worst change 10/4 to 31/0" in png_facts(tmp_path / "out" / "switching.png")[2]
 
 
 def test_datasheet_plots_say_schematic_for_schematic_cells(tmp_path):
@@ -439,7 +439,7 @@ def test_datasheet_plots_say_schematic_for_schematic_cells(tmp_path):
     ("compression/ff_hot/run.log", r"compression/ff_hot/run\.log: no such file"),
     ("compression/tt/run.log:level 6", r"compression/tt/run\.log: expected levels 0 to 13"),
     ("switching/tt/switching_worst.txt", r"switching_worst\.txt: no such file"),
-    ("switching/tt/run.log:worst change", r"switching/tt/run\.log: no line 'worst change"),
+    ("switching/tt/command.log:worst change", r"switching/tt/command\.log: no line 'worst change"),
     ("switching/tt/cells.spice", r"switching/tt/cells\.spice: no such file"),
 ])
 def test_datasheet_plots_fail_on_missing_input(tmp_path, broken, message):
