@@ -15,7 +15,7 @@
 #   make flow_build  fd_ctrl through the OpenROAD flow, once, into build/flow (flow/build.sh):
 #               the routed layout that the flow, gate-level and supply benches read
 #   make model_build  the real-number model and its bench built once with Verilator into
-#               build/model_vl (model/build.sh), which bench model_switching runs
+#               build/model_vl (model/build.sh), which bench switching runs
 #   make flow   the flow build and its checks (benches/flow.sh, build/flow_checks);
 #               make gate_level: fd_ctrl's bench on the built routed netlist with its delays
 #   make plots  the datasheet's plots (docs/datasheet/*.png) from the last sign-off run

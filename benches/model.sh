@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Model bench (command): the real-number model model/fd_ttd_rnm.sv against the transistors, in
 # its 32 states at trim 0 and in a few trimmed states. (Its switching, the 992 code changes, is
-# bench `model_switching`: benches/model_switching.sh.)
-#   (a) Block runs at the corner (benches/model_blocks.sh, shared with bench model_switching):
+# bench `switching`: benches/switching.sh.)
+#   (a) Block runs at the corner (benches/model_blocks.sh, shared with bench switching):
 #       the SPDT, DPDT, five section and attenuator blocks' S over 4.95-18.05 GHz (263 points;
 #       the attenuator in its 8 trim codes), turned into the model's tables (blocks/) by
 #       benches/model_tables.py.

@@ -1,5 +1,5 @@
-# Shared part of the command benches `model` (benches/model.sh) and `model_switching`
-# (benches/model_switching.sh); sourced by both, never run alone. Benches share no results, so
+# Shared part of the command benches `model` (benches/model.sh) and `switching`
+# (benches/switching.sh); sourced by both, never run alone. Benches share no results, so
 # each bench runs these block decks in its own run folder and builds its own tables from them.
 #   model_blocks   the block runs at the corner, through $SIGNOFF_NETLIST (the drawn cells,
 #                  extracted) and $SIGNOFF_HEADER:
@@ -11,7 +11,7 @@
 #                  then benches/model_tables.py turns what they write into the model's
 #                  scattering tables (blocks/). The SPDT, DPDT and attenuator decks write
 #                  body_dev_mv, the largest |body voltage| (mV) at their operating points (R3-3).
-#   model_paths    (bench model_switching only) each switch block through every change of its
+#   model_paths    (bench switching only) each switch block and the attenuator through every change of its
 #                  state with a 5 GHz tone in quadrature (model_paths_spdt.sp, model_paths_dpdt.sp,
 #                  below), turned into blocks/switch.tab by benches/model_tables.py --paths: the
 #                  weights of the block's old and new states after each change. Both decks write
@@ -37,7 +37,7 @@ python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw fd_atten_sw
 includes=$(core_includes "$net" "$hdr")
 sweep="sp lin 263 4.95e9 18.05e9 0"
 # The switching bench's logic moves L and X 1.05 ns after LE (adc_bridge 50 ps, d_cosim's output
-# delay, set to delay=1n in benches/switching.sp) with 50 ps edges (dac_bridge): the chain's
+# delay, set to delay=1n in benches/switching.sh) with 50 ps edges (dac_bridge): the chain's
 # switching decks do the same, and the model takes LE to the controls' mid-swing, t_lx_ns, as
 # its logic's delay.
 lx_start=1.05n
@@ -139,12 +139,13 @@ EOD
   cat >"$dir/model_atten.sp" <<EOD
 FaithfulDelay model blocks: the attenuator block (ports p q) in its 8 trim codes
 $includes
+.include $root/benches/fd_decode.spice
 .param trim=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-VT0 t0 0 {vdd*(floor(trim/1)-2*floor(trim/2))}
-VT1 t1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
-VT2 t2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+VT0 t0 0 {vdd*dbit(trim, 0)}
+VT1 t1 0 {vdd*dbit(trim, 1)}
+VT2 t2 0 {vdd*dbit(trim, 2)}
 XB p q t0 t1 t2 vdd vss fd_atten
 V1 p 0 dc 0 ac 1 portnum 1 z0 50
 V2 q 0 dc 0 ac 0 portnum 2 z0 50
@@ -173,7 +174,7 @@ EOD
   python3 "$root/benches/model_tables.py" "$dir"
 }
 
-# The switching blocks (bench model_switching): each switch block through every change of its
+# The switching blocks (bench switching): each switch block through every change of its
 # state, a 5 GHz tone on, with 50 ohm on every RF port, its controls stepping as the chain's
 # logic moves them (50 ps edges). Each block is there in copies that differ only in the tone at
 # its input: 0.2 V EMF cos(w t), 0.2 V EMF sin(w t) (each input port of the DPDT in turn) and

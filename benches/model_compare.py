@@ -32,8 +32,7 @@ Prints each code's pair and each trimmed state's on a line without " = ", then
   body_dev_mv        largest |body voltage| at the operating points of the SPDT, DPDT and
                      attenuator block decks and of the chain in all 32 codes and in the
                      trimmed states (R3-3), with body_dev_deck
-A missing file, code, state, frequency or figure fails (exit 1). benches/model_switching.py
-uses its log_figures and body_dev_mv.
+A missing file, code, state, frequency or figure fails (exit 1).
 """
 
 import math

@@ -151,6 +151,25 @@ def weights(t: np.ndarray, h: np.ndarray, t_edge: float, label: str) -> np.ndarr
     return np.stack([e, n])
 
 
+def feedthrough(t: np.ndarray, y_none: np.ndarray, t_edge: float, label: str) -> np.ndarray:
+    """F(tau) on the tau grid: what the control edge alone puts on the output (the tone-free
+    copy), read as the switching bench reads the output, a one-period DFT, here against the
+    incident wave (EMF/2) so that it adds to S21, for the period ending at tc + tau; referred to
+    the control's mid-swing tc, so that the model turns it to its own edge time:
+    F_ref = F e^(j w tc)."""
+    tc = t_edge + T_MID
+    w = 2 * np.pi * F_TONE
+    n = int(round(1 / F_TONE / DT))
+    idx = np.rint((tc + TAU0 + DTAU * np.arange(NTAU) - t[0]) / DT).astype(int)
+    if idx[0] - n < 0 or idx[-1] >= t.size:
+        fail(f"{label}: the waves do not hold the feedthrough's windows")
+    ph = np.sin(w * t) + 1j * np.cos(w * t)
+    cum = np.concatenate([[0], np.cumsum(y_none * ph)])
+    z = cum[idx + 1] - cum[idx + 1 - n]                 # the period ending at each grid point
+    d = EMF / 2 * n / 2       # the same DFT of the incident wave, EMF/2 sin(w t): F in S21's units
+    return z / d * np.exp(1j * w * tc)
+
+
 def atten_weights(t: np.ndarray, h: np.ndarray, t_edge: float, label: str) -> np.ndarray:
     """(e, n) on the tau grid for one trim change of the attenuator, whose one path is never cut:
     its transfer goes from H_old to H_new, H = (1 - a) H_old + a H_new with a complex a, so
@@ -196,7 +215,11 @@ def switch_table(run: Path, t_lx_ns: float) -> None:
 
     def block(kind: str, f: int, to: int, w: np.ndarray) -> None:
         out.append(f"{kind} {f} {to}")
-        out.extend(f"{e.real:.6e} {e.imag:.6e} {n.real:.6e} {n.imag:.6e}" for e, n in zip(w[0], w[1]))
+        if w.shape[0] == 3:       # the attenuator: its feedthrough F as well
+            out.extend(f"{e.real:.6e} {e.imag:.6e} {n.real:.6e} {n.imag:.6e} {g.real:.6e} {g.imag:.6e}"
+                       for e, n, g in zip(w[0], w[1], w[2]))
+        else:
+            out.extend(f"{e.real:.6e} {e.imag:.6e} {n.real:.6e} {n.imag:.6e}" for e, n in zip(w[0], w[1]))
 
     copies = ["cos", "sin", "none"]
     names = [f"v(t{k}{c})" for c in copies for k in (0, 1)]
@@ -228,7 +251,11 @@ def switch_table(run: Path, t_lx_ns: float) -> None:
     atten = {}
     for k in range(len(trims) - 1):
         f, to = trims[k], trims[k + 1]
-        atten[(f, to)] = atten_weights(t, h, T_EDGE0 + PERIOD * k, f"atten trim {f} -> {to}")
+        te = T_EDGE0 + PERIOD * k
+        g = feedthrough(t, col["v(qnone)"], te, f"atten trim {f} -> {to}")
+        if abs(g[-1]) > 0.005:
+            fail(f"atten trim {f} -> {to}: its feedthrough has not died by tau = 5 ns ({abs(g[-1]):.4f})")
+        atten[(f, to)] = np.vstack([atten_weights(t, h, te, f"atten trim {f} -> {to}"), g])
     if len(atten) != 56:
         fail("the attenuator's tour does not hold its 56 changes")
     for f in range(8):

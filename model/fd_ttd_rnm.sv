@@ -70,13 +70,13 @@
 // their new ones, the tables joined at 5 GHz (all 1,024 combinations of the six switch blocks'
 // states, computed once): a mixed state is another code's path, or one that ends in an idle,
 // shunted lane.
-// The attenuator sits at T = 0 while the delay changes (bench model_switching's chain holds its
-// trim pins at 0): a static block after the SPDT out, joined in every one of the 1,024
-// combinations at 5 GHz, so its S21 is in every mix, and its delay in every block's delay to
-// RFB (d_b is taken on the chain that ends in ATT(0); the SPDT out's d_b is the attenuator's
-// delay in the chain). The attenuator's own switching is not measured: at a delay change with
-// another held trim the settling time is that of T = 0, and a frame that changes T gives no
-// settling time (settle_ns is NaN).
+// The attenuator is the seventh block (b = 6, at RFB, so d_6 = 0). A state is a code and its trim,
+// s = c + 32 T, and the combinations are those of the seven blocks (8,192, the six switch
+// blocks' 1,024 joined with ATT(T) for each T). Its weights come from its own block transient
+// through the 56 changes of T (switch.tab's "atten" entries); its one path is never cut, so
+// H(t) = (1 - a) H_old + a H_new gives e = 1 - a, n = a. The other blocks' d_b are taken on the
+// chain that ends in ATT(0) (the attenuator's group delay moves by 0.25 ps over T, under the
+// 10 ps grid). A frame that changes the code, the trim or both has a settling time.
 // The switching bench reads the phase with a one-period DFT of the real output against the
 // source's EMF, E sin(w u) from u = 0, so with the output E Im(S21(u) e^(jwu)) it reads, for the
 // period T = 1 / 5 GHz that ends at u,
@@ -86,23 +86,18 @@
 // is within 3 degrees only once the new path's magnitude rises by less than about 3.3 / ns (with
 // six blocks moving, 0 -> 21 at tt on the cells before review R5-5, the transistors' phase is
 // 3.5 degrees off when |S21| is at 45% of its final value and rising by 6.5 / ns). The model
-// reads its S21(t) the same way, on a 10 ps grid from LE (u = 5 ns + t, LE 5 ns after the tone
-// starts, as in bench model_switching's decks), and the change's settling time is the bench's
+// reads its S21(t) the same way, on a 10 ps grid from LE (u = 4 ns + t, LE 4 ns after the tone
+// starts, as in bench switching's transient), and the change's settling time is the bench's
 // 3-degree test itself:
 //   t_settle = the last t at which |arg(Z(t) / S21_new)| > 3 degrees
-// (to the crossing, linear between the grid's two points), from LE. The 992 code changes are
-// ranked by it (DR1). The former model held each block in its old state until its old gates
-// fell to V_T, mixed in the new one as they faded, and took the later of that and t_on, the
-// moment the new devices reached half their overdrive; that floor stood for the turn-on that
-// the mix left out, and it set 7 of the 10 bench changes at ss_cold to the same 2.3251 ns. The
-// turn-on now is in e and n, and the floor is gone: two changes tie only when the 3-degree test
-// gives them the same time.
+// (to the crossing, linear between the grid's two points), from LE. The code changes of both
+// modes are ranked by it (DR1, R6-1); two changes tie only when the 3-degree test gives them the
+// same time (the former floor: docs/failures.md 35).
 // Known limit: a block part on is only a mix of its two states' S, so what it reflects while its
 // series devices turn on is missing from the chain's standing waves. The transistors then show a
 // phase offset of 2 to 4 degrees that fades as the new path comes up; where the turn-on is slow
-// it sets the time: 21 -> 0 at ss_cold, 2.467 ns on the transistors against 2.220 ns here (bench
-// model_switching, 2026-12-23), so the model's worst change there (15 -> 26, 2.396 ns; 2.367 ns
-// on the transistors) is not the slowest of the changes the bench simulates.
+// it sets the time (21 -> 0 at ss_cold: docs/failures.md 35), so the model's worst change need
+// not be the slowest of the changes the bench simulates.
 //
 // Tables (plusarg +blocks=DIR, default "blocks"): spdt_s0, spdt_s1 (3-port c t0 t1),
 // dpdt_a0b0 ... dpdt_a1b1 (4-port a0 a1 b0 b1), section0 ... section4 (4-port ra da rb db),
@@ -110,8 +105,9 @@
 // frequency f_hz and S[i][j] as "re im" row by row (i the output port); every table on the same
 // grid, which must hold 5.0 and 10.0 GHz with their 50 MHz neighbours. DIR/switch.tab
 // (switching only): "t_lx_ns T", "grid TAU0 DT N" (ns; DT = 10 ps), then for each change
-// "spdt F T" or "dpdt F T" (sel, or 2 la + lb) and N lines "e_re e_im n_re n_im", in the order
-// spdt 0 1, spdt 1 0, dpdt 0 1, 0 2, 0 3, 1 0, 1 2, ..., 3 2.
+// "spdt F T", "dpdt F T" or "atten F T" (sel, 2 la + lb, or the trim code) and N lines
+// "e_re e_im n_re n_im", in the order spdt 0 1, spdt 1 0, dpdt 0 1, 0 2, 0 3, 1 0, 1 2, ..., 3 2,
+// atten 0 1, 0 2, ..., 0 7, 1 0, 1 2, ..., 7 6.
 // A missing, short or disordered table stops the run ($fatal); without switch.tab the model
 // gives no settling time (settle_ns is NaN).
 
@@ -139,7 +135,7 @@ module fd_ttd_rnm (
   localparam real   TAN3    = 0.05240777928304121;   // tan(3 degrees)
   localparam real   DT_SW   = 10e-3;        // switching: time grid, ns (switch.tab's)
   localparam int    NWIN    = 20;           // one period of 5 GHz on that grid (200 ps)
-  localparam real   T_LE_NS = 5.0;          // LE after the tone's start in bench model_switching
+  localparam real   T_LE_NS = 4.0;          // LE after the tone's start in bench switching
 
   // ---------------------------------------------------------------- control: fd_ctrl itself
   logic [4:0] l;
@@ -258,6 +254,7 @@ module fd_ttd_rnm (
   int  ntau = 0;                       // 0: no switch.tab, no settling time
   real w_er [0:NTR-1][0:NTAU-1], w_ei [0:NTR-1][0:NTAU-1];
   real w_nr [0:NTR-1][0:NTAU-1], w_ni [0:NTR-1][0:NTAU-1];
+  real w_fr [0:NTR-1][0:NTAU-1], w_fi [0:NTR-1][0:NTAU-1];   // the attenuator's feedthrough F
   int  k_gd, k_sw;             // table points of 10 GHz and 5 GHz
 
   real sr [0:15];              // one table line's S[i][j], real and imaginary parts
@@ -560,6 +557,8 @@ module fd_ttd_rnm (
     real imgr [0:NWIN-1], imgi [0:NWIN-1];       // conj(S21) e^(-2jwu) over the last period
     real rot_c [0:9], rot_s [0:9];               // e^(-2jwu) on the grid: 10 ps turns it by 36 degrees
     real t, ph, sr_, si_, gr, gi, zr, zi, nr, ni, ar, ai, br, bi, dev, dev_last, dev_next, t_last;
+    int  ta;                                    // the attenuator's change in switch.tab, or -1
+    real fc, fs, fr, fi;
     if (ntau == 0) return 0.0 / 0.0;
     m = 0; dmax = 0.0;
     for (int b = 0; b < 7; b++)
@@ -578,6 +577,12 @@ module fd_ttd_rnm (
         m++;
       end
     if (m == 0) return 0.0;
+    // the attenuator's feedthrough F (referred to its control's mid-swing) turned to this edge:
+    // e^(-j w (T_LE + t_lx))
+    ta = -1;
+    for (int j = 0; j < m; j++) if (mv[j] == 6) ta = tr[j];
+    ph = -2.0 * PI * F_SW * 1e-9 * (T_LE_NS + t_lx_ns);
+    fc = $cos(ph); fs = $sin(ph);
     // S21 of each mix: bit j of the mix set means block mv[j] is in its old state
     nmix = 1 << m;
     v_new = comb_of(to);
@@ -639,8 +644,14 @@ module fd_ttd_rnm (
         ringr[ring_k] = wr[0]; ringi[ring_k] = wi[0]; imgr[ring_k] = br; imgi[ring_k] = bi;
         ring_k = (ring_k + 1) % NWIN;
       end
-      // Z conj(S21_new), Z = the period's S21 less its image; its angle against 3 degrees
+      // Z conj(S21_new), Z = the period's S21 less its image, plus the attenuator's feedthrough
+      // (the period's DFT, NWIN times its mean); its angle against 3 degrees
       ar = sr_ - gr; ai = si_ - gi;
+      if (ta >= 0 && k >= 1 && k - 1 < ntau) begin
+        fr = w_fr[ta][k - 1] * fc - w_fi[ta][k - 1] * fs;
+        fi = w_fr[ta][k - 1] * fs + w_fi[ta][k - 1] * fc;
+        ar += NWIN * fr; ai += NWIN * fi;
+      end
       zr = ar * nr + ai * ni; zi = ai * nr - ar * ni;
       dev = (zr > 0.0) ? fabs($atan2(zi, zr)) * 180.0 / PI - 3.0 : 177.0;   // no signal: off
       if (dev > 0.0) begin t_last = t; k_last = k; dev_last = dev; dev_next = 0.0; end
@@ -684,6 +695,10 @@ module fd_ttd_rnm (
         if ($fscanf(fd, "%e %e %e %e", q0, q1, q2, q3) != 4)
           $fatal(1, "fd_ttd_rnm: switch.tab: %s %0d %0d is short at point %0d", want, f, t, k);
         w_er[c][k] = q0; w_ei[c][k] = q1; w_nr[c][k] = q2; w_ni[c][k] = q3;
+        w_fr[c][k] = 0.0; w_fi[c][k] = 0.0;
+        if (c >= 14 && $fscanf(fd, "%e %e", q0, q1) != 2)
+          $fatal(1, "fd_ttd_rnm: switch.tab: %s %0d %0d has no feedthrough at point %0d", want, f, t, k);
+        if (c >= 14) begin w_fr[c][k] = q0; w_fi[c][k] = q1; end
       end
     end
     $fclose(fd);

@@ -17,17 +17,20 @@
 //    between two table points, the blocks interpolated there: the model's states_at); group
 //    delay at the 259 inner points from their neighbours 50 MHz either side, a line each to the
 //    file given by +offgrid=FILE (default model_offgrid.txt): code f_ghz gd_ps.
-// 3. All 992 code changes: the start code is loaded, then the end code, and the model's
-//    settling time after that LE is read; the worst change is printed with its phase step (the
-//    first change in the order a = 0..31, b = 0..31 among those of the longest time).
-// +only=states runs 1 and 2 (bench model), +only=changes runs 3 (bench model_switching); without
-// it, all three. Prints "model_gd_ps C = G" for each code at 10 GHz and the trimmed states'
-// lines (1); the changes of the
-// switching bench (0-21, 21-0, 10-31, 31-10, 0-1, 1-0, 0-31, 31-0, 15-16, 16-15), the ten slowest
-// changes (lines "model rank R: ..."), the worst change and how many changes share its time
-// (model_worst_ties, within 1 fs) (3), every change at trim 0; and "model_done" last. A held
-// code or trim that differs from the loaded one, or a change without a settling time, stops
-// the run.
+// 3. The code changes: the 992 at trim 0 and, with +trims=FILE (a trim table, "code trim" lines,
+//    benches/trim_table_tt.txt), the 992 of the calibrated mode, each code at its trim. The
+//    start state is loaded, then the end state, and the model's settling time after that LE is
+//    read. Prints model_modes, model_changes, the worst change of either mode (model_worst_mode,
+//    0 trim 0 or 1 calibrated, model_worst_from, _from_trim, _to, _to_trim, _step_deg,
+//    _settle_ns; the first in the order mode, a = 0..31, b = 0..31 among those of the longest
+//    time), model_worst_ties (within 1 fs), and each mode's ten slowest changes on lines
+//    "model rank R, MODE: ..." that are no figures.
+// 4. With +list=FILE (lines "A TA B TB"), each listed change from the steady state A/TA:
+//    model_settle_A_TA_B_TB_ns, then model_listed.
+// +only=states runs 1 and 2 (bench model), +only=changes runs 3 and 4 (bench switching); without
+// it, all. Prints "model_gd_ps C = G" for each code at 10 GHz and the trimmed states' lines (1),
+// and "model_done" last. A held code or trim that differs from the loaded one, or a change
+// without a settling time, stops the run.
 
 `timescale 1ns/1ps
 

@@ -3,8 +3,7 @@
 The model is fed tables of ideal blocks (switches that are lossless through-connections on
 their on paths, sections that are ideal matched lines, an attenuator that is an ideal matched
 line with 0.5 dB a trim code, by default of no length and no loss at trim 0) and run in Icarus
-Verilog with its bench tb/fd_ttd_rnm_tb.sv, as benches/model.sh and benches/model_switching.sh
-run it:
+Verilog with its bench tb/fd_ttd_rnm_tb.sv, as benches/model.sh and benches/switching.sh run it:
 - every section's two lanes an ideal 5 ps line: a 25 ps line in every code, and the model gives
   25 ps (group delay, so a phase taken modulo 2 pi or phase over omega would show);
 - delay lanes of 5 ps + 2^i x 3.125 ps: code c gives 25 + 3.125 c ps;
@@ -69,8 +68,13 @@ def switch_tab(path: Path, weights: dict) -> None:
              + [("atten", f, t) for f, t in ATTEN_CHANGES])
     for key in order:
         out.append(" ".join(str(k) for k in key))
-        e, n = weights[key]
-        out.extend(f"{a.real:.9e} {a.imag:.9e} {b.real:.9e} {b.imag:.9e}" for a, b in zip(e, n))
+        e, n = weights[key][:2]
+        if key[0] == "atten":     # with its feedthrough F, none unless given
+            g = weights[key][2] if len(weights[key]) > 2 else np.zeros(NTAU, complex)
+            out.extend(f"{a.real:.9e} {a.imag:.9e} {b.real:.9e} {b.imag:.9e} {c.real:.9e} {c.imag:.9e}"
+                       for a, b, c in zip(e, n, g))
+        else:
+            out.extend(f"{a.real:.9e} {a.imag:.9e} {b.real:.9e} {b.imag:.9e}" for a, b in zip(e, n))
     path.write_text("\n".join(out) + "\n")
 
 
@@ -226,10 +230,16 @@ def settle(a: int, b: int, weights: dict, ref_ps, del_ps, att_ps: float = 0.0,
         s21 += f * chain(st, *cargs)[0]
     s_old = chain(sa, *cargs)[0]
     s_all = np.concatenate([np.full(nwin, s_old), s21])    # steps 1 - nwin ... ntot
-    rot = np.exp(-4j * np.pi * 5.0 * (5.0 + T_LX + TAU0 + DTAU * np.arange(10)))
+    rot = np.exp(-4j * np.pi * 5.0 * (4.0 + T_LX + TAU0 + DTAU * np.arange(10)))
     img = np.conj(s_all) * rot[(np.arange(1 - nwin, ntot + 1) - 1) % 10]
     c = np.concatenate([[0], np.cumsum(s_all - img)])
     z = c[nwin:] - c[:-nwin]                                # the period ending at steps 0 ... ntot
+    if 6 in moving and len(weights[("atten", sa[6], sb[6])]) > 2:
+        # the attenuator's feedthrough F (referred to its control's mid-swing), turned to this
+        # edge and added to the period's DFT
+        f = weights[("atten", sa[6], sb[6])][2] * np.exp(-2j * np.pi * 5.0 * (4.0 + T_LX))
+        kk = np.arange(1, min(NTAU, z.size - 1) + 1)
+        z[kk] += nwin * f[kk - 1]
     zr = (z * np.conj(s_new)).real
     dev = np.where(zr > 0, np.abs(np.degrees(np.angle(z * np.conj(s_new)))) - 3.0, 177.0)
     off = np.flatnonzero(dev > 0)
@@ -327,6 +337,13 @@ def test_calibrated_mode_and_trim_only_changes(model_vvp, tmp_path):
     # and a listed change that moves the attenuator, alone or with the delay blocks, has the
     # settling time of the header's mix with the attenuator as a seventh block at RFB
     weights = uniform(0.3, 0.6, (0.5, 1.0), atten=(0.7, 0.7))
+    # the attenuator's trim changes carry a feedthrough: 0.2 of S21's unit, turning over 0.2 ns
+    # after the control (enough for more than 3 degrees on a state of |S21| 0.6 and under)
+    tau = TAU0 + DTAU * np.arange(NTAU)
+    g = np.where((tau > 0.05) & (tau < 0.25), 0.2 * np.exp(2j * np.pi * tau / 0.2), 0)
+    for key in list(weights):
+        if key[0] == "atten":
+            weights[key] = np.vstack([weights[key], g])
     att = (4.0, 1.0)
     blocks = ideal_blocks(tmp_path / "blocks", *BINARY, weights=weights, att_ps=att)
     tab = {c: 7 - c // 5 if c < 35 else 0 for c in range(32)}

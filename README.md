@@ -89,7 +89,7 @@ project needs and does not contain. Python packages: `python3 -m pip install -r 
   `benches/trim_table_tt.txt` (generated), the table that the trim bench applies at every
   corner (row `tt_table_amplitude_error`; row `tt_table_current` fails at tt when it is stale).
 - `make model_build` — the real-number model with its bench, built once with Verilator into
-  `build/model_vl` (model/build.sh), which bench `model_switching` runs for the model's 992 code
+  `build/model_vl` (model/build.sh), which bench `switching` runs for the model's 1,984 code
   changes; bench `model` compiles the model itself in Icarus Verilog.
 - `make model` — the real-number model's bench at tt: block tables and the model's 32 states in
   `build/model/spec/model/tt/`. `make flow_build` — fd_ctrl through the OpenROAD flow, once,
@@ -279,7 +279,7 @@ run that the results table names.
 - **Built once.** `make test` builds three products before the sign-off runs, side by side: the
   drawn cells' extraction (`make layout`), fd_ctrl's routed layout (`make flow_build`, read by
   the flow, gate-level and supply benches) and the model's Verilator build (`make
-  model_build`, run by bench `model_switching`). Each bench that reads a build checks it against
+  model_build`, run by bench `switching`). Each bench that reads a build checks it against
   the sources it was built from and stops on a stale or missing one. The planted faults patch
   sources that a bench compiles in its own run: the RTL (bench `logic`), the model (bench
   `model`, in Icarus Verilog), the coil and the model bench's decks.
@@ -299,9 +299,9 @@ run that the results table names.
   states with weights measured in a block transient at the corner, each seen at RFB after the
   chain's delay from the block, and reads S21 at 5 GHz as bench `switching` reads it; against
   the chain on the transistors for the ten changes of that bench and the model's worst change
-  it is within 0.252 ns at worst (ss_cold) (row `model_switching_error`, bench `model_switching`;
-  docs/failures.md 35). It does not hold the attenuator's own switching: after a frame that
-  changes the trim its settle_ns is NaN.
+  it is within 0.252 ns at worst (ss_cold) (row `model_switching_error`, bench `switching`;
+  docs/failures.md 35). The attenuator switches in it too (its weights from a block transient
+  through its 56 trim changes), so settle_ns is a number after every frame.
 - **Logic layout.** The flow's `make lvs` compares nothing as installed (the platform leaves
   KLAYOUT_LVS_FILE unset; pointed at its lvs/sg13g2.lvs, KLayout stops at "'source': No layout
   loaded"); the gate-level bench (fd_ctrl's own bench on the flow's netlist) stands in. signoff

@@ -113,7 +113,7 @@ sampled there on rising SCLK); after the eighth falling edge SDO holds this fram
 | tLX | LE rising to L, X and T settled at the switch and attenuator cells' control pins | at most 2 ns, into the control wires' load (0.29 to 0.36 pF over the twelve control pins: T 0.29-0.30, X 0.33, L 0.35-0.36 pF; flow/fd_ctrl.sdc) | flow/fd_ctrl.sdc (a share of the 10 ns switching limit) |
 | SDO | changes on falling SCLK, valid at most 4 ns after it, into about 0.26 pF | the next channel keeps 3 ns of setup with 3 ns to spare for SCLK skew between channels | flow/fd_ctrl.sdc; logic bench on the RTL (the logic's schematic view): two-channel chain with SCLK skew of -2 to +2 ns between channels (row `logic_failures`, control-logic table below) |
 | reset | RST_N low, asynchronous | code 0 (all reference lanes), trim 0, SDO low; LE ignored while RST_N is low | logic bench on the RTL (reset at power-up, during a frame, while LE is high) |
-| tSW | LE rising to S21 phase at 5 GHz within 3 degrees of final | at most 10 ns (row `switching_time`: each corner's worst change in the corner table below), extracted | specification rows below |
+| tSW | LE rising to S21 phase at 5 GHz within 3 degrees of final, a delay change, a trim change or both | at most 10 ns (row `switching_time`: each corner's worst change, at trim 0 and with each code at its tt-table trim, in the corner table below), extracted | specification rows below |
 
 Daisy chain: SDO into the next channel's SDI, eight bits a channel, the last channel's word
 sent first, one LE for all channels.
@@ -373,15 +373,15 @@ is missed is open in `signoff/pending` with its figure and attempts.
 simulation: the same pins as the macro's control (SCLK, SDI, LE, RST_N, SDO), fd_ctrl itself
 inside, and for the held code and trim (`code`, `trim`): `gd_ps` (group delay at 10 GHz),
 `s21_db` and `s21_deg` (S21 at 10 GHz) and `settle_ns` (after the last LE, the time for S21's
-phase at 5 GHz to come within 3 degrees of final; NaN after a frame that changes the trim, whose
-switching the model does not hold). Its functions give every state's S21, S11 and S22 at each table frequency
+phase at 5 GHz to come within 3 degrees of final, after every frame: a delay change, a trim
+change or both). Its functions give every state's S21, S11 and S22 at each table frequency
 and its group delay at each 100 MHz point from 5.0 to 18.0 GHz.
 
 - **Blocks.** It reads scattering tables (plusarg `+blocks=DIR`) of the SPDT block (both
   states), the DPDT block (the four states x = la xor lb) and each section's two lanes, written
   by the `model` bench from block runs of the extracted cells at one corner, 4.95-18.05 GHz in
   50 MHz steps; for its switching, the table switch.tab of each block change (bench
-  `model_switching`). `make model` writes the tables at tt to
+  `switching`). `make model` writes the tables at tt to
   `build/model/spec/model/tt/blocks/`, with the model's 32 states in `model_states.txt` (code,
   frequency, group delay, |S21|, arg S21, |S11|, |S22|).
 - **Attenuator.** The attenuator block's table in each of its 8 trim codes (bench `model`, the
@@ -404,13 +404,19 @@ and its group delay at each 100 MHz point from 5.0 to 18.0 GHz.
   `switching` has it). Each moving switch block follows its change as a mix of its old and new
   states, H(t) = e(t) H_old + n(t) H_new, with complex weights measured at the corner: the block
   alone in 50 ohm goes through the change with a 5 GHz tone in quadrature (bench
-  `model_switching`). In the chain each block's weights reach RFB after the chain's delay from
+  `switching`). The attenuator is the seventh such block: it goes through all 56 changes of its
+  trim code, and since its one path is never cut, its weights are e = 1 - a, n = a with
+  H(t) = (1 - a) H_old + a H_new. In the chain each block's weights reach RFB after the chain's delay from
   that block, and S21 at 5 GHz is the multilinear mix of the chain's old and new block states. The
   model reads it as the switching bench reads the transistors (a one-period DFT against the
   source, its image term included), and a change has settled when its phase stays within 3
-  degrees; the 992 code changes are ranked by that test. Against the chain simulated on the
-  transistors for the ten changes of bench `switching` and the model's worst change (row
-  `model_switching_error`, limit 0.5 ns): the table below. Known limit: a block part on is only a
+  degrees; the 992 code changes at trim 0 and the 992 in the calibrated mode (each code at its
+  trim from the tt table) are ranked by that test. Against the chain simulated on the
+  transistors in bench `switching`'s one transient, every change it loads: the DR1 changes at
+  trim 0 and calibrated, the change between the modes, a trim-only change and the model's worst
+  change of either mode (row `model_switching_error`, limit 0.5 ns): the table below. The
+  blocks' delays to RFB are taken at trim 0 (the attenuator's group delay moves by 0.25 ps over
+  its codes, under the model's 10 ps grid). Known limit: a block part on is only a
   mix of its two states, so what it reflects while its series devices turn on is missing; where
   the turn-on is slow (the slow cold corner) the model's worst change need not be the slowest
   on the transistors (docs/review.md, DR1).
