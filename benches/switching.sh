@@ -101,6 +101,8 @@ set wr_singlescale
 set wr_vecnames
 save v(rfb) v(src) v(le_pin) v(vdd) $(for p in l0 l1 l2 l3 l4 x0 x1 x2 x3 t0 t1 t2; do echo -n " v($p) v(e$p)"; done) $(for n in $(chainbodies xdut); do echo -n " v($n)"; done)
 tran 1p ${t_end}n 0 1n
+* the time points taken (the accuracy study in the header compares them)
+rusage all
 compose want values $loads
 let nload = length(want)
 let vdd_read = v(vdd)[0]
