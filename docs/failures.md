@@ -683,3 +683,38 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   few thousandths of a dB against the trimmed row's 0.8 dB; a retune of the capacitors on the
   every-point rise, and a wider 0.5 dB shunt resistor (lower mismatch, more node capacitance:
   38), are the attempts to make.
+
+## 43. Three chain transients a corner, and the model blind to the attenuator's switching (review R6-4, R6-1)
+- **Seen:** the switching, whole-circuit and model-switching benches each simulated the same chain,
+  tone and logic at every corner (4,301, 3,027 and 1,705 s of the rows' run time in the
+  clean-clone CI run that review R6 read), while no transient ever loaded a state with its trim,
+  and the model gave no settling time (NaN) after a frame that changed the trim.
+- **Cause:** the three benches grew apart (switching time, whole-circuit gaps, the model's ten
+  changes); the trimmed mode came later (the attenuator) and joined none of them. A transient with
+  the logic in d_cosim also costs more than the same chain with its controls as sources: with any
+  XSPICE device in the deck ngspice sets trtol to 1 ("Reducing trtol to 1 for xspice 'A'
+  devices", also over an explicit `.option trtol=7` and an `option trtol=7` before `tran`), so
+  the step is about half and a 50 ns stretch of tone took 167 s against 61 s (two loads, tt, hand
+  runs in /tmp, 2026-12-24). A looser reltol (1e-3) gave 2.2 times fewer time points but moved
+  the absolute phase at 5 GHz by up to 2 degrees (1.1 ps), so reltol stays 1e-4.
+- **Fix:** one bench `switching` (benches/switching.sh, switching.py): one transient a corner loads
+  the DR1 changes at trim 0, the change into the calibrated mode, the same changes with each code
+  at its tt-table trim, a trim-only change (15/3 to 15/4, every attenuator bit) and the model's
+  worst change of either mode; every load is a measured change. The tone plays 15 ns a change
+  (LE - 4 ... LE + 11 ns) instead of 25: the final phase is read over LE + 8 ... 10 ns, where the
+  slowest change of the former benches was within 0.003 degrees of its value at LE + 15 ... 19 ns;
+  the whole-circuit phases come from the same windows of the trim-0 loads of codes 0, 1, 16 and
+  31, against an .ac in the same bench. At tt the ten DR1 changes gave the former switching
+  bench's times to the printed picosecond and the gaps within 0.0004 ps (-0.0004, 0.0329,
+  0.0616 against -0.0006, 0.0328, 0.0612 ps; `signoff sim ... switching --corner tt`,
+  2026-12-24, against the former benches' runs of commit eb12a04 that day); 1,446 CPU-s at tt
+  against about 1,800 for the three.
+- **Then:** the model, given the attenuator's paths from a block transient through its 56 trim
+  changes (H = (1 - a) H_old + a H_new), still gave 0 ns for the trim-only change, which took
+  1.386 ns on the transistors: the trim pins' edges put a pulse on RFB that the bench's
+  one-period DFT reads as up to 4 degrees of phase on a state of |S21| 0.2 at 5 GHz (-4.1 and
+  +3.1 degrees at LE + 1.15 and 1.35 ns). The model now adds the attenuator's feedthrough, its
+  block deck's tone-free copy read by the same DFT against the incident wave and turned to the
+  chain's edge time: 1.388 ns against 1.386. The switch blocks' own feedthrough is not modelled
+  (their changes move the phase by far more); it is the likely part of the 0.1 ns by which the
+  model reads 1 to 0, 1/6 to 0/6 and 15/3 to 16/3 early.
