@@ -1,5 +1,5 @@
 # Sourced by the scripts that build a product once before the sign-off runs (flow/build.sh,
-# model/build.sh) and by the benches that read it (flow/built.sh, benches/switching.sh).
+# model/build.sh) and by the benches that read it (flow/built.sh, benches/switching.sh, benches/model_trim.sh).
 # Needs $root, the project root.
 #   build_stamp DIR FILE...   writes DIR/sources.sha256: the files the build read, by their path
 #                             from the project root

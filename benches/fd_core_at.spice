@@ -1,6 +1,7 @@
 * fd_core_at: bench fixture (not part of the IP). One fd_core with its nine controls held by
 * sources at the levels the holding register gives for CODE: L = D, X_i = D_i ^ D_(i+1).
-* Used by the command benches that need a core in a fixed state (supply, wholechip .ac).
+* Used by the command benches that need a core in a fixed state (supply, trim, model,
+* model_trim, switching .ac).
 * Needs the global parameter vdd (from $SIGNOFF_HEADER), fd_core's definition and the decode
 * (benches/fd_decode.spice, included here).
 .include fd_decode.spice

@@ -1,6 +1,9 @@
-# Shared part of the command benches `model` (benches/model.sh) and `switching`
-# (benches/switching.sh); sourced by both, never run alone. Benches share no results, so
-# each bench runs these block decks in its own run folder and builds its own tables from them.
+# Shared part of the command benches `model` (benches/model.sh), `model_trim`
+# (benches/model_trim.sh) and `switching` (benches/switching.sh), sourced by each; run alone, it
+# is bench `model_blocks`: the block decks and their tables, and body_dev_mv, the largest |body
+# voltage| of its SPDT, DPDT and attenuator decks (row model_block_body_voltage; the short bench
+# that the planted DPDT nodeset fault reruns). Benches share no results, so each bench runs these
+# block decks in its own run folder and builds its own tables from them.
 #   model_blocks   the block runs at the corner, through $SIGNOFF_NETLIST (the drawn cells,
 #                  extracted) and $SIGNOFF_HEADER:
 #       model_spdt.sp      fd_spdt, ports c t0 t1, sel = 0 and 1, .sp 4.95-18.05 GHz in 50 MHz
@@ -25,6 +28,7 @@
 # folder and prints where each switch cell came from (benches/cell_source.py, DR9). Every deck
 # includes $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER, then the levels above the leaves.
 
+if [[ "${BASH_SOURCE[0]}" == "$0" ]]; then set -euo pipefail; bench=model_blocks.sh; fi
 root=$(pwd)
 dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 net=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
@@ -339,3 +343,8 @@ model_run() {   # model_run PART [BINARY [PLUSARG ...]]: the model on blocks/, +
   grep -qE '^model_done$' "$dir/model_sim.log" || {
     tail -20 "$dir/model_sim.log" >&2; echo "$bench: the model's run did not finish" >&2; exit 1; }
 }
+
+if [[ "${BASH_SOURCE[0]}" == "$0" ]]; then
+  model_blocks
+  python3 "$root/benches/model_compare.py" blocks "$dir"
+fi

@@ -1,37 +1,42 @@
 #!/usr/bin/env python3
-"""Bench model's figures: the model against the whole chain, group delay in the 32 states at
-trim 0, and group delay and S21 in a few trimmed states.
+"""The figures of benches model, model_trim and model_blocks: the model against the whole chain,
+group delay in the 32 states at trim 0 (model), group delay and S21 in a few trimmed states
+(model_trim), and the bodies of the model's block decks (model_blocks).
 
-Usage: python3 benches/model_compare.py RUN_DIR CODE:TRIM [CODE:TRIM ...]
+Usage: python3 benches/model_compare.py codes RUN_DIR
+       python3 benches/model_compare.py trims RUN_DIR CODE:TRIM [CODE:TRIM ...]
+       python3 benches/model_compare.py blocks RUN_DIR
 
-The CODE:TRIM pairs are the trimmed states that benches/model.sh simulated (its trim_pairs);
-the model's run must hold the same, in the same order. Reads, in RUN_DIR:
-  chain_code00.dat ... chain_code31.dat   S_2_1 of fd_core (attenuator at trim 0) at 9.95, 10.0,
-                                          10.05 GHz (model_chain.sp)
-  chain_code00_offgrid.dat ...            S_2_1 of fd_core at trim 0 at 5.025 ... 18.025 GHz, 50 MHz
-                                          apart (261 points, each midway between two table points)
-  chain_trim_C_T.dat                      S_2_1 of fd_core in code C at trim T at 9.95, 10.0,
-                                          10.05 GHz (model_chain_trim.sp)
-  model_offgrid.txt                       the model's group delay there (code f_ghz gd_ps)
-  model_sim.log                           the model's run (tb/fd_ttd_rnm_tb.sv, +only=states):
-                                          model_gd_ps C, model_trim_s21_db C T,
+The CODE:TRIM pairs are the trimmed states that benches/model_trim.sh simulated (its
+trim_pairs); the model's run must hold the same, in the same order. Reads, in RUN_DIR:
+  chain_code00.dat ... chain_code31.dat   (codes) S_2_1 of fd_core (attenuator at trim 0) at
+                                          5.025 ... 18.025 GHz, 25 MHz apart (521 points,
+                                          model_chain.sp): 9.95 and 10.05 GHz among them, and
+                                          every other point (5.025, 5.075 ... 18.025 GHz, 261
+                                          points) midway between two table points
+  model_offgrid.txt                       (codes) the model's group delay there (code f_ghz gd_ps)
+  chain_trim_C_T.dat                      (trims) S_2_1 of fd_core in code C at trim T at 9.95,
+                                          10.0, 10.05 GHz (model_chain_trim.sp)
+  model_sim.log                           (codes, trims) the model's run (tb/fd_ttd_rnm_tb.sv,
+                                          +only=states): model_gd_ps C, model_trim_s21_db C T,
                                           model_trim_s21_deg C T, model_trim_gd_ps C T, model_done
-  model_spdt.log, model_dpdt.log, model_atten.log, model_chain.log, model_chain_trim.log
-                                          each deck's body_dev_mv (largest |body voltage|, mV)
+  model_spdt.log, model_dpdt.log, model_atten.log, and model_chain.log (codes) or
+  model_chain_trim.log (trims)            each deck's body_dev_mv (largest |body voltage|, mV)
 Group delay on both sides: -arg(S21(f + 50 MHz) / S21(f - 50 MHz)) / (2 pi 100 MHz) (DR8).
-Prints each code's pair and each trimmed state's on a line without " = ", then
+codes prints each code's pair on a line without " = ", then
   gd_error_ps        largest |model - chain| at 10 GHz over the 32 codes (trim 0)
   gd_error_code      the code where it is
   gd_offgrid_error_ps  largest |model - chain| over the 32 codes at the 259 inner off-grid
                      points (5.075 ... 17.975 GHz), with gd_offgrid_code and gd_offgrid_ghz
   chain_rel_delay_ps, model_rel_delay_ps   code 31 against code 0
+trims prints each trimmed state's line, then
   trim_gd_error_ps   largest |model - chain| group delay at 10 GHz over the trimmed states,
                      with trim_gd_error_code and trim_gd_error_trim
   trim_s21_error_db, trim_phase_error_deg
                      largest |model - chain| |S21| (dB) and arg S21 (degrees) at 10 GHz there
-  body_dev_mv        largest |body voltage| at the operating points of the SPDT, DPDT and
-                     attenuator block decks and of the chain in all 32 codes and in the
-                     trimmed states (R3-3), with body_dev_deck
+Each then prints body_dev_mv, the largest |body voltage| at the operating points of the SPDT,
+DPDT and attenuator block decks and of its chain deck (R3-3), with body_dev_deck; blocks prints
+it over the three block decks alone.
 A missing file, code, state, frequency or figure fails (exit 1).
 """
 
@@ -48,8 +53,8 @@ def fail(msg: str) -> None:
     sys.exit(1)
 
 
-BODY_DECKS = ["model_spdt", "model_dpdt", "model_atten", "model_chain", "model_chain_trim"]
-F_OFF = 5.025e9 + 50e6 * np.arange(261)
+BLOCK_DECKS = ["model_spdt", "model_dpdt", "model_atten"]
+F_OFF = 5.025e9 + 50e6 * np.arange(261)     # off the tables' grid, the model's (model_offgrid.txt)
 
 
 def read_s21(path: Path, freqs: np.ndarray) -> np.ndarray:
@@ -68,11 +73,14 @@ def read_s21(path: Path, freqs: np.ndarray) -> np.ndarray:
     return rows[:, 1] + 1j * rows[:, 2]
 
 
-def chain_gd_ps(path: Path) -> float:
-    """Group delay at 10 GHz from the chain's S21 at 9.95, 10.0 and 10.05 GHz (ngspice's
-    "sp lin 3"; the middle point is not used), by the +-50 MHz difference (DR8)."""
-    s21 = read_s21(path, np.array([9.95e9, 10.0e9, 10.05e9]))
-    return -np.angle(s21[2] / s21[0]) / (2 * math.pi * 100e6) * 1e12
+F_CHAIN = 5.025e9 + 25e6 * np.arange(521)   # the chain's sweep, model_chain.sp
+I_995, I_1005 = 197, 201                     # 9.95 and 10.05 GHz in it
+
+
+def chain_gd_ps(s21: np.ndarray) -> float:
+    """Group delay at 10 GHz from the chain's S21 at 9.95 and 10.05 GHz (F_CHAIN's points
+    I_995 and I_1005), by the +-50 MHz difference (DR8)."""
+    return -np.angle(s21[I_1005] / s21[I_995]) / (2 * math.pi * 100e6) * 1e12
 
 
 def trim_errors(run: Path, log_text: str, pairs: list[tuple[int, int]]) -> None:
@@ -108,8 +116,9 @@ def trim_errors(run: Path, log_text: str, pairs: list[tuple[int, int]]) -> None:
     print(f"trim_phase_error_deg = {worst_deg:.5f}")
 
 
-def offgrid_error(run: Path) -> tuple[float, int, float]:
-    """Largest |model - chain| group delay off the tables' grid: (ps, code, GHz)."""
+def offgrid_error(run: Path, chain_s21: dict[int, np.ndarray]) -> tuple[float, int, float]:
+    """Largest |model - chain| group delay off the tables' grid: (ps, code, GHz), the chain's
+    S21 at F_OFF being every other point of its sweep F_CHAIN."""
     path = run / "model_offgrid.txt"
     if not path.is_file():
         fail(f"{path} is missing")
@@ -122,7 +131,7 @@ def offgrid_error(run: Path) -> tuple[float, int, float]:
         fail(f"{path}: {rows.shape} values, expected 32 codes x 259 points")
     worst = (-1.0, -1, 0.0)
     for c in range(32):
-        s21 = read_s21(run / f"chain_code{c:02d}_offgrid.dat", F_OFF)
+        s21 = chain_s21[c][::2]
         chain = -np.angle(s21[2:] / s21[:-2]) / (2 * math.pi * 100e6) * 1e12
         mine = rows[rows[:, 0] == c]
         if mine.shape[0] != 259 or np.max(np.abs(mine[:, 1] * 1e9 - F_OFF[1:-1])) > 1e4:
@@ -168,11 +177,17 @@ def log_figures(log: Path, need: list[str]) -> dict[str, float]:
 
 
 def main() -> None:
-    if len(sys.argv) < 3:
-        fail("usage: model_compare.py RUN_DIR CODE:TRIM [CODE:TRIM ...]")
-    run = Path(sys.argv[1])
+    part = sys.argv[1] if len(sys.argv) > 2 else ""
+    if part not in ("codes", "trims", "blocks") or (part == "trims") != (len(sys.argv) > 3):
+        fail("usage: model_compare.py codes|blocks RUN_DIR, or trims RUN_DIR CODE:TRIM [CODE:TRIM ...]")
+    run = Path(sys.argv[2])
+    if part == "blocks":
+        dev, deck = body_dev_mv(run, BLOCK_DECKS)
+        print(f"body_dev_mv = {dev:.6g}")
+        print(f"body_dev_deck: {deck}")
+        return
     pairs = []
-    for arg in sys.argv[2:]:
+    for arg in sys.argv[3:]:
         try:
             c, t = (int(x) for x in arg.split(":"))
         except ValueError:
@@ -182,12 +197,19 @@ def main() -> None:
         pairs.append((c, t))
     log = run / "model_sim.log"
     log_figures(log, [])
+    if part == "trims":
+        trim_errors(run, log.read_text(), pairs)
+        dev, deck = body_dev_mv(run, BLOCK_DECKS + ["model_chain_trim"])
+        print(f"body_dev_mv = {dev:.6g}")
+        print(f"body_dev_deck: {deck}")
+        return
     model = {int(c): float(v) for c, v in re.findall(r"^model_gd_ps (\d+) = ([-+0-9.eE]+)$",
                                                       log.read_text(), re.M)}
     if sorted(model) != list(range(32)):
         fail(f"{log}: model group delays for {len(model)} codes, not 32")
 
-    chain = {c: chain_gd_ps(run / f"chain_code{c:02d}.dat") for c in range(32)}
+    chain_s21 = {c: read_s21(run / f"chain_code{c:02d}.dat", F_CHAIN) for c in range(32)}
+    chain = {c: chain_gd_ps(chain_s21[c]) for c in range(32)}
     err = {c: model[c] - chain[c] for c in range(32)}
     worst = max(err, key=lambda c: abs(err[c]))
     for c in range(32):
@@ -196,12 +218,11 @@ def main() -> None:
     print(f"gd_error_code = {worst}")
     print(f"chain_rel_delay_ps = {chain[31] - chain[0]:.4f}")
     print(f"model_rel_delay_ps = {model[31] - model[0]:.4f}")
-    off, off_code, off_ghz = offgrid_error(run)
+    off, off_code, off_ghz = offgrid_error(run, chain_s21)
     print(f"gd_offgrid_error_ps = {off:.6f}")
     print(f"gd_offgrid_code = {off_code}")
     print(f"gd_offgrid_ghz = {off_ghz:.3f}")
-    trim_errors(run, log.read_text(), pairs)
-    dev, deck = body_dev_mv(run, BODY_DECKS)
+    dev, deck = body_dev_mv(run, BLOCK_DECKS + ["model_chain"])
     print(f"body_dev_mv = {dev:.6g}")
     print(f"body_dev_deck: {deck}")
 

@@ -262,7 +262,7 @@ def test_binary_lanes_give_code_steps(model_vvp, tmp_path):
     assert "model_changes" not in figs and "model rank" not in res.stdout
 
 
-# the trimmed states that the bench loads (tb/fd_ttd_rnm_tb.sv, benches/model.sh's trim_pairs)
+# the trimmed states that the bench loads (tb/fd_ttd_rnm_tb.sv, benches/model_trim.sh's trim_pairs)
 TRIM_PAIRS = [(0, 1), (31, 2), (21, 3), (10, 4), (15, 5), (16, 6), (0, 7), (31, 7)]
 
 

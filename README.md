@@ -89,8 +89,8 @@ project needs and does not contain. Python packages: `python3 -m pip install -r 
   `benches/trim_table_tt.txt` (generated), the table that the trim bench applies at every
   corner (row `tt_table_amplitude_error`; row `tt_table_current` fails at tt when it is stale).
 - `make model_build` — the real-number model with its bench, built once with Verilator into
-  `build/model_vl` (model/build.sh), which bench `switching` runs for the model's 1,984 code
-  changes; bench `model` compiles the model itself in Icarus Verilog.
+  `build/model_vl` (model/build.sh), which benches `switching` (the model's 1,984 code
+  changes) and `model_trim` run; bench `model` compiles the model itself in Icarus Verilog.
 - `make model` — the real-number model's bench at tt: block tables and the model's 32 states in
   `build/model/spec/model/tt/`. `make flow_build` — fd_ctrl through the OpenROAD flow, once,
   into `build/flow` (flow/build.sh); `make flow`, `make gate_level`, `make logic` — the control
@@ -261,9 +261,12 @@ run that the results table names.
   body-voltage rows print every body's operating point in the S-parameter, block, model and trim
   benches (the trim bench in each of its 96 states, at each .sp's own operating point; row
   `trim_body_voltage`, R6-2), on the extracted cells. The DPDT block alone between four port
-  sources (the model bench's block run) settles on the isolbox's false solution at ss_cold,
-  bodies near -0.9 V: that bench's block decks start Newton at the true point (.nodeset) and its
-  row `model_body_voltage` judges the result (docs/failures.md 20, with a planted fault).
+  sources (the model's block run) settles on the isolbox's false solution at ss_cold,
+  bodies near -0.9 V: the model's block decks (benches/model_blocks.sh, in benches
+  `model_blocks`, `model`, `model_trim` and `switching`) start Newton at the true point
+  (.nodeset), and rows `model_block_body_voltage`, `model_body_voltage`,
+  `model_trim_body_voltage` and `model_switching_body_voltage` judge the result
+  (docs/failures.md 20, with a planted fault aimed at the short bench `model_blocks`).
 - **Phase and group delay.** The whole-circuit transient and .ac agree on the phase-delay
   change within 0.061 ps at tt (full run; 0.074 ps at the worst corner, ss_hot). Phase delay at
   5 GHz and group delay at 10 GHz differ, so the two are never compared with each other.
@@ -279,10 +282,10 @@ run that the results table names.
 - **Built once.** `make test` builds three products before the sign-off runs, side by side: the
   drawn cells' extraction (`make layout`), fd_ctrl's routed layout (`make flow_build`, read by
   the flow, gate-level and supply benches) and the model's Verilator build (`make
-  model_build`, run by bench `switching`). Each bench that reads a build checks it against
+  model_build`, run by benches `switching` and `model_trim`). Each bench that reads a build checks it against
   the sources it was built from and stops on a stale or missing one. The planted faults patch
   sources that a bench compiles in its own run: the RTL (bench `logic`), the model (bench
-  `model`, in Icarus Verilog), the coil and the model bench's decks.
+  `model`, in Icarus Verilog), the coil and the model's block decks (bench `model_blocks`).
 - **Extraction.** kpex writes each finger as a device; `layout/extract.sh` joins them into one
   device with ng fingers, as the kit's model and LVS deck mean a multi-finger device
   (docs/failures.md 15). Its 2.5D engine gives each DPDT port 11 fF to the substrate, which the

@@ -387,9 +387,10 @@ and its group delay at each 100 MHz point from 5.0 to 18.0 GHz.
 - **Attenuator.** The attenuator block's table in each of its 8 trim codes (bench `model`, the
   extracted cell between its coils) is joined after the output SPDT at the held trim; the 32
   states are formed at trim 0, as the specification's rows are measured, and a trimmed state
-  when it is held. Bench `model` also simulates eight trimmed states of the chain and prints the
+  when it is held. Bench `model_trim` simulates eight trimmed states of the chain and prints the
   model's largest group-delay, |S21| and phase errors on them (`trim_gd_error_ps`,
-  `trim_s21_error_db`, `trim_phase_error_deg`; printed, no row).
+  `trim_s21_error_db`, `trim_phase_error_deg`; printed, no row; its bodies are row
+  `model_trim_body_voltage`).
 - **Cascade.** The twelve blocks of a state are joined as two-ports whose ports are lane pairs
   (Redheffer star product, equivalent to the product of transfer matrices without inverting a
   nearly singular DPDT transmission), so the reflections between blocks and the idle lanes'

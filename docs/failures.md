@@ -718,3 +718,22 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   chain's edge time: 1.388 ns against 1.386. The switch blocks' own feedthrough is not modelled
   (their changes move the phase by far more); it is the likely part of the 0.1 ns by which the
   model reads 1 to 0, 1/6 to 0/6 and 15/3 to 16/3 early.
+
+## 44. The planted model faults took 770 s: the chain's operating point, solved three times a code (review R6-4)
+- **Seen:** each of the two planted model faults reran bench `model` at five corners, about
+  770 s of the 792 s fault phase of the clean-clone CI run that review R6 read, though the
+  reflections fault reads only the 32 states at trim 0 and the nodeset fault only the DPDT
+  block deck.
+- **Cause:** bench `model` also held the eight trimmed states of the chain and the attenuator's
+  trims, and its chain deck solved the operating point three times a code: an explicit `op`
+  for the bodies, then one for each of its two sweeps (9.95-10.05 GHz and off the grid). After
+  each `reset` that solve is most of a code's time: 3 codes took 11.5 s for the three
+  operating points alone and 28.5 s in all (hand runs of the tt deck, 2026-12-24).
+- **Fix:** one sweep a code, 5.025-18.025 GHz in 25 MHz steps (521 points), holds 9.95 and
+  10.05 GHz and the 261 off-grid points, and its own operating point gives the bodies
+  (.options keepopinfo); the written S are the same to the digit (3 codes: 11.3 s). The
+  trimmed states are bench `model_trim` (row `model_trim_body_voltage`), and the model's block
+  decks alone are bench `model_blocks` (row `model_block_body_voltage`, 8 s a corner), at which
+  the nodeset fault is aimed: 1105.35 mV at ff_cold on a patched copy. Bench `model` at tt: 149
+  CPU-s against 344 s, every figure the same (`signoff sim signoff/faithfuldelay.toml model
+  --corner tt -j 1`, before and after, 2026-12-24, beside other runs).

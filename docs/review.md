@@ -36,7 +36,7 @@ switch cells (the README's results). Earlier states, on the schematic, name thei
 | R4-4 | the DPDT was not the mirror image its script claimed | layout/switch_cells.py draws two mirror-image halves, each with its own bias column; layout/net_caps.py and tests/test_layout_symmetry.py (g0-g3 within 5%, a0 a1 b0 b1 within 5%, on the extraction `make layout` builds); `dpdt_block` rows; the compact ring as the fourth attempt on the node budget (docs/failures.md 31) | symmetry met: gates 11.17-11.18 fF, ports 46.3-48.0 fF (3.7%), path asymmetry 0.019 ps worst; node 103.5 fF, return loss -18.02 dB, loss at 18 GHz 1.81 dB at ss_hot (CI run of commit 6e86c3d (2026-12-23: `make test` in a clean clone, every bench at five corners and 30 samples on the redrawn cells)): still over the budgets, open in signoff/pending with four attempts; the ring (extracted studies only) reaches about 100 fF. The idle 8-unit lane's third attempt (shunts outside the coils) needs new RF pins on the cell and was not drawn: -34.85 dB at ss_hot, open |
 | R4-5 | claims wider than their runs | supply at every corner (row `supply_current_corners`, stretch) and in the datasheet; wiring capacitance said to be extracted once on the typical stack (klayout-pex has no corner option; README and datasheet); the floating nets identified (each isolbox's NWell ring) and joined to their deep n-wells in layout/extract.sh; one RST_N release text in the README, the datasheet and flow/fd_ctrl.sdc | supply 0.080 uA at tt (specification row met), 2.63 uA at ff_hot (open, docs/failures.md 30; CI run of commit 6e86c3d (2026-12-23: `make test` in a clean clone, every bench at five corners and 30 samples on the redrawn cells)); 0 floating nets in both extracted cells (`make layout`, 2026-12-23); the RST_N text is the same in the three files (read side by side) |
 | R5-1 | the whole-circuit bench played its tone for 561 ns and read 80 | benches/wholechip.sh: the tone ramps on over LE - 6 ... LE - 5 ns, stays on to the end of the DFT window (LE + 45 ns) and ramps off, 207 ns of tone in all; each window keeps the next frame's SCLK rise (LE + 35 ns) inside it; the four codes, the read-back of L and X, the steadiness test and the three gaps kept; the tone's phase before each LE printed (tone_before_le_k) | done: at tt the three gaps and phase_delay_error_ps are those of the earlier bench to every printed digit (-0.0006, 0.0272, 0.0567 ps), 545 s of CPU against 1,484 s; at ss_hot the gaps move by about +0.0005 ps (0.0692 against 0.0687 ps), 593 s against 1,532 s (`signoff sim signoff/faithfuldelay.toml wholechip --corner C`, both benches on the same extracted cells, 2026-12-23); row `tone_delay_agreement` met at every corner in the clean-clone CI run of commit 0079788 (2026-12-23, `.ci/run`, empty HOME, every bench at five corners and 30 samples), 0.0567 ps tt to 0.0686 ps ss_hot |
-| R5-2 | the planted model faults reran ten chain transients that their rows do not read | the model's switching is bench `model_switching` (its own block runs and tables, the model's 992 changes, the chain transients, rows `model_switching_error` and `model_switching_body_voltage`); bench `model` keeps the states, the off-grid points and the body check, and the two planted model faults rerun only it | done: bench `model` 91 s of CPU at tt (`signoff sim`, 2026-12-23); both faults caught on patched copies (model_no_reflections: model_agreement 0.885 ps at ss_hot; model_dpdt_no_nodeset: model_body_voltage 1105 mV at ff_cold; hand runs, 2026-12-23) and in the faults check of the clean-clone CI run of commit 0079788 (2026-12-23, `.ci/run`, empty HOME, every bench at five corners and 30 samples) (5 of 5 faults caught) |
+| R5-2 | the planted model faults reran ten chain transients that their rows do not read | the model's switching is bench `model_switching` (its own block runs and tables, the model's 992 changes, the chain transients, rows `model_switching_error` and `model_switching_body_voltage`); bench `model` keeps the states, the off-grid points and the body check, and the two planted model faults rerun only it (since R6-4 bench `model` holds the 32 states at trim 0 alone, and the nodeset fault reruns bench `model_blocks`) | done: bench `model` 91 s of CPU at tt (`signoff sim`, 2026-12-23); both faults caught on patched copies (model_no_reflections: model_agreement 0.885 ps at ss_hot; model_dpdt_no_nodeset: model_body_voltage 1105 mV at ff_cold; hand runs, 2026-12-23) and in the faults check of the clean-clone CI run of commit 0079788 (2026-12-23, `.ci/run`, empty HOME, every bench at five corners and 30 samples) (5 of 5 faults caught) |
 | R5-3 | DR1's closure was untrue under the gate-class switching model: a floor made ties, and the named worst change lay outside the bench's ten | the model ranks the 992 changes by the bench's 3-degree test on its own S21 at 5 GHz (each moving block's measured old and new weights, each seen at RFB after the chain's delay from it, read as the bench reads it; no floor: docs/failures.md 35); bench `model_switching` simulates each corner's named worst change on the transistors and row `model_switching_error` includes it; tests/test_model.py checks the ranking, its ties and its ten slowest against an independent numpy reading of the model's equations | the floor is gone (the worst change ties with no other at tt and ss_cold, hand runs). the clean-clone CI run of commit 0079788 (2026-12-23, `.ci/run`, empty HOME, every bench at five corners and 30 samples): the model's worst change is 10 -> 31 (one of the ten) at tt, ss_hot, ff_cold and ff_hot and 15 -> 26 at ss_cold, simulated there as an eleventh change; row `model_switching_error` 0.105, 0.148, 0.247, 0.109 and 0.210 ns (tt, ss_hot, ss_cold, ff_cold, ff_hot), met. At ss_cold the model's worst change (15 -> 26) is not the slowest change simulated on the transistors (21 -> 0, 2.467 ns against 2.220 ns in the model; a part-on block's reflections are not in the mix): the error stays within the row's 0.5 ns and the slowest change within the specification's 10 ns, but the ranking there does not find the transistors' slowest change (open, docs/failures.md 35) |
 | R5-4 | the attenuator's budgets allowed a trimmed residual over 1.5 ps | rf/atten_study.py cascades the chain's 32 Touchstone files with a block, here a synthetic one at the budgets (-22 dB at p in every code, -22 dB at q in code 0 and -18 dB in the trim codes) whose reflections turn over 16 start phases and three electrical lengths, and prints the worst residual untrimmed and trimmed; rows `atten_return_loss_p` (-22 dB, every code), `atten_return_loss_q0`, `atten_return_loss_q` (-18 dB) on the extracted block (bench `atten_ac` since R6-3, and at 30 mismatch samples); rows `trimmed_residual` and `delay_residual` on the chain with the extracted block (benches `trim`, `sparams`) | met: the study at the budgets, landed chain files at ss_hot (sparams bench, 2026-12-24): worst trimmed residual 1.254 ps, the same as untrimmed (the review's case, -18 dB at p in the trim codes, gives 1.613 ps); on the extracted block (clean-clone CI run of commit 13dd230): return loss at p -22.35 dB, at q -22.08 dB in every code (ss_hot, the worst corner); trimmed residual 0.821 ps at ss_hot, 0.855 ps at ff_hot (limit 1.5) |
 | R5-5 | the local inverters' "equal edges" was untrue: the PMOS edge was the slow one | the local inverters' PMOS 6 um (NMOS 3 um) in both cells, schematic and layout (docs/failures.md 34); `blocks_tran` times every gate on both edges; the size comments give its figures | done: slowest gate 0.953 ns at ss_hot (was 1.039 ns), DPDT g2 falling; the xb stage 0.103 ns PMOS edge, 0.106 ns NMOS edge (`signoff sim signoff/faithfuldelay.toml blocks_tran --corner ss_hot`, 2026-12-23, and a hand run in its folder); row `gate_time_constant` met at every corner in the clean-clone CI run of commit 0079788 (2026-12-23, `.ci/run`, empty HOME, every bench at five corners and 30 samples): 0.878 ns tt, 0.953 ns ss_hot (DPDT g2 falling); supply at ff_hot 2.99 uA (2.63 before; stretch row open) |
@@ -47,7 +47,7 @@ switch cells (the README's results). Earlier states, on the schematic, name thei
 | T-5 | one isolbox a section shared a p-well between bypass and shunts, whose junctions forward-bias at 125 C | one isolbox a device in fd_atten_sw, schematic and layout (layout/lvs.sh matches); rows `atten_p1db` (+10 dBm, codes 0, 4 and 7 since R6-3, every corner; bench `atten_block`) and `atten_body_voltage` (bench `atten_ac`, every corner and 30 mismatch samples) | met (clean-clone CI run of commit 13dd230): block P1dB at least 16 dBm (the last level of the staircase) at every corner in codes 0 and 7; body voltage 0 mV (every corner) |
 | T, lesser | one logic case per trim bit, so that a planted trim-bit swap is caught; a row that applies the tt table at every corner | tb/fd_ctrl_tb.sv: one case per trim bit (T = 001, 010, 100) against the datasheet's bit order, all eight trim codes, random {T, D} words, reset to trim 0, a trim for each channel of the daisy chain; the planted tests/faults/trim_bit_swap.patch (t[0] and t[1] swapped) aimed at row `logic_failures`; row `tt_table_amplitude_error` (bench `trim`, benches/trim_table_tt.txt, row `tt_table_current` at tt) | done: the logic bench runs 613 cases with 0 failures; the planted trim-bit swap fails it (the faults check of the clean-clone CI run of commit 13dd230); tt_table_current 0 at tt |
 | R6-1 | the calibrated mode's switching was never simulated, and the model gave no settling time after a trim change | bench `switching` loads the DR1 changes at trim 0 and with each code at its tt-table trim, the change between the modes and a trim-only change (15/3 to 15/4), and its log names each (settle_A_TA_B_TB_ns, code/trim); row `switching_time` reads the worst of all of them, row `model_switching_error` compares the model on every one; the model takes the attenuator's paths and its control feedthrough from a block transient through its 56 trim changes (benches/model_blocks.sh, model_tables.py) and ranks the 992 changes of each mode (tb/fd_ttd_rnm_tb.sv +trims); tests/test_model.py: the calibrated mode and trim-only changes on ideal blocks; docs/failures.md 43 | met: FIGURES_R61 |
-| R6-4 | three chain transients a corner, and faults on a five-corner bench | one bench `switching` (benches/switching.sh): one transient a corner with fd_ctrl in d_cosim, 15 ns of tone a change, an .ac in the same bench; rows `switching_time`, `tone_delay_agreement` (the lock reads `switching.phase_delay_error_ps`), `model_switching_error` and `model_switching_body_voltage`; transient settings from the study in its header; docs/failures.md 43. The planted model faults still rerun bench `model` (not split: its chain sweep is its cost) | FIGURES_R64 |
+| R6-4 | three chain transients a corner, and faults on a five-corner bench | one bench `switching` (benches/switching.sh): one transient a corner with fd_ctrl in d_cosim, 15 ns of tone a change, an .ac in the same bench; rows `switching_time`, `tone_delay_agreement` (the lock reads `switching.phase_delay_error_ps`), `model_switching_error` and `model_switching_body_voltage`; transient settings from the study in its header; docs/failures.md 43. Each planted model fault reruns the shortest bench that reads its row: bench `model` holds the 32 states at trim 0 alone, one sweep a code with its bodies read at that sweep's own operating point (model_no_reflections, row `model_agreement`); bench `model_blocks`, the model's block decks alone, reads their bodies (model_dpdt_no_nodeset, new row `model_block_body_voltage`); the eight trimmed states moved to bench `model_trim` (row `model_trim_body_voltage`); docs/failures.md 44 | FIGURES_R64 |
 | R6-2 | the trimmed states' operating points were unchecked: bench `trim` ran 3 x 32 states with no body read | benches/trim.sh reads the 45 switch bodies (chainbodies, benches/core_levels.sh) at the operating point of each of its 96 states, the .sp's own (.options keepopinfo); benches/trim_post.py prints trim_body_dev_mv with the pass, code and trim where it is largest and fails when a pass's read is missing; row `trim_body_voltage` (at most 50 mV, every corner) | met: 7.05e-05 mV at tt (pass 0, code 27, trim 0) and 6.93e-05 mV at ff_cold (pass 0, code 21, trim 0), every other figure of the bench unchanged, the Touchstone files the same to the digit (`signoff sim signoff/faithfuldelay.toml trim --corner tt --samples 0 --out build/trim_tt`, and `--corner ff_cold`, 2026-12-24) |
 | R6, lesser | texts that the design no longer matches | the datasheet's trim diagram (coils 100/220/110 pH, as ip/fd_atten.spice); the three drawn cells (two switch cells and the attenuator cell) where "two cells", "six switch cells" or "both cells" stood, in the README and the datasheet, with the attenuator cell in the README's layout table, area and floorplan (25 matching coils); benches/supply.sh's header (nine delay controls both ways, trim 0 only); rf/atten_study.py's docstring (the files it cascades must be of the chain without the block); fd_core's SPDT throw comment; reset gives code 0 and trim 0 in every reset text; the tLX load range over the twelve control pins (0.29 to 0.36 pF, flow/fd_ctrl.sdc); the calibration rule's round() (half to even) stated in the datasheet and rf/trim.py; the history in ip/ comments moved to docs/failures.md (5, 28, 34, 40) with a label and a pointer beside each device | done: `bash layout/lvs.sh fd_spdt_sw fd_dpdt_sw fd_atten_sw` matches all three after the ip/ comment edits; `python3 -m pytest -q tests` (2026-12-24) |
 | R6-3 | the attenuator's budgets held by hairs, no sample was run, P1dB was taken in codes 0 and 7 only, and the step's rise compared 5 and 18 GHz only | bench `atten_ac` (benches/atten_ac.sp, 2.2 CPU-seconds at tt): the 8 codes' operating points, bodies and S-parameters, rows `atten_return_loss_p`, `atten_return_loss_q0`, `atten_return_loss_q`, `atten_loss_18g`, `atten_step_accuracy`, `atten_step_rise_min`, `atten_step_rise_max`, `atten_delay_spread` and `atten_body_voltage` at every corner, and each again at 30 mismatch samples at tt (rows `..._mismatch`); the rise is each step at every band point (5.1-18.0 GHz) against 5 GHz, lowest and highest over codes 1-7 and the points; bench `atten_block` (transient): P1dB in codes 0, 4 and 7, the lowest as `atten_p1db`, each code's figure and its gain drop at 16 dBm printed, and `atten_gate_time_constant` | `signoff sim signoff/faithfuldelay.toml atten_ac --corner C --samples 0` for the five corners and `--corner tt --samples 30`, `... atten_block --corner C` for tt and ss_hot (2026-12-24): at ss_hot return loss at p -22.354 dB, at q -22.082 dB, loss at 18 GHz 1.474 dB (met, as before); over 30 samples at tt every return-loss, loss, spread and body row met (worst -24.645 dB at p, -24.199 dB at q, 1.324 dB, 0.258 ps); step error 6.92% in the worst sample (5 of 30 over 5%) and the rise's lowest negative at every corner (-0.00243 dB at ss_cold) and in every sample (-0.00286 dB): open in signoff/pending (docs/failures.md 42); P1dB at least 16 dBm in codes 0, 4 and 7 at tt and ss_hot (the staircase's last level; gain drop there 0.77, 0.37 and -0.02 dB at tt, 0.74, 0.31 and -0.08 dB at ss_hot: code 0, not code 4, compresses most) |
