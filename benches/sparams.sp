@@ -5,8 +5,9 @@ FaithfulDelay S-parameters in all 32 codes, 4.95-18.05 GHz
 * rel_delay_ps, gd_residual_ps, il_max_db, s11_max_db, s22_max_db, amp_rms_db and where each
 * is worst. The logic is not simulated here: the nine controls are set from the code as the
 * holding register sets them (L = D, X_i = D_i ^ D_(i+1)).
-* Before each code's .sp, an .op writes the lowest and highest voltage over the 45 switch
-* bodies (mV) to bodies_codeNN.txt; the post script prints body_min_mv, body_max_mv and
+* At each code's .sp's own operating point (.options keepopinfo), the lowest and highest voltage
+* over the 45 switch bodies (mV) go to bodies_codeNN.txt (no .op of their own: after each reset
+* the operating point is most of a code's time); the post script prints body_min_mv, body_max_mv and
 * body_dev_mv, the larger magnitude over all codes (R3-3: the isolbox diodes' false solution
 * puts bodies near -7.9 V, which no other figure of this bench would show clearly).
 .include ../ip/fd_coil.spice
@@ -39,6 +40,7 @@ Vtrim ttrim 0 0                           ; trim 0: the specification's rows are
 XDUT rfa rfb l0 l1 l2 l3 l4 x0 x1 x2 x3 ttrim ttrim ttrim vdd vss fd_core
 V1 rfa 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfb 0 dc 0 ac 0 portnum 2 z0 50
+.options keepopinfo
 
 .control
 let k = 0
@@ -50,7 +52,13 @@ while k < 32
   else
     set name = code$&k
   end
-  op
+  sp lin 132 4.95e9 18.05e9 0
+  let Rbase = 50
+  wrs2p {$name}.s2p
+  setplot previous
+  if length(v(xdut.xsin.xsw.b0)) <> 1
+    echo "error: code $&k: the plot before the .sp's is not its operating point"
+  end
   let bmin = 1e3*v(xdut.xsin.xsw.b0)
   let bmax = bmin
   foreach node xdut.xsin.xsw.b0 xdut.xsin.xsw.b1 xdut.xsin.xsw.b2 xdut.xsin.xsw.b3 xdut.xsout.xsw.b0 xdut.xsout.xsw.b1 xdut.xsout.xsw.b2 xdut.xsout.xsw.b3 xdut.xp0.xsw.bb0 xdut.xp0.xsw.bb1 xdut.xp0.xsw.bb2 xdut.xp0.xsw.bb3 xdut.xp0.xsw.bb4 xdut.xp0.xsw.bb5 xdut.xp0.xsw.bb6 xdut.xp0.xsw.bb7 xdut.xp1.xsw.bb0 xdut.xp1.xsw.bb1 xdut.xp1.xsw.bb2 xdut.xp1.xsw.bb3 xdut.xp1.xsw.bb4 xdut.xp1.xsw.bb5 xdut.xp1.xsw.bb6 xdut.xp1.xsw.bb7 xdut.xp2.xsw.bb0 xdut.xp2.xsw.bb1 xdut.xp2.xsw.bb2 xdut.xp2.xsw.bb3 xdut.xp2.xsw.bb4 xdut.xp2.xsw.bb5 xdut.xp2.xsw.bb6 xdut.xp2.xsw.bb7 xdut.xp3.xsw.bb0 xdut.xp3.xsw.bb1 xdut.xp3.xsw.bb2 xdut.xp3.xsw.bb3 xdut.xp3.xsw.bb4 xdut.xp3.xsw.bb5 xdut.xp3.xsw.bb6 xdut.xp3.xsw.bb7 xdut.xat.xsw.bs1 xdut.xat.xsw.bs2 xdut.xat.xsw.bh0 xdut.xat.xsw.bh1 xdut.xat.xsw.bh2
@@ -59,9 +67,6 @@ while k < 32
     let bmax = (bmax + vb + abs(bmax - vb))/2
   end
   wrdata bodies_{$name}.txt bmin bmax
-  sp lin 132 4.95e9 18.05e9 0
-  let Rbase = 50
-  wrs2p {$name}.s2p
   let k = k + 1
 end
 echo "codes_run = $&k"
