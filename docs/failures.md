@@ -736,4 +736,8 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   decks alone are bench `model_blocks` (row `model_block_body_voltage`, 8 s a corner), at which
   the nodeset fault is aimed: 1105.35 mV at ff_cold on a patched copy. Bench `model` at tt: 149
   CPU-s against 344 s, every figure the same (`signoff sim signoff/faithfuldelay.toml model
-  --corner tt -j 1`, before and after, 2026-12-24, beside other runs).
+  --corner tt -j 1`, before and after, 2026-12-24, beside other runs). Bench `sparams` had the
+  same explicit operating point before each code's .sp: without it 48 CPU-s at tt (about 91 s
+  in the CI run of the branch before), its printed figures the same and its Touchstone files
+  the same but for one value in the seventh digit (`signoff sim ... sparams --corner tt
+  --samples 0`, 2026-12-24).
