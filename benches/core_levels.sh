@@ -22,8 +22,8 @@ spice() {
     local deck=$1 log=${1%.sp}.log
     (cd "$dir" && ngspice -b "$deck" >"$log" 2>&1) || {
         tail -20 "$dir/$log" >&2; echo "$bench: ngspice failed on $deck" >&2; exit 1; }
-    if grep -qiE '^(error|.*fatal)|timestep too small|singular matrix|simulation\(s\) aborted|no such vector|unable to open' "$dir/$log"; then
-        grep -iE '^(error|.*fatal)|timestep too small|singular matrix|simulation\(s\) aborted|no such vector|unable to open' "$dir/$log" | head -5 >&2
+    if grep -qiE '^(error|.*fatal)|timestep too small|singular matrix|simulation\(s\) aborted|no such vector|no such command|unable to open' "$dir/$log"; then
+        grep -iE '^(error|.*fatal)|timestep too small|singular matrix|simulation\(s\) aborted|no such vector|no such command|unable to open' "$dir/$log" | head -5 >&2
         echo "$bench: ngspice reported an error in $deck" >&2; exit 1
     fi
 }

@@ -131,7 +131,7 @@ while k < nload
   echo "load \$&k: state \$&wc/\$&wt read back"
   * the start state at rest, 4.5 ns before LE (before the tone ramps on): its 45 bodies
   let ib = vecmin(jt + 1e12*(time lt (tle - 4.5n)))
-  foreach node $(chainbodies xdut)
+  foreach node $(echo $(chainbodies xdut))
     let vb = abs(1e3*v(\$node)[ib])
     let bdev = (bdev + vb + abs(bdev - vb))/2
   end

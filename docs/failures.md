@@ -741,3 +741,15 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   in the CI run of the branch before), its printed figures the same and its Touchstone files
   the same but for one value in the seventh digit (`signoff sim ... sparams --corner tt
   --samples 0`, 2026-12-24).
+
+## 45. Bench switching read 4 of the 45 bodies
+- **Seen:** the first runs of bench `switching` (tt, 2026-12-24) printed body_dev_mv with 576
+  lines "xdut.xsout.xsw.b0: no such command available in ngspice" in switching_tran.log, and
+  passed.
+- **Cause:** the deck's `foreach node` took the body names from `chainbodies`, which writes one
+  line a cell; in the deck's here-document the names after the first line became commands of
+  their own, so only the input SPDT's four bodies were read. The ngspice wrapper
+  (benches/core_levels.sh) did not take "no such command" for an error.
+- **Fix:** the names joined on one line (`$(echo $(chainbodies xdut))`), and the wrapper fails a
+  deck on "no such command". No other bench's log held the line (the branch's CI run folders,
+  2026-12-24).
