@@ -27,7 +27,14 @@
 #       model_switching_body_voltage). The slices are removed once read.
 # Transient settings (an accuracy study at tt, on the extracted cells): method=gear,
 # reltol=1e-4, the 1 ps output grid and a maximum step of 1 ns (the step follows the truncation
-# error while the tone runs). STUDY: see the figures below, filled from the study's runs.
+# error while the tone runs). The study: this bench at tt with reltol=1.25e-5 (gear's step goes
+# as the cube root of the tolerance, so the step is halved) took 432,670 time points and 2,870 s
+# of analysis against 209,215 and 1,391 s (the clean-clone CI run of the branch, 2026-12-24);
+# every settling time moved by at most 0.001 ns (a tenth of switching_time's margin: 0.78 ns),
+# the whole-circuit gaps by +0.0006, -0.0264 and -0.0501 ps (phase_delay_error_ps 0.0616 to
+# 0.0115; a tenth of its margin: 0.094 ps), the model's error not at all (0.1107 ns), the phase
+# steps by at most 0.09 degrees. A looser reltol (1e-3) moved the absolute phase by up to 2
+# degrees, and a maximum step of 2 ps gave "timestep too small" (docs/failures.md 43).
 # Runs in $SIGNOFF_DIR; every deck includes $SIGNOFF_NETLIST first (DR9), then $SIGNOFF_HEADER,
 # then the levels above the leaves. Exits non-zero when the RTL or the model does not build or
 # run, ngspice fails or reports an error (d_cosim not finding fd_ctrl.vvp among them), the logic

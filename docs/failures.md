@@ -742,6 +742,16 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   the same but for one value in the seventh digit (`signoff sim ... sparams --corner tt
   --samples 0`, 2026-12-24).
 
+- **Still open:** in the clean-clone CI run of commit 3bd2fcc (2026-12-24) the fault phase took
+  538 s (6 of 6 caught), against 792 s before and the 300 s aimed at: signoff reruns a fault's
+  row with one job, its five corners one after another, and bench `model` took 82 to 142 s a
+  corner there (the reflections fault: 532 s; the nodeset fault on bench `model_blocks`: 25 s).
+  Most of a corner is the chain's 32 operating points, each through ngspice's dynamic gmin
+  stepping (model_chain.log); setting the controls by `alter` without a reset was no faster
+  (104 s for the 32 codes at tt, hand run). A start point for the chain's Newton (the block
+  decks' .nodeset) is the next thing to try; docs/failures.md 11 and 12 say why the chain decks
+  have none.
+
 ## 45. Bench switching read 4 of the 45 bodies
 - **Seen:** the first runs of bench `switching` (tt, 2026-12-24) printed body_dev_mv with 576
   lines "xdut.xsout.xsw.b0: no such command available in ngspice" in switching_tran.log, and
@@ -753,3 +763,23 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
 - **Fix:** the names joined on one line (`$(echo $(chainbodies xdut))`), and the wrapper fails a
   deck on "no such command". No other bench's log held the line (the branch's CI run folders,
   2026-12-24).
+
+## 46. The model reads a trim-only change as settling at 1.375 ns where the chain, at ss_cold, never leaves the 3-degree line
+- **Seen:** row `model_switching_error` at ss_cold: 1.3753 ns (limit 0.5) for the trim-only change
+  15/3 to 15/4, which the chain settles in 0 ns there; at tt, ss_hot, ff_cold and ff_hot the
+  same change agrees within 0.006 ns (1.386 ns at tt on the transistors, 1.388 ns in the
+  model), and every other change at every corner within 0.25 ns (clean-clone CI run of commit
+  3bd2fcc, 2026-12-24).
+- **Cause:** a trim-only change moves the phase by 0.2 degrees; its settling time is the trim
+  pins' feedthrough pulse on RFB, a state of |S21| about 0.4 at 5 GHz. The change re-run with
+  its controls as sources (50 ps edges, hand runs on the CI run's cells, 2026-12-24) puts
+  +4.15 and -3.01 degrees on the output at tt (1.374 ns over the line), but +2.41 and -2.61
+  degrees at ss_cold, where the attenuator's drivers are slowest: under the 3-degree line, so
+  0 ns. The model takes the pulse from the attenuator block between 50 ohm ports (its
+  feedthrough F, docs/failures.md 43) and reads it over the line at ss_cold as well. Near the
+  line the time is a step of 1.4 ns for a few tenths of a degree, so the model's pulse must be
+  right within about 10% there; it is not, and where in the chain the block's pulse differs
+  (the chain's output SPDT and lines at the attenuator's p port instead of 50 ohm) is not yet
+  found.
+- **Fix:** none yet; open in signoff/pending with its figure. The comparison keeps the change
+  (the row covers every change loaded, trimmed ones included).
