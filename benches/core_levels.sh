@@ -8,6 +8,11 @@
 #   spice DECK                     runs DECK (a file in $dir) in $dir, its log DECK less .sp plus
 #                                  .log; fails (exit 1) when ngspice fails or its log reports an
 #                                  error, a time step too small or a singular matrix
+#   core_at_deck TITLE INCLUDES    prints a deck's title and netlist: the includes, one fd_core
+#                                  held at code={code} and trim={trim} (benches/fd_core_at.spice,
+#                                  .param code and trim, 0 unless altered) between 50 ohm ports
+#                                  rfa (1) and rfb (2), and .options keepopinfo, so that the
+#                                  bodies are read at each .sp's own operating point
 #   nodeset, bodies, bodymax, cellbodies, attennodeset, attenbodies, chainbodies: the body
 #                                  reads (R3-3), below
 core_includes() {
@@ -16,6 +21,21 @@ core_includes() {
     for f in fd_coil fd_clc fd_lines fd_spdt fd_dpdt fd_atten fd_wire fd_core; do
         printf '.include %s\n' "$root/ip/$f.spice"
     done
+}
+
+core_at_deck() {
+    cat <<EOD
+$1
+$2
+.include $root/benches/fd_core_at.spice
+.param code=0 trim=0
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+XDUT rfa rfb vdd vss fd_core_at code={code} trim={trim}
+V1 rfa 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfb 0 dc 0 ac 0 portnum 2 z0 50
+.options keepopinfo
+EOD
 }
 
 spice() {

@@ -40,16 +40,7 @@ model_run states
 # its own operating point (.options keepopinfo): the operating point after each reset is most of
 # a code's time, and the S at a frequency is the same from any sweep that holds it
 cat >"$dir/model_chain.sp" <<EOD
-FaithfulDelay model bench: the whole chain in all 32 codes at trim 0 at 9.95 and 10.05 GHz, and off the tables' grid
-$includes
-.include $root/benches/fd_core_at.spice
-.param code=0
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-XDUT rfa rfb vdd vss fd_core_at code={code} trim=0
-V1 rfa 0 dc 0 ac 1 portnum 1 z0 50
-V2 rfb 0 dc 0 ac 0 portnum 2 z0 50
-.options keepopinfo
+$(core_at_deck "FaithfulDelay model bench: the whole chain in all 32 codes at trim 0 at 9.95 and 10.05 GHz, and off the tables' grid" "$includes")
 .control
 set wr_singlescale
 set wr_vecnames

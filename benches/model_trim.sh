@@ -39,16 +39,7 @@ model_run states "$model_bin"
 
 # ---- (d) the whole chain in the trimmed states, 9.95, 10.0 and 10.05 GHz
 cat >"$dir/model_chain_trim.sp" <<EOD
-FaithfulDelay model trim bench: the whole chain in the trimmed states $trim_pairs at 9.95, 10.0 and 10.05 GHz
-$includes
-.include $root/benches/fd_core_at.spice
-.param code=0 trim=0
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-XDUT rfa rfb vdd vss fd_core_at code={code} trim={trim}
-V1 rfa 0 dc 0 ac 1 portnum 1 z0 50
-V2 rfb 0 dc 0 ac 0 portnum 2 z0 50
-.options keepopinfo
+$(core_at_deck "FaithfulDelay model trim bench: the whole chain in the trimmed states $trim_pairs at 9.95, 10.0 and 10.05 GHz" "$includes")
 .control
 set wr_singlescale
 set wr_vecnames

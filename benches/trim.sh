@@ -53,16 +53,7 @@ from rf.trim import read_table
 t = read_table('$table'); print(' '.join(str(t[k]) for k in range(32)))")
   fi
   cat >"$dir/trim_pass$n.sp" <<EOD
-FaithfulDelay trim bench, pass $n: the chain in its 32 delay states, each at its trim ($table)
-$includes
-.include $root/benches/fd_core_at.spice
-.param code=0 trim=0
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-XDUT rfa rfb vdd vss fd_core_at code={code} trim={trim}
-V1 rfa 0 dc 0 ac 1 portnum 1 z0 50
-V2 rfb 0 dc 0 ac 0 portnum 2 z0 50
-.options keepopinfo
+$(core_at_deck "FaithfulDelay trim bench, pass $n: the chain in its 32 delay states, each at its trim ($table)" "$includes")
 .control
 compose trims values $trims
 let bmax = -1
