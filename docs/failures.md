@@ -781,5 +781,13 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   right within about 10% there; it is not, and where in the chain the block's pulse differs
   (the chain's output SPDT and lines at the attenuator's p port instead of 50 ohm) is not yet
   found.
+- **Where:** the block's pulse, added to the chain's S21 as the model adds it, gives +4.37 and
+  -3.41 degrees at tt and +2.59 and -3.07 degrees at ss_cold, against the chain's +4.15 and
+  -3.01, +2.41 and -2.61 (the CI run's block waves and the hand runs above, one-period DFT at
+  5 GHz): the block's pulse is 5 to 18% larger than the chain's. The block has 50 ohm at the
+  attenuator's p port, where the chain has its output SPDT and lines, so part of the pulse
+  that leaves p comes back from the chain in another phase. The next attempt: the block deck
+  writes the pulse at p as well, and the model adds it through the chain's reflection at p
+  (which its cascade holds) and the attenuator's transmission.
 - **Fix:** none yet; open in signoff/pending with its figure. The comparison keeps the change
   (the row covers every change loaded, trimmed ones included).
