@@ -445,7 +445,7 @@ def main(argv: list[str]) -> int:
         states_of = {c: load_states(run) for c, run in sp_runs.items()}
         comp_runs = [Run(spec["compression"], "compression", c) for c in corners]
         curves = {run.corner: compression_curve(run) for run in comp_runs}
-        sw_run = Run(spec["switching"], "switching", args.corner)
+        sw_run = CommandRun(spec["switching"], "switching", sp_runs[args.corner])
         worst = switching_worst(sw_run)
         trim_run = CommandRun(spec["trim"], "trim", sp_runs[args.corner])
         try:

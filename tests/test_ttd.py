@@ -376,7 +376,10 @@ def synthetic_spec(spec: Path, corners=("tt", "ff_hot"), cells: str = CELLS_EXTR
     dev = phase - final
     off = (t >= 0) & (np.abs(dev) > 3)
     settle = t[np.flatnonzero(off)[-1]]
-    folder = run_folder(spec, "switching", "tt", cells)
+    folder = spec / "switching" / "tt"                                # a command bench too
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text("* tt\n")
+    (folder / "cells.spice").write_text(cells.format(bench="switching"))
     rows = "".join(f" {a:.8e} {a:.8e} {b:.8e} {c:.8e}\n" for a, b, c in zip(t, phase, dev))
     (folder / "switching_worst.txt").write_text(" t_after_le_ns t_after_le_ns s21_phase_deg from_final_deg\n"
                                                  + rows)

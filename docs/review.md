@@ -46,8 +46,8 @@ switch cells (the README's results). Earlier states, on the schematic, name thei
 | T-4 | the block budgets did not protect the 0.8 dB trimmed row: a drooping step adds to the states' slope | rows `atten_step_accuracy` (5%), `atten_step_rise_min` (0 dB) and `atten_step_rise_max` (+0.3 dB) on the extracted block at every corner (bench `atten_ac`; since R6-3 the rise at every band point against 5 GHz, and each row at 30 mismatch samples); row `trimmed_amplitude_error` (0.8 dB) and `tt_table_amplitude_error` (1.0 dB, the tt table at every corner) from bench `trim` | partly met (clean-clone CI run of commit 13dd230): every step rises 0.004 to 0.024 dB from 5 to 18 GHz at every corner, but taken at every band point (R6-3) the codes with the 2 dB bit dip by up to 0.00243 dB near 10 GHz, open in signoff/pending (docs/failures.md 42); trimmed amplitude error 0.586 dB at tt, 0.680 at ss_hot (limit 0.8), with the tt table 0.744 at ss_hot (limit 1.0); step accuracy missed, 7.98% at ff_hot (budget 5%), open in signoff/pending (docs/failures.md 39) |
 | T-5 | one isolbox a section shared a p-well between bypass and shunts, whose junctions forward-bias at 125 C | one isolbox a device in fd_atten_sw, schematic and layout (layout/lvs.sh matches); rows `atten_p1db` (+10 dBm, codes 0, 4 and 7 since R6-3, every corner; bench `atten_block`) and `atten_body_voltage` (bench `atten_ac`, every corner and 30 mismatch samples) | met (clean-clone CI run of commit 13dd230): block P1dB at least 16 dBm (the last level of the staircase) at every corner in codes 0 and 7; body voltage 0 mV (every corner) |
 | T, lesser | one logic case per trim bit, so that a planted trim-bit swap is caught; a row that applies the tt table at every corner | tb/fd_ctrl_tb.sv: one case per trim bit (T = 001, 010, 100) against the datasheet's bit order, all eight trim codes, random {T, D} words, reset to trim 0, a trim for each channel of the daisy chain; the planted tests/faults/trim_bit_swap.patch (t[0] and t[1] swapped) aimed at row `logic_failures`; row `tt_table_amplitude_error` (bench `trim`, benches/trim_table_tt.txt, row `tt_table_current` at tt) | done: the logic bench runs 613 cases with 0 failures; the planted trim-bit swap fails it (the faults check of the clean-clone CI run of commit 13dd230); tt_table_current 0 at tt |
-| R6-1 | the calibrated mode's switching was never simulated, and the model gave no settling time after a trim change | bench `switching` loads the DR1 changes at trim 0 and with each code at its tt-table trim, the change between the modes and a trim-only change (15/3 to 15/4), and its log names each (settle_A_TA_B_TB_ns, code/trim); row `switching_time` reads the worst of all of them, row `model_switching_error` compares the model on every one; the model takes the attenuator's paths and its control feedthrough from a block transient through its 56 trim changes (benches/model_blocks.sh, model_tables.py) and ranks the 992 changes of each mode (tb/fd_ttd_rnm_tb.sv +trims); tests/test_model.py: the calibrated mode and trim-only changes on ideal blocks; docs/failures.md 43 | partly met (clean-clone CI run of commit 3bd2fcc, 2026-12-24, every corner): the worst change of either mode 2.515 ns at ff_hot (row `switching_time`, limit 10), the calibrated mode's worst 2.241 ns at tt (10/4 to 31/0, against 2.242 ns at trim 0), the trim-only change 1.381 to 1.386 ns at four corners; the model within 0.25 ns on every change at every corner but the trim-only change at ss_cold, 1.3753 ns, where the chain's feedthrough stays under 3 degrees (0 ns): row `model_switching_error` open in signoff/pending (docs/failures.md 46) |
-| R6-4 | three chain transients a corner, and faults on a five-corner bench | one bench `switching` (benches/switching.sh): one transient a corner with fd_ctrl in d_cosim, 15 ns of tone a change, an .ac in the same bench; rows `switching_time`, `tone_delay_agreement` (the lock reads `switching.phase_delay_error_ps`), `model_switching_error` and `model_switching_body_voltage`; transient settings from the study in its header; docs/failures.md 43. Each planted model fault reruns the shortest bench that reads its row: bench `model` holds the 32 states at trim 0 alone, one sweep a code with its bodies read at that sweep's own operating point (model_no_reflections, row `model_agreement`); bench `model_blocks`, the model's block decks alone, reads their bodies (model_dpdt_no_nodeset, new row `model_block_body_voltage`); the eight trimmed states moved to bench `model_trim` (row `model_trim_body_voltage`); docs/failures.md 44 | partly met (clean-clone CI run of commit 3bd2fcc, 2026-12-24): at tt and ss_cold the ten DR1 changes within 0.001 ns of the former switching bench (ss_cold 2.447, 2.479, 2.085, 2.032, 2.054, 2.411, 2.377, 1.942, 1.996, 2.001, 2.003 ns against 2.447, 2.48, 2.085, 2.032, 2.054, 2.411, 2.377, 1.942, 1.996, 2.001, 2.003) and the gaps within 0.0003 ps of the former whole-circuit bench (ss_cold -0.0025, 0.0327, 0.0701 against -0.0022, 0.0328, 0.0699 ps; tt -0.0004, 0.0329, 0.0616 against -0.0006, 0.0328, 0.0612), the former benches run on commit eb12a04 the same day; the half-step study in benches/switching.sh's header (no settling time moved by more than 0.001 ns, the gaps by at most 0.050 ps); bench `switching` 8,311 s of run time over the five corners against 9,033 s for the three it replaces; faults 6 of 6 caught in 538 s against 792 s, over the 300 s aimed at (docs/failures.md 44); the run took 47 min 14 s and 270 CPU-minutes, over 200 (`ci_time`, open) |
+| R6-1 | the calibrated mode's switching was never simulated, and the model gave no settling time after a trim change | bench `switching` loads the DR1 changes at trim 0 and with each code at its tt-table trim, the change between the modes and a trim-only change (15/3 to 15/4), and its log names each (settle_A_TA_B_TB_ns, code/trim); row `switching_time` reads the worst of all of them, row `model_switching_error` compares the model on every one; the model takes the attenuator's paths and its control feedthrough from a block transient through its 56 trim changes (benches/model_blocks.sh, model_tables.py) and ranks the 992 changes of each mode (tb/fd_ttd_rnm_tb.sv +trims); tests/test_model.py: the calibrated mode and trim-only changes on ideal blocks; docs/failures.md 43 | partly met (clean-clone CI runs of commits 3bd2fcc and e069941, 2026-12-24, the same figures, every corner): the worst change of either mode 2.515 ns at ff_hot (row `switching_time`, limit 10), the calibrated mode's worst 2.241 ns at tt (10/4 to 31/0, against 2.242 ns at trim 0), the trim-only change 1.381 to 1.386 ns at four corners; the model within 0.25 ns on every change at every corner but the trim-only change at ss_cold, 1.3753 ns, where the chain's feedthrough stays under 3 degrees (0 ns): row `model_switching_error` open in signoff/pending (docs/failures.md 46) |
+| R6-4 | three chain transients a corner, and faults on a five-corner bench | one bench `switching` (benches/switching.sh): one transient a corner with fd_ctrl in d_cosim, 15 ns of tone a change, an .ac in the same bench; rows `switching_time`, `tone_delay_agreement` (the lock reads `switching.phase_delay_error_ps`), `model_switching_error` and `model_switching_body_voltage`; transient settings from the study in its header; docs/failures.md 43. Each planted model fault reruns the shortest bench that reads its row: bench `model` holds the 32 states at trim 0 alone, one sweep a code with its bodies read at that sweep's own operating point (model_no_reflections, row `model_agreement`); bench `model_blocks`, the model's block decks alone, reads their bodies (model_dpdt_no_nodeset, new row `model_block_body_voltage`); the eight trimmed states moved to bench `model_trim` (row `model_trim_body_voltage`); docs/failures.md 44 | partly met (clean-clone CI run of commit 3bd2fcc, 2026-12-24, and the same figures in that of e069941): at tt and ss_cold the ten DR1 changes within 0.001 ns of the former switching bench (ss_cold 2.447, 2.479, 2.085, 2.032, 2.054, 2.411, 2.377, 1.942, 1.996, 2.001, 2.003 ns against 2.447, 2.48, 2.085, 2.032, 2.054, 2.411, 2.377, 1.942, 1.996, 2.001, 2.003) and the gaps within 0.0003 ps of the former whole-circuit bench (ss_cold -0.0025, 0.0327, 0.0701 against -0.0022, 0.0328, 0.0699 ps; tt -0.0004, 0.0329, 0.0616 against -0.0006, 0.0328, 0.0612), the former benches run on commit eb12a04 the same day; the half-step study in benches/switching.sh's header (no settling time moved by more than 0.001 ns, the gaps by at most 0.050 ps); bench `switching` 8,311 s of run time over the five corners (8,930 s in the run of commit e069941) against 9,033 s for the three it replaces; faults 6 of 6 caught in 538 s (533 s) against 792 s, over the 300 s aimed at (docs/failures.md 44); the runs took 47 min 14 s with 270 CPU-minutes and 50 min 27 s with 283, over 200 (`ci_time`, open) |
 | R6-2 | the trimmed states' operating points were unchecked: bench `trim` ran 3 x 32 states with no body read | benches/trim.sh reads the 45 switch bodies (chainbodies, benches/core_levels.sh) at the operating point of each of its 96 states, the .sp's own (.options keepopinfo); benches/trim_post.py prints trim_body_dev_mv with the pass, code and trim where it is largest and fails when a pass's read is missing; row `trim_body_voltage` (at most 50 mV, every corner) | met: 7.05e-05 mV at tt (pass 0, code 27, trim 0) and 6.93e-05 mV at ff_cold (pass 0, code 21, trim 0), every other figure of the bench unchanged, the Touchstone files the same to the digit (`signoff sim signoff/faithfuldelay.toml trim --corner tt --samples 0 --out build/trim_tt`, and `--corner ff_cold`, 2026-12-24) |
 | R6, lesser | texts that the design no longer matches | the datasheet's trim diagram (coils 100/220/110 pH, as ip/fd_atten.spice); the three drawn cells (two switch cells and the attenuator cell) where "two cells", "six switch cells" or "both cells" stood, in the README and the datasheet, with the attenuator cell in the README's layout table, area and floorplan (25 matching coils); benches/supply.sh's header (nine delay controls both ways, trim 0 only); rf/atten_study.py's docstring (the files it cascades must be of the chain without the block); fd_core's SPDT throw comment; reset gives code 0 and trim 0 in every reset text; the tLX load range over the twelve control pins (0.29 to 0.36 pF, flow/fd_ctrl.sdc); the calibration rule's round() (half to even) stated in the datasheet and rf/trim.py; the history in ip/ comments moved to docs/failures.md (5, 28, 34, 40) with a label and a pointer beside each device | done: `bash layout/lvs.sh fd_spdt_sw fd_dpdt_sw fd_atten_sw` matches all three after the ip/ comment edits; `python3 -m pytest -q tests` (2026-12-24) |
 | R6-3 | the attenuator's budgets held by hairs, no sample was run, P1dB was taken in codes 0 and 7 only, and the step's rise compared 5 and 18 GHz only | bench `atten_ac` (benches/atten_ac.sp, 2.2 CPU-seconds at tt): the 8 codes' operating points, bodies and S-parameters, rows `atten_return_loss_p`, `atten_return_loss_q0`, `atten_return_loss_q`, `atten_loss_18g`, `atten_step_accuracy`, `atten_step_rise_min`, `atten_step_rise_max`, `atten_delay_spread` and `atten_body_voltage` at every corner, and each again at 30 mismatch samples at tt (rows `..._mismatch`); the rise is each step at every band point (5.1-18.0 GHz) against 5 GHz, lowest and highest over codes 1-7 and the points; bench `atten_block` (transient): P1dB in codes 0, 4 and 7, the lowest as `atten_p1db`, each code's figure and its gain drop at 16 dBm printed, and `atten_gate_time_constant` | `signoff sim signoff/faithfuldelay.toml atten_ac --corner C --samples 0` for the five corners and `--corner tt --samples 30`, `... atten_block --corner C` for tt and ss_hot (2026-12-24): at ss_hot return loss at p -22.354 dB, at q -22.082 dB, loss at 18 GHz 1.474 dB (met, as before); over 30 samples at tt every return-loss, loss, spread and body row met (worst -24.645 dB at p, -24.199 dB at q, 1.324 dB, 0.258 ps); step error 6.92% in the worst sample (5 of 30 over 5%) and the rise's lowest negative at every corner (-0.00243 dB at ss_cold) and in every sample (-0.00286 dB): open in signoff/pending (docs/failures.md 42); P1dB at least 16 dBm in codes 0, 4 and 7 at tt and ss_hot (the staircase's last level; gain drop there 0.77, 0.37 and -0.02 dB at tt, 0.74, 0.31 and -0.08 dB at ss_hot: code 0, not code 4, compresses most) |
