@@ -125,7 +125,7 @@ means every failure is on the list of open items, `signoff/pending`, which CI pr
 | `model/` | fd_ttd_rnm.sv, the real-number SystemVerilog model: fd_ctrl itself for control, the chain as a cascade of block scattering matrices from block runs at a corner, its switching from block transients; build.sh, its Verilator build |
 | `flow/` | fd_ctrl through the OpenROAD flow scripts: config.mk (ihp-sg13g2, slow and fast corners), fd_ctrl.sdc (serial-interface timing and the switch controls' loads), run.sh (the flow into a work folder), build.sh (fd_ctrl built once: the flow to its routed layout, GDS and DRC, its netlist checked against the DEF), built.sh (read by the flow, gate-level and leakage benches: names the build's files and stops on a missing or stale build), sta.tcl and checks.tcl (one-corner timing, antennas and cells of the final layout) |
 | `benches/` | ngspice decks and command benches, one a figure group; `dcosim/` builds fd_ctrl for d_cosim; gate_step_dpdt.sp, a hand deck that times the DPDT's series gates apart from blocks_tran (R4-1) |
-| `rf/ttd.py`, `rf/trim.py`, `rf/atten_study.py`, `tests/` | group delay, residual, loss, match and amplitude from Touchstone files (scikit-rf); the trim's calibration rule and tables; the attenuator's cascade study (the chain's Touchstone files with a candidate or simulated block); their tests |
+| `rf/ttd.py`, `rf/trim.py`, `rf/atten_study.py`, `rf/coil_geometry.py`, `tests/` | group delay, residual, loss, match and amplitude from Touchstone files (scikit-rf); the trim's calibration rule and tables; the attenuator's cascade study (the chain's Touchstone files with a candidate or simulated block); a coil's inductance from its drawn centre lines (Neumann's partial inductances, checked against the straight bar, the circular loop and Mohan et al.'s current-sheet expression; not yet applied to a drawn coil: the coils are still fd_coil's lumped models); their tests |
 | `signoff/` | the locked limits (copied unchanged), the four configurations (the chain and the three drawn cells), the open items |
 | `docs/` | review table, design failures, the main job's state table and plot, layout pictures; the datasheet (docs/datasheet.md) with its tables (made by benches/datasheet_tables.py) and plots (docs/datasheet/, made by benches/datasheet_plots.py) |
 
