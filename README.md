@@ -104,7 +104,9 @@ project needs and does not contain. Python packages: `python3 -m pip install -r 
 `.ci/run` (this command, on a clean clone with an empty HOME) was green in 50 min 27 s on
 commit e069941 with 283 CPU-minutes (user 16,748 s plus system 246 s, `/usr/bin/time -v`; all
 four `signoff run`s SIGNOFF OPEN, faults 6 of 6 in 533 s, pytest 48 passed in 728 s; its run
-made the tables), on 8 cores: over the specification's 30-minute aim and the 200 CPU-minutes
+made the tables), and in 47 min 29 s with 268 CPU-minutes on commit b8b2e97 (the same benches,
+with the coil geometry's tests: pytest 57 passed, faults in 506 s), on 8 cores: over the
+specification's 30-minute aim and the 200 CPU-minutes
 that a 2-core machine needs to finish inside CI's 120 minutes. The run of commit 3bd2fcc (the
 same benches but for the switching bench's body read) took 47 min 14 s and 270 CPU-minutes.
 Before the one chain transient a corner, commit eb12a04 took 48 min 23 s and 280 CPU-minutes,
