@@ -1,4 +1,4 @@
-Made by benches/state_table.py from the 32 Touchstone files of the clean-clone CI run of commit e069941 (bench sparams at tt, build/signoff/faithfuldelay), corner tt.
+Made by benches/state_table.py from the 32 Touchstone files of make sim (bench sparams at tt, build/sim), corner tt.
 
 Group delay -d(arg S21)/d(omega) at 10 GHz (+-50 MHz central difference); |S21| in dB; worst S11 and S22 over 5-18 GHz.
 
