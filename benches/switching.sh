@@ -28,8 +28,9 @@
 # Transient settings (an accuracy study at tt, on the extracted cells): method=gear,
 # reltol=1e-4, the 1 ps output grid and a maximum step of 1 ns (the step follows the truncation
 # error while the tone runs). The study: this bench at tt with reltol=1.25e-5 (gear's step goes
-# as the cube root of the tolerance, so the step is halved) took 432,670 time points and 2,870 s
-# of analysis against 209,215 and 1,391 s (the clean-clone CI run of the branch, 2026-12-24);
+# as the cube root of the tolerance, so the step is halved; `signoff sim ... switching --corner
+# tt` on a patched copy, 2026-12-24) took 432,670 time points and 2,870 s of analysis against
+# 209,215 and 1,391 s at reltol=1e-4 (the clean-clone CI run of commit 3bd2fcc, 2026-12-24);
 # every settling time moved by at most 0.001 ns (a tenth of switching_time's margin: 0.78 ns),
 # the whole-circuit gaps by +0.0006, -0.0264 and -0.0501 ps (phase_delay_error_ps 0.0616 to
 # 0.0115; a tenth of its margin: 0.094 ps), the model's error not at all (0.1107 ns), the phase
