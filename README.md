@@ -286,7 +286,7 @@ run that the results table names.
   (budget 1.2 ns; full run, row `gate_time_constant`); the attenuator's gates 0.851 ns at worst
   (ss_hot, row `atten_gate_time_constant`); the model predicts the ten changes and its own
   worst change within 0.25 ns at every corner but the trim-only change at ss_cold, 1.375 ns
-  (row `model_switching_error`, open: docs/failures.md 46).
+  (full run, row `model_switching_error`, open: docs/failures.md 46).
 - **Built once.** `make test` builds three products before the sign-off runs, side by side: the
   drawn cells' extraction (`make layout`), fd_ctrl's routed layout (`make flow_build`, read by
   the flow, gate-level and supply benches) and the model's Verilator build (`make
@@ -313,7 +313,7 @@ run that the results table names.
   the change between them, a trim-only change and the model's worst) it is within 0.25 ns at
   every corner but the trim-only change at ss_cold, 1.375 ns against 0 ns, where the chain's
   feedthrough pulse stays under the 3-degree line and the model's, from the attenuator block
-  between 50 ohm ports, does not (row `model_switching_error`, bench `switching`, open;
+  between 50 ohm ports, does not (full run, row `model_switching_error`, bench `switching`, open;
   docs/failures.md 35, 46). The attenuator switches in it too (its weights from a block transient
   through its 56 trim changes), so settle_ns is a number after every frame.
 - **Logic layout.** The flow's `make lvs` compares nothing as installed (the platform leaves

@@ -791,3 +791,15 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   (which its cascade holds) and the attenuator's transmission.
 - **Fix:** none yet; open in signoff/pending with its figure. The comparison keeps the change
   (the row covers every change loaded, trimmed ones included).
+
+## 47. The datasheet's plots stopped at bench switching
+- **Seen:** `make plots` on the clean-clone CI run of commit e069941 (2026-12-24) stopped at
+  "build/signoff/faithfuldelay/spec/switching/tt/run.sp: no such file"; the plots in docs/ were
+  still those of the former deck bench.
+- **Cause:** bench switching became a command bench (docs/failures.md 43), which writes no run.sp,
+  and benches/datasheet_plots.py still read its folder as a deck bench's. Its test made up a deck
+  bench's folder for switching, so pytest passed.
+- **Fix:** the generator reads switching as a command bench (its header.spice names the corner,
+  as for bench trim), and the test's made-up folder is a command bench's; the plots were then
+  remade from that run.
+
