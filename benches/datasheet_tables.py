@@ -30,6 +30,8 @@ first line; nothing outside those lines is touched. Tables:
              trim       untrimmed and trimmed figures side by side at each corner (benches
                         sparams and trim), and the tt trim table (the trim bench's at tt)
   README     results    the specification's rows, tt and worst, status
+A figure that is a lower bound at a corner (LOWER_BOUND: the idle supply current at ff_hot) says
+so: "at least" before it in a row's worst corner, and in the corner table's row name.
 Every figure is marked with its view: extracted (the drawn switch cells extracted, placed back
 in the chain), model (the real-number model), or the logic's (RTL, routed netlist).
 Exits 1 with a message naming the file when an input is missing or cannot be parsed, or a
@@ -58,6 +60,10 @@ LOGS = ("post.log", "run.log", "command.log")
 # sparams figures whose worst code and frequency the post script prints (figure -> prefix)
 WHERE = {"gd_residual_ps": "gd_residual", "il_max_db": "il_max", "s11_max_db": "s11_max",
          "s22_max_db": "s22_max", "amp_rms_db": "amp_rms"}
+# figures that are lower bounds at some corners (figure -> corners): bench supply at ff_hot takes
+# the standard cells' leakage from the slow 1.35 V, 125 C Liberty, since the kit has no fast
+# Liberty at 125 C (benches/leakage.sh), so the fast process's leakage is left out there
+LOWER_BOUND = {"supply.idd_ua": ("ff_hot",)}
 
 
 # ---------------------------------------------------------------- the run
@@ -218,7 +224,8 @@ def spec_rows(run: Run, cfg: dict, locked: bool) -> list[list[str]]:
         tt = f"{num(values['tt'])}{unit}" if "tt" in values else "(not at tt)"
         corner, worst = worst_of(row, values)
         only = row.get("corners")
-        worst_text = (f"{num(worst)}{unit} ({where_text(run, row, corner)})"
+        bound = "at least " if corner in LOWER_BOUND.get(row["figure"], ()) else ""
+        worst_text = (f"{bound}{num(worst)}{unit} ({where_text(run, row, corner)})"
                       if not only or len(only) > 1 else f"{only[0]} only")
         kind = "stretch: " if row.get("stretch") else ""
         body.append([f"{kind}{row.get('about', row['name'])}" if locked else f"`{row['name']}`",
@@ -277,7 +284,7 @@ def make_corners(run: Run) -> list[str]:
         ["switching time (ns), worst change"] + [settle(c) for c in CORNERS],
         ["whole-circuit tone agreement (ps)"] + per("tone_delay_agreement"),
         ["slowest switch gate (ns)"] + per("gate_time_constant"),
-        ["idle supply current (uA)"] + supply,
+        ["idle supply current (uA; " + ", ".join(LOWER_BOUND["supply.idd_ua"]) + " a lower bound)"] + supply,
     ]
     return table(["figure"] + list(CORNERS), body)
 

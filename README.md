@@ -55,8 +55,8 @@ Supply current: the switches draw no bias current. What flows is leakage and gat
 the switch and attenuator cells' thin-oxide drivers, local inverters and RF devices, and of the
 logic's standard cells. It is within the specification's 1 uA at tt, where the specification states it,
 and grows with supply and temperature: the idle supply current at each corner is in the
-datasheet's corner table, and the corner where it passes 1 uA is open in `signoff/pending`
-(row `supply_current_corners`, docs/failures.md 30).
+datasheet's corner table (at ff_hot a lower bound), and the corner where it passes 1 uA is open
+in `signoff/pending` (row `supply_current_corners`, docs/failures.md 30).
 
 What is not met is open in `signoff/pending` with its figure and its attempts (printed by CI).
 The `signoff run`s end SIGNOFF OPEN: the macro is not signed off, since only `SIGNOFF PASS` is.

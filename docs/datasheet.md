@@ -239,7 +239,10 @@ Rows of values.csv, and from the benches' logs: the LSB (the relative delay divi
 gain at -10 dBm (gss_db in each corner's compression log), the worst change of the switching
 time (the largest settle_A_B_ns in each corner's switching log), the series on-resistance
 (series_ron_ohm, bench `vt`) and the idle supply current (idd_ua, bench `supply`: transistors
-plus the standard-cell leakage at the Liberty nearest the corner, benches/leakage.sh). The state
+plus the standard-cell leakage at the Liberty nearest the corner, benches/leakage.sh). At ff_hot
+the kit has no fast-process Liberty at 125 C, so the standard-cell share is read from the slow
+1.35 V, 125 C Liberty. That leaves out the fast process's leakage, so the ff_hot figure is a lower
+bound. The state
 of each code at tt (delay, error against k x 3.125 ps, |S21|, worst S11 and S22) is in
 `docs/sim/state_table.md` (`make sim`, extracted, tt).
 
@@ -261,7 +264,7 @@ of each code at tt (delay, error against k x 3.125 ps, |S21|, worst S11 and S22)
 | switching time (ns), worst change | 2.242 (10/0 to 31/0) | 2.391 (21/0 to 0/0) | 2.479 (21/0 to 0/0) | 2.236 (10/0 to 31/0) | 2.515 (10/4 to 31/0) |
 | whole-circuit tone agreement (ps) | 0.06160 | 0.07440 | 0.07010 | 0.05970 | 0.06380 |
 | slowest switch gate (ns) | 0.8765 | 0.9520 | 0.9206 | 0.8276 | 0.8371 |
-| idle supply current (uA) | 0.09559 | 0.2069 | 0.02741 | 0.3481 | 3.370 |
+| idle supply current (uA; ff_hot a lower bound) | 0.09559 | 0.2069 | 0.02741 | 0.3481 | 3.370 |
 <!-- end generated: corners -->
 
 ## Mismatch
@@ -362,7 +365,7 @@ is missed is open in `signoff/pending` with its figure and attempts.
 | `chain_p1db_target` | at least 7 dBm | 10.44 dBm | 6.892 dBm (ff_hot) | missed (stretch) | extracted |
 | `chain_delay_target` | at least 92 ps | (not at tt) | 92.92 ps (ff_cold) | met (stretch) | extracted |
 | `chain_supply_target` | at most 0.25 uA | 0.09559 uA | tt only | met (stretch) | extracted |
-| `supply_current_corners` | at most 1 uA | 0.09559 uA | 3.370 uA (ff_hot) | missed (stretch) | extracted |
+| `supply_current_corners` | at most 1 uA | 0.09559 uA | at least 3.370 uA (ff_hot) | missed (stretch) | extracted |
 | `chain_switching_target` | at most 8 ns | 2.242 ns | 2.515 ns (ff_hot) | met (stretch) | extracted |
 | `switch_vt` | at least 0.28 V | 0.4390 V | 0.3092 V (ff_hot) | met | extracted |
 | `ctrl_setup_slack_slow` | at least 0 ns | 0.6967 ns | tt only | met | routed fd_ctrl |
