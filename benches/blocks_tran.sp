@@ -1,9 +1,11 @@
 FaithfulDelay switch blocks in the time domain: compression, gate time constant, idle current
 * Printed:
 *   spdt_p1db_dbm, dpdt_p1db_dbm  input 1 dB compression at 10 GHz of each block alone, from a
-*     50 ohm source into a 65 ohm load (1.3:1 VSWR, the budget's condition); SPDT c to t1,
-*     DPDT a0 to b0. Method as in compression.sp: staircase of available powers, 4 ns a level,
-*     fundamental by DFT over the last 1 ns (10 cycles) of each level.
+*     50 ohm source into a 65 ohm load (1.3:1 VSWR, the budget's condition), the least over
+*     every path: SPDT c to t1 and c to t0, DPDT a0-b0 and a1-b1 (straight) and a0-b1 and
+*     a1-b0 (crossed), one block a path, the idle ports to 50 ohm; each path's figure is
+*     printed as p1db_PATH_dbm. Method as in compression.sp: staircase of available powers,
+*     4 ns a level, fundamental by DFT over the last 1 ns (10 cycles) of each level.
 *   gate_tau_ns  the slowest gate of both cells: for every gate (g0-g3 of an SPDT cell, g0-g7 of
 *     a DPDT cell, series and shunt) and both edges, the time from its control's mid-swing at
 *     the cell's pin to the gate's 63% point (63% of the swing from where it starts: 0.632 vdd
@@ -24,7 +26,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-* compression: one source drives both blocks through their own 50 ohm
+* compression: one source drives every block through its own 50 ohm; one block a path
 Venv env 0 pwl(0 {vemf(p0)}
 + {1*tstep} {vemf(p0)} {1*tstep+1p} {vemf(p1)}   {2*tstep} {vemf(p1)} {2*tstep+1p} {vemf(p2)}
 + {3*tstep} {vemf(p2)} {3*tstep+1p} {vemf(p3)}   {4*tstep} {vemf(p3)} {4*tstep+1p} {vemf(p4)}
@@ -38,11 +40,31 @@ Rsa src sa 50
 XS sa s0 s1 hi vdd vss fd_spdt
 Rs0 s0 0 50
 Rs1 s1 0 65
+Rsb src sb 50
+XS0 sb u0 u1 lo vdd vss fd_spdt
+Ru0 u0 0 65
+Ru1 u1 0 50
+* DPDT (a0 a1 b0 b1 x la lb): a0-b0 (x la lb = 0 0 0), a1-b1 (0 1 1), a0-b1 (1 0 1), a1-b0 (1 1 0)
 Rda src da 50
 XD da d1 d0 dx lo lo lo vdd vss fd_dpdt
 Rd1 d1 0 50
 Rdx dx 0 50
 Rd0 d0 0 65
+Rea src ea 50
+XE e0 ea e2 eb lo hi hi vdd vss fd_dpdt
+Re0 e0 0 50
+Re2 e2 0 50
+Reb eb 0 65
+Rfa src fa 50
+XF fa f1 f2 fb hi lo hi vdd vss fd_dpdt
+Rf1 f1 0 50
+Rf2 f2 0 50
+Rfb fb 0 65
+Rga src ga 50
+XH h0 ga gb h3 hi hi lo vdd vss fd_dpdt
+Rh0 h0 0 50
+Rh3 h3 0 50
+Rgb gb 0 65
 * gate timing: one SPDT cell and one DPDT cell; sel, and x, la, lb together, step at 2 ns and
 * back at 14 ns, so every gate of both cells moves on both edges
 Vstep gsel 0 pwl(0 0 2n 0 2.1n {vdd} 14n {vdd} 14.1n 0)
@@ -66,7 +88,7 @@ XJ0 j0a j0b j0c j0d lo lo lo vd0 vss fd_dpdt_sw
 XJ1 j1a j1b j1c j1d hi hi hi vd1 vss fd_dpdt_sw
 
 .control
-save v(s1) v(d0) v(env) gsel hi i(vds0) i(vds1) i(vdd0) i(vdd1)
+save v(s1) v(u0) v(d0) v(eb) v(fb) v(gb) v(env) gsel hi i(vds0) i(vds1) i(vdd0) i(vdd1)
 + xg.g0 xg.g1 xg.g2 xg.g3 xgd.g0 xgd.g1 xgd.g2 xgd.g3 xgd.g4 xgd.g5 xgd.g6 xgd.g7
 tran 1p 56n 0 2p
 * gate timing. A gate that starts low rises after the first control edge and falls after the
@@ -126,55 +148,58 @@ let dpdt_idd_na = 1e9*(abs(id0) + abs(id1) + abs(abs(id0) - abs(id1)))/2
 echo "gate_tau_ns = $&gate_tau_ns"
 echo "spdt_idd_na = $&spdt_idd_na"
 echo "dpdt_idd_na = $&dpdt_idd_na"
-* compression (linearize makes a new plot: the figures above are printed first)
-linearize v(s1) v(d0) v(env)
+* compression (linearize makes a new plot: the figures above are printed first). Each path's
+* gain at each level; its P1dB where the gain falls 1 dB below the lowest level's (linear
+* between levels), or the last level, a lower bound, where it never does.
+linearize v(s1) v(u0) v(d0) v(eb) v(fb) v(gb) v(env)
+set outs = ( s1 u0 d0 eb fb gb )
+set paths = ( spdt_c_t1 spdt_c_t0 dpdt_a0_b0 dpdt_a1_b1 dpdt_a0_b1 dpdt_a1_b0 )
 let n = 14
 let pin = vector(14)
-let gs = vector(14)
-let gd = vector(14)
-let k = 0
-while k < n
-  let i2 = floor((k + 1)*4n/1p) - 1
-  let i1 = i2 - 999
-  let tt = time[i1,i2]
-  let va = v(s1)[i1,i2]
-  let vb = v(d0)[i1,i2]
-  let ra = 2*mean(va*cos(2*pi*1e10*tt))
-  let ia = 2*mean(va*sin(2*pi*1e10*tt))
-  let rb = 2*mean(vb*cos(2*pi*1e10*tt))
-  let ib = 2*mean(vb*sin(2*pi*1e10*tt))
-  let ve = v(env)[i2]
-  let pav = ve^2/(8*50)
-  let pin[k] = 10*log10(pav/1m)
-  let gs[k] = 10*log10((ra^2 + ia^2)/(2*65)/pav)
-  let gd[k] = 10*log10((rb^2 + ib^2)/(2*65)/pav)
-  let k = k + 1
-end
-let spdt_p1db_dbm = pin[n-1]
-let dpdt_p1db_dbm = pin[n-1]
-let ds = 0
-let dd = 0
-let k = 1
-while k < n
-  if ds eq 0
-    if gs[k] lt gs[0] - 1
-      let spdt_p1db_dbm = pin[k-1] + (gs[0] - 1 - gs[k-1])/(gs[k] - gs[k-1])*(pin[k] - pin[k-1])
-      let ds = 1
-    end
+let g = vector(14)
+let spdt_p1db_dbm = 1e3
+let dpdt_p1db_dbm = 1e3
+let j = 1
+while j le 6
+  set js = "$&j"
+  set o = $outs[$js]
+  set pname = $paths[$js]
+  let k = 0
+  while k < n
+    let i2 = floor((k + 1)*4n/1p) - 1
+    let i1 = i2 - 999
+    let tt = time[i1,i2]
+    let va = v($o)[i1,i2]
+    let ra = 2*mean(va*cos(2*pi*1e10*tt))
+    let ia = 2*mean(va*sin(2*pi*1e10*tt))
+    let ve = v(env)[i2]
+    let pav = ve^2/(8*50)
+    let pin[k] = 10*log10(pav/1m)
+    let g[k] = 10*log10((ra^2 + ia^2)/(2*65)/pav)
+    let k = k + 1
   end
-  if dd eq 0
-    if gd[k] lt gd[0] - 1
-      let dpdt_p1db_dbm = pin[k-1] + (gd[0] - 1 - gd[k-1])/(gd[k] - gd[k-1])*(pin[k] - pin[k-1])
-      let dd = 1
+  let p1 = pin[n-1]
+  let found = 0
+  let k = 1
+  while k < n
+    if found eq 0
+      if g[k] lt g[0] - 1
+        let p1 = pin[k-1] + (g[0] - 1 - g[k-1])/(g[k] - g[k-1])*(pin[k] - pin[k-1])
+        let found = 1
+      end
     end
+    let k = k + 1
   end
-  let k = k + 1
-end
-if ds eq 0
-  echo "spdt: gain never fell 1 dB up to the last level; spdt_p1db_dbm is a lower bound"
-end
-if dd eq 0
-  echo "dpdt: gain never fell 1 dB up to the last level; dpdt_p1db_dbm is a lower bound"
+  if found eq 0
+    echo "$pname: gain never fell 1 dB up to the last level; its P1dB is a lower bound"
+  end
+  echo "p1db_{$pname}_dbm = $&p1"
+  if j le 2
+    let spdt_p1db_dbm = (spdt_p1db_dbm + p1 - abs(spdt_p1db_dbm - p1))/2
+  else
+    let dpdt_p1db_dbm = (dpdt_p1db_dbm + p1 - abs(dpdt_p1db_dbm - p1))/2
+  end
+  let j = j + 1
 end
 echo "spdt_p1db_dbm = $&spdt_p1db_dbm"
 echo "dpdt_p1db_dbm = $&dpdt_p1db_dbm"

@@ -323,6 +323,8 @@ def make_trim(run: Run) -> list[str]:
         ["RMS amplitude error (dB), untrimmed / trimmed"] + pair("amplitude_error", "trimmed_amplitude_error_db"),
         ["RMS amplitude error with the tt table (dB)"] + [
             num(run.figure("trim", c, "tt_table_amplitude_error_db")) for c in CORNERS],
+        ["relative delay at 10 GHz, code 31 against 0 (ps), untrimmed / trimmed"] + pair(
+            "relative_delay", "trimmed_rel_delay_ps"),
         ["group-delay residual (ps), untrimmed / trimmed"] + pair("delay_residual", "trimmed_residual_ps"),
         ["insertion loss, largest (dB), untrimmed / trimmed"] + pair("insertion_loss", "trimmed_loss_db"),
         ["S11, largest (dB), untrimmed / trimmed"] + pair("input_match", "trimmed_s11_db"),

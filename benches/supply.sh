@@ -2,10 +2,15 @@
 # Supply bench (command): idle supply current of FaithfulDelay at the corner, in uA.
 #   idd_ua = the RF core's idle VDD current from a transient (transistors: the gate drivers,
 #            local inverters and isolbox junctions of the six switch cells and the attenuator
-#            cell; worst of four codes, 0, 31, 21 and 10, that set each of the nine delay
-#            controls L and X both ways, all at trim 0: the three trim controls T are low in
-#            every code, so the attenuator's drivers are measured in that state only; the
-#            corner's models, vdd and temperature)
+#            cell; the corner's models, vdd and temperature), the worst of eight states in
+#            the two modes a user runs: codes 0, 31, 21 and 10 at trim 0, which set each of
+#            the nine delay controls L and X both ways with the three trim controls T low, and
+#            codes 0, 15, 21 and 10 at their trims from the tt table (benches/trim_table_tt.txt,
+#            the calibrated mode), which set each delay control both ways and each trim
+#            control high in at least one state (the bench stops when the table's trims for
+#            these codes leave a trim control never high). Each control drives its own local
+#            inverter and gate-bias networks, so the eight states hold every driver in both
+#            its states; the other 56 of the 64 states are not run
 #          + the standard-cell leakage current of fd_ctrl's routed netlist: benches/leakage.sh
 #            on fd_ctrl's one build (flow/build.sh: the OpenROAD flow's final netlist, the
 #            gate-level bench's, with its clock, buffer and hold-repair cells; the fillers it drops have zero
@@ -33,45 +38,57 @@ hdr=$(realpath -e "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}")
 python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw fd_atten_sw
 . "$root/benches/core_levels.sh"
 
-cat >"$dir/supply.sp" <<EOD
+# The eight states (code:trim): four at trim 0, four at their tt-table trims.
+table=$(realpath -e "$root/benches/trim_table_tt.txt")
+trim_of() {   # the tt table's trim for code $1
+  awk -v k="$1" '$1 !~ /^#/ && $1 == k { print $2; found = 1 } END { exit !found }' "$table" ||
+    { echo "$bench: no trim for code $1 in $table" >&2; exit 1; }
+}
+states="0:0 31:0 21:0 10:0"
+tbits=0
+for code in 0 15 21 10; do
+  t=$(trim_of "$code")
+  states="$states $code:$t"
+  tbits=$((tbits | t))
+done
+[ "$tbits" -eq 7 ] || {
+  echo "$bench: the tt table's trims for codes 0, 15, 21 and 10 leave a trim control never high ($states)" >&2
+  exit 1; }
+
+{
+cat <<EOD
 FaithfulDelay idle supply current of the RF core
 $(core_includes "$net" "$hdr")
 .option method=gear
 .include $root/benches/fd_core_at.spice
-.subckt core_at vcc vss code=0
+.subckt core_at vcc vss code=0 trim=0
 * one core in a fixed state, both ports to 50 ohm
-X1 rfa rfb vcc vss fd_core_at code={code}
+X1 rfa rfb vcc vss fd_core_at code={code} trim={trim}
 Ra rfa 0 50
 Rb rfb 0 50
 .ends core_at
 Vss vss 0 0
-V0 v0 0 {vdd}
-V31 v31 0 {vdd}
-V21 v21 0 {vdd}
-V10 v10 0 {vdd}
-XC0 v0 vss core_at code=0
-XC31 v31 vss core_at code=31
-XC21 v21 vss core_at code=21
-XC10 v10 vss core_at code=10
-.control
-tran 100p 200n
-meas tran i0 avg i(v0) from=150n to=200n
-meas tran i31 avg i(v31) from=150n to=200n
-meas tran i21 avg i(v21) from=150n to=200n
-meas tran i10 avg i(v10) from=150n to=200n
-
-let a0 = -1e9*i0
-let a31 = -1e9*i31
-let a21 = -1e9*i21
-let a10 = -1e9*i10
-let m = (a0 + a31 + abs(a0 - a31))/2
-let m = (m + a21 + abs(m - a21))/2
-let m = (m + a10 + abs(m - a10))/2
-echo "core_idd_na = \$&m"
-echo "core_idd_codes_na: code 0 \$&a0, code 31 \$&a31, code 21 \$&a21, code 10 \$&a10"
-.endc
-.end
 EOD
+n=0
+for st in $states; do
+  echo "V$n v$n 0 {vdd}"
+  echo "XC$n v$n vss core_at code=${st%:*} trim=${st#*:}"
+  n=$((n + 1))
+done
+echo ".control"
+echo "tran 100p 200n"
+n=0
+for st in $states; do
+  echo "meas tran i$n avg i(v$n) from=150n to=200n"
+  echo "let a$n = -1e9*i$n"
+  if [ "$n" -eq 0 ]; then echo "let m = a0"; else echo "let m = (m + a$n + abs(m - a$n))/2"; fi
+  echo "echo \"core_idd_state_na: code ${st%:*} trim ${st#*:} \$&a$n\""
+  n=$((n + 1))
+done
+echo "echo \"core_idd_na = \$&m\""
+echo ".endc"
+echo ".end"
+} >"$dir/supply.sp"
 spice supply.sp
 # and no step of the operating point failed (a failed .op leaves latches metastable)
 if grep -qi 'failed' "$dir/supply.log"; then
@@ -80,7 +97,7 @@ if grep -qi 'failed' "$dir/supply.log"; then
 fi
 core=$(sed -n 's/^core_idd_na = \([-0-9.eE+]*\)$/\1/p' "$dir/supply.log")
 [ -n "$core" ] || { echo "supply.sh: no core current in supply.log" >&2; exit 1; }
-grep '^core_idd_codes_na' "$dir/supply.log"
+grep '^core_idd_state_na' "$dir/supply.log"
 
 bash "$root/benches/leakage.sh" "$dir/leakage" "${SIGNOFF_CORNER:?SIGNOFF_CORNER is not set}" >"$dir/leakage.out"
 cat "$dir/leakage.out"

@@ -14,9 +14,10 @@
 #   it as a plot beside the .sp's), so that a false operating point (R3-3, docs/failures.md 20)
 #   cannot pass into the trimmed figures unseen; each pass writes the largest |body voltage|
 #   (mV) and its state to its log.
-# Prints (benches/trim_post.py): trimmed_amplitude_error_db, trimmed_residual_ps,
-# trimmed_loss_db, trimmed_s11_db, trimmed_s22_db (the specification's definitions, rf/ttd.py, on
-# the trimmed states), tt_table_amplitude_error_db, tt_table_residual_ps (pass d),
+# Prints (benches/trim_post.py): trimmed_amplitude_error_db (pass c), trimmed_residual_ps,
+# trimmed_loss_db, trimmed_s11_db, trimmed_s22_db and trimmed_rel_delay_ps (the specification's
+# definitions, rf/ttd.py, each the worse of passes c and d: the calibrated mode under this
+# corner's table and under the tt table), tt_table_amplitude_error_db, tt_table_residual_ps (pass d),
 # untrimmed_amplitude_error_db (pass a), tt_table_differences, the number of codes whose trim at
 # this corner differs from the tt table's (0 at tt unless the committed table is stale),
 # trim_body_dev_mv, the largest |body voltage| over the 96 states, with the state where it is

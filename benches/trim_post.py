@@ -5,7 +5,9 @@
                                      by the calibration rule of rf/trim.py, written to OUT
     trim_post.py figures DIR TT      the figures of the trimmed states (DIR/trimmed_codeNN.s2p),
                                      of the states at the tt table TT (DIR/tt_table_codeNN.s2p)
-                                     and of the untrimmed ones; the largest |body voltage| of
+                                     and of the untrimmed ones (residual, loss, S11, S22 and
+                                     relative delay of the calibrated mode: the worse of the
+                                     two tables' 32 states); the largest |body voltage| of
                                      the 96 states from the passes' logs (DIR/trim_passN.log);
                                      then the corner's table
 
@@ -66,12 +68,14 @@ def main(argv: list[str]) -> int:
     except (OSError, ValueError) as err:
         print(f"trim_post.py: {err}", file=sys.stderr)
         return 1
+    calibrated = (trimmed, at_tt)   # the calibrated mode under either table: the worse of the two
     out = [
         ("trimmed_amplitude_error_db", ttd.amplitude_error(trimmed).value, 3),
-        ("trimmed_residual_ps", ttd.delay_residual(trimmed).value, 4),
-        ("trimmed_loss_db", ttd.insertion_loss(trimmed).value, 3),
-        ("trimmed_s11_db", ttd.port_match(trimmed, 1).value, 3),
-        ("trimmed_s22_db", ttd.port_match(trimmed, 2).value, 3),
+        ("trimmed_residual_ps", max(ttd.delay_residual(c).value for c in calibrated), 4),
+        ("trimmed_loss_db", max(ttd.insertion_loss(c).value for c in calibrated), 3),
+        ("trimmed_s11_db", max(ttd.port_match(c, 1).value for c in calibrated), 3),
+        ("trimmed_s22_db", max(ttd.port_match(c, 2).value for c in calibrated), 3),
+        ("trimmed_rel_delay_ps", min(ttd.relative_delay_ps(c[0], c[31]) for c in calibrated), 3),
         ("tt_table_amplitude_error_db", ttd.amplitude_error(at_tt).value, 3),
         ("tt_table_residual_ps", ttd.delay_residual(at_tt).value, 4),
         ("untrimmed_amplitude_error_db", ttd.amplitude_error(untrimmed).value, 3),
