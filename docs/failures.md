@@ -803,3 +803,31 @@ Each entry: what failed, its cause, its fix, and the run that showed it. Runs ar
   as for bench trim), and the test's made-up folder is a command bench's; the plots were then
   remade from that run.
 
+
+## 48. Rows taken in one mode or on one path, named for all of them
+- **Seen:** reading each row's bench against its name (2026-12-25). Bench supply ran four
+  codes, all at trim 0: the attenuator's drivers never saw a trim control high, though the
+  calibrated mode runs each code at its tt-table trim. The trimmed rows (residual, loss, S11,
+  S22) read this corner's own table only, while a channel calibrated once at 27 C runs the tt
+  table at every corner. No row read the relative delay or the model's error in the calibrated
+  mode, though bench trim holds the states and bench model_trim prints the error. Block P1dB
+  (spdt_p1db, dpdt_p1db) was taken on one path of each block (SPDT c-t1, DPDT a0-b0).
+- **Cause:** each bench was written before the calibrated mode (supply, blocks_tran), or for
+  one table (trim), and its row's name was not read against it again.
+- **Fix:** bench supply runs eight states, four at trim 0 and four at their tt-table trims,
+  each trim control high in one of them at least (it stops otherwise). The trimmed rows are the
+  worse of both tables. New rows trimmed_relative_delay and model_trim_agreement. Bench
+  blocks_tran takes P1dB on all six paths, and each row takes the least of its block's paths.
+  Rows still taken at trim 0 say so. The calibrated mode's P1dB and mismatch are open in
+  signoff/pending (input_p1db_calibrated, mismatch_calibrated). Clean-clone CI run of commit
+  d5bba87:
+  - supply at ff_hot at least 3.378 uA (code 21 at trim 2), against at least 3.370 uA at trim
+    0 only in the run of commit 3e53242 (both lower bounds: the logic's share from the slow
+    1.35 V, 125 C Liberty);
+  - supply at tt unchanged, 0.09559 uA (code 0 at trim 0);
+  - trimmed residual at ff_hot 0.8641 ps (tt table), against 0.8545 ps with the corner's own
+    table alone in the run of commit 3e53242;
+  - DPDT P1dB at ff_hot 7.8995 dBm (crossed a0-b1), against 7.9001 dBm on a0-b0; the paths lie
+    within 0.02 dB at every corner, and SPDT's within 0.01 dB.
+  The cost: supply took 1,584 s of run time over the five corners against 475 s, blocks_tran
+  3,767 s against 2,255 s (row ci_time).
