@@ -38,18 +38,15 @@ hdr=$(realpath -e "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}")
 python3 "$root/benches/cell_source.py" "$net" fd_spdt_sw fd_dpdt_sw fd_atten_sw
 . "$root/benches/core_levels.sh"
 
-# The eight states (code:trim): four at trim 0, four at their tt-table trims.
+# The eight states (code:trim): four at trim 0, four at their tt-table trims (the table read and
+# checked by rf/trim.py's read_table).
 table=$(realpath -e "$root/benches/trim_table_tt.txt")
-trim_of() {   # the tt table's trim for code $1
-  awk -v k="$1" '$1 !~ /^#/ && $1 == k { print $2; found = 1 } END { exit !found }' "$table" ||
-    { echo "$bench: no trim for code $1 in $table" >&2; exit 1; }
-}
-states="0:0 31:0 21:0 10:0"
+calibrated=$(cd "$root" && python3 -c 'import sys; from rf import trim
+t = trim.read_table(sys.argv[1]); print(" ".join(f"{k}:{t[k]}" for k in (0, 15, 21, 10)))' "$table")
+states="0:0 31:0 21:0 10:0 $calibrated"
 tbits=0
-for code in 0 15 21 10; do
-  t=$(trim_of "$code")
-  states="$states $code:$t"
-  tbits=$((tbits | t))
+for st in $calibrated; do
+  tbits=$((tbits | ${st#*:}))
 done
 [ "$tbits" -eq 7 ] || {
   echo "$bench: the tt table's trims for codes 0, 15, 21 and 10 leave a trim control never high ($states)" >&2
